@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# Makefile    FUJOR netlists, sign-off and tests
+# ----------------------------------------------------------------------------
+
+SHELL      := bash
+PYTHON     ?= python3
+BUILD      := build
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/netlist/%.spice,$(SCHEMATICS))
+SYMBOLS    := $(wildcard xschem/devices/*.sym)
+
+export FUJOR_XSCHEM := $(CURDIR)/xschem/devices
+
+.PHONY: all netlists signoff test clean
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+# xschem exits 1 now and then when HOME has no .xschem, so the folder is made first.
+
+netlists: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc tools/netlist.py
+	@mkdir -p $(BUILD)/xschem $(BUILD)/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(BUILD)/xschem $<
+	$(PYTHON) tools/netlist.py $(BUILD)/xschem/$*.spice $@
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+
+signoff: netlists
+	signoff run signoff/fujor.toml
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
