@@ -39,3 +39,5 @@ test: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+-include rtl/rtl.mk
