@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* fujor_pll.sp    FUJOR analog top, leaf blocks joined
+* ----------------------------------------------------------------------------
+* The logic sits outside: it drives hold, en, band and the modulus p, and is
+* clocked by div.
+
+.include fujor_divider.sp
+
+.subckt fujor_pll ref hold en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
++ div clk_out vcp vctrl vdd vss
+
+* bias
+xbias    en ibias_cp ibias_ring vmid vdd vss                      fujor_bias
+
+* phase detector and pump
+xpfd     ref div hold up upb dn dnb vdd vss                       fujor_pfd
+xpump    up upb dn dnb hold vmid ibias_cp vcp vdd vss             fujor_pump
+xfilter  vcp vctrl vss                                            fujor_filter
+
+* oscillator
+xring    vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd vss fujor_ring
+
+* divider and output
+xdivider ck p0 p1 p2 p3 p4 div vdd vss                            fujor_divider
+xoutbuf  ck clk_out vdd vss                                       fujor_outbuf
+
+.ends fujor_pll
