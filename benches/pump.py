@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pump.py    charge pump bench with mismatch seeds
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+SEEDS = range(1, 17)
+SWEEP = (0.2, 0.45, 0.025)
+HOLD_SETTLE = 16e-9
+HOLD_WINDOW = 8e-9
+LEAST_CURRENT = 1e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Rows of a wrdata file written with wr_singlescale, each with count numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}: not a number in '{line.strip()}'") from None
+        if len(row) != count or not all(map(math.isfinite, row)):
+            raise BenchError(f"{path}: expected {count} finite numbers in '{line.strip()}'")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{path} holds no data")
+    return rows
+
+
+def check_state(rows, vdd, asserted):
+    """Every sweep point must hold the PFD output that the run set (up or dn)."""
+    for vcp, _, up, dn in rows:
+        high, low = (up, dn) if asserted == "up" else (dn, up)
+        if high < 0.8 * vdd or low > 0.2 * vdd:
+            raise BenchError(f"{asserted} run lost its PFD state at vcp = {vcp:.3f} V (up {up:.3f} V, dn {dn:.3f} V)")
+
+
+def mismatch_pct(up_rows, dn_rows):
+    """Worst |Iup - Idn| over their mean, in percent, over matching sweep points.
+
+    Rows are (vcp, fixture current, ...). The fixture takes current in while up
+    is asserted and gives it out while dn is asserted."""
+    if len(up_rows) != len(dn_rows):
+        raise BenchError("the up and dn sweeps have different lengths")
+    worst = 0.0
+    for up, dn in zip(up_rows, dn_rows):
+        if abs(up[0] - dn[0]) > 1e-6:
+            raise BenchError(f"the sweeps disagree on vcp ({up[0]} and {dn[0]})")
+        current_up, current_dn = up[1], -dn[1]
+        if current_up < LEAST_CURRENT or current_dn < LEAST_CURRENT:
+            raise BenchError(f"pump current of the wrong sign or missing at vcp = {up[0]:.3f} V "
+                             f"(up {current_up:.3g} A, dn {current_dn:.3g} A)")
+        worst = max(worst, abs(current_up - current_dn) / ((current_up + current_dn) / 2) * 100)
+    return worst
+
+
+def covers_window(rows, low=0.2, high=0.45):
+    if rows[0][0] > low + 1e-9 or rows[-1][0] < high - 1e-9:
+        raise BenchError(f"the sweep runs from {rows[0][0]} to {rows[-1][0]} V, short of {low} to {high} V")
+
+
+def hold_error_mv(rows, start, stop):
+    """Largest |v(vcp) - v(vmid)| in mV between start and stop."""
+    if rows[-1][0] < stop * (1 - 1e-6):
+        raise BenchError(f"the hold run ends at {rows[-1][0]:.3g} s, before {stop:.3g} s")
+    window = [abs(vcp - vmid) for time, vcp, vmid in rows if start <= time <= stop]
+    if len(window) < 10:
+        raise BenchError("the hold window holds too few points")
+    return max(window) * 1e3
+
+
+def seeded_netlist(text, cell, seed, vtsigma):
+    """The netlist with every device of one cell given a delvtrand drawn from seed."""
+    draw = random.Random(seed)
+    out, inside, count = [], False, 0
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "Nn":
+            fins = re.search(r"\bnfin=(\d+)", line)
+            if not fins or "delvtrand" in line:
+                raise BenchError(f"device line without a plain nfin or with its own delvtrand: {line}")
+            line += f" delvtrand={draw.gauss(0, vtsigma / math.sqrt(int(fins[1]))):.6g}"
+            count += 1
+        out.append(line)
+    if not count:
+        raise BenchError(f"no device of {cell} found in the netlist")
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+# rshunt: at -40 C the stacked PFD nodes between two off devices leave the
+# operating point singular, so every deck adds 1 nS from each node to ground.
+
+FIXTURE = """\
+.option rshunt=1e9
+vdd vdd 0 {{vdd}}
+vref ref_in 0 {ref}
+rref ref_in ref_r 1k
+xref 0 vdd ref_r ref INVx2_ASAP7_75t_R
+vdiv div_in 0 {div}
+rdiv div_in div_r 1k
+xdiv 0 vdd div_r div INVx2_ASAP7_75t_R
+vhold hold_in 0 {hold}
+rhold hold_in hold_r 1k
+xhold 0 vdd hold_r hold INVx2_ASAP7_75t_R
+xpfd ref div hold up upb dn dnb vdd 0 fujor_pfd
+xpump up upb dn dnb hold vmid ibias vcp vdd 0 fujor_pump
+xfilter vcp vctrl 0 fujor_filter
+cring vctrl 0 50f
+xbias vdd ibias ibias_ring vmid vdd 0 fujor_bias
+rring vdd ibias_ring 35k
+"""
+
+
+def dc_deck(header, netlist, vdd, asserted, nodeset, data, nodes=None):
+    ref, div = ("0", "{vdd}") if asserted == "up" else ("{vdd}", "0")
+    lines = [f"* pump bench: {asserted} current over vcp", f".include {header}", f".include {netlist}",
+             FIXTURE.format(ref=ref, div=div, hold="{vdd}"), f"vfix vcp 0 {SWEEP[0]}", nodeset, ".control"]
+    if nodes:
+        lines += ["op", f"print all > {nodes}"]
+    lines += [f"dc vfix {SWEEP[0]} {SWEEP[1] + SWEEP[2] / 2} {SWEEP[2]}", "set wr_singlescale",
+              f"wrdata {data} i(vfix) v(up) v(dn)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def latch_deck(header, netlist, asserted, data):
+    """One clock edge sets the PFD state that a sweep then holds. A DC run can't
+    set it, because the state is stored in a latch."""
+    edge = "pwl(0 {vdd} 0.5n {vdd} 0.52n 0)"
+    ref, div = (edge, "{vdd}") if asserted == "up" else ("{vdd}", edge)
+    return "\n".join([
+        f"* pump bench: PFD set to {asserted}", f".include {header}", f".include {netlist}",
+        FIXTURE.format(ref=ref, div=div, hold="{vdd}"), f"vfix vcp 0 {SWEEP[0]}",
+        ".control", "tran 2p 2n 0 2p", "set filetype=ascii", f"write {data} all", ".endc", ".end", ""])
+
+
+def last_point_nodeset(path):
+    """A .nodeset line for every node voltage at the end of an ASCII raw file."""
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    head, _, values = text.partition("\nValues:\n")
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t(\w+)$", head)
+    numbers = re.findall(r"\S+", values)
+    width = len(names) + 1
+    if not names or len(numbers) < width or len(numbers) % width:
+        raise BenchError(f"{path} is not a whole ASCII raw file")
+    last = numbers[-width:]
+    lines = []
+    for (name, kind), value in zip(names[1:], last[2:]):
+        if kind == "voltage" and "#" not in name:
+            node = re.sub(r"^v\((.*)\)$", r"\1", name)
+            lines.append(f".nodeset v({node})={float(value)}")
+    return "\n".join(lines)
+
+
+def solution_nodeset(path):
+    """A .nodeset line for every node of an operating point printed by 'print all'."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*(?:v\()?([\w.#%\[\]]+?)\)?\s*=\s*(\S+)", line)
+        if match and "#" not in match[1] and not match[1].startswith(("i(", "@")):
+            lines.append(f".nodeset v({match[1]})={match[2]}")
+    if not lines:
+        raise BenchError(f"{path} holds no operating point")
+    return "\n".join(lines)
+
+
+def hold_deck(header, netlist, data):
+    start, stop = HOLD_SETTLE, HOLD_SETTLE + HOLD_WINDOW
+    return "\n".join([
+        "* pump bench: control voltage held at vmid while the PFD is clocked",
+        f".include {header}", f".include {netlist}",
+        FIXTURE.format(ref="pulse(0 {vdd} 1n 20p 20p 1.98n 4n)", div="pulse(0 {vdd} 1.3n 20p 20p 0.98n 2n)", hold="0"),
+        ".ic v(xfilter.vc1)=0",
+        ".control",
+        f"tran 2p {stop * 1e9:g}n 0 2p",
+        "set wr_singlescale",
+        f"wrdata {data} v(vcp) v(vmid)",
+        ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(folder, name, text):
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    trouble = [line for line in (done.stdout + done.stderr).splitlines()
+               if re.search(r"^\s*Error|could not be simulated|aborted|Timestep too small", line)]
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+
+
+def sweep(folder, name, header, netlist, vdd, asserted, nodeset, nodes=None):
+    data = f"{name}.txt"
+    simulate(folder, name, dc_deck(header, netlist, vdd, asserted, nodeset, data, nodes))
+    rows = read_columns(folder / data, 4)
+    check_state(rows, vdd, asserted)
+    covers_window(rows)
+    return rows
+
+
+def main():
+    try:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd, vtsigma = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTSIGMA"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"pump.py: runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _VDD and _VTSIGMA ({error})")
+    try:
+        # nominal sweeps
+        nominal = {}
+        for asserted in ("up", "dn"):
+            simulate(folder, f"latch_{asserted}", latch_deck(header, netlist, asserted, f"latch_{asserted}.raw"))
+            nominal[asserted] = sweep(folder, f"nominal_{asserted}", header, netlist, vdd, asserted,
+                                      last_point_nodeset(folder / f"latch_{asserted}.raw"), nodes=f"nominal_{asserted}.op")
+        starts = {asserted: solution_nodeset(folder / f"nominal_{asserted}.op") for asserted in ("up", "dn")}
+
+        # mismatch seeds
+        text, worst = netlist.read_text(), 0.0
+        for seed in SEEDS:
+            copy = folder / f"cells_seed{seed}.spice"
+            copy.write_text(seeded_netlist(text, "fujor_pump", seed, vtsigma))
+            runs = {asserted: sweep(folder, f"seed{seed}_{asserted}", header, copy, vdd, asserted, starts[asserted])
+                    for asserted in ("up", "dn")}
+            worst = max(worst, mismatch_pct(runs["up"], runs["dn"]))
+
+        # hold
+        simulate(folder, "hold", hold_deck(header, netlist, "hold.txt"))
+        held = hold_error_mv(read_columns(folder / "hold.txt", 3), HOLD_SETTLE, HOLD_SETTLE + HOLD_WINDOW)
+    except BenchError as error:
+        sys.exit(f"pump.py: {error}")
+
+    middle = min(range(len(nominal["up"])), key=lambda index: abs(nominal["up"][index][0] - 0.325))
+    print(f"mismatch_pct = {mismatch_pct(nominal['up'], nominal['dn']):.4f}")
+    print(f"mismatch_seeds_pct = {worst:.4f}")
+    print(f"hold_error_mv = {held:.4f}")
+    print(f"icp_ua = {(nominal['up'][middle][1] - nominal['dn'][middle][1]) / 2 * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()
