@@ -11,7 +11,7 @@ SYMBOLS    := $(wildcard xschem/devices/*.sym)
 
 export FUJOR_XSCHEM := $(CURDIR)/xschem/devices
 
-.PHONY: all netlists signoff test clean
+.PHONY: all netlists signoff test clean staged-loop
 
 all: netlists
 
@@ -36,6 +36,13 @@ signoff: netlists
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Staged loop runs (recorded, not sign-off figures)
+# ----------------------------------------------------------------------------
+
+staged-loop: netlists cosim
+	$(PYTHON) tools/staged_loop.py --record doc/runs/staged_loop.md
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,57 @@
+FUJOR whole loop on transistors at L = 14, K = 128, dithered
+* ----------------------------------------------------------------------------
+* loop.sp    whole transistor loop from a phase error at the lock point
+* ----------------------------------------------------------------------------
+* The loop starts at the preset band code and control voltage of 3.625 GHz,
+* with the first reference edge placed about 100 ps ahead of the first
+* divider edge, and runs until that error has settled and held.
+
+.include ../spice/fujor_pll.sp
+.include cosim/modulator.sp
+
+* ----------------------------------------------------------------------------
+* Lock point and run
+* ----------------------------------------------------------------------------
+
+.param vlock    = 0.33
+.param tfirst   = 1.6n
+.param tstop    = 320n
+
+vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference through a source resistance and a kit inverter
+* ----------------------------------------------------------------------------
+
+vreference refsource 0 pulse({vdd} 0 {tfirst} 20p 20p {2n-20p} 4n)
+rreference refsource refin 100
+xreference 0 vdd refin ref INVx2_ASAP7_75t_R
+
+* ----------------------------------------------------------------------------
+* Loop and modulator
+* ----------------------------------------------------------------------------
+* The preset band code (01100), enable and hold are tied to the rails, as the
+* sequencer would hold them once the loop is released.
+
+vreset resetsource 0 pwl(0 0 0.5n 0 0.52n {vdd})
+rreset resetsource rstn 100
+
+xpll ref 0 vdd 0 0 vdd vdd 0 p0 p1 p2 p3 p4 div clk_out vcp vctrl vdd 0 fujor_pll
+cout clk_out 0 50f
+cdivwire div 0 {0.5f*wirescale}
+xmodulator div rstn p0 p1 p2 p3 p4 vdd 0 modulator
+
+.ic v(vcp)={vlock} v(vctrl)={vlock} v(xpll.xfilter.vc1)={vlock}
+
+.tran 4p {tstop} uic
+
+.meas tran vctrl_end avg v(vctrl) from={tstop-160n} to={tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl)
+rusage totcputime
+.endc
+.end
