@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# tuning.py    ring tuning figures from a ring bench run
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+WINDOW     = (0.2, 0.45)
+MIDDLE     = 0.325
+TARGET_GHZ = 3.625
+POWER_GHZ  = 4.0
+BITS       = 5
+
+# vctrl through R3 and the mirror gate settle within 0.1 ns of a step
+SETTLE     = 0.25e-9
+
+
+class TuningError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform table
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of ngspice wrdata output: time, ck, ring supply current, vset, band0..band4."""
+    path = Path(path)
+    if not path.is_file():
+        raise TuningError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TuningError(f"{path} is not a wrdata table: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 16 or not np.all(np.isfinite(data)):
+        raise TuningError(f"{path} holds {data.shape[1]} columns, {data.shape[0]} rows, or a value that is not finite")
+    # wrdata repeats the time axis before every vector
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7::2]
+
+
+# ----------------------------------------------------------------------------
+# Plateaus
+# ----------------------------------------------------------------------------
+
+def rising_crossings(time, signal, threshold):
+    below = signal[:-1] < threshold
+    above = signal[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def plateaus(time, clock, current, setting, bands, vdd):
+    """(code, vctrl, GHz, uW) for every stretch of constant code and control setting."""
+    code = np.zeros(len(time), dtype=int)
+    for bit in range(BITS):
+        code |= (bands[:, bit] > vdd / 2).astype(int) << bit
+    level = np.round(setting, 4)
+    edges = np.nonzero((np.diff(code) != 0) | (np.diff(level) != 0))[0] + 1
+    starts = np.concatenate(([0], edges))
+    ends = np.concatenate((edges, [len(time)]))
+    found = []
+    for start, end in zip(starts, ends):
+        if not WINDOW[0] - 1e-6 <= level[start] <= WINDOW[1] + 1e-6:
+            continue
+        span = slice(start, end)
+        inside = time[span] >= time[start] + SETTLE
+        if np.count_nonzero(inside) < 3:
+            continue
+        seen, wave, drawn = time[span][inside], clock[span][inside], current[span][inside]
+        crossings = rising_crossings(seen, wave, vdd / 2)
+        if len(crossings) < 2:
+            raise TuningError(f"code {code[start]} at {level[start]:g} V has {len(crossings)} rising edges after settling")
+        period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+        cycles = (seen > crossings[0]) & (seen < crossings[-1])
+        grid = np.concatenate(([crossings[0]], seen[cycles], [crossings[-1]]))
+        charge = np.trapezoid(np.interp(grid, seen, drawn), grid)
+        power = -charge / (crossings[-1] - crossings[0]) * vdd
+        found.append((int(code[start]), float(level[start]), 1e-9 / period, power * 1e6))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def curves(points):
+    """{code: (vctrl array, GHz array)} sorted by vctrl; every code needs both window ends."""
+    table = {}
+    for code, vctrl, ghz, _ in points:
+        table.setdefault(code, {})[vctrl] = ghz
+    missing = [code for code in range(2 ** BITS) if code not in table]
+    if missing:
+        raise TuningError(f"no plateau for codes {missing}")
+    result = {}
+    for code, row in table.items():
+        levels = sorted(row)
+        if not math.isclose(levels[0], WINDOW[0]) or not math.isclose(levels[-1], WINDOW[1]) or len(levels) < 3:
+            raise TuningError(f"code {code} lacks a window end or the middle")
+        result[code] = (np.array(levels), np.array([row[level] for level in levels]))
+    return result
+
+
+def overlap_pct(tuning):
+    """Least overlap of adjacent codes, as a share of the wider span. Disjoint bands give a negative share."""
+    worst = math.inf
+    for code in range(2 ** BITS - 1):
+        low_a, high_a = tuning[code][1].min(), tuning[code][1].max()
+        low_b, high_b = tuning[code + 1][1].min(), tuning[code + 1][1].max()
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        worst = min(worst, 100 * shared / max(high_a - low_a, high_b - low_b))
+    return worst
+
+
+def gain_mhz_per_v(tuning, target=TARGET_GHZ):
+    """Slope at the target in the code that reaches it nearest the window middle."""
+    best = None
+    for code, (levels, ghz) in tuning.items():
+        for index in range(len(levels) - 1):
+            low, high = ghz[index], ghz[index + 1]
+            if min(low, high) <= target <= max(low, high) and high != low:
+                slope = (high - low) / (levels[index + 1] - levels[index])
+                where = levels[index] + (target - low) / slope
+                if best is None or abs(where - MIDDLE) < abs(best[0] - MIDDLE):
+                    best = (where, slope)
+    if best is None:
+        raise TuningError(f"no code reaches {target} GHz inside the window")
+    return best[1] * 1e3
+
+
+def power_uw(points, target=POWER_GHZ):
+    nearest = min(points, key=lambda point: abs(point[2] - target))
+    return nearest[3]
+
+
+def figures(points):
+    tuning = curves(points)
+    every = [ghz for _, ghz in tuning.values()]
+    return {
+        "f_low_ghz": min(ghz.min() for ghz in every),
+        "f_high_ghz": max(ghz.max() for ghz in every),
+        "overlap_pct": overlap_pct(tuning),
+        "kvco_mhz_per_v": gain_mhz_per_v(tuning),
+        "power_uw": power_uw(points),
+    }
+
+
+def run_points(folder, vdd):
+    return plateaus(*read_table(Path(folder) / "ring.dat"), vdd)
+
+
+def main():
+    try:
+        folder, vdd = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("tuning.py: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        values = figures(run_points(folder, vdd))
+    except TuningError as error:
+        sys.exit(f"tuning.py: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
