@@ -31,11 +31,16 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(SYMBOLS) xschem/xschemrc tools/netlist.
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# The table is printed whatever the verdict, and the verdict is kept.
+
 signoff: netlists
-	signoff run signoff/fujor.toml
+	signoff run signoff/fujor.toml; status=$$?; \
+	cat $(BUILD)/signoff/fujor/spec/table.md 2>/dev/null || echo "no table: signoff left none"; \
+	exit $$status
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/fujor.toml
 
 # ----------------------------------------------------------------------------
 # Staged loop runs (recorded, not sign-off figures)

@@ -30,16 +30,17 @@ xreference 0 vdd refin ref INVx2_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * Loop and modulator
 * ----------------------------------------------------------------------------
-* The preset band code (01100), enable and hold are tied to the rails, as the
-* sequencer would hold them once the loop is released.
+* The preset band code 01001 (3.62 GHz at 0.325 V in the ring bench at tt),
+* enable and hold are tied to the rails, as the sequencer holds them once the
+* loop is released.
 
 vreset resetsource 0 pwl(0 0 0.5n 0 0.52n {vdd})
 rreset resetsource rstn 100
 
-xpll ref 0 vdd 0 0 vdd vdd 0 p0 p1 p2 p3 p4 div clk_out vcp vctrl vdd 0 fujor_pll
+xpll ref 0 vdd vdd 0 0 vdd 0 p0 p1 p2 p3 p4 div mclk clk_out vcp vctrl vdd 0 fujor_pll
 cout clk_out 0 50f
 cdivwire div 0 {0.5f*wirescale}
-xmodulator div rstn p0 p1 p2 p3 p4 vdd 0 modulator
+xmodulator mclk rstn p0 p1 p2 p3 p4 vdd 0 modulator
 
 .ic v(vcp)={vlock} v(vctrl)={vlock} v(xpll.xfilter.vc1)={vlock}
 

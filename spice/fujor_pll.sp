@@ -1,13 +1,14 @@
 * ----------------------------------------------------------------------------
 * fujor_pll.sp    FUJOR analog top, leaf blocks joined
 * ----------------------------------------------------------------------------
-* The logic sits outside: it drives hold, en, band and the modulus p, and is
-* clocked by div.
+* The logic sits outside. It drives hold, en, band and the modulus p, and the
+* modulator is clocked by mclk, whose rising edge opens the divider's window
+* for a new modulus word.
 
 .include fujor_divider.sp
 
 .subckt fujor_pll ref hold en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
-+ div clk_out vcp vctrl vdd vss
++ div mclk clk_out vcp vctrl vdd vss
 
 * bias
 xbias    en ibias_cp ibias_ring vmid vdd vss                      fujor_bias
@@ -21,7 +22,7 @@ xfilter  vcp vctrl vss                                            fujor_filter
 xring    vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd vss fujor_ring
 
 * divider and output
-xdivider ck p0 p1 p2 p3 p4 div vdd vss                            fujor_divider
+xdivider ck p0 p1 p2 p3 p4 div mclk vdd vss                       fujor_divider
 xoutbuf  ck clk_out vdd vss                                       fujor_outbuf
 
 .ends fujor_pll

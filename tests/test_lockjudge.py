@@ -33,9 +33,11 @@ def trapezoid(time, rises, falls):
     return np.interp(time, moments, levels)
 
 
-def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, drop=None, extra_ck=None):
+def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, drop=None, extra_ck=None, sequence=None):
     """Reference at 250 MHz, a divider edge lag_ps after each reference edge,
-    and modulus oscillator cycles in each divider cycle."""
+    and modulus oscillator cycles in each divider cycle. A sequence gives the
+    modulus of each divider cycle instead; its word is set 0.8 ns before the
+    edge that begins the cycle, as the logic clock does."""
     time = np.arange(0, cycles * TREF, STEP)
     ref_rise = np.arange(1, cycles) * TREF
     div_rise = ref_rise + lag_ps * 1e-12
@@ -45,7 +47,7 @@ def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, dro
     # oscillator edges between divider edges
     ck_rise = []
     for index in range(len(div_rise) - 1):
-        count = modulus + (1 if extra_ck == index else 0)
+        count = (sequence[index] if sequence else modulus) + (1 if extra_ck == index else 0)
         ck_rise += list(np.linspace(div_rise[index], div_rise[index + 1], count + 1)[1:] - 20e-12)
     ck_rise = np.array(ck_rise)
     period = np.diff(ck_rise).min()
@@ -62,12 +64,19 @@ def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, dro
         "dn": np.zeros_like(time),
     }
     for bit in range(5):
-        waves[f"p{bit}"] = np.full_like(time, VDD if modulus >> bit & 1 else 0.0)
+        if sequence:
+            words = [(0.0, sequence[0])] + [(edge - 0.8e-9, word) for edge, word in zip(div_rise[1:], sequence[1:])]
+            rises = [start for start, word in words if word >> bit & 1]
+            ends = [start for start, word in words[1:]] + [time[-1]]
+            falls = [end for (start, word), end in zip(words, ends) if word >> bit & 1]
+            waves[f"p{bit}"] = trapezoid(time, rises, falls)
+        else:
+            waves[f"p{bit}"] = np.full_like(time, VDD if modulus >> bit & 1 else 0.0)
     return waves
 
 
 def run(waves, **options):
-    settings = dict(vdd=VDD, window=40, pulse_limit=1e-9, settle_cycles=2, sample_delay=2e-9, lag=1) | options
+    settings = dict(vdd=VDD, window=40, pulse_limit=1e-9, settle_cycles=2, sample_delay=50e-12, lag=0) | options
     return lockjudge.judge(waves, **settings)
 
 
@@ -121,6 +130,13 @@ def test_wrong_modulus_bits_are_count_errors():
     waves = loop_run(modulus=14)
     waves["p0"] = np.full_like(waves["time"], VDD)
     assert run(waves)["count_errors"] == run(waves)["divider_cycles"]
+
+
+def test_changing_modulus_is_read_for_its_own_cycle():
+    sequence = [14, 15, 13, 16, 14, 12, 17] * 9
+    assert run(loop_run(sequence=sequence))["count_errors"] == 0
+    late = run(loop_run(sequence=sequence), lag=1)
+    assert late["count_errors"] > late["divider_cycles"] // 2
 
 
 def test_missing_divider_edge_is_a_slip():

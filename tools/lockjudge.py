@@ -151,8 +151,8 @@ def main(argv=None):
     parser.add_argument("--window", type=int, default=40, help="reference cycles judged at the end")
     parser.add_argument("--pulse-limit", type=float, default=1.0e-9, help="widest PFD pulse allowed, s")
     parser.add_argument("--settle-cycles", type=int, default=2, help="reference cycles skipped at the start")
-    parser.add_argument("--sample-delay", type=float, default=2.0e-9, help="modulus sampled this long after a divider edge, s")
-    parser.add_argument("--lag", type=int, default=1, help="divider cycles from that sample to the cycle it sets")
+    parser.add_argument("--sample-delay", type=float, default=50e-12, help="modulus sampled this long after a divider edge, s")
+    parser.add_argument("--lag", type=int, default=0, help="divider cycles from that sample to the cycle it sets")
     options = parser.parse_args(argv)
     try:
         figures = judge(read_waveforms(options.data), options.vdd, options.window, options.pulse_limit,

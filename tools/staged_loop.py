@@ -75,7 +75,7 @@ def deck(stage, folder, options):
 def run_stage(stage, options):
     folder = ROOT / "build" / "staged" / f"stage{stage}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {PDK / 'models/osdi/bsimcmg.osdi'}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset norefvalue\nosdi {PDK / 'models/osdi/bsimcmg.osdi'}\n")
     (folder / "loop.sp").write_text(deck(stage, folder, options))
     start = time.process_time()
     with open(folder / "run.log", "w") as log:

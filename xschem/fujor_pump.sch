@@ -180,22 +180,22 @@ C {lab_pin.sym} 1680 1040 0 1 {name=l98 sig_type=std_logic lab=od}
 C {lab_pin.sym} 1720 1010 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1040 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {8 fins: load} 1740 1050 0 0 0.2 0.2 {}
-C {pfet.sym} 2040 1040 0 0 {name=N22 model=pmos_rvt l=20n nfin=96}
+C {pfet.sym} 2040 1040 0 0 {name=N22 model=pmos_rvt l=20n nfin=320}
 C {lab_pin.sym} 2060 1070 0 0 {name=l101 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 2020 1040 0 1 {name=l102 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 2060 1010 0 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2060 1040 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {96 fins: 60 uA at balance} 2080 1050 0 0 0.2 0.2 {}
-C {res.sym} 2380 1040 0 0 {name=R8 value="\{1.17k*rscale\}"}
+T {320 fins: sources up to 250 uA in hold} 2080 1050 0 0 0.2 0.2 {}
+C {res.sym} 2380 1040 0 0 {name=R8 value="\{0.78k*rscale\}"}
 C {lab_pin.sym} 2380 1010 0 1 {name=l105 sig_type=std_logic lab=sob}
 C {lab_pin.sym} 2380 1070 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {two thirds of R4} 2420 1050 0 0 0.2 0.2 {}
-C {nfet.sym} 2720 1040 0 0 {name=N23 model=nmos_lvt l=20n nfin=1800}
+T {R4 scaled by 1200/2700} 2420 1050 0 0 0.2 0.2 {}
+C {nfet.sym} 2720 1040 0 0 {name=N23 model=nmos_lvt l=20n nfin=2700}
 C {lab_pin.sym} 2740 1010 0 0 {name=l107 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 2700 1040 0 1 {name=l108 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2740 1070 0 0 {name=l109 sig_type=std_logic lab=sob}
 C {lab_pin.sym} 2740 1040 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {1800 fins: sinks 1.5 Icp} 2760 1050 0 0 0.2 0.2 {}
+T {2700 fins: sinks 2.25 Icp} 2760 1050 0 0 0.2 0.2 {}
 C {capa.sym} 3060 1040 0 0 {name=C2 value="\{50f*cscale\}"}
 C {lab_pin.sym} 3060 1010 0 1 {name=l111 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 3060 1070 0 1 {name=l112 sig_type=std_logic lab=idle}
@@ -213,12 +213,12 @@ C {lab_pin.sym} 320 1300 0 1 {name=l118 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 360 1330 0 0 {name=l119 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 360 1300 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {2 fins: buffer follows vmid} 380 1310 0 0 0.2 0.2 {}
-C {nfet.sym} 680 1300 0 0 {name=N26 model=nmos_slvt l=20n nfin=400}
+C {nfet.sym} 680 1300 0 0 {name=N26 model=nmos_slvt l=20n nfin=2400}
 C {lab_pin.sym} 700 1270 0 0 {name=l121 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 660 1300 0 1 {name=l122 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 700 1330 0 0 {name=l123 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 700 1300 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {400 fins: 1 mV at 60 uA} 720 1310 0 0 0.2 0.2 {}
+T {2400 fins: under 1 mV at 150 uA} 720 1310 0 0 0.2 0.2 {}
 C {pfet.sym} 1020 1300 0 0 {name=N27 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1040 1330 0 0 {name=l125 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 1000 1300 0 1 {name=l126 sig_type=std_logic lab=hold}

@@ -10,4 +10,4 @@ The buffer's output sink was an 80-fin RVT device on vbn without degeneration. A
 
 ## 3. Fix
 
-N23 is now an LVT device of 1800 fins with its own degeneration (R8), a scaled copy of N4 that sinks about 1.5 Icp. N22 was widened to 96 fins so that it carries that current at balance.
+N23 is now an LVT device of 1800 fins with its own degeneration (R8), a scaled copy of N4 that sinks about 1.5 Icp. N22 was widened to 96 fins so that it carries that current at balance. Both were widened again for the hold load, as described in the note on the hold buffer load.
