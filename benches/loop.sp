@@ -42,7 +42,19 @@ cout clk_out 0 50f
 cdivwire div 0 {0.5f*wirescale}
 xmodulator mclk rstn p0 p1 p2 p3 p4 vdd 0 modulator
 
+* Filter at the lock point. The bias nodes start at their operating point at
+* tt (a DC run of bias, pump and ring at vcp = 0.33 V), because from 0 V the
+* pump's sink bias takes about 100 ns to settle.
 .ic v(vcp)={vlock} v(vctrl)={vlock} v(xpll.xfilter.vc1)={vlock}
+.ic v(xpll.vmid)=0.332 v(xpll.ibias_cp)=0.412 v(xpll.ibias_ring)=0.406
++ v(xpll.xbias.ngate)=0.346 v(xpll.xbias.pgate)=0.450 v(xpll.xbias.tail)=0.076
++ v(xpll.xbias.kick)=0.015
++ v(xpll.xpump.vbn)=0.232 v(xpll.xpump.md)=0.223 v(xpll.xpump.tm)=0.452
++ v(xpll.xpump.idle)=0.331 v(xpll.xpump.ob)=0.425 v(xpll.xpump.od)=0.394
++ v(xpll.xpump.tb)=0.200 v(xpll.xpump.sp)=0.369 v(xpll.xpump.sn)=0.310
++ v(xpll.xpump.rep)=0.330 v(xpll.xpump.rp)=0.369 v(xpll.xpump.rn)=0.309
++ v(xpll.xring.diode)=0.676 v(xpll.xring.control)=0.188
++ v(xpll.xring.source1)=0.667 v(xpll.xring.series1)=0.685
 
 .tran 4p {tstop} uic
 
@@ -52,7 +64,7 @@ xmodulator mclk rstn p0 p1 p2 p3 p4 vdd 0 modulator
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl)
+wrdata loop.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl) v(mclk)
 rusage totcputime
 .endc
 .end

@@ -1,0 +1,405 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# divider.py    divider top rate, margin, power and modulus sequence
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# modulus sequence, power and top rate
+SEQUENCE       = (16, 15, 16, 14, 14, 16, 13, 13, 13, 16, 12, 12, 12, 12, 17, 11, 18, 9, 20)
+SEQUENCE_LEAD  = 16
+SEQUENCE_GHZ   = 3.6
+POWER_GHZ      = 4.0
+POWER_MODULUS  = 16
+TOP_WORDS      = (8, 31, 8)
+TOP_STEP       = 1.02
+TOP_FIRST_STEP = 1.25
+TOP_TRIALS     = 12
+
+# timing, in seconds
+RING_SETTLE    = 3e-9
+RING_WINDOW    = 3e-9
+RELEASE        = 0.5e-9
+EARLIEST_DELAY = 1e-12
+PATH_DELAY     = 26e-12
+
+# p may change for this many input periods after mclk rises
+WINDOW_PERIODS = 2
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Columns of a wrdata file written with wr_singlescale, each row holding count numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.size == 0:
+        raise BenchError(f"{path} holds no data")
+    if data.shape[1] != count or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected {count} finite numbers a row")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return [data[:, index] for index in range(count)]
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in one direction, interpolated."""
+    above = wave > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cycle_lengths(clock_edges, out_edges):
+    """Input rising edges in each divider cycle, from one rising edge of out to the next."""
+    clock_edges = np.asarray(clock_edges)
+    return [int(np.count_nonzero((clock_edges > start) & (clock_edges <= stop)))
+            for start, stop in zip(out_edges[:-1], out_edges[1:])]
+
+
+def expected_lengths(out_edges, mclk_edges, words, release):
+    """The word in force for each cycle that begins at an edge of out.
+
+    words[0] holds from reset, and every rising edge of mclk after release
+    loads the next word, which sets the cycle that begins at the next rising
+    edge of out. Cycles that begin before the first load are None."""
+    loads = np.asarray([edge for edge in mclk_edges if edge > release])
+    expected = []
+    for start in out_edges[:-1]:
+        count = int(np.count_nonzero(loads < start))
+        expected.append(words[min(count, len(words) - 1)] if count else None)
+    return expected
+
+
+def sequence_errors(clock_edges, out_edges, mclk_edges, words, release):
+    """Cycles of the wrong length, counting every word after the first that
+    never got its own cycle."""
+    lengths = cycle_lengths(clock_edges, out_edges)
+    expected = expected_lengths(out_edges, mclk_edges, words, release)
+    checked = [(length, want) for length, want in zip(lengths, expected) if want is not None]
+    wrong = sum(1 for length, want in checked if length != want)
+    return wrong + max(0, len(words) - 1 - len(checked))
+
+
+def frequency_ghz(time, wave, level, start, stop):
+    """Mean frequency of the rising edges between start and stop, checked for
+    drift between the two halves of the window."""
+    edges = crossings(time, wave, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 9:
+        raise BenchError(f"only {len(edges)} rising edges between {start:.3g} and {stop:.3g} s")
+    half = len(edges) // 2
+    first = (half - 1) / (edges[half - 1] - edges[0])
+    second = (len(edges) - half - 1) / (edges[-1] - edges[half])
+    if abs(first - second) > 0.005 * second:
+        raise BenchError(f"frequency still moving ({first / 1e9:.4f} and {second / 1e9:.4f} GHz)")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
+
+
+def power_uw(time, current, out_edges, cycles, vdd):
+    """Mean power from a supply over the last whole divider cycles.
+
+    current is the branch current of the supply source, negative when it
+    delivers power."""
+    if len(out_edges) < cycles + 1:
+        raise BenchError(f"{len(out_edges) - 1} whole divider cycles, {cycles} needed")
+    start, stop = out_edges[-cycles - 1], out_edges[-1]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError("the power window holds too few points")
+    charge = np.trapezoid(current[inside], time[inside])
+    power = -charge / (time[inside][-1] - time[inside][0]) * vdd * 1e6
+    if power <= 0:
+        raise BenchError(f"the supply takes power in ({power:.3g} uW)")
+    return power
+
+
+def margin_pct(top_ghz, ring_ghz):
+    if top_ghz <= 0 or ring_ghz <= 0:
+        raise BenchError(f"frequencies must be positive ({top_ghz}, {ring_ghz})")
+    return (top_ghz / ring_ghz - 1) * 100
+
+
+def program_edges(time, waves, mclk_edges, out_edges, level, release):
+    """Timing of the p bits against the contract, in seconds: the earliest and
+    latest edge of any bit after the mclk rising edge before it, and the least
+    time from an edge to the next rising edge of out."""
+    loads = np.asarray([edge for edge in mclk_edges if edge > release])
+    out_edges = np.asarray(out_edges)
+    delays, slacks = [], []
+    for wave in waves:
+        for rising in (True, False):
+            for edge in crossings(time, wave, level, rising):
+                before, after = loads[loads < edge], out_edges[out_edges > edge]
+                if len(before) and len(after):
+                    delays.append(edge - before[-1])
+                    slacks.append(after[0] - edge)
+    if not delays:
+        raise BenchError("no p bit changed between a load and a rising edge of out")
+    return min(delays), max(delays), min(slacks)
+
+
+def mclk_lead(mclk_edges, out_edges, release):
+    """Least time from a rising edge of mclk to the next rising edge of out."""
+    loads = np.asarray([edge for edge in mclk_edges if edge > release])
+    leads = [start - loads[loads < start][-1] for start in out_edges if np.any(loads < start)]
+    if not leads:
+        raise BenchError("no rising edge of out follows a rising edge of mclk")
+    return min(leads)
+
+
+# ----------------------------------------------------------------------------
+# Top rate search
+# ----------------------------------------------------------------------------
+
+def top_rate(passes, start, step=TOP_STEP, first_step=TOP_FIRST_STEP, trials=TOP_TRIALS):
+    """Highest passing frequency, to within a ratio of step.
+
+    passes(frequency) runs one trial. The search widens from start by
+    first_step until it has a passing and a failing frequency, then halves the
+    ratio between them in a geometric sense."""
+    results = {}
+
+    def run(frequency):
+        if len(results) >= trials:
+            raise BenchError(f"no top rate within {trials} trials")
+        results[frequency] = bool(passes(frequency))
+        return results[frequency]
+
+    low = high = None
+    frequency = start
+    while low is None or high is None:
+        if run(frequency):
+            low = frequency
+            frequency = frequency * first_step
+        else:
+            high = frequency
+            frequency = frequency / first_step
+    while high / low > step:
+        middle = math.sqrt(low * high)
+        if run(middle):
+            low = middle
+        else:
+            high = middle
+    return low, results
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+# The p path starts at a d_state machine stepped by mclk, and each bit passes
+# a kit inverter and a kit buffer. The inverter is there because
+# BUFx2_ASAP7_75t_R held at exactly 0 V by a bridge slows the transient about
+# tenfold.
+
+CLOCK = """\
+vclock clock_source 0 {source}
+rclock clock_source clock_in 200
+xclock_a 0 vdd clock_in clock_mid INVx2_ASAP7_75t_R
+xclock_b 0 vdd clock_mid ck INVx2_ASAP7_75t_R
+"""
+
+DIVIDER = """\
+vdivider vdd_divider 0 {vdd}
+xdivider ck p0 p1 p2 p3 p4 out mclk vdd_divider 0 fujor_divider
+xout_load 0 vdd out out_next INVx2_ASAP7_75t_R
+xmclk_load 0 vdd mclk mclk_next BUFx2_ASAP7_75t_R
+cout out 0 {0.5f*wirescale}
+"""
+
+PROGRAM = """\
+vrelease release_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+.model program_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
+.model program_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
+.model program_late d_state(clk_delay={late} reset_delay=1p state_file="{states}" reset_state=0)
+.model program_early d_state(clk_delay={early} reset_delay=1p state_file="{states}" reset_state=0)
+aprogram_in [mclk 0 release_source] [mclk_d zero_d release_d] program_in
+aprogram_late [zero_d] mclk_d release_d [late0 late1 late2 late3 late4] program_late
+aprogram_early [zero_d] mclk_d release_d [early0 early1 early2 early3 early4] program_early
+aprogram_out [~late0 ~late1 ~late2 ~late3 ~early4] [pb0 pb1 pb2 pb3 pb4] program_out
+"""
+
+BIT = """\
+xinvert{bit} 0 vdd pb{bit} pd{bit} INVx2_ASAP7_75t_R
+xbuffer{bit} 0 vdd pd{bit} p{bit} BUFx2_ASAP7_75t_R
+"""
+
+TIE = "xtie{bit} 0 vdd_divider p{bit} {cell}\n"
+
+
+def pulse_clock(ghz):
+    period = 1 / (ghz * 1e9)
+    return f"pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
+
+
+def state_table(words):
+    """d_state table: state k drives words[k] on p0 to p4 and steps on each clock."""
+    lines = ["* one state a word, stepped by mclk"]
+    for index, word in enumerate(words):
+        bits = " ".join(f"{(word >> bit) & 1}s" for bit in range(5))
+        following = min(index + 1, len(words) - 1)
+        lines += [f"{index} {bits} 0 -> {following}", f"{index} {bits} 1 -> {following}"]
+    return "\n".join(lines) + "\n"
+
+
+def dynamic_deck(includes, folder, name, ghz, words, late, early, stop):
+    (folder / f"{name}.states").write_text(state_table(words))
+    bits = "".join(BIT.format(bit=bit) for bit in range(5))
+    program = PROGRAM.format(release=f"{RELEASE:.4g}", release_end=f"{RELEASE + 10e-12:.4g}",
+                             late=f"{late:.4g}", early=f"{early:.4g}", states=f"{name}.states")
+    return "\n".join([
+        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
+        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, program, bits, ".control",
+        f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        f"wrdata {name}.txt v(ck) v(out) v(mclk) v(p0) v(p1) v(p2) v(p3) v(p4)", ".endc", ".end", ""])
+
+
+def power_deck(includes, name, ghz, modulus, stop):
+    """Static modulus from tie cells on the divider supply, which also feeds
+    cell 3 through p4."""
+    ties = "".join(TIE.format(bit=bit, cell="TIEHIx1_ASAP7_75t_R" if (modulus >> bit) & 1 else "TIELOx1_ASAP7_75t_R")
+                   for bit in range(5))
+    return "\n".join([
+        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
+        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, ties, ".control",
+        f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        f"wrdata {name}.txt v(ck) v(out) i(vdivider)", ".endc", ".end", ""])
+
+
+def ring_deck(includes, name, stop):
+    """fujor_ring at band 0 with vctrl at vdd, loaded as in fujor_pll."""
+    ties = "".join(f"xband{bit} 0 vdd band{bit} TIELOx1_ASAP7_75t_R\n" for bit in range(5))
+    return "\n".join([
+        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
+        "venable enable_source 0 pwl(0 0 0.1n 0 0.12n {vdd})",
+        "renable enable_source en 1k",
+        "xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias",
+        "rpump vdd ibias_cp 20k",
+        "rcontrol vdd vctrl 16k",
+        ties,
+        "xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring",
+        "xdivider ck vdd vdd vdd vdd vdd out mclk vdd 0 fujor_divider",
+        "xbuffer ck clk_out vdd 0 fujor_outbuf",
+        "cclk_out clk_out 0 50f",
+        ".control", f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        f"wrdata {name}.txt v(ck)", ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(folder, name, text):
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    trouble = [line for line in output.splitlines()
+               if re.search(r"^\s*Error|could not be simulated|aborted|Timestep too small", line)]
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def run_words(folder, includes, vdd, name, ghz, words, late, early):
+    """One dynamic run, long enough for every word after two lead-in cycles."""
+    period = 1 / (ghz * 1e9)
+    stop = float(f"{RELEASE + (2 * words[0] + sum(words[1:]) + 4) * period:.5g}")
+    seconds = simulate(folder, name, dynamic_deck(includes, folder, name, ghz, words, late, early, stop))
+    columns = read_columns(folder / f"{name}.txt", 9)
+    time, clock, out, mclk = columns[:4]
+    if time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    edges = [crossings(time, wave, vdd / 2) for wave in (clock, out, mclk)]
+    return edges, columns, seconds
+
+
+def main():
+    try:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"divider.py: runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR and _VDD ({error})")
+    chain = Path(__file__).resolve().parents[1] / "spice" / "fujor_divider.sp"
+    includes = f".include {header}\n.include {netlist}\n.include {chain}"
+    cpu = 0.0
+    try:
+        # fastest ring frequency
+        stop = RING_SETTLE + RING_WINDOW
+        cpu += simulate(folder, "ring", ring_deck(includes, "ring", stop))
+        time, ck = read_columns(folder / "ring.txt", 2)
+        ring_ghz = frequency_ghz(time, ck, vdd / 2, RING_SETTLE, stop)
+
+        # top rate, moduli 8 and 31 in turn
+        def passes(ghz):
+            nonlocal cpu
+            name = f"top_{ghz:.4f}".replace(".", "p")
+            (clock, out, mclk), _, seconds = run_words(folder, includes, vdd, name, ghz, TOP_WORDS,
+                                                       EARLIEST_DELAY, EARLIEST_DELAY)
+            cpu += seconds
+            return sequence_errors(clock, out, mclk, TOP_WORDS, RELEASE) == 0
+
+        top_ghz, trials = top_rate(passes, ring_ghz)
+
+        # power at 4.0 GHz, modulus 16
+        period = 1 / (POWER_GHZ * 1e9)
+        stop = (4 * POWER_MODULUS + 4) * period
+        cpu += simulate(folder, "power", power_deck(includes, "power", POWER_GHZ, POWER_MODULUS, stop))
+        time, clock, out, current = read_columns(folder / "power.txt", 4)
+        out_edges = crossings(time, out, vdd / 2)
+        lengths = cycle_lengths(crossings(time, clock, vdd / 2), out_edges)
+        if lengths[-2:] != [POWER_MODULUS] * 2:
+            raise BenchError(f"the power run divides by {lengths}, not {POWER_MODULUS}")
+        power = power_uw(time, current, out_edges, 2, vdd)
+
+        # modulus sequence, p0 to p3 at the late end of the window and p4 at the early end
+        period = 1 / (SEQUENCE_GHZ * 1e9)
+        words = (SEQUENCE_LEAD, *SEQUENCE)
+        late = WINDOW_PERIODS * period - PATH_DELAY
+        (clock, out, mclk), columns, seconds = run_words(folder, includes, vdd, "sequence", SEQUENCE_GHZ,
+                                                         words, late, EARLIEST_DELAY)
+        cpu += seconds
+        errors = sequence_errors(clock, out, mclk, words, RELEASE)
+        earliest, latest, slack = program_edges(columns[0], columns[4:], mclk, out, vdd / 2, RELEASE)
+        lead = mclk_lead(mclk, out, RELEASE)
+    except BenchError as error:
+        sys.exit(f"divider.py: {error}")
+
+    print(f"top_ghz = {top_ghz:.4f}")
+    print(f"ring_ghz = {ring_ghz:.4f}")
+    print(f"margin_pct = {margin_pct(top_ghz, ring_ghz):.3f}")
+    print(f"power_uw = {power:.3f}")
+    print(f"sequence_errors = {errors}")
+    print(f"p_earliest_ps = {earliest * 1e12:.1f}")
+    print(f"p_latest_ps = {latest * 1e12:.1f}")
+    print(f"p_slack_ps = {slack * 1e12:.1f}")
+    print(f"mclk_lead_ps = {lead * 1e12:.1f}")
+    print(f"top_trials = {len(trials)}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

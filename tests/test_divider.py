@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# test_divider.py    divider bench measurements
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
+divider = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(divider)
+
+VDD = 0.7
+STEP = 1e-12
+
+
+def square(period, stop, rise=10e-12, delay=0.0):
+    """A 0 to VDD square wave sampled every STEP, rising at delay + k * period."""
+    time = np.arange(0.0, stop, STEP)
+    phase = np.mod(time - delay, period)
+    wave = np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / rise, 0, 1)
+    return time, VDD * wave
+
+
+def chain(lengths, period=100e-12, lead=2.8):
+    """Edge times of a divider that runs the given cycle lengths: clock edges,
+    out edges and mclk edges lead input periods before each out edge."""
+    starts = period * (10 + np.concatenate([[0], np.cumsum(lengths)]))
+    clock = period * np.arange(1, 10 + sum(lengths) + 5)
+    return clock, starts, starts - lead * period
+
+
+# ----------------------------------------------------------------------------
+# Edges and cycles
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_a_known_wave():
+    time, wave = square(200e-12, 1e-9, delay=50e-12)
+    rises = divider.crossings(time, wave, VDD / 2)
+    falls = divider.crossings(time, wave, VDD / 2, rising=False)
+    assert rises[:3] == pytest.approx([55e-12, 255e-12, 455e-12], abs=0.1e-12)
+    assert falls[:3] == pytest.approx([155e-12, 355e-12, 555e-12], abs=0.1e-12)
+
+
+def test_cycle_lengths_count_input_edges():
+    clock, out, _ = chain([16, 8, 31])
+    assert divider.cycle_lengths(clock, out) == [16, 8, 31]
+
+
+def test_cycle_lengths_see_a_halved_clock():
+    clock, out, _ = chain([16, 16])
+    assert divider.cycle_lengths(clock[::2], out) == [8, 8]
+
+
+# ----------------------------------------------------------------------------
+# Modulus sequence
+# ----------------------------------------------------------------------------
+
+def test_words_follow_mclk_loads():
+    words = (16, 15, 9, 20)
+    clock, out, mclk = chain([16, 15, 9, 20])
+    expected = divider.expected_lengths(out, mclk[1:], words, release=0.0)
+    assert expected == [None, 15, 9, 20]
+    assert divider.sequence_errors(clock, out, mclk[1:], words, release=0.0) == 0
+
+
+def test_a_cycle_of_the_wrong_length_counts():
+    words = (16, 15, 9, 20)
+    clock, out, mclk = chain([16, 15, 10, 20])
+    assert divider.sequence_errors(clock, out, mclk[1:], words, release=0.0) == 1
+
+
+def test_swapped_words_count_twice():
+    words = (16, 9, 15, 20)
+    clock, out, mclk = chain([16, 15, 9, 20])
+    assert divider.sequence_errors(clock, out, mclk[1:], words, release=0.0) == 2
+
+
+def test_loads_before_release_are_ignored():
+    words = (16, 15, 9, 20)
+    clock, out, mclk = chain([16, 15, 9, 20])
+    release = mclk[1] + 1e-12
+    assert divider.expected_lengths(out, mclk, words, release) == [None, None, 15, 9]
+
+
+def test_a_stopped_divider_counts_every_word():
+    words = (16, 15, 9, 20)
+    clock, out, mclk = chain([16])
+    assert divider.sequence_errors(clock, out[:1], mclk[:1], words, release=0.0) == 3
+
+
+def test_mclk_lead_is_the_least():
+    clock, out, mclk = chain([16, 15, 9])
+    mclk[2] -= 30e-12
+    assert divider.mclk_lead(mclk, out, release=0.0) == pytest.approx(280e-12, abs=1e-15)
+    mclk[2] += 60e-12
+    assert divider.mclk_lead(mclk, out, release=0.0) == pytest.approx(250e-12, abs=1e-15)
+
+
+def test_program_edges_take_the_extremes_in_either_order():
+    time = np.arange(0.0, 4e-9, STEP)
+    mclk = np.array([1e-9, 2e-9, 3e-9])
+    out = mclk + 280e-12
+    early = VDD * ((time > 1.03e-9) & (time < 3.2e-9))
+    late = VDD * ((time > 2.15e-9) & (time < 3.03e-9))
+    for waves in ([early, late], [late, early]):
+        first, last, slack = divider.program_edges(time, waves, mclk, out, VDD / 2, release=0.0)
+        assert first == pytest.approx(30e-12, abs=1.5e-12)
+        assert last == pytest.approx(200e-12, abs=1.5e-12)
+        assert slack == pytest.approx(80e-12, abs=1.5e-12)
+
+
+def test_program_edges_without_a_change_fail():
+    time = np.arange(0.0, 1e-9, STEP)
+    with pytest.raises(divider.BenchError):
+        divider.program_edges(time, [np.zeros_like(time)], [0.2e-9], [0.5e-9], VDD / 2, release=0.0)
+
+
+# ----------------------------------------------------------------------------
+# Ring frequency, power and margin
+# ----------------------------------------------------------------------------
+
+def test_frequency_of_a_known_wave():
+    time, wave = square(1 / 6.25e9, 6e-9)
+    assert divider.frequency_ghz(time, wave, VDD / 2, 1e-9, 6e-9) == pytest.approx(6.25, rel=1e-3)
+
+
+def test_frequency_still_moving_fails():
+    time = np.arange(0.0, 6e-9, STEP)
+    phase = 5e9 * time + 0.25e18 * time ** 2
+    wave = VDD * (np.mod(phase, 1.0) < 0.5)
+    with pytest.raises(divider.BenchError):
+        divider.frequency_ghz(time, wave, VDD / 2, 1e-9, 6e-9)
+
+
+def test_frequency_with_too_few_edges_fails():
+    time, wave = square(1e-9, 6e-9)
+    with pytest.raises(divider.BenchError):
+        divider.frequency_ghz(time, wave, VDD / 2, 1e-9, 6e-9)
+
+
+def test_power_of_a_known_current():
+    time = np.arange(0.0, 10e-9, STEP)
+    current = np.where(time > 2e-9, -20e-6, -500e-6)
+    out = np.array([1e-9, 4e-9, 7e-9, 10e-9 - STEP])
+    assert divider.power_uw(time, current, out, 2, VDD) == pytest.approx(14.0, rel=1e-3)
+
+
+def test_power_into_the_supply_fails():
+    time = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(divider.BenchError):
+        divider.power_uw(time, np.full_like(time, 20e-6), [1e-9, 4e-9, 7e-9], 2, VDD)
+
+
+def test_power_with_too_few_cycles_fails():
+    time = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(divider.BenchError):
+        divider.power_uw(time, np.full_like(time, -20e-6), [1e-9, 4e-9], 2, VDD)
+
+
+def test_margin_has_the_right_sign():
+    assert divider.margin_pct(7.5, 6.0) == pytest.approx(25.0)
+    assert divider.margin_pct(6.0, 7.5) == pytest.approx(-20.0)
+
+
+# ----------------------------------------------------------------------------
+# Top rate search
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start", [4.0, 7.0, 9.0, 20.0])
+def test_top_rate_brackets_the_limit(start):
+    top, trials = divider.top_rate(lambda ghz: ghz <= 7.3, start)
+    assert 7.3 / 1.02 <= top <= 7.3
+    assert all(passed == (ghz <= 7.3) for ghz, passed in trials.items())
+
+
+def test_top_rate_gives_up_after_its_trials():
+    with pytest.raises(divider.BenchError):
+        divider.top_rate(lambda ghz: True, 5.0, trials=6)
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def test_garbled_data_fails():
+    with pytest.raises(divider.BenchError):
+        divider.read_columns(CASES / "divider_garbled.txt", 9)
+
+
+def test_short_rows_fail():
+    with pytest.raises(divider.BenchError):
+        divider.read_columns(CASES / "divider_short_row.txt", 4)
+
+
+def test_missing_data_fails(tmp_path):
+    with pytest.raises(divider.BenchError):
+        divider.read_columns(tmp_path / "absent.txt", 4)
+
+
+def test_known_file_reads_back():
+    time, clock, out, current = divider.read_columns(CASES / "divider_power.txt", 4)
+    assert len(time) == 5
+    assert current[2] == pytest.approx(-21e-6)
