@@ -4,7 +4,9 @@ FUJOR whole loop on transistors at L = 14, K = 128, dithered
 * ----------------------------------------------------------------------------
 * The loop starts at the preset band code and control voltage of 3.625 GHz,
 * with the first reference edge placed about 100 ps ahead of the first
-* divider edge, and runs until that error has settled and held.
+* divider edge, and runs until that error has settled and held. tfirst comes
+* from the first divider edge of a 24 ns run at tt (2.94 ns); the lock judge
+* prints the error that the run really started with as initial_error_ps.
 
 .include ../spice/fujor_pll.sp
 .include cosim/modulator.sp
@@ -14,7 +16,7 @@ FUJOR whole loop on transistors at L = 14, K = 128, dithered
 * ----------------------------------------------------------------------------
 
 .param vlock    = 0.33
-.param tfirst   = 1.6n
+.param tfirst   = 2.83n
 .param tstop    = 320n
 
 vdd vdd 0 {vdd}

@@ -96,9 +96,12 @@ named as an open row of the pending list in signoff/pending.
 3. Cases of the second reading
 ==============================
 
+The second reading gave three cases. Each was checked with the shortest run
+that shows it, where the part exists.
+
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 30 24
+   :widths: 4 30 8 34 24
 
    * - No.
      - Case
@@ -110,20 +113,32 @@ named as an open row of the pending list in signoff/pending.
        ring by about 13 MHz per degree, so a locked loop warming by 10 to
        25 degrees leaves the control window.
      - serious
-     - See the datasheet for the measured drift.
+     - Partly fixed, still open. The bias current was made nearly flat over
+       temperature (10.37, 10.39 and 10.84 uA at -40, 25 and 125 C), and
+       the ring's bias diode has a higher-threshold part, so at a fixed band
+       and vctrl the ring moves by 4.2% over the range (3.626, 3.480 and
+       3.517 GHz, tt, scratch runs on the schematic). At 2.0 GHz/V that is
+       73 mV of vctrl, inside the 0.25 V window, but a lock made near a
+       window edge can still leave it. No row yet searches at one extreme
+       and settles at the other, because the search needs the sequencer.
      - Pending row temperature_tracking.
    * - 2
      - The fourth divider cell, bypassed while the modulus is below 16,
        returns in a state that depends on how long it was bypassed.
      - serious
-     - The fourth cell is forced to a defined state while bypassed.
-     - Divider bench figure sequence_errors.
+     - Fixed. Every cell reads its p bit only while out is high, p4 changes
+       only while the fourth cell's clock is high, and a bypassed fourth
+       cell parks with o high and modout asserted, which is the state it
+       holds at out when in use.
+     - Row divider_sequence (divider bench: a sequence that returns to 16
+       and above after one to four cycles below 16, every corner).
    * - 3
      - A supply step during the search leaves an inner band that can't
        lock, and the sequencer neither retries nor flags it.
      - serious
-     - The rule is written into the sequencer's description: breaks act
-       only after lock, the search is repeated when lock is not declared
-       within the budget, and cal_fail is set after a fixed number of
-       attempts.
-     - Pending: sequencer not built.
+     - Not built yet. The rule is part of the sequencer's description in
+       the pending list: breaks act only after lock, a search whose lock is
+       not declared within the budget is repeated, and cal_fail is set after
+       a fixed number of attempts.
+     - Pending row fujor_sequencer, with an inner-band failure case for the
+       logic bench.

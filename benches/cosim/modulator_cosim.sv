@@ -2,12 +2,12 @@
 // modulator_cosim.sv    fujor_mash wrapper for ngspice d_cosim
 // ----------------------------------------------------------------------------
 
-// d_cosim with Icarus refuses a module without a timescale. The unit is 10 ps
-// because the shim reports a time reversal whenever ngspice steps back by more
-// than one unit after a rejected time step, and the loop run steps by up to
-// 4 ps. A new modulus word is then placed to within 10 ps, far inside the
+// d_cosim with Icarus refuses a module without a timescale. The precision is
+// 10 ps because the shim reports a time reversal whenever ngspice steps back by
+// more than one tick after a rejected time step, and the loop run steps by up
+// to 4 ps. A new modulus word is then placed to within 10 ps, far inside the
 // divider's 500 ps window.
-`timescale 10ps / 1ps
+`timescale 10ps / 10ps
 
 module modulator_cosim (
     input  wire div,
