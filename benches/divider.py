@@ -17,9 +17,11 @@ import numpy as np
 SEQUENCE       = (16, 15, 16, 14, 14, 16, 13, 13, 13, 16, 12, 12, 12, 12, 17, 11, 18, 9, 20)
 SEQUENCE_LEAD  = 16
 SEQUENCE_GHZ   = 3.6
+RING_WORDS     = (14, 16, 14, 14, 16, 9, 20, 13)
 POWER_GHZ      = 4.0
 POWER_MODULUS  = 16
 TOP_WORDS      = (8, 31, 8)
+TOP_START      = 1.5
 TOP_STEP       = 1.02
 TOP_FIRST_STEP = 1.25
 TOP_TRIALS     = 12
@@ -33,6 +35,19 @@ PATH_DELAY     = 26e-12
 
 # p may change for this many input periods after mclk rises
 WINDOW_PERIODS = 2
+
+# a clean mclk edge goes from vdd/4 to 3*vdd/4 within this time
+MCLK_RISE      = 50e-12
+
+# ring as the clock, band codes for about 3.6 GHz with vctrl at 0.325 V
+RING_BANDS     = {"tt": 9, "ss": 2, "ff": 24}
+RING_CONTROL   = 0.325
+RING_RELEASE   = 1e-9
+
+# The ring run is long enough at RING_LOW_GHZ, and a changing word is held
+# to 4.0 GHz, so the ring must stay inside these bounds.
+RING_LOW_GHZ   = 3.2
+RING_HIGH_GHZ  = 3.8
 
 
 class BenchError(Exception):
@@ -158,6 +173,50 @@ def program_edges(time, waves, mclk_edges, out_edges, level, release):
     return min(delays), max(delays), min(slacks)
 
 
+def excursions(time, wave, level):
+    """(start, stop, peak) of every stretch above level that begins inside the
+    record, with start and stop interpolated at level. A stretch still above
+    level at the end stops at the last point."""
+    time, wave = np.asarray(time), np.asarray(wave)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise BenchError("time and wave must be equal rows of two points or more")
+    stops = crossings(time, wave, level, rising=False)
+    found = []
+    for start in crossings(time, wave, level):
+        later = stops[stops > start]
+        stop = later[0] if len(later) else time[-1]
+        inside = (time >= start) & (time <= stop)
+        found.append((start, stop, float(wave[inside].max(initial=level))))
+    return found
+
+
+def mclk_runts(time, wave, vdd, out_edges, start, rise=MCLK_RISE):
+    """Runts on mclk after start, plus divider cycles without exactly one clean
+    rising edge.
+
+    Every excursion above vdd/4 must reach 3*vdd/4 within rise of crossing
+    vdd/4, or it counts as a runt. Each cycle of out that begins after start
+    must hold exactly one clean edge, and every edge missing or extra counts."""
+    if len(out_edges) < 2:
+        raise BenchError("fewer than two rising edges of out")
+    high = 3 * vdd / 4
+    upper = crossings(np.asarray(time), np.asarray(wave), high)
+    runts, clean = 0, []
+    for begin, end, peak in excursions(time, wave, vdd / 4):
+        if begin <= start:
+            continue
+        reached = upper[(upper > begin) & (upper < end)]
+        if len(reached) and reached[0] - begin <= rise:
+            clean.append(begin)
+        else:
+            runts += 1
+    clean = np.asarray(clean)
+    for first, last in zip(out_edges[:-1], out_edges[1:]):
+        if first > start:
+            runts += abs(int(np.count_nonzero((clean > first) & (clean <= last))) - 1)
+    return runts
+
+
 def mclk_lead(mclk_edges, out_edges, release):
     """Least time from a rising edge of mclk to the next rising edge of out."""
     loads = np.asarray([edge for edge in mclk_edges if edge > release])
@@ -246,6 +305,52 @@ xbuffer{bit} 0 vdd pd{bit} p{bit} BUFx2_ASAP7_75t_R
 TIE = "xtie{bit} 0 vdd_divider p{bit} {cell}\n"
 
 
+RING = """\
+venable enable_source 0 pwl(0 0 0.1n 0 0.12n {{vdd}})
+renable enable_source en 1k
+xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
+rpump vdd ibias_cp 20k
+{control}
+{bands}xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
+xbuffer ck clk_out vdd 0 fujor_outbuf
+cclk_out clk_out 0 50f
+"""
+
+# mclk carries only the bridge here, its lightest load, as in the loop deck
+RING_DIVIDER = """\
+xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider
+xout_load 0 vdd out out_next INVx2_ASAP7_75t_R
+cout out 0 {0.5f*wirescale}
+"""
+
+# word changes about 20 ps after mclk, through one kit inverter a bit
+RING_PROGRAM = """\
+vrelease release_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+.model program_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
+.model program_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
+.model program_word d_state(clk_delay={delay} reset_delay=1p state_file="{states}" reset_state=0)
+aprogram_in [mclk 0 release_source] [mclk_d zero_d release_d] program_in
+aprogram_word [zero_d] mclk_d release_d [word0 word1 word2 word3 word4] program_word
+aprogram_out [~word0 ~word1 ~word2 ~word3 ~word4] [pb0 pb1 pb2 pb3 pb4] program_out
+"""
+
+RING_BIT = "xinvert{bit} 0 vdd pb{bit} p{bit} INVx2_ASAP7_75t_R\n"
+
+
+def ring_band(corner):
+    """Band code of the ring-clocked sequence at a corner."""
+    if corner not in RING_BANDS:
+        raise BenchError(f"no ring band code for corner {corner!r} (known: {', '.join(RING_BANDS)})")
+    return RING_BANDS[corner]
+
+
+def ring_block(code, control):
+    """fujor_ring with bias and output buffer, band code from tie cells."""
+    bands = "".join(f"xband{bit} 0 vdd band{bit} {'TIEHIx1_ASAP7_75t_R' if (code >> bit) & 1 else 'TIELOx1_ASAP7_75t_R'}\n"
+                    for bit in range(5))
+    return RING.format(control=control, bands=bands)
+
+
 def pulse_clock(ghz):
     period = 1 / (ghz * 1e9)
     return f"pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
@@ -287,21 +392,26 @@ def power_deck(includes, name, ghz, modulus, stop):
 
 def ring_deck(includes, name, stop):
     """fujor_ring at band 0 with vctrl at vdd, loaded as in fujor_pll."""
-    ties = "".join(f"xband{bit} 0 vdd band{bit} TIELOx1_ASAP7_75t_R\n" for bit in range(5))
     return "\n".join([
         f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        "venable enable_source 0 pwl(0 0 0.1n 0 0.12n {vdd})",
-        "renable enable_source en 1k",
-        "xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias",
-        "rpump vdd ibias_cp 20k",
-        "rcontrol vdd vctrl 16k",
-        ties,
-        "xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring",
+        ring_block(0, "rcontrol vdd vctrl 16k"),
         "xdivider ck vdd vdd vdd vdd vdd out mclk vdd 0 fujor_divider",
-        "xbuffer ck clk_out vdd 0 fujor_outbuf",
-        "cclk_out clk_out 0 50f",
         ".control", f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
         f"wrdata {name}.txt v(ck)", ".endc", ".end", ""])
+
+
+def ring_sequence_deck(includes, folder, name, code, words, stop):
+    """The modulus sequence clocked by fujor_ring at a fixed band and vctrl."""
+    (folder / f"{name}.states").write_text(state_table(words))
+    control = f"vcontrol control_source 0 {RING_CONTROL}\nrcontrol control_source vctrl 16k"
+    program = RING_PROGRAM.format(release=f"{RING_RELEASE:.4g}", release_end=f"{RING_RELEASE + 10e-12:.4g}",
+                                  delay=f"{EARLIEST_DELAY:.4g}", states=f"{name}.states")
+    bits = "".join(RING_BIT.format(bit=bit) for bit in range(5))
+    return "\n".join([
+        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
+        ring_block(code, control), RING_DIVIDER, program, bits, ".control",
+        f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        f"wrdata {name}.txt v(ck) v(out) v(mclk)", ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------------
@@ -341,8 +451,9 @@ def main():
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
-        sys.exit(f"divider.py: runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR and _VDD ({error})")
+        sys.exit(f"divider.py: runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _VDD and _CORNER ({error})")
     chain = Path(__file__).resolve().parents[1] / "spice" / "fujor_divider.sp"
     includes = f".include {header}\n.include {netlist}\n.include {chain}"
     cpu = 0.0
@@ -362,7 +473,7 @@ def main():
             cpu += seconds
             return sequence_errors(clock, out, mclk, TOP_WORDS, RELEASE) == 0
 
-        top_ghz, trials = top_rate(passes, ring_ghz)
+        top_ghz, trials = top_rate(passes, TOP_START * ring_ghz)
 
         # power at 4.0 GHz, modulus 16
         period = 1 / (POWER_GHZ * 1e9)
@@ -383,8 +494,25 @@ def main():
                                                          words, late, EARLIEST_DELAY)
         cpu += seconds
         errors = sequence_errors(clock, out, mclk, words, RELEASE)
+        runts = mclk_runts(columns[0], columns[3], vdd, out, RELEASE)
         earliest, latest, slack = program_edges(columns[0], columns[4:], mclk, out, vdd / 2, RELEASE)
         lead = mclk_lead(mclk, out, RELEASE)
+
+        # modulus sequence with the ring as the clock
+        code = ring_band(corner)
+        words = (SEQUENCE_LEAD, *RING_WORDS)
+        stop = float(f"{RING_RELEASE + (2 * words[0] + sum(words[1:]) + 4) / (RING_LOW_GHZ * 1e9):.5g}")
+        cpu += simulate(folder, "ring_sequence", ring_sequence_deck(includes, folder, "ring_sequence", code, words, stop))
+        time, clock_wave, out_wave, mclk_wave = read_columns(folder / "ring_sequence.txt", 4)
+        if time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"ring_sequence ends at {time[-1]:.4g} s, before {stop:.4g} s")
+        sequence_ghz = frequency_ghz(time, clock_wave, vdd / 2, RING_RELEASE, stop)
+        if not RING_LOW_GHZ <= sequence_ghz <= RING_HIGH_GHZ:
+            raise BenchError(f"band code {code} runs the ring at {sequence_ghz:.3f} GHz, "
+                             f"outside {RING_LOW_GHZ} to {RING_HIGH_GHZ} GHz")
+        clock, out, mclk = (crossings(time, wave, vdd / 2) for wave in (clock_wave, out_wave, mclk_wave))
+        ring_errors = sequence_errors(clock, out, mclk, words, RING_RELEASE)
+        ring_runts = mclk_runts(time, mclk_wave, vdd, out, RING_RELEASE)
     except BenchError as error:
         sys.exit(f"divider.py: {error}")
 
@@ -392,7 +520,10 @@ def main():
     print(f"ring_ghz = {ring_ghz:.4f}")
     print(f"margin_pct = {margin_pct(top_ghz, ring_ghz):.3f}")
     print(f"power_uw = {power:.3f}")
-    print(f"sequence_errors = {errors}")
+    print(f"sequence_errors = {errors + runts + ring_errors + ring_runts}")
+    print(f"mclk_runts = {runts + ring_runts}")
+    print(f"ring_sequence_errors = {ring_errors}")
+    print(f"ring_sequence_ghz = {sequence_ghz:.4f}")
     print(f"p_earliest_ps = {earliest * 1e12:.1f}")
     print(f"p_latest_ps = {latest * 1e12:.1f}")
     print(f"p_slack_ps = {slack * 1e12:.1f}")

@@ -5,7 +5,7 @@ FUJOR whole loop on transistors at L = 14, K = 128, dithered
 * The loop starts at the preset band code and control voltage of 3.625 GHz,
 * with the first reference edge placed about 100 ps ahead of the first
 * divider edge, and runs until that error has settled and held. tfirst comes
-* from the first divider edge of a 24 ns run at tt (2.94 ns); the lock judge
+* from the first divider edge of a 320 ns run at tt (4.04 ns); the lock judge
 * prints the error that the run really started with as initial_error_ps.
 
 .include ../spice/fujor_pll.sp
@@ -16,7 +16,7 @@ FUJOR whole loop on transistors at L = 14, K = 128, dithered
 * ----------------------------------------------------------------------------
 
 .param vlock    = 0.33
-.param tfirst   = 2.83n
+.param tfirst   = 3.90n
 .param tstop    = 320n
 
 vdd vdd 0 {vdd}
@@ -68,5 +68,6 @@ set wr_vecnames
 run
 wrdata loop.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl) v(mclk)
 rusage totcputime
+quit
 .endc
 .end

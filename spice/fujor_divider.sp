@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Every cell reads its p bit only while out is high, through its strobe input.
 * mclk is mod2, which rises once a cycle about 2.8 input periods before out,
-* while clock3 is high. Cell 3 takes p4 on en, so with p4 low its header has
+* while clock3 is high. Cell 3 takes p4 on en, so with p4 low its headers have
 * no supply and it parks with modout asserted.
 
 .subckt fujor_divider ck p0 p1 p2 p3 p4 out mclk vdd vss

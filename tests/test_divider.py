@@ -121,6 +121,98 @@ def test_program_edges_without_a_change_fail():
 
 
 # ----------------------------------------------------------------------------
+# Runts on mclk
+# ----------------------------------------------------------------------------
+
+def logic_clock(edges, stop, width=0.8e-9, rise=10e-12):
+    """mclk sampled every STEP: a VDD pulse of the given width at each edge,
+    with linear edges of the given 0 to 100% rise."""
+    time = np.arange(0.0, stop, STEP)
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave += np.clip((time - edge) / rise + 0.5, 0, 1) - np.clip((time - edge - width) / rise + 0.5, 0, 1)
+    return time, VDD * wave
+
+
+def bump(time, centre, peak, width=50e-12):
+    """A triangle of the given peak and base width."""
+    return peak * np.clip(1 - np.abs(time - centre) / (width / 2), 0, None)
+
+
+OUT = 1e-9 + 1.4e-9 * np.arange(6)
+MCLK = OUT[1:] - 0.78e-9
+
+
+def test_a_clean_logic_clock_has_no_runts():
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 0
+
+
+@pytest.mark.parametrize("peak", [0.2, 0.33, 0.45])
+def test_a_runt_counts_whatever_its_height(peak):
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    wave += bump(time, OUT[2] + 0.3e-9, peak)
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 1
+
+
+def test_a_bump_under_a_quarter_of_the_supply_is_not_a_runt():
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    wave += bump(time, OUT[2] + 0.3e-9, 0.15)
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 0
+
+
+def test_an_extra_edge_counts():
+    edges = np.sort(np.append(MCLK, OUT[2] + 0.1e-9))
+    time, wave = logic_clock(edges, 8.5e-9, width=0.3e-9)
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 1
+
+
+def test_a_missing_edge_counts():
+    time, wave = logic_clock(np.delete(MCLK, 2), 8.5e-9)
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 1
+
+
+def test_a_slow_edge_is_a_runt_and_leaves_its_cycle_without_an_edge():
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    slow_time, slow_wave = logic_clock([MCLK[2]], 8.5e-9, rise=150e-12)
+    window = np.abs(time - MCLK[2]) < 0.4e-9
+    wave[window] = slow_wave[window]
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 2
+
+
+def test_a_pulse_cut_off_by_the_end_of_the_run_is_clean():
+    time, wave = logic_clock(MCLK, MCLK[-1] + 0.3e-9)
+    excursion = divider.excursions(time, wave, VDD / 4)[-1]
+    assert excursion[1] == pytest.approx(time[-1])
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 0
+
+
+def test_runts_before_start_are_ignored():
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    wave += bump(time, OUT[0] + 0.3e-9, 0.45)
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=OUT[0] + 0.5e-9) == 0
+    assert divider.mclk_runts(time, wave, VDD, OUT, start=0.5e-9) == 1
+
+
+def test_runts_of_unequal_rows_fail():
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    with pytest.raises(divider.BenchError):
+        divider.mclk_runts(time, wave[:-1], VDD, OUT, start=0.5e-9)
+
+
+def test_runts_without_two_edges_of_out_fail():
+    time, wave = logic_clock(MCLK, 8.5e-9)
+    with pytest.raises(divider.BenchError):
+        divider.mclk_runts(time, wave, VDD, OUT[:1], start=0.5e-9)
+
+
+def test_ring_band_of_each_corner():
+    assert [divider.ring_band(corner) for corner in ("tt", "ss", "ff")] == [9, 2, 24]
+    with pytest.raises(divider.BenchError):
+        divider.ring_band("sf")
+
+
+# ----------------------------------------------------------------------------
 # Ring frequency, power and margin
 # ----------------------------------------------------------------------------
 

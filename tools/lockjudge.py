@@ -83,6 +83,16 @@ def pulses(time, wave, level):
     return found
 
 
+def phase_errors(reference, divider, period):
+    """Divider edge less reference edge for each reference edge; nan where
+    the half period either side holds no divider edge or more than one."""
+    errors = []
+    for edge in reference:
+        near = divider[(divider >= edge - period / 2) & (divider < edge + period / 2)]
+        errors.append(near[0] - edge if len(near) == 1 else np.nan)
+    return np.array(errors)
+
+
 def modulus_at(time, bits, level, moment):
     """The modulus that p4..p0 hold at one moment."""
     index = min(np.searchsorted(time, moment), len(time) - 1)
@@ -102,16 +112,10 @@ def judge(waves, vdd, window, pulse_limit, settle_cycles, sample_delay, lag):
         raise JudgeError(f"only {len(reference)} reference edges: the run is too short to judge {window} cycles")
     period = float(np.median(np.diff(reference)))
 
-    # slips
-    phase, slips = [], 0
-    for edge in reference[settle_cycles:-1]:
-        near = divider[(divider >= edge - period / 2) & (divider < edge + period / 2)]
-        if len(near) != 1:
-            slips += 1
-            phase.append(np.nan)
-        else:
-            phase.append(near[0] - edge)
-    phase = np.array(phase)
+    # phase error of each reference cycle, and slips after the first ones
+    phase = phase_errors(reference[:-1], divider, period)
+    initial = phase[~np.isnan(phase)][:1]
+    slips = int(np.isnan(phase[settle_cycles:]).sum())
 
     # divider cycle lengths
     bits = [waves[f"p{bit}"] for bit in range(5)]
@@ -138,7 +142,7 @@ def judge(waves, vdd, window, pulse_limit, settle_cycles, sample_delay, lag):
         "count_errors": count_errors,
         "divider_cycles": cycles_counted,
         "slips": slips,
-        "initial_error_ps": float(phase[0] * 1e12) if len(phase) and not np.isnan(phase[0]) else float("nan"),
+        "initial_error_ps": float(initial[0] * 1e12) if len(initial) else float("nan"),
         "final_error_ps": float(np.nanmean(judged) * 1e12),
         "judged_cycles": window,
     }

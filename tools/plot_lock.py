@@ -18,18 +18,13 @@ import lockjudge  # noqa: E402
 
 
 def phase_errors(waves, vdd):
-    """Divider edge less reference edge for each reference cycle, s."""
+    """Reference edge times and the divider's error at each, where it has one."""
     time = waves["time"]
     reference = lockjudge.crossings(time, waves["ref"], vdd / 2)
     divider = lockjudge.crossings(time, waves["div"], vdd / 2)
-    period = float(np.median(np.diff(reference)))
-    moments, errors = [], []
-    for edge in reference:
-        near = divider[(divider >= edge - period / 2) & (divider < edge + period / 2)]
-        if len(near) == 1:
-            moments.append(edge)
-            errors.append(near[0] - edge)
-    return np.array(moments), np.array(errors)
+    errors = lockjudge.phase_errors(reference, divider, float(np.median(np.diff(reference))))
+    kept = ~np.isnan(errors)
+    return reference[kept], errors[kept]
 
 
 def main(argv=None):

@@ -8,9 +8,9 @@ blocks, at the typical corner, and judge lock from each run's waveforms."""
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -77,11 +77,10 @@ def run_stage(stage, options):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset norefvalue\nosdi {PDK / 'models/osdi/bsimcmg.osdi'}\n")
     (folder / "loop.sp").write_text(deck(stage, folder, options))
-    start = time.process_time()
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    cpu = re.findall(r"(?i)total cpu time.*?=\s*([\d.]+)", text)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     if done.returncode != 0 or not (folder / "loop.dat").is_file():
         raise SystemExit(f"staged_loop: stage {stage} failed, see {folder / 'run.log'}")
     judged = subprocess.run([sys.executable, str(ROOT / "tools" / "lockjudge.py"), str(folder / "loop.dat"), "--vdd", "0.7"],
@@ -89,7 +88,7 @@ def run_stage(stage, options):
     if judged.returncode != 0:
         raise SystemExit(f"staged_loop: stage {stage}: {judged.stderr.strip()}")
     figures = dict(line.split(" = ") for line in judged.stdout.strip().split("\n"))
-    figures["cpu_s"] = cpu[-1] if cpu else f"{time.process_time() - start:.0f}"
+    figures["cpu_s"] = f"{cpu:.0f}"
     return figures
 
 
@@ -103,16 +102,25 @@ def main(argv=None):
     parser.add_argument("--v-centre", default="0.33")
     parser.add_argument("--record", help="append a table row for each stage to this file")
     options = parser.parse_args(argv)
+    failed = False
     for stage in map(int, options.stages.split(",")):
-        figures = run_stage(stage, options)
         behavioural = ", ".join(model for _, model in SWAPS[stage:]) or "none"
-        line = f"| {stage} | {behavioural} | " + " | ".join(figures.get(key, "") for key in
-                                                            ("locked", "initial_error_ps", "final_error_ps", "max_pulse_ps",
-                                                             "count_errors", "slips", "cpu_s")) + " |"
+        try:
+            figures = run_stage(stage, options)
+        except SystemExit as error:
+            # A failed stage is recorded too, with the reason in place of figures.
+            failed = True
+            line = f"| {stage} | {behavioural} | failed: {str(error).replace('staged_loop: ', '')} |||||||"
+        else:
+            line = f"| {stage} | {behavioural} | " + " | ".join(figures.get(key, "") for key in
+                                                                ("locked", "initial_error_ps", "final_error_ps", "max_pulse_ps",
+                                                                 "count_errors", "slips", "cpu_s")) + " |"
         print(line, flush=True)
         if options.record:
             with open(options.record, "a") as stream:
                 stream.write(line + "\n")
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

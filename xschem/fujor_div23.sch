@@ -39,7 +39,7 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=en}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=head}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {4 fins: header shared by two stages} 830 -10 0 0 0.2 0.2 {}
+T {4 fins: header of the n2a stage} 830 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 0 0 0 {name=N5 model=pmos_rvt nfin=4}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=head}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=n1}
@@ -52,30 +52,30 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=sw}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {4 fins: series pair into n2a} 1350 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 0 200 0 0 {name=N7 model=nmos_rvt nfin=1}
+C {nfet.sym} 0 200 0 0 {name=N7 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 20 170 0 0 {name=l25 sig_type=std_logic lab=n2a}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {1 fin: discharge while ck high} 50 190 0 0 0.2 0.2 {}
+T {2 fins: discharges n2a, and n2m through N10 and N24} 50 190 0 0 0.2 0.2 {}
 C {pfet.sym} 260 200 0 0 {name=N8 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 280 170 0 0 {name=l29 sig_type=std_logic lab=head}
+C {lab_pin.sym} 280 170 0 0 {name=l29 sig_type=std_logic lab=headm}
 C {lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 230 0 0 {name=l31 sig_type=std_logic lab=n2m}
 C {lab_pin.sym} 280 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {2 fins: modout evaluation} 310 190 0 0 0.2 0.2 {}
+T {2 fins: n2m pull-up} 310 190 0 0 0.2 0.2 {}
 C {pfet.sym} 520 200 0 0 {name=N9 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=head}
-C {lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=modin}
-C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=n2m}
+C {lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=en}
+C {lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=headm}
 C {lab_pin.sym} 540 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {2 fins: modout evaluation} 570 190 0 0 0.2 0.2 {}
+T {2 fins: own header, since head would drain n2m into n2a while ck is high} 570 190 0 0 0.2 0.2 {}
 C {nfet.sym} 780 200 0 0 {name=N10 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 800 170 0 0 {name=l37 sig_type=std_logic lab=n2m}
-C {lab_pin.sym} 760 200 0 0 {name=l38 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 800 230 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 200 0 0 {name=l38 sig_type=std_logic lab=modin}
+C {lab_pin.sym} 800 230 0 0 {name=l39 sig_type=std_logic lab=ym}
 C {lab_pin.sym} 800 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {1 fin: discharge while ck high} 830 190 0 0 0.2 0.2 {}
+T {1 fin: n2m falls only ahead of a rise of modout, and its channel couples into modin} 830 190 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 200 0 0 {name=N11 model=pmos_rvt nfin=4}
 C {lab_pin.sym} 1060 170 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 sig_type=std_logic lab=ck}
@@ -95,15 +95,15 @@ C {lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {2 fins: o pull-down} 50 390 0 0 0.2 0.2 {}
 C {pfet.sym} 260 400 0 0 {name=N14 model=pmos_rvt nfin=3}
-C {lab_pin.sym} 280 370 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 370 0 0 {name=l53 sig_type=std_logic lab=zm}
 C {lab_pin.sym} 240 400 0 0 {name=l54 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 280 430 0 0 {name=l55 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 280 430 0 0 {name=l55 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 280 400 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {3 fins: clock on the supply side, see the note on charge sharing} 310 390 0 0 0.2 0.2 {}
+T {3 fins: clock next to modout, because zm is charged only ahead of a rise} 310 390 0 0 0.2 0.2 {}
 C {pfet.sym} 520 400 0 0 {name=N15 model=pmos_rvt nfin=3}
-C {lab_pin.sym} 540 370 0 0 {name=l57 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 540 370 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 400 0 0 {name=l58 sig_type=std_logic lab=n2m}
-C {lab_pin.sym} 540 430 0 0 {name=l59 sig_type=std_logic lab=modout}
+C {lab_pin.sym} 540 430 0 0 {name=l59 sig_type=std_logic lab=zm}
 C {lab_pin.sym} 540 400 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {3 fins: modout drives out in cell 0} 570 390 0 0 0.2 0.2 {}
 C {nfet.sym} 780 400 0 0 {name=N16 model=nmos_rvt nfin=2}
@@ -154,3 +154,9 @@ C {lab_pin.sym} 1020 600 0 0 {name=l90 sig_type=std_logic lab=n2s}
 C {lab_pin.sym} 1060 630 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 600 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {1 fin: swallow flag} 1090 590 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 600 0 0 {name=N24 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 1320 570 0 0 {name=l93 sig_type=std_logic lab=ym}
+C {lab_pin.sym} 1280 600 0 0 {name=l94 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1320 630 0 0 {name=l95 sig_type=std_logic lab=n2a}
+C {lab_pin.sym} 1320 600 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {1 fin: n1 in the n2m discharge, which ends on n2a to save a clocked device} 1350 590 0 0 0.2 0.2 {}

@@ -37,7 +37,30 @@ The leaf blocks are listed in this table.
 
 ## 2. Results
 
-RESULTS
+The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value and its status. Every figure comes from the schematic (pre-layout) through `signoff sim` of the named bench at tt, ss and ff. Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
+
+| Row | Limit | Worst value | Corner | Status | Run |
+|---|---|---|---|---|---|
+| ring_low | at most 3.2 GHz | 2.838 GHz | ff | met | ring bench |
+| ring_high | at least 4.0 GHz | 4.224 GHz | ss | met | ring bench |
+| ring_overlap | at least 20% | 47.5% | ss | met | ring bench |
+| divider_margin | at least 0% | 92.6% | ff | met | divider bench |
+| divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
+| bias_startup | 1 | 1 | every corner | met | bias bench |
+| pump_mismatch | at most 3% | 0.216% | ss | met | pump bench |
+| pump_mismatch_seeds | at most 3% | 1.342% | ff | met | pump bench, 16 fixed seeds |
+| hold_error | at most 5 mV | 0.340 mV | tt | met | pump bench |
+| lock_tt | 1 | 1 | tt | met | loop bench, whole loop on transistors |
+| output_duty (stretch) | 45 to 55% | 48.99% | ss | met | buffer bench |
+| ring_high_wire2 (stretch) | at least 4.0 GHz | 3.887 GHz | ss | missed | ring bench, wirescale = 2 |
+
+The model rows (phase margin, bandwidth, spurs, jitter, lock time, window margin), the settling and ten-cycle runs, the logic's bench, reset test and flow, and the agreement of model and transistors are not built yet and stand in signoff/pending.
+
+The loop was designed with the loop model from the measured block figures at tt: Icp 42.6 uA (pump bench) and Kvco 1995 MHz/V (ring bench) give R1 2.7 k, C1 110 p, C2 2.8 p, R3 7.4 k and C3 0.49 p, with fc 2.47 MHz and 65.0 degrees at tt and a worst margin of 56.3 degrees over the loop-gain and passive spread (model, linear loop).
+
+The loop bench runs the whole loop on transistors at tt, at L = 14 and K = 128 with dither, with the modulator co-simulated in Icarus and its word passed through kit inverters into the divider. It starts at the preset band code and control voltage with the first reference edge 121 ps ahead of the first divider edge and runs for 320 ns at a 4 ps step cap. In the last 40 reference cycles the widest PFD pulse was 634 ps and the mean divider error -182 ps, every one of 77 divider cycles held the modulus that was asked for, and no cycle slipped (signoff sim of the loop bench, schematic). The run took 14.2 CPU-minutes on one core. doc/plots/lock_tt.png shows its lock transient, and doc/plots/tuning_tt.png the ring's tuning curves at tt.
+
+A 2 ps step cap was compared with 4 ps only on a 24 ns run of the deck with an earlier divider cell, where every divider edge came within 2 ps of the other run's. The comparison of the two caps on the step response, which the plan asks for before the cap is relaxed, has not been run and is listed in signoff/pending.
 
 ## 3. Use
 

@@ -19,3 +19,5 @@ Cell 3 has the longest phases (four input periods at 4.0 GHz) and the wire load 
 The device next to each of these nodes is now the one that is off while the node holds: the clock next to n1 and sw, and p next to n2s, so that a low p isolates it. The device count is unchanged. The power run then divides by 16 at wirescale = 2 (tt, schematic, pre-layout).
 
 The output stages of o and modout were tried the same way, with the clocked PMOS next to the output. That made it worse. The inner node then sits at vdd while the clock is high and dumps onto the output at the falling clock edge, before n2a or n2m has evaluated, so mod2 gave out a narrow pulse in every cycle. The logic counted it as an mclk edge and loaded the next word early, and a change of range from 8 to 31 was lost at 4.0 GHz. Both output stages keep the clocked PMOS on the supply side. A floating low output then rises by about 0.08 V while the clock is high, which the next stage tolerates.
+
+The modout stage now has its clocked PMOS next to the output after all. n2m is discharged only ahead of a rising edge of modout, so the dump described above can no longer reach a low output (see divider-mclk-runt.md).

@@ -41,15 +41,19 @@ The window ends about 0.8 input periods before out rises, where the read begins.
 
 ## 4. Verification
 
-The divider bench runs the sequence 16 15 16 14 14 16 13 13 13 16 12 12 12 12 17 11 18 9 20 at 3.6 GHz. The word comes from a d_state machine stepped by mclk and passes a kit inverter and BUFx2_ASAP7_75t_R on each bit. p0 to p3 are moved to the late end of the window and p4 to the early end, which are the two hazards above, and the bench prints the wrong cycles (sequence_errors) with the measured timing of the p edges.
+The divider bench runs the sequence 16 15 16 14 14 16 13 13 13 16 12 12 12 12 17 11 18 9 20 at 3.6 GHz. The word comes from a d_state machine stepped by mclk and passes a kit inverter and BUFx2_ASAP7_75t_R on each bit. p0 to p3 are moved to the late end of the window and p4 to the early end, which are the two hazards above, and the bench prints the wrong cycles with the measured timing of the p edges.
 
-The results of the divider bench are given in the following table (schematic, pre-layout).
+A second run clocks the divider by fujor_ring, with fujor_bias and fujor_outbuf into 50 fF, at the band code that gives about 3.6 GHz at the corner (9 at tt, 2 at ss, 24 at ff) with vctrl at 0.325 V. It runs the words 14 16 14 14 16 9 20 13 after the same lead-in. Every bit changes about 20 ps after mclk rises and passes one kit inverter, as in the loop deck, and mclk is loaded by the bridge alone. Both runs count runts on mclk (divider-mclk-runt.md). sequence_errors holds the wrong cycles and the runts of both runs, and mclk_runts the runts alone.
 
-| Corner | sequence_errors | Earliest p edge after mclk | Latest p edge after mclk | Least time from a p edge to out | mclk to out |
-|---|---|---|---|---|---|
-| tt | 0 | 25.9 ps | 557.1 ps | 225.1 ps | 781.9 ps |
-| ss | 0 | 33.2 ps | 564.1 ps | 200.0 ps | 763.7 ps |
-| ff | 0 | 23.0 ps | 552.1 ps | 242.3 ps | 794.0 ps |
-| tt, wirescale = 2 | 0 | 28.1 ps | 557.4 ps | 221.3 ps | 778.6 ps |
+The results of the divider bench with the current cell are given in the following table (schematic, pre-layout).
 
-The bench runs its sequence at 3.6 GHz only. At 4.0 GHz the window was checked once in a scratch run at ss with the same stimulus and the words 16 15 16 31 8 31 9 22 9 16, which change range both ways with every bit moving. No cycle was wrong, the latest p edge came 507.9 ps after mclk rose and 173.1 ps before out rose, and mclk led out by 680.6 ps (schematic, pre-layout).
+| Corner | sequence_errors | mclk_runts | Ring run frequency | Earliest p edge after mclk | Latest p edge after mclk | Least time from a p edge to out | mclk to out |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 3.632 GHz | 27.3 ps | 556.5 ps | 233.0 ps | 789.4 ps |
+| ss | 0 | 0 | 3.583 GHz | 32.1 ps | 564.5 ps | 209.2 ps | 773.8 ps |
+| ff | FF_ROW |
+| tt, wirescale = 2 | 0 | 0 | 3.485 GHz | 27.3 ps | 556.5 ps | 229.0 ps | 785.4 ps |
+| ss, wirescale = 2 | 0 | 0 | 3.356 GHz | 33.4 ps | 564.1 ps | 203.6 ps | 767.6 ps |
+| ff, wirescale = 2 | FF2_ROW |
+
+The p timing columns come from the kit-clock run. The bench runs its sequences near 3.6 GHz only. At 4.0 GHz the window was checked once in a scratch run at ss with the same stimulus and the words 16 15 16 31 8 31 9 22 9 16, which change range both ways with every bit moving. WINDOW4

@@ -1,0 +1,42 @@
+# Runt on the logic clock with the ring as the clock
+
+## 1. Seen
+
+In the whole transistor loop at tt (staged loop deck, 24 ns, ring at band code 01001 and about 3.7 GHz), mclk rose to 0.385 V for about 50 ps at 4.91 ns, in a cycle of modulus 14 with cell 3 parked and about 1.8 ns before the expected rising edge of out. The modulator's adc_bridge took it for an mclk edge and loaded the next word (16) at once, so that cycle lasted 30 input periods. The same happened two cycles later, and the run held three divider cycles of 30, 13 and 30 periods. The divider bench passed at every corner at that time, because its clock came from kit inverters and mclk was loaded by BUFx2_ASAP7_75t_R.
+
+A scratch run with fujor_ring (band code 01001 at tt, 00010 at ss, 11000 at ff, vctrl 0.35 V at tt and 0.325 V elsewhere), fujor_bias, fujor_outbuf into 50 fF and the divider at a fixed modulus 14 from tie cells showed the runt once a cycle at every corner, with mclk loaded only by cell 1 (schematic, pre-layout). The peaks are listed below.
+
+| Corner | Ring frequency | Runt peak | Cycles of the wrong length |
+|---|---|---|---|
+| tt | 3.68 GHz | 0.386 V | 0 |
+| ss | 3.58 GHz | 0.41 V | 0 |
+| ff | 3.57 GHz | 0.355 V | 0 |
+
+With a fixed word the runt does no harm, but any logic clocked by mclk sees an extra edge.
+
+## 2. Cause
+
+mclk is the modout of cell 2. In the first cell design n2m was discharged in every high phase of the cell clock and pulled up through the header after the clock fell. The clocked PMOS of the modout stage turns on at the same clock edge, so while n2m was still low the stage pulled modout up. Where modout had to stay low (n1 low, or modin low), modout therefore rose until n2m crossed the threshold of N16. In cell 2 with cell 3 parked, n2m charged through the 2-fin N8 alone, and the peak reached 0.39 V. With cell 3 in use the same race gave 0.27 to 0.30 V in the loop run. The load of a kit buffer on mclk, as in the divider bench, kept the peak under vdd/2.
+
+The modout stage also floats while the clock is high, and zm, charged to vdd during the low phase, shared its charge with a low modout at each rising clock edge. That raised mclk by about 0.15 V between its edges.
+
+## 3. Fix
+
+n2m is now discharged only when modout is due to rise, that is while the clock is high with n1 and modin both high. The discharge runs through N10 (gate modin) and N24 (gate n1) into n2a, which N7 (now 2 fins) discharges during the same phase. In every other cycle n2m stays high through the falling clock edge, N16 holds modout low, and no race is left.
+
+Two more changes make this hold.
+
+- n2m has its own header (N9, 2 fins). Through the shared header a high n2m would drain into n2a through N5 and N6 while the clock is high. The modin pull-up of the first design (also N9) is no longer needed, because o is low for exactly one clock period, so n2m is still high from the cycle before whenever modin is low at the discharge.
+- The clocked PMOS of modout (N14) is now next to the output. zm then charges to vdd only while n2m is low, which is when modout is high or about to rise, so it never dumps onto a low modout.
+
+The cell keeps 24 devices and the same port list. The divider's contract is unchanged. modin must now settle before the clock of its cell rises, half a clock period earlier than before, but the top rate did not fall (19.0 GHz against 18.0 GHz at ff in a scratch top-rate search, schematic, pre-layout).
+
+The staged loop deck, rerun for 24 ns with the new cell at tt, held six divider cycles of 14, 14, 16, 13, 15 and 14 input periods, each the word that the modulator had loaded. mclk had no excursion above vdd/4 outside its six pulses, and its highest level away from them was 8 mV (schematic, pre-layout).
+
+## 4. Remaining effect
+
+A high mclk now floats above vdd. The rising edge of the cell 2 clock couples through N14, and cell 1's n2m couples through the channel of its N10, whose gate is mclk. mclk reached 0.80 V in the loop run at tt and 0.89 V at ff in the scratch run above, with the bridge as its only outside load. N10 and N24 have one fin each to keep this coupling small. A kit buffer on mclk, as the contract allows, lowers the peak (0.80 V in the divider bench at tt).
+
+## 5. Check
+
+The divider bench now also runs a modulus sequence clocked by fujor_ring, with the band code set for about 3.6 GHz at the corner, vctrl at 0.325 V and the word changed about 20 ps after each rising edge of mclk through one kit inverter a bit, as in the loop deck. mclk carries only the bridge. In both sequence runs every excursion of mclk above vdd/4 must reach 3·vdd/4 within 50 ps, and each divider cycle must hold exactly one such edge. Runts and missing or extra edges are printed as mclk_runts and are also counted in sequence_errors, which the project's row divider_sequence holds at 0.
