@@ -44,7 +44,7 @@ The table gives each row of the specification that has a bench, with its limit, 
 | ring_low | at most 3.2 GHz | 2.838 GHz | ff | met | ring bench |
 | ring_high | at least 4.0 GHz | 4.224 GHz | ss | met | ring bench |
 | ring_overlap | at least 20% | 47.5% | ss | met | ring bench |
-| divider_margin | at least 0% | 92.6% | ff | met | divider bench |
+| divider_margin | at least 0% | 101.0% | ff | met | divider bench |
 | divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
 | bias_startup | 1 | 1 | every corner | met | bias bench |
 | pump_mismatch | at most 3% | 0.216% | ss | met | pump bench |

@@ -51,9 +51,9 @@ The results of the divider bench with the current cell are given in the followin
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | 3.632 GHz | 27.3 ps | 556.5 ps | 233.0 ps | 789.4 ps |
 | ss | 0 | 0 | 3.583 GHz | 32.1 ps | 564.5 ps | 209.2 ps | 773.8 ps |
-| ff | FF_ROW |
+| ff | 0 | 0 | 3.567 GHz | 22.8 ps | 551.6 ps | 248.7 ps | 800.2 ps |
 | tt, wirescale = 2 | 0 | 0 | 3.485 GHz | 27.3 ps | 556.5 ps | 229.0 ps | 785.4 ps |
 | ss, wirescale = 2 | 0 | 0 | 3.356 GHz | 33.4 ps | 564.1 ps | 203.6 ps | 767.6 ps |
-| ff, wirescale = 2 | FF2_ROW |
+| ff, wirescale = 2 | 0 | 0 | 3.483 GHz | 23.6 ps | 552.4 ps | 245.4 ps | 797.7 ps |
 
-The p timing columns come from the kit-clock run. The bench runs its sequences near 3.6 GHz only. At 4.0 GHz the window was checked once in a scratch run at ss with the same stimulus and the words 16 15 16 31 8 31 9 22 9 16, which change range both ways with every bit moving. WINDOW4
+The p timing columns come from the kit-clock run. The bench runs its sequences near 3.6 GHz only. At 4.0 GHz the window was checked once in a scratch run at ss with the same stimulus and the words 16 15 16 31 8 31 9 22 9 16, which change range both ways with every bit moving. No cycle was wrong and mclk had no runt. The latest p edge came 507.4 ps after mclk rose and 183.5 ps before out rose, and mclk led out by 690.6 ps (current cell, schematic, pre-layout).
