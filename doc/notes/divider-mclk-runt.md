@@ -16,7 +16,7 @@ With a fixed word the runt does no harm, but any logic clocked by mclk sees an e
 
 ## 2. Cause
 
-mclk is the modout of cell 2. In the first cell design n2m was discharged in every high phase of the cell clock and pulled up through the header after the clock fell. The clocked PMOS of the modout stage turns on at the same clock edge, so while n2m was still low the stage pulled modout up. Where modout had to stay low (n1 low, or modin low), modout therefore rose until n2m crossed the threshold of N16. In cell 2 with cell 3 parked, n2m charged through the 2-fin N8 alone, and the peak reached 0.39 V. With cell 3 in use the same race gave 0.27 to 0.30 V in the loop run. The load of a kit buffer on mclk, as in the divider bench, kept the peak under vdd/2.
+mclk is the modout of cell 2. In the first cell design n2m was discharged in every high phase of the cell clock and pulled up through the header after the clock fell. The clocked PMOS of the modout stage turns on at the same clock edge, so while n2m was still low the stage pulled modout up. Where modout had to stay low (n1 low, or modin low), modout therefore rose until n2m crossed the threshold of N16. In cell 2 with cell 3 parked, n2m charged through the 2-fin N8 alone, and the peak reached 0.39 V. With cell 3 in use the same race gave 0.27 to 0.30 V in the loop run. The divider bench loaded mclk with a kit buffer, which lowers the peak, and counted only cycles of the wrong length.
 
 The modout stage also floats while the clock is high, and zm, charged to vdd during the low phase, shared its charge with a low modout at each rising clock edge. That raised mclk by about 0.15 V between its edges.
 
@@ -29,14 +29,14 @@ Two more changes make this hold.
 - n2m has its own header (N9, 2 fins). Through the shared header a high n2m would drain into n2a through N5 and N6 while the clock is high. The modin pull-up of the first design (also N9) is no longer needed, because o is low for exactly one clock period, so n2m is still high from the cycle before whenever modin is low at the discharge.
 - The clocked PMOS of modout (N14) is now next to the output. zm then charges to vdd only while n2m is low, which is when modout is high or about to rise, so it never dumps onto a low modout.
 
-The cell keeps 24 devices and the same port list. The divider's contract is unchanged. modin must now settle before the clock of its cell rises, half a clock period earlier than before, but the top rate did not fall (19.0 GHz against 18.0 GHz at ff in a scratch top-rate search, schematic, pre-layout).
+The cell keeps 24 devices and the same port list. The divider's contract is unchanged. modin must now settle before the clock of its cell rises, half a clock period earlier than before, but the top rate did not fall (19.0 GHz at ff in the divider bench, against 18.0 GHz for the first design in a scratch top-rate search, schematic, pre-layout).
 
 The staged loop deck, rerun for 24 ns with the new cell at tt, held six divider cycles of 14, 14, 16, 13, 15 and 14 input periods, each the word that the modulator had loaded. mclk had no excursion above vdd/4 outside its six pulses, and its highest level away from them was 8 mV (schematic, pre-layout).
 
 ## 4. Remaining effect
 
-A high mclk now floats above vdd. The rising edge of the cell 2 clock couples through N14, and cell 1's n2m couples through the channel of its N10, whose gate is mclk. mclk reached 0.80 V in the loop run at tt and 0.89 V at ff in the scratch run above, with the bridge as its only outside load. N10 and N24 have one fin each to keep this coupling small. A kit buffer on mclk, as the contract allows, lowers the peak (0.80 V in the divider bench at tt).
+A high mclk now floats above vdd. The rising edge of the cell 2 clock couples through N14, and cell 1's n2m couples through the channel of its N10, whose gate is mclk. mclk reached 0.80 V in the loop run at tt and 0.89 V in the ring run of the divider bench at ff, with the bridge as its only outside load. N10 and N24 have one fin each to keep this coupling small (0.97 V with two fins each, scratch run at ff). A kit buffer on mclk, as the contract allows, lowers the peak to 0.82 V at ff (kit-clock run of the divider bench).
 
 ## 5. Check
 
-The divider bench now also runs a modulus sequence clocked by fujor_ring, with the band code set for about 3.6 GHz at the corner, vctrl at 0.325 V and the word changed about 20 ps after each rising edge of mclk through one kit inverter a bit, as in the loop deck. mclk carries only the bridge. In both sequence runs every excursion of mclk above vdd/4 must reach 3·vdd/4 within 50 ps, and each divider cycle must hold exactly one such edge. Runts and missing or extra edges are printed as mclk_runts and are also counted in sequence_errors, which the project's row divider_sequence holds at 0.
+The divider bench now also runs a modulus sequence clocked by fujor_ring, with the band code set for about 3.6 GHz at the corner, vctrl at 0.325 V and the word changed about 20 ps after each rising edge of mclk through one kit inverter a bit, as in the loop deck. mclk carries only the bridge. In both sequence runs every excursion of mclk above vdd/4 must reach 3·vdd/4 within 50 ps, and each divider cycle must hold exactly one such edge. Runts and missing or extra edges are printed as mclk_runts and are also counted in sequence_errors, which the project's row divider_sequence holds at 0. With the first cell design in a scratch copy of the ring run at tt the check found 14 runts and one wrong cycle. With the current cell both figures are 0 at tt, ss and ff, with single and doubled wire loads (divider bench, schematic, pre-layout).
