@@ -52,4 +52,4 @@ staged-loop: netlists cosim
 clean:
 	rm -rf $(BUILD)
 
--include rtl/rtl.mk
+-include rtl/rtl.mk rtl/logic.mk benches/loop.mk benches/model.mk
