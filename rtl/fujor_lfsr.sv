@@ -2,6 +2,8 @@
 // fujor_lfsr.sv    8-bit maximal-length LFSR for MASH dither
 // ----------------------------------------------------------------------------
 
+`timescale 1ps / 1ps
+
 module fujor_lfsr (
     input  logic clk,
     input  logic rst_n,

@@ -2,6 +2,8 @@
 // fujor_mash.sv    8-bit MASH 1-1-1 with LFSR dither
 // ----------------------------------------------------------------------------
 
+`timescale 1ps / 1ps
+
 module fujor_mash (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,0 +1,156 @@
+// ----------------------------------------------------------------------------
+// tb_reset.sv    Unknown outputs of fujor_logic after reset
+// ----------------------------------------------------------------------------
+
+`timescale 1ps / 1ps
+
+module tb_reset;
+
+    localparam int  REF_PERIOD   = 4000;
+    localparam int  OUTPUT_BITS  = 25;
+    localparam int  LENGTH_NS    = 7000;
+    localparam real RING_FAST_HZ = 4.4e9;
+    localparam real RING_STEP_HZ = 45.0e6;
+
+    logic       ref_clk;
+    logic       div_clk;
+    logic       rst_n;
+    logic       reg_write;
+    logic [2:0] reg_address;
+    logic [7:0] reg_data_in;
+
+    logic [7:0] reg_data_out;
+    logic       bias_en, ring_en, hold;
+    logic [4:0] band, modulus;
+    logic       locked, loss_of_lock, cal_fail, searching;
+
+    logic [OUTPUT_BITS-1:0] outputs;
+    logic [OUTPUT_BITS-1:0] seen_unknown = '0;
+    longint                 first_unknown [OUTPUT_BITS];
+    string                  names [OUTPUT_BITS];
+    bit                     checking = 1'b0;
+    bit                     ref_running = 1'b0;
+    bit                     div_running = 1'b0;
+    int                     samples = 0;
+    int                     unknown;
+    bit                     reached_lock = 1'b0;
+
+    fujor_logic dut (.*);
+
+    assign outputs = {reg_data_out, bias_en, ring_en, hold, band, modulus,
+                      locked, loss_of_lock, cal_fail, searching};
+
+    // ------------------------------------------------------------------------
+    // Clocks
+    // ------------------------------------------------------------------------
+    // Before release the divider follows a linear ring table at the word in
+    // force, and an unknown word or band is read as 8 or 0 so that the run
+    // goes on. After release it gives one edge per reference cycle, so the
+    // run also passes through lock.
+
+    initial begin
+        wait (ref_running);
+        ref_clk = 1'b0;
+        forever #(REF_PERIOD / 2) ref_clk = !ref_clk;
+    end
+
+    initial begin
+        real period;
+        wait (div_running);
+        div_clk = 1'b0;
+        forever begin
+            if (!hold) begin
+                @(posedge ref_clk);
+                #700 div_clk = 1'b1;
+                #1000 div_clk = 1'b0;
+            end else begin
+                period = 1.0e12 * ($isunknown(modulus) ? 8 : modulus)
+                         / (RING_FAST_HZ - RING_STEP_HZ * ($isunknown(band) ? 0 : band));
+                div_clk = 1'b1;
+                #(period / 2) div_clk = 1'b0;
+                #(period / 2);
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checker
+    // ------------------------------------------------------------------------
+
+    task automatic sample();
+        samples++;
+        for (int i = 0; i < OUTPUT_BITS; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
+                seen_unknown[i]  = 1'b1;
+                first_unknown[i] = $time;
+            end
+    endtask
+
+    always @(ref_clk or div_clk or outputs)
+        if (checking) begin
+            #1 sample();
+        end
+
+    always @(posedge locked) reached_lock = 1'b1;
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    initial begin
+        for (int i = 0; i < 8; i++) names[17 + i] = $sformatf("reg_data_out[%0d]", i);
+        names[16] = "bias_en";
+        names[15] = "ring_en";
+        names[14] = "hold";
+        for (int i = 0; i < 5; i++) names[9 + i] = $sformatf("band[%0d]", i);
+        for (int i = 0; i < 5; i++) names[4 + i] = $sformatf("modulus[%0d]", i);
+        names[3] = "locked";
+        names[2] = "loss_of_lock";
+        names[1] = "cal_fail";
+        names[0] = "searching";
+
+        // every input unknown
+        {ref_clk, div_clk, rst_n, reg_write} = 'x;
+        reg_address = 'x;
+        reg_data_in = 'x;
+        #20ns;
+
+        // reset with clocks running and the other inputs still unknown
+        ref_running = 1'b1;
+        div_running = 1'b1;
+        rst_n = 1'b0;
+        #30ns;
+
+        // inputs driven, reset still asserted
+        reg_write   = 1'b0;
+        reg_address = 3'd0;
+        reg_data_in = 8'd0;
+        checking    = 1'b1;
+        sample();
+        #30ns;
+
+        @(negedge ref_clk);
+        rst_n = 1'b1;
+
+        // read every address in turn while the sequencer runs
+        fork
+            forever begin
+                @(negedge ref_clk);
+                reg_address = reg_address + 1'b1;
+            end
+            #(LENGTH_NS * 1ns);
+        join_any
+        disable fork;
+
+        unknown = 0;
+        for (int i = 0; i < OUTPUT_BITS; i++)
+            if (seen_unknown[i]) begin
+                unknown++;
+                $display("unknown output %s, first at %0d ps", names[i], first_unknown[i]);
+            end
+        $display("tb_reset: %0d output bits, %0d samples, lock %0d, %0d unknown", OUTPUT_BITS, samples,
+                 reached_lock, unknown);
+        $finish;
+    end
+
+endmodule
