@@ -11,7 +11,7 @@ SYMBOLS    := $(wildcard xschem/devices/*.sym)
 
 export FUJOR_XSCHEM := $(CURDIR)/xschem/devices
 
-.PHONY: all netlists signoff test clean staged-loop
+.PHONY: all netlists signoff test clean staged-loop logic-tunings
 
 all: netlists
 
@@ -48,6 +48,9 @@ test: netlists
 
 staged-loop: netlists cosim
 	$(PYTHON) tools/staged_loop.py --record doc/runs/staged_loop.md
+
+logic-tunings: netlists
+	$(PYTHON) benches/logic/make_tunings.py
 
 clean:
 	rm -rf $(BUILD)

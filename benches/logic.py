@@ -1,0 +1,603 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py    self-checking logic bench around the loop plant
+# ----------------------------------------------------------------------------
+
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.events import VMID  # noqa: E402
+from model.logic_loop import (BAND_IN_USE, CONTROL, DITHER_EN, RATIO_INTEGER, STATUS, TREF,  # noqa: E402
+                              LogicLoopError, case, load_tuning, run_cases, write_ratio)
+
+FREF        = 250e6
+WINDOW      = (0.2, 0.45)
+COUNT_HZ    = FREF / 8
+LOCK_LIMIT  = 2000          # 8 us in reference cycles
+SOAK        = 20000
+RECORD      = 65536
+RECORD_SKIP = 16
+SETTLED     = 64
+SLIP_AFTER  = 500
+REFUSED_RUN = 1000
+MEAN_SLACK  = 3
+
+# The moduli of a run sum to their count times L + K/256 only to within the
+# residue of the first accumulator and the counts left in the differentiators,
+# which MEAN_SLACK allows.
+
+# status register bits
+LOCKED, LOSS_OF_LOCK, CAL_FAIL, SEARCHING, RATIO_ERROR = (1 << bit for bit in range(5))
+
+# Corner settings of the plant for each tuning table. The pump current stays
+# at its typical figure, because the bench has no pump run of its own.
+CORNER = {
+    "slow":    {"vdd": 0.665, "rscale": 1.2, "cscale": 1.2},
+    "typical": {"vdd": 0.70,  "rscale": 1.0, "cscale": 1.0},
+    "fast":    {"vdd": 0.735, "rscale": 0.8, "cscale": 0.8},
+}
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Case:
+    name:    str
+    tuning:  object
+    steps:   list
+    check:   Callable
+    corner:  str = "typical"
+    tunings: dict = field(default_factory=dict)
+
+    def spec(self):
+        return case(self.name, self.tuning, self.steps, CORNER[self.corner], self.tunings)
+
+
+def until(signal, value, cycles, label):
+    return {"op": "until", "signal": signal, "value": value, "cycles": cycles, "label": label}
+
+
+def run(cycles):
+    return {"op": "run", "cycles": cycles}
+
+
+def mark(label):
+    return {"op": "mark", "label": label}
+
+
+def read(address, label):
+    return {"op": "read", "address": address, "label": label}
+
+
+def target_hz(L, K):
+    return (L + K / 256) * FREF
+
+
+# ----------------------------------------------------------------------------
+# Checks shared by the cases
+# ----------------------------------------------------------------------------
+# Each check returns a list of problems; an empty list is a pass.
+
+def started(record):
+    if record.crashed:
+        lines = record.error.strip().splitlines()
+        return [f"crashed: {lines[-1] if lines else 'no message'}"]
+    late = [entry for entry in record.unknown if entry[0] > record.marks["reset_release"] + 1]
+    return [f"unknown output at cycle {late[0][0]}: {late[0][1]}"] if late else []
+
+
+def band_problem(tuning, target, band):
+    """The kept band must reach the target inside the control window, and
+    its frequency at vmid must lie within half a band step plus one count."""
+    low, high = (tuning.frequency(band, v) for v in WINDOW)
+    if not min(low, high) <= target <= max(low, high):
+        return f"band {band} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz, not {target / 1e9:.4f}"
+    steps = [abs(tuning.frequency(neighbour, VMID) - tuning.frequency(band, VMID))
+             for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 31]
+    residual = abs(tuning.frequency(band, VMID) - target)
+    if residual > max(steps) / 2 + COUNT_HZ:
+        return f"band {band} is {residual / 1e6:.0f} MHz from the target at vmid"
+    return None
+
+
+def lock_problems(record, start, target, tuning, L, K, end=None, label="lock"):
+    """Lock within LOCK_LIMIT of start and held to end with the right ratio."""
+    end = record.cycles if end is None else end
+    problems = []
+    locked = record.rises("locked", 1, after=start, before=end)
+    if locked is None or locked - start > LOCK_LIMIT:
+        return [f"{label}: locked not asserted within {LOCK_LIMIT * TREF * 1e6:.0f} us"]
+    if record.ever("locked", 0, after=locked + 1, before=end):
+        problems.append(f"{label}: lock lost at cycle {record.rises('locked', 0, after=locked + 1, before=end)}")
+    if record.ever("cal_fail", 1, after=start, before=end):
+        problems.append(f"{label}: cal_fail set")
+
+    band = record.value_at("band", end - 1)
+    issue = band_problem(tuning, target, band)
+    if issue:
+        problems.append(f"{label}: {issue}")
+    settled = float(np.mean(record.vctrl[end - SETTLED:end]))
+    if not WINDOW[0] <= settled <= WINDOW[1]:
+        problems.append(f"{label}: settled vctrl {settled:.3f} V outside {WINDOW[0]} to {WINDOW[1]} V")
+
+    # one divider edge a reference cycle, at the mean ratio asked for
+    moduli = record.moduli_between(locked + 1, end)
+    edges = len(moduli)
+    if abs(edges - (end - locked - 1)) > 1:
+        problems.append(f"{label}: {edges} divider edges in {end - locked - 1} reference cycles")
+    excess = int(np.sum(moduli, dtype=np.int64)) - edges * (L + K / 256)
+    if abs(excess) > MEAN_SLACK:
+        problems.append(f"{label}: moduli sum {excess:+.2f} away from {edges} x {L + K / 256:.4f}")
+    return problems
+
+
+def summary(record, start=None):
+    start = record.marks["reset_release"] if start is None else start
+    locked = record.rises("locked", 1, after=start)
+    if locked is None:
+        return "no lock"
+    end = record.cycles
+    return (f"lock {(locked - start) * TREF * 1e6:.2f} us, band {record.value_at('band', end - 1)}, "
+            f"vctrl {np.mean(record.vctrl[end - SETTLED:end]):.3f} V")
+
+
+# ----------------------------------------------------------------------------
+# Lock at L = 14 on each tuning, and at the ends of the range
+# ----------------------------------------------------------------------------
+
+def lock_case(name, tuning, corner, L, K, soak=SOAK):
+    table = load_tuning(tuning)
+    steps = [] if (L, K) == (14, 128) else write_ratio(L, K)
+    steps += [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(soak)]
+
+    def check(record):
+        problems = started(record)
+        if not problems:
+            problems = lock_problems(record, record.marks["reset_release"], target_hz(L, K), table, L, K)
+        if not problems and K == 0 and set(record.moduli_between(record.marks["lock"])) != {L}:
+            problems.append("integer mode: modulus not constant")
+        return problems, summary(record)
+
+    return Case(name, table, steps, check, corner)
+
+
+# ----------------------------------------------------------------------------
+# Bands at the ends of the bank and targets outside the ring's range
+# ----------------------------------------------------------------------------
+# The typical table is scaled so that the target falls in an end band at a
+# given vctrl. At 0.25 V in band 0 or 0.42 V in band 31 the next band may be
+# nearer at vmid and is then the right choice; at vmid the end band must be
+# kept. Beyond the range, the target lies 200 MHz past the fastest or slowest
+# band with vctrl at a rail.
+
+def end_band_case(name, band, vctrl, L, K):
+    typical = load_tuning("typical")
+    table = typical.scaled(target_hz(L, K) / typical.frequency(band, vctrl))
+    steps = write_ratio(L, K) + [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(2000)]
+
+    def check(record):
+        problems = started(record)
+        if not problems:
+            problems = lock_problems(record, record.marks["reset_release"], target_hz(L, K), table, L, K)
+        kept = record.value_at("band", record.cycles - 1)
+        if not problems and vctrl == VMID and kept != band:
+            problems.append(f"kept band {kept}, not {band}")
+        return problems, summary(record)
+
+    return Case(name, table, steps, check)
+
+
+def outside_case(name, L, K, beyond):
+    typical = load_tuning("typical")
+    vdd = CORNER["typical"]["vdd"]
+    target = target_hz(L, K)
+    if beyond > 0:
+        band, edge = 31, typical.frequency(31, 0.0)
+    else:
+        band, edge = 0, typical.frequency(0, vdd)
+    table = typical.scaled((target + beyond) / edge)
+    steps = write_ratio(L, K) + [until("cal_fail", 1, 8000, "cal_fail"), run(1000)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        start = record.marks["reset_release"]
+        if record.marks["cal_fail"] is None:
+            problems.append("cal_fail not set")
+        if record.ever("locked", 1, after=start):
+            problems.append(f"locked asserted at cycle {record.rises('locked', 1, after=start)}")
+        kept = record.value_at("band", record.cycles - 1)
+        if kept != band:
+            problems.append(f"kept band {kept}, not the end band {band}")
+        failed = record.marks["cal_fail"]
+        text = f"cal_fail after {(failed - start) * TREF * 1e6:.2f} us, band {kept}" if failed else "no cal_fail"
+        return problems, text
+
+    return Case(name, table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Supply step during the search, and a band step after lock
+# ----------------------------------------------------------------------------
+# The slow table gives way to the fast one after three trials of the first
+# search, so the search ends in an inner band that is far too fast.
+
+TRIAL = 72
+
+
+def supply_case():
+    slow, fast = load_tuning("slow"), load_tuning("fast")
+    target = target_hz(14, 128)
+    steps = [until("searching", 1, 200, "search"), run(3 * TRIAL + 4),
+             {"op": "retune", "tuning": "fast", "vdd": CORNER["fast"]["vdd"]}, mark("retuned"),
+             until("hold", 0, 1000, "release"), until("searching", 1, 3000, "retry"),
+             until("locked", 1, 3000, "lock"), run(2000)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        release, retry = record.marks["release"], record.marks["retry"]
+        if release is None or retry is None:
+            return [f"first search released at {release}, retried at {retry}"], "no retry"
+        first = record.value_at("band", release)
+        if first in (0, 31):
+            problems.append(f"first search kept end band {first}")
+        if fast.frequency(first, 0.0) <= target:
+            problems.append(f"case setup: band {first} of the fast table reaches the target")
+        if record.ever("locked", 1, after=release, before=retry):
+            problems.append("locked asserted in the wrong band")
+        problems += lock_problems(record, retry, target, fast, 14, 128)
+        wait = (retry - release) * TREF * 1e6
+        return problems, f"first band {first}, retry after {wait:.2f} us, {summary(record, retry)}"
+
+    return Case("supply_step", slow, steps, check, "slow", {"fast": fast})
+
+
+def band_step_case():
+    typical = load_tuning("typical")
+    target = target_hz(14, 128)
+
+    # band 9 holds the target at tt; the step makes it 5% fast at 0 V
+    stepped = typical.scaled(1.05 * target / typical.frequency(9, 0.0))
+    steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(SLIP_AFTER),
+             {"op": "retune", "tuning": "stepped"}, mark("step"),
+             until("locked", 0, 2000, "lost"), until("locked", 1, LOCK_LIMIT + 1000, "relock"), run(2000)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        before = record.value_at("band", record.marks["step"])
+        if before != 9:
+            problems.append(f"case setup: locked in band {before}, not 9")
+        if record.marks["lost"] is None:
+            return problems + ["lock not cleared after the band step"], "held"
+        if record.rises("loss_of_lock", 1, after=record.marks["step"]) is None:
+            problems.append("loss_of_lock not set")
+        problems += lock_problems(record, record.marks["lost"], target, stepped, 14, 128, label="relock")
+        lost = record.marks["lost"]
+        return problems, f"lost after {lost - record.marks['step']} cycles, {summary(record, lost)}"
+
+    return Case("band_step", typical, steps, check, tunings={"stepped": stepped})
+
+
+# ----------------------------------------------------------------------------
+# Slip after lock
+# ----------------------------------------------------------------------------
+
+def slip_case():
+    table = load_tuning("typical")
+    target = target_hz(14, 128)
+    steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(SLIP_AFTER), {"op": "slip"}, mark("slip"),
+             until("locked", 0, 200, "lost"), until("locked", 1, LOCK_LIMIT + 1000, "relock"), run(1000),
+             read(STATUS, "before_clear"), {"op": "write", "address": STATUS, "data": LOSS_OF_LOCK},
+             read(STATUS, "after_clear"), run(100)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        slip, lost = record.marks["slip"], record.marks["lost"]
+        if lost is None:
+            return ["locked not cleared by the slip"], "held"
+        sticky = record.rises("loss_of_lock", 1, after=slip)
+        if sticky is None:
+            problems.append("loss_of_lock not set")
+        elif record.ever("loss_of_lock", 0, after=sticky, before=record.marks["relock"] or record.cycles):
+            problems.append("loss_of_lock cleared before it was written")
+        problems += lock_problems(record, lost, target, table, 14, 128,
+                                  end=record.read_cycle("before_clear") - 1, label="relock")
+        if not record.read("before_clear") & LOSS_OF_LOCK:
+            problems.append("loss_of_lock not set in the status register after relock")
+        if record.read("after_clear") & LOSS_OF_LOCK:
+            problems.append("loss_of_lock not cleared by writing 1")
+        if not record.read("after_clear") & LOCKED:
+            problems.append("lock lost on clearing loss_of_lock")
+        return problems, f"lost {lost - slip} cycles after the slip, {summary(record, lost)}"
+
+    return Case("slip", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Writes during the search
+# ----------------------------------------------------------------------------
+# A write lands in each of the seven trials in turn, each time after the
+# search has restarted and reached that trial. Staged writes and applies of
+# the values already in force alternate.
+
+def search_write_case():
+    table = load_tuning("typical")
+    target = target_hz(14, 128)
+    steps = [until("searching", 1, 200, "search")]
+    for trial in range(7):
+        steps.append(run(trial * TRIAL + 20))
+        if trial % 2:
+            steps += [mark(f"write_{trial}"), {"op": "write", "address": CONTROL, "data": 0x80 | DITHER_EN}]
+        else:
+            steps += [mark(f"write_{trial}"), {"op": "write", "address": RATIO_INTEGER, "data": 14}]
+    steps += [mark("last_write"), until("locked", 1, LOCK_LIMIT + 200, "lock"), run(1000)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        for trial in range(7):
+            write = record.marks[f"write_{trial}"]
+            band = record.value_at("band", write + 3)
+            if band != 16:
+                problems.append(f"write in trial {trial + 1}: search not restarted (band {band})")
+            if record.ever("searching", 0, after=record.marks["search"] + 1, before=write + 3):
+                problems.append(f"search ended before the write in trial {trial + 1}")
+        last = record.marks["last_write"]
+        if record.ever("locked", 1, before=last):
+            problems.append("locked during the writes")
+        problems += lock_problems(record, last, target, table, 14, 128)
+        return problems, summary(record, last)
+
+    return Case("search_write", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Ratio edges and refused values
+# ----------------------------------------------------------------------------
+# After lock at 14.5, each refused ratio must leave lock and the ratio in
+# force alone. Each accepted ratio restarts the search and must lock within
+# 8 us, taking the loop from 12.8 to 16.0 and back.
+
+RATIO_STEPS = [(16, 1, False), (12, 204, False), (16, 0, True), (12, 205, True), (16, 0, True)]
+
+
+def ratio_case():
+    table = load_tuning("typical")
+    steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(200)]
+    for index, (L, K, accepted) in enumerate(RATIO_STEPS):
+        steps += [mark(f"apply_{index}")] + write_ratio(L, K) + [mark(f"applied_{index}")]
+        if accepted:
+            steps += [until("locked", 0, 10, f"cleared_{index}"), until("locked", 1, LOCK_LIMIT + 200, f"lock_{index}"),
+                      run(REFUSED_RUN)]
+        else:
+            steps += [run(REFUSED_RUN)]
+        steps += [mark(f"end_{index}"), read(STATUS, f"status_{index}")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        in_force = (14, 128)
+        times = []
+        for index, (L, K, accepted) in enumerate(RATIO_STEPS):
+            name = f"{L} + {K}/256"
+            apply, end = record.marks[f"applied_{index}"], record.marks[f"end_{index}"]
+            status = record.read(f"status_{index}")
+            if accepted:
+                in_force = (L, K)
+                if status & RATIO_ERROR:
+                    problems.append(f"{name}: ratio_error set")
+                found = lock_problems(record, apply, target_hz(L, K), table, L, K, end=end, label=name)
+                problems += found
+                if not found:
+                    times.append(f"{(record.rises('locked', 1, after=apply) - apply) * TREF * 1e6:.2f}")
+            else:
+                if not status & RATIO_ERROR:
+                    problems.append(f"{name}: ratio_error not set")
+                if record.ever("locked", 0, after=apply, before=end) or record.ever("searching", 1, after=apply,
+                                                                                      before=end):
+                    problems.append(f"{name}: lock or search disturbed")
+                moduli = record.moduli_between(apply + 4, end)
+                excess = int(np.sum(moduli, dtype=np.int64)) - len(moduli) * (in_force[0] + in_force[1] / 256)
+                if abs(excess) > MEAN_SLACK:
+                    problems.append(f"{name}: ratio in force changed (moduli sum {excess:+.2f})")
+        return problems, "relock after apply " + ", ".join(times) + " us"
+
+    return Case("ratio_edges", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Integer mode and back
+# ----------------------------------------------------------------------------
+
+def integer_case():
+    table = load_tuning("typical")
+    plan = [(14, 255), (14, 0), (14, 255)]
+    steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(200)]
+    for index, (L, K) in enumerate(plan):
+        steps += write_ratio(L, K) + [mark(f"applied_{index}"), until("locked", 0, 10, f"cleared_{index}"),
+                                       until("locked", 1, LOCK_LIMIT + 200, f"lock_{index}"), run(2000),
+                                       mark(f"end_{index}")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        for index, (L, K) in enumerate(plan):
+            apply, end = record.marks[f"applied_{index}"], record.marks[f"end_{index}"]
+            found = lock_problems(record, apply, target_hz(L, K), table, L, K, end=end, label=f"K = {K}")
+            problems += found
+            if not found and K == 0:
+                moduli = record.moduli_between(record.marks[f"lock_{index}"], end)
+                if set(moduli) != {L}:
+                    problems.append(f"K = 0: moduli {sorted(set(moduli))}, not {L} alone")
+        return problems, "K 128 to 255 to 0 to 255"
+
+    return Case("integer_mode", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Band override
+# ----------------------------------------------------------------------------
+
+def override_case():
+    table = load_tuning("typical")
+    target = target_hz(14, 128)
+    band = min(range(32), key=lambda code: abs(table.frequency(code, VMID) - target))
+    steps = write_ratio(14, 128, override=band) + [mark("applied"), until("locked", 1, LOCK_LIMIT + 200, "lock"),
+                                                    run(1000), read(BAND_IN_USE, "band_in_use")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        if record.ever("searching", 1, after=record.marks["reset_release"]):
+            problems.append("band search ran with the override on")
+        if record.read("band_in_use") != band:
+            problems.append(f"band_in_use reads {record.read('band_in_use')}, not {band}")
+        problems += lock_problems(record, record.marks["reset_release"], target, table, 14, 128,
+                                  end=record.read_cycle("band_in_use") - 1)
+        return problems, f"band {band}, {summary(record)}"
+
+    return Case("override", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Dither periodicity in closed loop
+# ----------------------------------------------------------------------------
+# A period of P divider cycles puts lines every 250 MHz / P, so a record of
+# 65,536 cycles that holds no period up to half its length leaves none above
+# 7.6 kHz, below the 10 kHz edge of the fractional spur row.
+
+def shortest_period(values, start=0):
+    """Smallest P with values[n] == values[n + P] for every n >= start, with
+    two whole periods inside the record, or None."""
+    text = bytes(int(value) for value in values[start:])
+    span = len(text)
+    if span < 2:
+        return None
+    head = text[:min(64, span // 2)]
+    period = text.find(head, 1)
+    while 0 < period <= span // 2:
+        if text[period:] == text[:span - period]:
+            return period
+        period = text.find(head, period + 1)
+    return None
+
+
+def dither_case():
+    table = load_tuning("typical")
+    steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(RECORD + 2 * RECORD_SKIP)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        problems = lock_problems(record, record.marks["reset_release"], target_hz(14, 128), table, 14, 128)
+        moduli = record.moduli_between(record.marks["lock"] or 0)[:RECORD + RECORD_SKIP]
+        if len(moduli) < RECORD + RECORD_SKIP:
+            return problems + [f"record holds {len(moduli)} moduli, not {RECORD + RECORD_SKIP}"], "short record"
+        period = shortest_period(moduli, RECORD_SKIP)
+        if period is not None:
+            problems.append(f"modulus repeats every {period} divider cycles")
+        return problems, f"{RECORD} moduli after lock, " + ("no period" if period is None else f"period {period}")
+
+    return Case("dither_period", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def case_factories():
+    """{name: function that builds the case}, so that a case reads its tables only when it runs."""
+    found = {}
+    for name in ("slow", "typical", "fast"):
+        for K in (128, 3, 0):
+            found[f"lock_{name}_k{K}"] = (lambda name=name, K=K: lock_case(f"lock_{name}_k{K}", name, name, 14, K))
+    found.update({
+        "range_low":     lambda: lock_case("range_low", "typical", "typical", 12, 205, soak=2000),
+        "range_high":    lambda: lock_case("range_high", "typical", "typical", 16, 0, soak=2000),
+        "band_0_low":    lambda: end_band_case("band_0_low", 0, 0.25, 16, 0),
+        "band_31_high":  lambda: end_band_case("band_31_high", 31, 0.42, 12, 205),
+        "band_0_mid":    lambda: end_band_case("band_0_mid", 0, VMID, 16, 0),
+        "band_31_mid":   lambda: end_band_case("band_31_mid", 31, VMID, 12, 205),
+        "outside_high":  lambda: outside_case("outside_high", 16, 0, -200e6),
+        "outside_low":   lambda: outside_case("outside_low", 12, 205, 200e6),
+        "supply_step":   supply_case,
+        "band_step":     band_step_case,
+        "slip":          slip_case,
+        "search_write":  search_write_case,
+        "ratio_edges":   ratio_case,
+        "integer_mode":  integer_case,
+        "override":      override_case,
+        "dither_period": dither_case,
+    })
+    return found
+
+
+def judge(cases, records):
+    """(failures, lines) with one line a case."""
+    failures, lines = 0, []
+    for entry in cases:
+        record = records[entry.name]
+        try:
+            problems, text = entry.check(record)
+        except (KeyError, TypeError, IndexError, ValueError) as error:
+            problems, text = [f"check stopped: {type(error).__name__}: {error}"], "incomplete record"
+            if record.crashed:
+                problems.insert(0, started(record)[0])
+        failures += bool(problems)
+        verdict = "pass" if not problems else "FAIL " + "; ".join(problems)
+        lines.append(f"case {entry.name:<16} {verdict} ({text}, {record.cycles} cycles)")
+    return failures, lines
+
+
+def main(argv=None):
+    names = set(argv if argv is not None else sys.argv[1:])
+    start = time.process_time()
+    factories = case_factories()
+    chosen = [name for name in factories if not names or name in names]
+    try:
+        unknown = names - set(factories)
+        if unknown:
+            raise ValueError(f"unknown cases {sorted(unknown)}")
+        cases = [factories[name]() for name in chosen]
+        records = run_cases([entry.spec() for entry in cases])
+    except (LogicLoopError, ValueError, OSError) as error:
+        print(f"logic.py: {error}")
+        print(f"failures = {max(len(chosen), 1)}")
+        return 1
+
+    failures, lines = judge(cases, records)
+    for line in lines:
+        print(line)
+    print(f"failures = {failures}")
+    typical = records.get("lock_typical_k128")
+    if typical is not None and not typical.crashed and typical.lock_us is not None:
+        print(f"lock_us = {typical.lock_us:.3f}")
+    process = max(record.process_cpu_s for record in records.values())
+    print(f"logic bench: {len(cases)} cases, {process + time.process_time() - start:.0f} CPU-seconds")
+    return 1 if any(record.crashed for record in records.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# test_logic_loop.py    logic bench harness and its checks
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.logic_loop import LogicLoopError, Record, case, lock_time_us, read_record, run_cases
+from model.plant import Tuning
+
+ROOT  = Path(__file__).resolve().parents[1]
+FAULT = ROOT / "tests/faults/dither_last_stage.patch"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def rtl_copy(folder, patch=None):
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    if patch:
+        with open(patch) as text:
+            subprocess.run(["patch", "-p1", "-s", "-d", str(folder)], stdin=text, check=True)
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Record helpers
+# ----------------------------------------------------------------------------
+
+def test_record_changes_known_answer():
+    record = Record("known", None, cycles=200, marks={"reset_release": 4},
+                    changes={"locked": [[1, 0], [50, 1], [80, 0], [90, 1]]})
+    assert record.value_at("locked", 49) == 0
+    assert record.value_at("locked", 50) == 1
+    assert record.rises("locked", 1) == 50
+    assert record.rises("locked", 1, after=51) == 90
+    assert not record.ever("locked", 0, after=51, before=80)
+    assert record.ever("locked", 0, after=51, before=81)
+    assert record.ever("locked", 1, after=60, before=61)
+    assert record.lock_us == pytest.approx(46 * 4e-3)
+
+
+def test_record_moduli_between():
+    record = Record("known", None, moduli=np.array([14, 15, 13, 16], dtype=np.uint8),
+                    modulus_cycles=np.array([10, 11, 12, 13]))
+    assert list(record.moduli_between(11, 13)) == [15, 13]
+
+
+def test_read_record_missing_and_garbled(tmp_path):
+    assert read_record("gone", tmp_path / "gone").crashed
+    (tmp_path / "garbled").mkdir()
+    (tmp_path / "garbled/result.json").write_text("{\"cycles\": 3,")
+    assert read_record("garbled", tmp_path / "garbled").crashed
+    (tmp_path / "short").mkdir()
+    (tmp_path / "short/result.json").write_text(json.dumps({"cycles": 3, "changes": {}, "reads": [], "marks": {},
+                                                             "unknown": [], "error": None, "cpu_s": 0.1}))
+    assert read_record("short", tmp_path / "short").crashed
+
+
+# ----------------------------------------------------------------------------
+# Bench checks on known inputs
+# ----------------------------------------------------------------------------
+
+def test_shortest_period_known_answer():
+    assert bench.shortest_period([3, 1, 4, 1, 5] * 40) == 5
+    assert bench.shortest_period([9, 9] + [3, 1, 4] * 40, start=2) == 3
+    assert bench.shortest_period([9, 9] + [3, 1, 4] * 40) is None
+    assert bench.shortest_period(list(range(200))) is None
+    assert bench.shortest_period([1, 2, 3, 1, 2]) is None
+
+
+def flat_tuning():
+    return Tuning({band: [(0.2, 3.6e9 * 1.06 ** (9 - band) - 0.26e9), (0.45, 3.6e9 * 1.06 ** (9 - band) + 0.24e9)]
+                   for band in range(32)})
+
+
+def test_band_problem_known_answer():
+    table = flat_tuning()
+    assert bench.band_problem(table, 3.6e9, 9) is None
+    assert bench.band_problem(table, 3.6e9, 12) is not None
+    assert bench.band_problem(table, 3.62e9, 8) is not None
+    assert bench.band_problem(table, 3.58e9, 10) is not None
+    assert bench.band_problem(table, 3.6e9 * 1.05, 9) is not None
+    assert bench.band_problem(table, 3.6e9 * 0.95, 9) is not None
+
+
+def test_bench_fails_when_the_logic_cannot_run(monkeypatch, capsys):
+    def broken(cases, root=None, work=None):
+        raise LogicLoopError("the logic did not compile")
+    monkeypatch.setattr(bench, "run_cases", broken)
+    assert bench.main(["slip", "override"]) == 1
+    assert "failures = 2" in capsys.readouterr().out
+
+
+def test_bench_counts_a_crashed_case(monkeypatch, capsys):
+    def crashed(cases, root=None, work=None):
+        return {entry["name"]: Record(entry["name"], "Traceback\nRuntimeError: plant stopped") for entry in cases}
+    monkeypatch.setattr(bench, "run_cases", crashed)
+    assert bench.main(["slip"]) == 1
+    out = capsys.readouterr().out
+    assert "failures = 1" in out and "crashed: RuntimeError: plant stopped" in out and "lock_us" not in out
+
+
+def test_bench_refuses_an_unknown_case(capsys):
+    assert bench.main(["nokit"]) == 1
+    assert "failures = 1" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Harness on the logic
+# ----------------------------------------------------------------------------
+
+def test_lock_time_typical(tmp_path):
+    assert 1.0 < lock_time_us("typical", 14, 128, True, work=tmp_path) < 8.0
+
+
+@pytest.mark.parametrize("tuning, L, K", [("typical", 14, 256), ("typical", 11, 0), ("nokit", 14, 128)])
+def test_lock_time_bad_input(tmp_path, tuning, L, K):
+    with pytest.raises(ValueError):
+        lock_time_us(tuning, L, K, True, work=tmp_path)
+
+
+def test_unknown_figure_stops_the_run(tmp_path):
+    with pytest.raises(ValueError):
+        run_cases([case("any", "typical", [], {"icp": 40e-6})], work=tmp_path)
+    assert not (tmp_path / "cases").exists()
+
+
+def test_crashed_case_leaves_the_next_alone(tmp_path):
+    records = run_cases([case("broken", "typical", [{"op": "bogus"}]),
+                         case("after", "typical", [{"op": "run", "cycles": 50}])], work=tmp_path)
+    assert records["broken"].crashed
+    assert not records["after"].crashed
+    assert records["after"].cycles == 58
+
+
+def test_compile_error_fails(tmp_path):
+    folder = rtl_copy(tmp_path)
+    with open(folder / "rtl/fujor_logic.sv", "a") as text:
+        text.write("\nmodule broken (\n")
+    with pytest.raises(LogicLoopError):
+        run_cases([case("any", "typical", [])], root=folder)
+
+
+def test_missing_source_list_fails(tmp_path):
+    folder = rtl_copy(tmp_path)
+    (folder / "rtl/fujor_logic.f").unlink()
+    with pytest.raises(LogicLoopError):
+        run_cases([case("any", "typical", [])], root=folder)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    folder = rtl_copy(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(LogicLoopError):
+        run_cases([case("any", "typical", [])], root=folder)
+
+
+# ----------------------------------------------------------------------------
+# Planted fault
+# ----------------------------------------------------------------------------
+
+def test_dither_last_stage_fault_caught(tmp_path):
+    folder = rtl_copy(tmp_path, FAULT)
+    entry = bench.dither_case()
+    records = run_cases([entry.spec()], root=folder)
+    failures, lines = bench.judge([entry], records)
+    assert failures == 1, lines
+    assert "repeats every" in lines[0], lines

@@ -1,0 +1,224 @@
+# ----------------------------------------------------------------------------
+# test_plant.py    loop plant against known answers
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from model.plant import C1, C2, C3, CIN, ICP, R1, R3, MCLK_LEAD, Plant, Tuning, TuningError
+
+TREF = 4e-9
+VMID = 0.33
+
+
+def flat_tuning(hz=3.6e9, gain=2.0e9, step=0.06):
+    """Band 9 at hz for vmid, each band 6% from the next, gain in Hz/V."""
+    points = {}
+    for band in range(32):
+        centre = hz * (1 + step) ** (9 - band)
+        points[band] = [(0.2, centre + gain * (0.2 - VMID)), (0.45, centre + gain * (0.45 - VMID))]
+    return points
+
+
+def stops(plant, cycles, word=None, edges=None):
+    """Run whole reference cycles; the divider word stays at word."""
+    seen = [] if edges is None else edges
+    for _ in range(cycles):
+        until = (plant.ref_count) * TREF + 1e-12
+        while True:
+            kind, when = plant.next_stop(until)
+            if kind == "out":
+                plant.out_edge(word if word is not None else plant.modulus)
+            if kind != "sample":
+                seen.append((kind, when))
+            else:
+                break
+    return seen
+
+
+def charge(plant):
+    return C1 * plant.nodes[0] + C2 * plant.nodes[1] + (C3 + CIN) * plant.nodes[2]
+
+
+# ----------------------------------------------------------------------------
+# Tuning table
+# ----------------------------------------------------------------------------
+
+def three_points():
+    points = flat_tuning()
+    points[5] = [(0.2, 3.0e9), (0.325, 3.25e9), (0.45, 3.4e9)]
+    return Tuning(points)
+
+
+def test_tuning_interpolates_and_extrapolates():
+    table = three_points()
+    assert table.frequency(5, 0.2625) == pytest.approx(3.125e9, rel=1e-12)
+    assert table.frequency(5, 0.3875) == pytest.approx(3.325e9, rel=1e-12)
+    assert table.frequency(5, 0.5) == pytest.approx(3.46e9, rel=1e-12)
+    assert table.frequency(5, 0.1) == pytest.approx(2.8e9, rel=1e-12)
+
+
+def test_tuning_reads_its_file(tmp_path):
+    path = tmp_path / "tuning.txt"
+    path.write_text("# band vctrl hz\n" + "".join(f"{band} {v} {f}\n" for band, rows in flat_tuning().items()
+                                                     for v, f in rows))
+    assert Tuning.read(path).frequency(9, VMID) == pytest.approx(3.6e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["0 0.2\n", "0 0.2 3e9 1\n", "zero 0.2 3e9\n", "0 0.2 -3e9\n"])
+def test_tuning_garbled(tmp_path, text):
+    path = tmp_path / "tuning.txt"
+    path.write_text(text + "".join(f"{band} {v} {f}\n" for band, rows in flat_tuning().items() for v, f in rows))
+    with pytest.raises(ValueError):
+        Tuning.read(path)
+
+
+def test_tuning_incomplete(tmp_path):
+    points = flat_tuning()
+    del points[31]
+    with pytest.raises(TuningError):
+        Tuning(points)
+    points = flat_tuning()
+    points[3] = [(0.2, 3e9)]
+    with pytest.raises(TuningError):
+        Tuning(points)
+    with pytest.raises(TuningError):
+        Tuning.read(tmp_path / "missing.txt")
+
+
+def test_tuning_must_stay_positive_at_the_rails():
+    points = flat_tuning()
+    points[31] = [(0.2, 1e8), (0.45, 3e9)]
+    with pytest.raises(TuningError):
+        Plant(points)
+
+
+def test_unknown_figure_refused():
+    with pytest.raises(ValueError):
+        Plant(flat_tuning(), {"icp_upp": 40e-6})
+
+
+# ----------------------------------------------------------------------------
+# Hold and open loop
+# ----------------------------------------------------------------------------
+
+def test_hold_settles_through_r1_and_r3():
+    plant = Plant(flat_tuning())
+    plant.set_controls(True, False, True, 9)
+    tau_c3, tau_c1 = R3 * (C3 + CIN), R1 * C1
+    plant.next_stop(tau_c3)
+    assert plant.nodes[1] == VMID
+    assert plant.vctrl == pytest.approx(VMID * (1 - math.exp(-1)), rel=1e-9)
+    plant.next_stop(tau_c1)
+    assert plant.nodes[0] == pytest.approx(VMID * (1 - math.exp(-1)), rel=1e-9)
+
+
+@pytest.mark.parametrize("word", [8, 13])
+def test_open_loop_divider_period(word):
+    plant = Plant(flat_tuning())
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(200e-9)
+    plant.word = word
+    plant.set_controls(True, True, True, 9)
+    edges = stops(plant, 100, word)
+    outs = [when for kind, when in edges if kind == "out"]
+    mclks = [when for kind, when in edges if kind == "mclk"]
+    period = word / plant.frequency
+    assert plant.frequency == pytest.approx(3.6e9, rel=1e-9)
+    assert outs[-1] - outs[-2] == pytest.approx(period, rel=1e-9)
+    assert (outs[-1] - outs[0]) / (len(outs) - 1) == pytest.approx(period, rel=1e-9)
+    assert outs[-1] - mclks[-1] == pytest.approx(MCLK_LEAD / plant.frequency, rel=1e-9)
+
+
+def test_no_edges_without_bias_or_ring():
+    plant = Plant(flat_tuning())
+    plant.set_controls(False, True, True, 9)
+    assert stops(plant, 20) == []
+    plant.set_controls(True, False, True, 9)
+    assert stops(plant, 20) == []
+
+
+def test_swallow_drops_one_cycle():
+    plant = Plant(flat_tuning())
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(200e-9)
+    plant.word = 8
+    plant.set_controls(True, True, True, 9)
+    edges = stops(plant, 5, 8)
+    plant.swallow()
+    stops(plant, 10, 8, edges)
+    outs = [when for kind, when in edges if kind == "out"]
+    gaps = [later - earlier for earlier, later in zip(outs, outs[1:])]
+    period = 8 / plant.frequency
+    assert max(gaps) == pytest.approx(2 * period, rel=1e-9)
+    assert sum(1 for gap in gaps if gap > 1.5 * period) == 1
+
+
+# ----------------------------------------------------------------------------
+# PFD and pump
+# ----------------------------------------------------------------------------
+# The ring is off and divider edges are placed by hand, so the charge of one
+# reference cycle is Icp times the lag whatever the reset delay.
+
+@pytest.mark.parametrize("lag, icp_up, icp_down", [(100e-12, ICP, ICP), (-100e-12, ICP, ICP),
+                                                   (300e-12, ICP, ICP), (100e-12, 2 * ICP, ICP)])
+def test_pfd_charge_per_cycle(lag, icp_up, icp_down):
+    plant = Plant(flat_tuning(), {"icp_up": icp_up, "icp_down": icp_down, "reset_delay": 50e-12})
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(2e-9)
+    plant.set_controls(True, False, False, 9)
+    before = charge(plant)
+
+    plant.next_stop(TREF + lag)
+    plant.out_edge(8)
+    plant.next_stop(TREF + abs(lag) + 1e-9)
+    first, second = (icp_down, icp_up) if lag < 0 else (icp_up, icp_down)
+    expected = math.copysign(first * abs(lag) + (first - second) * 50e-12, lag)
+    assert charge(plant) - before == pytest.approx(expected, rel=1e-6)
+    assert not plant.up and not plant.down
+
+
+def test_pfd_quiet_while_held():
+    plant = Plant(flat_tuning())
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(TREF + 1e-10)
+    plant.out_edge(8)
+    plant.next_stop(3 * TREF)
+    assert not plant.up and not plant.down
+    assert plant.nodes[1] == VMID
+
+
+def test_control_voltage_clips_at_the_rail():
+    plant = Plant(flat_tuning(), {"vdd": 0.7})
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(2e-9)
+    plant.set_controls(True, False, False, 9)
+    highest = 0.0
+    for cycle in range(2, 800):
+        plant.next_stop(cycle * TREF + 1e-12)
+        highest = max(highest, *plant.nodes)
+    assert highest == pytest.approx(0.7, abs=1e-12)
+    assert plant.vctrl == pytest.approx(0.7, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+# A fixed modulus and a release from hold 1.5 to 3% off frequency: the loop must pull
+# the ring to N*fref, which a swapped pump sign or gain would not.
+
+@pytest.mark.parametrize("word, band", [(14, 9), (15, 8)])
+def test_loop_locks_to_n_times_fref(word, band):
+    plant = Plant(flat_tuning())
+    plant.set_controls(True, False, True, band)
+    plant.next_stop(400e-9)
+    plant.word = word
+    plant.set_controls(True, True, True, band)
+    stops(plant, 20, word)
+    start = abs(plant.frequency - word / TREF) / (word / TREF)
+    plant.set_controls(True, True, False, band)
+    stops(plant, 3000, word)
+    assert start > 0.015
+    assert plant.frequency == pytest.approx(word / TREF, rel=1e-5)
+    assert abs(plant.phase_error()) < 5e-12
