@@ -13,25 +13,37 @@ from pathlib import Path
 
 import numpy as np
 
-# modulus sequence, power and top rate
-SEQUENCE       = (16, 15, 16, 14, 14, 16, 13, 13, 13, 16, 12, 12, 12, 12, 17, 11, 18, 9, 20)
+# modulus sequence, power and top rate. Cell 3 parks for four cycles at 12,
+# which covers the shorter parks.
+SEQUENCE       = (16, 15, 16, 14, 16, 13, 16, 12, 12, 12, 12, 17, 11, 18, 9, 20)
 SEQUENCE_LEAD  = 16
 SEQUENCE_GHZ   = 3.6
-RING_WORDS     = (14, 16, 14, 14, 16, 9, 20, 13)
+RING_WORDS     = (14, 16, 14, 16, 9, 20, 13)
 POWER_GHZ      = 4.0
 POWER_MODULUS  = 16
+POWER_CYCLES   = 3
 TOP_WORDS      = (8, 31, 8)
-TOP_START      = 1.5
 TOP_STEP       = 1.02
-TOP_FIRST_STEP = 1.25
+TOP_FIRST_STEP = 1.04
 TOP_TRIALS     = 12
 
+# The top rate search starts at this multiple of the ring frequency, a little
+# under the ratio found at the corner, so that it brackets in two trials.
+TOP_START      = {"tt": 2.79, "ss": 2.83, "ff": 2.52}
+TOP_START_ANY  = 2.5
+
 # timing, in seconds
-RING_SETTLE    = 3e-9
+RING_SETTLE    = 2e-9
 RING_WINDOW    = 3e-9
 RELEASE        = 0.5e-9
 EARLIEST_DELAY = 1e-12
-PATH_DELAY     = 26e-12
+PATH_DELAY     = 15e-12
+
+# Runs that count edges take a 4 ps step cap. The bridge that reads mclk acts
+# at the first time point past the crossing, so p moves up to one step later
+# than at 2 ps. The ring frequency and the supply charge keep 2 ps.
+FINE_STEP      = 2e-12
+EDGE_STEP      = 4e-12
 
 # p may change for this many input periods after mclk rises
 WINDOW_PERIODS = 2
@@ -233,9 +245,10 @@ def mclk_lead(mclk_edges, out_edges, release):
 def top_rate(passes, start, step=TOP_STEP, first_step=TOP_FIRST_STEP, trials=TOP_TRIALS):
     """Highest passing frequency, to within a ratio of step.
 
-    passes(frequency) runs one trial. The search widens from start by
-    first_step until it has a passing and a failing frequency, then halves the
-    ratio between them in a geometric sense."""
+    passes(frequency) runs one trial. The search moves from start by
+    first_step, squaring the step after each trial, until it has a passing and
+    a failing frequency, then halves the ratio between them in a geometric
+    sense."""
     results = {}
 
     def run(frequency):
@@ -245,14 +258,15 @@ def top_rate(passes, start, step=TOP_STEP, first_step=TOP_FIRST_STEP, trials=TOP
         return results[frequency]
 
     low = high = None
-    frequency = start
+    frequency, factor = start, first_step
     while low is None or high is None:
         if run(frequency):
             low = frequency
-            frequency = frequency * first_step
+            frequency = frequency * factor
         else:
             high = frequency
-            frequency = frequency / first_step
+            frequency = frequency / factor
+        factor = factor ** 2
     while high / low > step:
         middle = math.sqrt(low * high)
         if run(middle):
@@ -266,9 +280,8 @@ def top_rate(passes, start, step=TOP_STEP, first_step=TOP_FIRST_STEP, trials=TOP
 # Decks
 # ----------------------------------------------------------------------------
 # The p path starts at a d_state machine stepped by mclk, and each bit passes
-# a kit inverter and a kit buffer. The inverter is there because
-# BUFx2_ASAP7_75t_R held at exactly 0 V by a bridge slows the transient about
-# tenfold.
+# 1 kohm and a kit inverter. Do not drive BUFx2_ASAP7_75t_R straight from a
+# bridge: held at exactly 0 V it slows the transient about tenfold.
 
 CLOCK = """\
 vclock clock_source 0 {source}
@@ -280,9 +293,19 @@ xclock_b 0 vdd clock_mid ck INVx2_ASAP7_75t_R
 DIVIDER = """\
 vdivider vdd_divider 0 {vdd}
 xdivider ck p0 p1 p2 p3 p4 out mclk vdd_divider 0 fujor_divider
-xout_load 0 vdd out out_next INVx2_ASAP7_75t_R
-xmclk_load 0 vdd mclk mclk_next BUFx2_ASAP7_75t_R
+"""
+
+# out drives the PFD, held in reset so that its div input stays a plain gate
+# load. The logic takes no input from out: the modulator, the edge counter and
+# the lock detection all run on div_clk, which is mclk, so mclk drives the
+# root buffer of that clock tree.
+LOADS = """\
+xidle 0 vdd idle TIELOx1_ASAP7_75t_R
 cout out 0 {0.5f*wirescale}
+xpfd idle out vdd up upb dn dnb vdd 0 fujor_pfd
+cmclk mclk 0 {0.5f*wirescale}
+xtree 0 vdd mclk tree BUFx2_ASAP7_75t_R
+ctree tree 0 {20f*wirescale}
 """
 
 PROGRAM = """\
@@ -298,8 +321,9 @@ aprogram_out [~late0 ~late1 ~late2 ~late3 ~early4] [pb0 pb1 pb2 pb3 pb4] program
 """
 
 BIT = """\
-xinvert{bit} 0 vdd pb{bit} pd{bit} INVx2_ASAP7_75t_R
-xbuffer{bit} 0 vdd pd{bit} p{bit} BUFx2_ASAP7_75t_R
+rbit{bit} pb{bit} pr{bit} 1k
+xbit{bit} 0 vdd pr{bit} p{bit} INVx2_ASAP7_75t_R
+cbit{bit} p{bit} 0 {{0.5f*wirescale}}
 """
 
 TIE = "xtie{bit} 0 vdd_divider p{bit} {cell}\n"
@@ -316,14 +340,8 @@ xbuffer ck clk_out vdd 0 fujor_outbuf
 cclk_out clk_out 0 50f
 """
 
-# mclk carries only the bridge here, its lightest load, as in the loop deck
-RING_DIVIDER = """\
-xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider
-xout_load 0 vdd out out_next INVx2_ASAP7_75t_R
-cout out 0 {0.5f*wirescale}
-"""
+RING_DIVIDER = "xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider\n"
 
-# word changes about 20 ps after mclk, through one kit inverter a bit
 RING_PROGRAM = """\
 vrelease release_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
 .model program_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
@@ -333,8 +351,6 @@ aprogram_in [mclk 0 release_source] [mclk_d zero_d release_d] program_in
 aprogram_word [zero_d] mclk_d release_d [word0 word1 word2 word3 word4] program_word
 aprogram_out [~word0 ~word1 ~word2 ~word3 ~word4] [pb0 pb1 pb2 pb3 pb4] program_out
 """
-
-RING_BIT = "xinvert{bit} 0 vdd pb{bit} p{bit} INVx2_ASAP7_75t_R\n"
 
 
 def ring_band(corner):
@@ -366,6 +382,11 @@ def state_table(words):
     return "\n".join(lines) + "\n"
 
 
+def transient(stop, step):
+    """Every run starts from 0 V (divider-operating-point.md)."""
+    return f"tran 1p {stop:.5g} 0 {step * 1e12:.3g}p uic"
+
+
 def dynamic_deck(includes, folder, name, ghz, words, late, early, stop):
     (folder / f"{name}.states").write_text(state_table(words))
     bits = "".join(BIT.format(bit=bit) for bit in range(5))
@@ -373,8 +394,8 @@ def dynamic_deck(includes, folder, name, ghz, words, late, early, stop):
                              late=f"{late:.4g}", early=f"{early:.4g}", states=f"{name}.states")
     return "\n".join([
         f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, program, bits, ".control",
-        f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, LOADS, program, bits, ".control",
+        transient(stop, EDGE_STEP), "set wr_singlescale",
         f"wrdata {name}.txt v(ck) v(out) v(mclk) v(p0) v(p1) v(p2) v(p3) v(p4)", ".endc", ".end", ""])
 
 
@@ -385,8 +406,8 @@ def power_deck(includes, name, ghz, modulus, stop):
                    for bit in range(5))
     return "\n".join([
         f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, ties, ".control",
-        f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, LOADS, ties, ".control",
+        transient(stop, FINE_STEP), "set wr_singlescale",
         f"wrdata {name}.txt v(ck) v(out) i(vdivider)", ".endc", ".end", ""])
 
 
@@ -396,7 +417,7 @@ def ring_deck(includes, name, stop):
         f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
         ring_block(0, "rcontrol vdd vctrl 16k"),
         "xdivider ck vdd vdd vdd vdd vdd out mclk vdd 0 fujor_divider",
-        ".control", f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        ".control", transient(stop, FINE_STEP), "set wr_singlescale",
         f"wrdata {name}.txt v(ck)", ".endc", ".end", ""])
 
 
@@ -406,11 +427,11 @@ def ring_sequence_deck(includes, folder, name, code, words, stop):
     control = f"vcontrol control_source 0 {RING_CONTROL}\nrcontrol control_source vctrl 16k"
     program = RING_PROGRAM.format(release=f"{RING_RELEASE:.4g}", release_end=f"{RING_RELEASE + 10e-12:.4g}",
                                   delay=f"{EARLIEST_DELAY:.4g}", states=f"{name}.states")
-    bits = "".join(RING_BIT.format(bit=bit) for bit in range(5))
+    bits = "".join(BIT.format(bit=bit) for bit in range(5))
     return "\n".join([
         f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        ring_block(code, control), RING_DIVIDER, program, bits, ".control",
-        f"tran 1p {stop:.5g} 0 2p uic", "set wr_singlescale",
+        ring_block(code, control), RING_DIVIDER, LOADS, program, bits, ".control",
+        transient(stop, EDGE_STEP), "set wr_singlescale",
         f"wrdata {name}.txt v(ck) v(out) v(mclk)", ".endc", ".end", ""])
 
 
@@ -430,7 +451,10 @@ def simulate(folder, name, text):
     if done.returncode or trouble:
         raise BenchError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with open(folder / "cpu.txt", "a") as stream:
+        stream.write(f"{name:24s} {seconds:8.1f}\n")
+    return seconds
 
 
 def run_words(folder, includes, vdd, name, ghz, words, late, early):
@@ -473,11 +497,11 @@ def main():
             cpu += seconds
             return sequence_errors(clock, out, mclk, TOP_WORDS, RELEASE) == 0
 
-        top_ghz, trials = top_rate(passes, TOP_START * ring_ghz)
+        top_ghz, trials = top_rate(passes, TOP_START.get(corner, TOP_START_ANY) * ring_ghz)
 
-        # power at 4.0 GHz, modulus 16
+        # power at 4.0 GHz, modulus 16, over the last two cycles
         period = 1 / (POWER_GHZ * 1e9)
-        stop = (4 * POWER_MODULUS + 4) * period
+        stop = (POWER_CYCLES * POWER_MODULUS + 4) * period
         cpu += simulate(folder, "power", power_deck(includes, "power", POWER_GHZ, POWER_MODULUS, stop))
         time, clock, out, current = read_columns(folder / "power.txt", 4)
         out_edges = crossings(time, out, vdd / 2)

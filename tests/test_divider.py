@@ -270,9 +270,53 @@ def test_top_rate_brackets_the_limit(start):
     assert all(passed == (ghz <= 7.3) for ghz, passed in trials.items())
 
 
+def test_top_rate_from_a_close_start_takes_three_trials():
+    top, trials = divider.top_rate(lambda ghz: ghz <= 7.3, 7.2)
+    assert 7.3 / 1.02 <= top <= 7.3
+    assert len(trials) == 3
+
+
 def test_top_rate_gives_up_after_its_trials():
     with pytest.raises(divider.BenchError):
         divider.top_rate(lambda ghz: True, 5.0, trials=6)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck_lines(text, model):
+    return [line for line in text.splitlines() if line.startswith("x") and line.split()[-1] == model]
+
+
+@pytest.mark.parametrize("kind", ["dynamic", "power", "ring_sequence"])
+def test_outputs_carry_their_next_stages(tmp_path, kind):
+    if kind == "dynamic":
+        text = divider.dynamic_deck("", tmp_path, "deck", 3.6, (16, 15), 500e-12, 1e-12, 10e-9)
+    elif kind == "power":
+        text = divider.power_deck("", "deck", 4.0, 16, 10e-9)
+    else:
+        text = divider.ring_sequence_deck("", tmp_path, "deck", 9, (16, 15), 10e-9)
+    pfd = deck_lines(text, "fujor_pfd")
+    assert len(pfd) == 1 and pfd[0].split()[2] == "out"
+    tree = deck_lines(text, "BUFx2_ASAP7_75t_R")
+    assert [line.split()[3] for line in tree] == ["mclk"]
+    assert "ctree tree 0 {20f*wirescale}" in text
+
+
+@pytest.mark.parametrize("kind", ["dynamic", "ring_sequence"])
+def test_bits_come_from_kit_inverters_through_a_resistance(tmp_path, kind):
+    if kind == "dynamic":
+        text = divider.dynamic_deck("", tmp_path, "deck", 3.6, (16, 15), 500e-12, 1e-12, 10e-9)
+    else:
+        text = divider.ring_sequence_deck("", tmp_path, "deck", 9, (16, 15), 10e-9)
+    for bit in range(5):
+        assert f"rbit{bit} pb{bit} pr{bit} 1k" in text
+        assert f"xbit{bit} 0 vdd pr{bit} p{bit} INVx2_ASAP7_75t_R" in text
+
+
+def test_step_cap_is_written_in_picoseconds():
+    assert divider.transient(12.5e-9, 4e-12) == "tran 1p 1.25e-08 0 4p uic"
 
 
 # ----------------------------------------------------------------------------

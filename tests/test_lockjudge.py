@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 import lockjudge  # noqa: E402
 
@@ -17,6 +18,12 @@ VDD = 0.7
 TREF = 4e-9
 STEP = 2e-12
 EDGE = 10e-12
+CYCLES = 66
+
+# oscillator frequency and gain that tie vctrl to the phase error
+FVCO = 3.5e9
+KVCO = 2e9
+VLOCK = 0.33
 
 
 # ----------------------------------------------------------------------------
@@ -33,14 +40,27 @@ def trapezoid(time, rises, falls):
     return np.interp(time, moments, levels)
 
 
-def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, drop=None, extra_ck=None, sequence=None):
-    """Reference at 250 MHz, a divider edge lag_ps after each reference edge,
-    and modulus oscillator cycles in each divider cycle. A sequence gives the
-    modulus of each divider cycle instead; its word is set 0.8 ns before the
-    edge that begins the cycle, as the logic clock does."""
+def ripple(time):
+    """A 20 mV sawtooth at the reference rate, which whole-cycle averages remove."""
+    return 0.02 * np.mod(time / TREF, 1.0)
+
+
+def follows(slope):
+    """vctrl that a ring of gain KVCO needs for a phase error whose derivative
+    is slope(t). A divider edge moving later means a slower ring."""
+    return lambda time: VLOCK - FVCO * slope(time) / KVCO + ripple(time)
+
+
+def loop_run(cycles=CYCLES, modulus=14, lag_ps=100, error=None, vctrl=None, up_width=100e-12, wide=None,
+             drop=None, extra_ck=None, sequence=None, steps=0.0):
+    """Reference at 250 MHz, a divider edge error(t) after each reference edge
+    (lag_ps when no error is given) plus steps, and modulus oscillator cycles
+    in each divider cycle. A sequence gives the modulus of each divider cycle
+    instead; its word is set 0.8 ns before the edge that begins the cycle, as
+    the logic clock does. vctrl(t) defaults to VLOCK with the reference ripple."""
     time = np.arange(0, cycles * TREF, STEP)
     ref_rise = np.arange(1, cycles) * TREF
-    div_rise = ref_rise + lag_ps * 1e-12
+    div_rise = ref_rise + (error(ref_rise) if error else lag_ps * 1e-12) + steps
     if drop is not None:
         div_rise = np.delete(div_rise, drop)
 
@@ -62,6 +82,7 @@ def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, dro
         "ck": trapezoid(time, ck_rise, ck_rise + period / 2),
         "up": trapezoid(time, ref_rise, ref_rise + widths),
         "dn": np.zeros_like(time),
+        "vctrl": (vctrl or (lambda moment: VLOCK + ripple(moment)))(time),
     }
     for bit in range(5):
         if sequence:
@@ -76,12 +97,12 @@ def loop_run(cycles=60, modulus=14, lag_ps=100, up_width=100e-12, wide=None, dro
 
 
 def run(waves, **options):
-    settings = dict(vdd=VDD, window=40, pulse_limit=1e-9, settle_cycles=2, sample_delay=50e-12, lag=0) | options
+    settings = dict(vdd=VDD, pulse_limit=1e-9, settle_cycles=2, sample_delay=50e-12, lag=0, ratio=14) | options
     return lockjudge.judge(waves, **settings)
 
 
 # ----------------------------------------------------------------------------
-# Known answers
+# Old conditions
 # ----------------------------------------------------------------------------
 
 def test_clean_run_is_locked():
@@ -89,6 +110,7 @@ def test_clean_run_is_locked():
     assert figures["locked"] == 1
     assert figures["count_errors"] == 0 and figures["slips"] == 0
     assert figures["max_pulse_ps"] == pytest.approx(100, abs=2)
+    assert figures["judged_cycles"] == 60
 
 
 def test_pulse_width_is_not_doubled_or_halved():
@@ -108,12 +130,12 @@ def test_wide_pulse_in_window_clears_lock():
 
 
 def test_wide_pulse_before_window_is_not_judged():
-    assert run(loop_run(wide=(5, 1.5e-9)))["locked"] == 1
+    assert run(loop_run(wide=(2, 1.5e-9)))["locked"] == 1
 
 
 def test_widest_pulse_from_either_output():
     waves = loop_run(up_width=300e-12)
-    reference = np.arange(1, 60) * TREF
+    reference = np.arange(1, CYCLES) * TREF
     waves["dn"] = trapezoid(waves["time"], reference + 1e-9, reference + 1.5e-9)
     assert run(waves)["max_pulse_ps"] == pytest.approx(500, abs=2)
     waves["up"], waves["dn"] = waves["dn"], waves["up"]
@@ -133,7 +155,7 @@ def test_wrong_modulus_bits_are_count_errors():
 
 
 def test_changing_modulus_is_read_for_its_own_cycle():
-    sequence = [14, 15, 13, 16, 14, 12, 17] * 9
+    sequence = [14, 15, 13, 16, 14, 12, 17] * 10
     assert run(loop_run(sequence=sequence))["count_errors"] == 0
     late = run(loop_run(sequence=sequence), lag=1)
     assert late["count_errors"] > late["divider_cycles"] // 2
@@ -146,7 +168,154 @@ def test_missing_divider_edge_is_a_slip():
 
 
 # ----------------------------------------------------------------------------
-# Bad input
+# Settling figures with known answers
+# ----------------------------------------------------------------------------
+# A phase error rising by s a cycle moves the mean of a block of 10 by 10 s.
+# vctrl rising at r moves the block average by r times 50 cycles.
+
+@pytest.mark.parametrize("slope_ps", [0.4, -0.4])
+def test_settle_figure_of_a_phase_ramp(slope_ps):
+    figures = run(loop_run(error=lambda moment: 100e-12 + slope_ps * 1e-12 * moment / TREF))
+    assert figures["settle_ps"] == pytest.approx(10 * slope_ps, abs=0.05)
+    assert figures["locked"] == 1
+
+
+@pytest.mark.parametrize("slope_ps", [0.6, -0.6])
+def test_phase_ramp_over_the_limit_clears_lock(slope_ps):
+    figures = run(loop_run(error=lambda moment: 100e-12 + slope_ps * 1e-12 * moment / TREF))
+    assert figures["settle_ps"] == pytest.approx(10 * slope_ps, abs=0.05)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("drift_mv", [0.3, -0.3])
+def test_drift_figure_of_a_vctrl_ramp(drift_mv):
+    rate = drift_mv * 1e-3 / (50 * TREF)
+    figures = run(loop_run(vctrl=lambda moment: VLOCK + rate * moment + ripple(moment)))
+    assert figures["vctrl_drift_mv"] == pytest.approx(drift_mv, abs=0.005)
+    assert figures["locked"] == 1
+
+
+@pytest.mark.parametrize("drift_mv", [0.6, -0.6])
+def test_vctrl_ramp_over_the_limit_clears_lock(drift_mv):
+    rate = drift_mv * 1e-3 / (50 * TREF)
+    figures = run(loop_run(vctrl=lambda moment: VLOCK + rate * moment + ripple(moment)))
+    assert figures["vctrl_drift_mv"] == pytest.approx(drift_mv, abs=0.005)
+    assert figures["settle_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["locked"] == 0
+
+
+def test_reference_ripple_is_not_drift():
+    figures = run(loop_run(vctrl=lambda moment: VLOCK + 5 * ripple(moment)))
+    assert figures["vctrl_drift_mv"] == pytest.approx(0, abs=0.005)
+    assert figures["locked"] == 1
+
+
+def modulated_run(pattern, ratio):
+    """A settled run whose divider edges carry the modulator's own steps: each
+    cycle of N oscillator periods moves the next edge by N - ratio periods."""
+    sequence = pattern * (CYCLES // len(pattern) + 1)
+    period = TREF / ratio
+    steps = period * np.cumsum([0.0, *(np.array(sequence) - ratio)])[:CYCLES - 1]
+    return loop_run(sequence=sequence, steps=steps)
+
+
+def test_modulator_steps_are_not_settling():
+    waves = modulated_run([14, 16, 13, 15], 14.5)
+    figures = run(waves, ratio=14.5)
+    assert figures["settle_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["count_errors"] == 0
+    assert figures["locked"] == 1
+
+    # the plain block means differ by a tenth of an oscillator period
+    time, level = waves["time"], VDD / 2
+    phase = lockjudge.phase_errors(lockjudge.crossings(time, waves["ref"], level)[:-1],
+                                   lockjudge.crossings(time, waves["div"], level), TREF)[-60:]
+    assert abs(lockjudge.settling(phase, 10)) == pytest.approx(0.1 * TREF / 14.5, rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wrong_ratio_is_not_locked(sign):
+    # a ratio set too high makes the oscillator look slow, so the edges drift later
+    waves = modulated_run([14, 16, 13, 15], 14.5)
+    figures = run(waves, ratio=14.5 + sign / 256)
+    assert figures["settle_ps"] == pytest.approx(sign * 10 * TREF / 14.5 / 256 * 1e12, rel=0.01)
+    assert figures["locked"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Unsettled and unstable runs
+# ----------------------------------------------------------------------------
+
+def decay(moment):
+    return -300e-12 * np.exp(-moment / 250e-9)
+
+
+def decay_slope(moment):
+    return 300e-12 / 250e-9 * np.exp(-moment / 250e-9)
+
+
+def test_decaying_error_is_not_locked():
+    figures = run(loop_run(error=decay, vctrl=follows(decay_slope)))
+    assert figures["locked"] == 0
+    assert figures["slips"] == 0 and figures["count_errors"] == 0
+    assert figures["settle_ps"] > 5
+    assert figures["vctrl_drift_mv"] > 0.5
+
+
+def test_decaying_error_alone_is_not_locked():
+    figures = run(loop_run(error=decay))
+    assert figures["locked"] == 0
+    assert figures["settle_ps"] > 5
+
+
+@pytest.mark.parametrize("start", np.arange(8) * np.pi / 4)
+def test_undamped_oscillation_is_not_locked(start):
+    omega = 2 * np.pi * 2.5e6
+
+    def swing(moment):
+        return 300e-12 * np.sin(omega * moment + start)
+
+    def swing_slope(moment):
+        return 300e-12 * omega * np.cos(omega * moment + start)
+
+    figures = run(loop_run(error=swing, vctrl=follows(swing_slope)))
+    assert figures["locked"] == 0
+    assert figures["slips"] == 0 and figures["count_errors"] == 0
+    assert abs(figures["settle_ps"]) > 5 or abs(figures["vctrl_drift_mv"]) > 0.5
+
+
+def test_short_window_is_never_locked():
+    figures = run(loop_run(), window=40)
+    assert figures["judged_cycles"] == 40
+    assert figures["locked"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Real loop run cut inside its settling
+# ----------------------------------------------------------------------------
+# tests/cases/loop_tt_180ns.dat holds the loop bench at tt stopped at 180 ns,
+# where the start error is still draining from C1 (make_loop_cut.py).
+
+REAL = CASES / "loop_tt_180ns.dat"
+
+
+def test_real_cut_run_is_not_locked():
+    figures = run(lockjudge.read_waveforms(REAL), window=40)
+    assert figures["locked"] == 0
+    assert figures["slips"] == 0 and figures["count_errors"] == 0
+    assert figures["max_pulse_ps"] < 1000
+    assert abs(figures["settle_ps"]) > 5
+    assert abs(figures["vctrl_drift_mv"]) > 0.5
+
+
+def test_real_cut_run_is_too_short_for_the_default_window():
+    done = command(REAL, "--vdd", VDD)
+    assert done.returncode == 2
+    assert "too short" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Command and bad input
 # ----------------------------------------------------------------------------
 
 def write(path, waves):
@@ -161,35 +330,77 @@ def command(*words):
                           capture_output=True, text=True)
 
 
-def test_command_prints_figures(tmp_path):
-    write(tmp_path / "loop.dat", loop_run())
-    done = command(tmp_path / "loop.dat", "--vdd", VDD)
+@pytest.fixture(scope="module")
+def loop_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("judge") / "loop.dat"
+    write(path, modulated_run([14, 16, 13, 15], 14.5))
+    return path
+
+
+def fails(path, message):
+    done = command(path, "--vdd", VDD)
+    assert done.returncode == 2
+    assert message in done.stderr
+    assert done.stdout == ""
+
+
+def test_command_prints_figures(loop_file):
+    done = command(loop_file, "--vdd", VDD)
     assert done.returncode == 0, done.stderr
-    assert "locked = 1" in done.stdout
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert printed["locked"] == "1"
+    assert printed["judged_cycles"] == "60"
+    for name in ("max_pulse_ps", "count_errors", "divider_cycles", "slips", "initial_error_ps",
+                 "final_error_ps", "judged_cycles", "settle_ps", "vctrl_drift_mv"):
+        assert name in printed
 
 
 def test_missing_file_fails(tmp_path):
-    done = command(tmp_path / "absent.dat", "--vdd", VDD)
-    assert done.returncode != 0 and "cannot read" in done.stderr
+    fails(tmp_path / "absent.dat", "cannot read")
 
 
-def test_garbled_value_fails(tmp_path):
-    write(tmp_path / "loop.dat", loop_run())
-    lines = (tmp_path / "loop.dat").read_text().split("\n")
+def test_garbled_value_fails(tmp_path, loop_file):
+    lines = loop_file.read_text().split("\n")
     lines[100] = lines[100].replace(lines[100].split()[2], "garbage", 1)
     (tmp_path / "loop.dat").write_text("\n".join(lines))
-    assert command(tmp_path / "loop.dat", "--vdd", VDD).returncode != 0
+    fails(tmp_path / "loop.dat", "not a number")
 
 
-def test_missing_column_fails(tmp_path):
-    waves = loop_run()
-    write(tmp_path / "loop.dat", waves)
-    text = (tmp_path / "loop.dat").read_text().replace("v(xpll.ck)", "v(xpll.clock)", 1)
+def test_value_that_is_not_finite_fails(tmp_path, loop_file):
+    lines = loop_file.read_text().split("\n")
+    lines[100] = lines[100].replace(lines[100].split()[11], "nan", 1)
+    (tmp_path / "loop.dat").write_text("\n".join(lines))
+    fails(tmp_path / "loop.dat", "not finite")
+
+
+def test_cut_row_fails(tmp_path, loop_file):
+    lines = loop_file.read_text().split("\n")
+    lines[100] = " ".join(lines[100].split()[:-1])
+    (tmp_path / "loop.dat").write_text("\n".join(lines))
+    fails(tmp_path / "loop.dat", "columns")
+
+
+def test_missing_column_fails(tmp_path, loop_file):
+    text = loop_file.read_text().replace("v(xpll.vctrl)", "v(xpll.vtune)", 1)
     (tmp_path / "loop.dat").write_text(text)
-    done = command(tmp_path / "loop.dat", "--vdd", VDD)
-    assert done.returncode != 0 and "ck" in done.stderr
+    fails(tmp_path / "loop.dat", "vctrl")
 
 
-def test_short_run_fails():
+def test_header_alone_fails(tmp_path, loop_file):
+    (tmp_path / "loop.dat").write_text(loop_file.read_text().split("\n")[0] + "\n")
+    fails(tmp_path / "loop.dat", "fewer than two rows")
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "loop.dat").write_text("")
+    fails(tmp_path / "loop.dat", "name the columns")
+
+
+def test_short_run_fails(tmp_path):
+    write(tmp_path / "loop.dat", loop_run(cycles=50))
+    fails(tmp_path / "loop.dat", "too short")
+
+
+def test_window_without_two_blocks_fails():
     with pytest.raises(lockjudge.JudgeError):
-        run(loop_run(cycles=20))
+        run(loop_run(), window=15)

@@ -2,20 +2,20 @@
 # ----------------------------------------------------------------------------
 # lockjudge.py    lock from a loop run's own waveforms
 # ----------------------------------------------------------------------------
-"""Judge lock from the waveforms of a closed-loop transient.
-
-The loop counts as locked when, over the last reference cycles of the run,
-every PFD pulse is shorter than the stated width, every divider cycle holds
-exactly the oscillator cycles that the modulus asked for, and no reference
-cycle slipped (each holds one divider edge within half a reference period).
-"""
+"""Judge lock from the waveforms of a closed-loop transient."""
 
 import argparse
 import sys
 
 import numpy as np
 
-REQUIRED = ("ref", "div", "up", "dn", "ck", "p0", "p1", "p2", "p3", "p4")
+REQUIRED = ("ref", "div", "up", "dn", "ck", "p0", "p1", "p2", "p3", "p4", "vctrl")
+
+# A window shorter than this cannot show that the loop holds its phase.
+MIN_WINDOW = 60
+
+# register reset values, L = 14 and K = 128
+RATIO = 14 + 128 / 256
 
 
 class JudgeError(Exception):
@@ -35,22 +35,33 @@ def column_key(name):
 
 
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames. Lines starting with '#' before the header are skipped."""
     try:
         with open(path) as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
+            lines = [line for line in stream if line.strip()]
     except OSError as error:
         raise JudgeError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise JudgeError(f"{path}: not a text file") from None
+    while lines and lines[0].startswith("#"):
+        lines.pop(0)
+    header = lines[0].split() if lines else []
     if not header or column_key(header[0]) != "time":
         raise JudgeError(f"{path}: the first line must name the columns, starting with time")
-    if any(len(row) != len(header) for row in rows):
-        raise JudgeError(f"{path}: a row has another number of columns than the header")
+    rows = [line.split() for line in lines[1:]]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise JudgeError(f"{path}: data row {number - 1} has {len(row)} columns, the header {len(header)}")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
         raise JudgeError(f"{path}: a value is not a number") from None
-    if len(data) < 2 or np.any(np.diff(data[:, 0]) <= 0):
+    if len(data) < 2:
+        raise JudgeError(f"{path}: fewer than two rows of data")
+    if not np.all(np.isfinite(data)):
+        raise JudgeError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
         raise JudgeError(f"{path}: time must rise from row to row")
     waves = {column_key(name): data[:, index] for index, name in enumerate(header)}
     missing = [name for name in REQUIRED if name not in waves]
@@ -83,14 +94,21 @@ def pulses(time, wave, level):
     return found
 
 
+def partners(reference, divider, period):
+    """Index of the divider edge that belongs to each reference edge, or -1
+    where the half period either side holds no divider edge or more than one."""
+    found = []
+    for edge in reference:
+        near = np.nonzero((divider >= edge - period / 2) & (divider < edge + period / 2))[0]
+        found.append(near[0] if len(near) == 1 else -1)
+    return np.array(found, dtype=int)
+
+
 def phase_errors(reference, divider, period):
     """Divider edge less reference edge for each reference edge; nan where
-    the half period either side holds no divider edge or more than one."""
-    errors = []
-    for edge in reference:
-        near = divider[(divider >= edge - period / 2) & (divider < edge + period / 2)]
-        errors.append(near[0] - edge if len(near) == 1 else np.nan)
-    return np.array(errors)
+    it has no divider edge of its own."""
+    index = partners(reference, divider, period)
+    return np.where(index >= 0, divider[index] - reference, np.nan)
 
 
 def modulus_at(time, bits, level, moment):
@@ -100,10 +118,50 @@ def modulus_at(time, bits, level, moment):
 
 
 # ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def mean_between(time, wave, start, stop):
+    """Time average of a wave from start to stop, with the wave interpolated
+    linearly at both ends."""
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, wave)], wave[inside], [np.interp(stop, time, wave)]])
+    return float(np.trapezoid(values, moments) / (stop - start))
+
+
+def loop_phase(phase, partner, divider, clock, ratio, period):
+    """Phase error with the modulator's steps taken out. A divider edge that
+    comes n oscillator cycles after the first one, k reference cycles later,
+    has been moved by n - k * ratio oscillator periods."""
+    first = divider[partner[0]]
+    counted = np.array([np.count_nonzero((clock > first) & (clock <= divider[edge])) for edge in partner])
+    return phase - (counted - (partner - partner[0]) * ratio) * period / ratio
+
+
+def settling(phase, block):
+    """Mean phase error of the last block of cycles less that of the block
+    before. Positive when the divider edge is still moving later."""
+    return float(np.mean(phase[-block:]) - np.mean(phase[-2 * block:-block]))
+
+
+def drift(time, vctrl, edges, block):
+    """vctrl averaged over the last block of whole reference cycles less
+    vctrl averaged over the first block. edges are the reference edges that
+    bound the window, so ripple at the reference rate averages out."""
+    first = mean_between(time, vctrl, edges[0], edges[block])
+    last = mean_between(time, vctrl, edges[-block - 1], edges[-1])
+    return last - first
+
+
+# ----------------------------------------------------------------------------
 # Judgement
 # ----------------------------------------------------------------------------
 
-def judge(waves, vdd, window, pulse_limit, settle_cycles, sample_delay, lag):
+def judge(waves, vdd, window=MIN_WINDOW, pulse_limit=1.0e-9, settle_cycles=2, sample_delay=50e-12, lag=0,
+          block=10, settle_limit=5e-12, drift_limit=0.5e-3, ratio=RATIO):
+    if block < 1 or window < 2 * block:
+        raise JudgeError(f"a window of {window} cycles cannot hold two blocks of {block}")
     time, level = waves["time"], vdd / 2
     reference = crossings(time, waves["ref"], level)
     divider = crossings(time, waves["div"], level)
@@ -113,7 +171,8 @@ def judge(waves, vdd, window, pulse_limit, settle_cycles, sample_delay, lag):
     period = float(np.median(np.diff(reference)))
 
     # phase error of each reference cycle, and slips after the first ones
-    phase = phase_errors(reference[:-1], divider, period)
+    partner = partners(reference[:-1], divider, period)
+    phase = np.where(partner >= 0, divider[partner] - reference[:-1], np.nan)
     initial = phase[~np.isnan(phase)][:1]
     slips = int(np.isnan(phase[settle_cycles:]).sum())
 
@@ -134,8 +193,18 @@ def judge(waves, vdd, window, pulse_limit, settle_cycles, sample_delay, lag):
     widths = [width for name in ("up", "dn") for begin, width in pulses(time, waves[name], level) if begin >= start]
     widest = max(widths, default=0.0)
 
+    # settling over the judged window
     judged = phase[-window:]
-    locked = slips == 0 and count_errors == 0 and widest < pulse_limit and not np.isnan(judged).any()
+    complete = not np.isnan(judged).any()
+    if complete:
+        settle = settling(loop_phase(judged, partner[-window:], divider, clock, ratio, period), block)
+    else:
+        settle = float("nan")
+    moved = drift(time, waves["vctrl"], reference[-window - 1:], block)
+
+    settled = complete and abs(settle) <= settle_limit and abs(moved) < drift_limit
+    locked = (window >= MIN_WINDOW and slips == 0 and count_errors == 0 and widest < pulse_limit
+              and settled)
     return {
         "locked": int(locked),
         "max_pulse_ps": widest * 1e12,
@@ -143,24 +212,34 @@ def judge(waves, vdd, window, pulse_limit, settle_cycles, sample_delay, lag):
         "divider_cycles": cycles_counted,
         "slips": slips,
         "initial_error_ps": float(initial[0] * 1e12) if len(initial) else float("nan"),
-        "final_error_ps": float(np.nanmean(judged) * 1e12),
+        "final_error_ps": float(np.nanmean(judged) * 1e12) if not np.isnan(judged).all() else float("nan"),
         "judged_cycles": window,
+        "settle_ps": settle * 1e12,
+        "vctrl_drift_mv": moved * 1e3,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("data", help="wrdata file with time, ref, div, up, dn, ck and p0..p4")
+    parser.add_argument("data", help="wrdata file with time, ref, div, up, dn, ck, p0..p4 and vctrl")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--window", type=int, default=40, help="reference cycles judged at the end")
+    parser.add_argument("--window", type=int, default=MIN_WINDOW,
+                        help=f"reference cycles judged at the end; under {MIN_WINDOW} never counts as locked")
     parser.add_argument("--pulse-limit", type=float, default=1.0e-9, help="widest PFD pulse allowed, s")
     parser.add_argument("--settle-cycles", type=int, default=2, help="reference cycles skipped at the start")
     parser.add_argument("--sample-delay", type=float, default=50e-12, help="modulus sampled this long after a divider edge, s")
     parser.add_argument("--lag", type=int, default=0, help="divider cycles from that sample to the cycle it sets")
+    parser.add_argument("--block", type=int, default=10, help="reference cycles in each block of the settling test")
+    parser.add_argument("--settle-limit", type=float, default=5e-12,
+                        help="largest change of the mean phase error between the last two blocks, s")
+    parser.add_argument("--drift-limit", type=float, default=0.5e-3,
+                        help="vctrl drift over the window must stay under this, V")
+    parser.add_argument("--ratio", type=float, default=RATIO, help="L + K/256 of the run")
     options = parser.parse_args(argv)
     try:
         figures = judge(read_waveforms(options.data), options.vdd, options.window, options.pulse_limit,
-                        options.settle_cycles, options.sample_delay, options.lag)
+                        options.settle_cycles, options.sample_delay, options.lag,
+                        options.block, options.settle_limit, options.drift_limit, options.ratio)
     except JudgeError as error:
         print(f"lockjudge: {error}", file=sys.stderr)
         return 2

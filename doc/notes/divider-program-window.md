@@ -41,19 +41,16 @@ The window ends about 0.8 input periods before out rises, where the read begins.
 
 ## 4. Verification
 
-The divider bench runs the sequence 16 15 16 14 14 16 13 13 13 16 12 12 12 12 17 11 18 9 20 at 3.6 GHz. The word comes from a d_state machine stepped by mclk and passes a kit inverter and BUFx2_ASAP7_75t_R on each bit. p0 to p3 are moved to the late end of the window and p4 to the early end, which are the two hazards above, and the bench prints the wrong cycles with the measured timing of the p edges.
+The divider bench runs the sequence 16 15 16 14 16 13 16 12 12 12 12 17 11 18 9 20 at 3.6 GHz after two cycles of 16. The word comes from a d_state machine stepped by mclk and reaches each p pin through 1 kohm and a kit inverter, and out and mclk carry the PFD and the root buffer of the div_clk tree (divider-bench-loads.md). p0 to p3 are moved to the late end of the window and p4 to the early end, which are the two hazards above, and the bench prints the wrong cycles with the measured timing of the p edges.
 
-A second run clocks the divider by fujor_ring, with fujor_bias and fujor_outbuf into 50 fF, at the band code that gives about 3.6 GHz at the corner (9 at tt, 2 at ss, 24 at ff) with vctrl at 0.325 V. It runs the words 14 16 14 14 16 9 20 13 after the same lead-in. Every bit changes about 20 ps after mclk rises and passes one kit inverter, as in the loop deck, and mclk is loaded by the bridge alone. Both runs count runts on mclk (divider-mclk-runt.md). sequence_errors holds the wrong cycles and the runts of both runs, and mclk_runts the runts alone.
+A second run clocks the divider by fujor_ring, with fujor_bias and fujor_outbuf into 50 fF, at the band code that gives about 3.6 GHz at the corner (9 at tt, 2 at ss, 24 at ff) with vctrl at 0.325 V. It runs the words 14 16 14 16 9 20 13 after the same lead-in. Every bit changes about 17 ps after mclk rises, through the same path as in the first run. Both runs count runts on mclk (divider-mclk-runt.md). sequence_errors holds the wrong cycles and the runts of both runs, and mclk_runts the runts alone.
 
-The results of the divider bench with the current cell are given in the following table (schematic, pre-layout).
+The results of the divider bench at wirescale = 1 are given in the following table (signoff sim of the divider bench under a scratch configuration, schematic, pre-layout). Doubled wire loads have not been rerun with these loads.
 
 | Corner | sequence_errors | mclk_runts | Ring run frequency | Earliest p edge after mclk | Latest p edge after mclk | Least time from a p edge to out | mclk to out |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 3.632 GHz | 27.3 ps | 556.5 ps | 233.0 ps | 789.4 ps |
-| ss | 0 | 0 | 3.583 GHz | 32.1 ps | 564.5 ps | 209.2 ps | 773.8 ps |
-| ff | 0 | 0 | 3.567 GHz | 22.8 ps | 551.6 ps | 248.7 ps | 800.2 ps |
-| tt, wirescale = 2 | 0 | 0 | 3.485 GHz | 27.3 ps | 556.5 ps | 229.0 ps | 785.4 ps |
-| ss, wirescale = 2 | 0 | 0 | 3.356 GHz | 33.4 ps | 564.1 ps | 203.6 ps | 767.6 ps |
-| ff, wirescale = 2 | 0 | 0 | 3.483 GHz | 23.6 ps | 552.4 ps | 245.4 ps | 797.7 ps |
+| tt | 0 | 0 | 3.632 GHz | 16.9 ps | 556.8 ps | 223.2 ps | 779.8 ps |
+| ss | 0 | 0 | 3.582 GHz | 18.3 ps | 558.4 ps | 201.4 ps | 759.7 ps |
+| ff | 0 | 0 | 3.568 GHz | 13.2 ps | 553.1 ps | 240.3 ps | 793.4 ps |
 
-The p timing columns come from the kit-clock run. The bench runs its sequences near 3.6 GHz only. At 4.0 GHz the window was checked once in a scratch run at ss with the same stimulus and the words 16 15 16 31 8 31 9 22 9 16, which change range both ways with every bit moving. No cycle was wrong and mclk had no runt. The latest p edge came 507.4 ps after mclk rose and 183.5 ps before out rose, and mclk led out by 690.6 ps (current cell, schematic, pre-layout).
+The p timing columns come from the kit-clock run. The bench runs its sequences near 3.6 GHz only. At 4.0 GHz the window was checked once in a scratch run at ss with the earlier bench loads and the words 16 15 16 31 8 31 9 22 9 16, which change range both ways with every bit moving. No cycle was wrong and mclk had no runt. The latest p edge came 507.4 ps after mclk rose and 183.5 ps before out rose, and mclk led out by 690.6 ps (current cell, schematic, pre-layout).
