@@ -9,7 +9,13 @@
 // divider's 500 ps window.
 `timescale 10ps / 10ps
 
-module modulator_cosim (
+// The defaults are the operating point of the loop run. Other benches set
+// them at compile time (iverilog -P modulator_cosim.L=15).
+module modulator_cosim #(
+    parameter logic [4:0] L         = 5'd14,
+    parameter logic [7:0] K         = 8'd128,
+    parameter logic       DITHER_EN = 1'b1
+) (
     input  wire div,
     input  wire rstn,
     output wire p0,
@@ -18,11 +24,6 @@ module modulator_cosim (
     output wire p3,
     output wire p4
 );
-
-    // Operating point of the loop run
-    localparam logic [4:0] L         = 5'd14;
-    localparam logic [7:0] K         = 8'd128;
-    localparam logic       DITHER_EN = 1'b1;
 
     logic [4:0] modulus;
     logic       starting = 1'b1;
