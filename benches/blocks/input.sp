@@ -1,0 +1,40 @@
+blocks bench: ring control input capacitance
+* ----------------------------------------------------------------------------
+* input.sp    charge into the ring control input over two steps
+* ----------------------------------------------------------------------------
+
+.include $header
+.include $netlist
+
+Vdd      vdd      0  {vdd}
+Vring    vring    0  {vdd}
+
+* oscillator, bias and band code
+Xring    vctrl band0 band1 band2 band3 band4 en ibias ck vring 0  fujor_ring
+Xbias    en ibias_cp ibias vmid vdd 0                             fujor_bias
+Rpump    vdd ibias_cp  20k
+$bands
+
+* loads as in the ring bench
+Xbuffer  ck clk_out vdd 0                                         fujor_outbuf
+Xdivider ck vdd vdd modout divided vdd 0 vdd modout               fujor_div23
+Cout     clk_out  0  50f
+Cnext    divided  0  1f
+Croute   ck       0  {0.3f*wirescale}
+
+* enable through a kit inverter
+Ven      enable     0          pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
+Ren      enable     enable_in  1k
+Xenable  0 vdd enable_in en    INVx2_ASAP7_75t_R
+
+* control voltage from the measuring source, low, high and low again
+Vcontrol vctrl    0  $control
+
+* fujor_div23 has no DC operating point when cold, so the run starts from uic.
+.control
+tran 1p $stop 0 $step uic
+set wr_singlescale
+wrdata $data i(vcontrol) v(ck)
+.endc
+
+.end

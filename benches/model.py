@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py    loop model figures from the corner's block figures
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from model.corner import (check_figures, corner_filter, filter_from_netlist, nominal_point,  # noqa: E402
+                          read_figures, spur_runs, worst_phase_margin, worst_spur_of, worst_window)
+
+LOCK_TARGETS = ((12, 205), (14, 102), (16, 0))
+PLANT_KEYS   = ("icp_up", "icp_down", "reset_delay", "vmid", "cin")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name}", default)
+    if value is None:
+        raise BenchError(f"SIGNOFF_{name} is not set; the bench runs under signoff")
+    return value
+
+
+def scale(name):
+    try:
+        return float(environment(name))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_{name} is not a number") from None
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Block figures
+# ----------------------------------------------------------------------------
+# measure() simulates every block at the corner in the run folder, and
+# nothing is kept between runs.
+
+def measured_figures(folder, vdd, corner):
+    try:
+        import blocks
+    except ImportError as error:
+        raise BenchError(f"benches/blocks.py cannot be imported: {error}") from None
+    try:
+        raw = blocks.measure(folder, environment("HEADER"), environment("NETLIST"), vdd, corner)
+    except blocks.BlockError as error:
+        raise BenchError(f"block measurement: {error}") from None
+    return check_figures(raw)
+
+
+# ----------------------------------------------------------------------------
+# Lock time
+# ----------------------------------------------------------------------------
+
+def lock_times(figures, vdd, rscale, cscale, folder):
+    from model.logic_loop import lock_time_us
+    plant = {key: getattr(figures, key) for key in PLANT_KEYS}
+    plant.update(vdd=vdd, rscale=rscale, cscale=cscale)
+    table = {band: list(rows) for band, rows in figures.tuning.points.items()}
+    times = {}
+    for L, K in LOCK_TARGETS:
+        times[(L, K)] = lock_time_us(table, L, K, 1, figures=plant, root=ROOT, work=folder.resolve() / "logic")
+    return times
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop model figures at one corner.")
+    parser.add_argument("--figures", help="block figures file (TOML) in place of the block measurement")
+    arguments = parser.parse_args(argv)
+
+    start = cpu_seconds()
+    try:
+        folder = Path(environment("DIR"))
+        netlist = Path(environment("NETLIST"))
+        rscale, cscale = scale("RSCALE"), scale("CSCALE")
+        wirescale = float(environment("WIRESCALE", "1"))
+        vdd = scale("VDD")
+        if not netlist.is_file():
+            raise BenchError(f"netlist {netlist} does not exist")
+        nominal, wire_cin = filter_from_netlist(netlist.read_text(), wirescale=wirescale)
+
+        if arguments.figures:
+            figures = read_figures(arguments.figures)
+        else:
+            corner = {"corner": environment("CORNER", ""), "rscale": rscale, "cscale": cscale,
+                      "wirescale": wirescale}
+            figures = measured_figures(folder, vdd, corner)
+        print(f"# block figures in {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+        network = corner_filter(nominal, wire_cin, figures, rscale, cscale)
+
+        # figures used
+        here = nominal_point(figures, network)
+        show("icp_ua", figures.icp * 1e6, 3)
+        show("icp_up_ua", figures.icp_up * 1e6, 3)
+        show("icp_down_ua", figures.icp_down * 1e6, 3)
+        show("charge_gain_ua", figures.charge.gain() * 1e6, 3)
+        show("static_lag_ps", figures.charge.zero_lag() * 1e12, 2)
+        show("reset_delay_ps", figures.reset_delay * 1e12, 2)
+        show("vmid_v", figures.vmid, 4)
+        show("kvco_mhz_per_v", here.kvco / 1e6, 1)
+        show("band_3625", here.band, 0)
+        show("vctrl_3625_v", here.vctrl, 4)
+
+        # linear loop
+        worst = worst_phase_margin(figures, network)
+        show("pm_deg", worst.margin, 2)
+        show("pm_band", worst.band, 0)
+        show("pm_vctrl_v", worst.vctrl, 4)
+        show("pm_ghz", worst.frequency / 1e9, 4)
+        show("bw_mhz", here.fc / 1e6, 4)
+        show("pm_3625_deg", here.margin, 2)
+
+        # band search over the range
+        window = worst_window(figures)
+        show("window_margin_mv", window.margin_mv, 2)
+        show("window_ratio", float(window.ratio), 5)
+        show("window_band", window.band, 0)
+
+        # fractional spurs
+        runs = spur_runs(figures, network)
+        for K, run in runs.items():
+            show(f"frac_spur_k{K}_dbc", run.spur.dbc, 2)
+            show(f"frac_spur_k{K}_offset_khz", run.spur.offset / 1e3, 1)
+            show(f"frac_spur_k{K}_line", int(run.spur.line), 0)
+            show(f"frac_spur_k{K}_lag_min_ps", run.lag_ps[0], 1)
+            show(f"frac_spur_k{K}_lag_max_ps", run.lag_ps[1], 1)
+        show("frac_spur_dbc", worst_spur_of(runs).dbc, 2)
+        print(f"# linear loop, window and spur runs done at {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+    except (BenchError, ValueError, RuntimeError) as error:
+        sys.exit(f"model.py: {error}")
+
+    # A lock run that cannot be made leaves lock_us unprinted, so its row fails
+    # as not measured. The exit stays 0 because a non-zero exit would void the
+    # figures above, which do not depend on the logic.
+    try:
+        times = lock_times(figures, vdd, rscale, cscale, folder)
+    except Exception as error:
+        traceback.print_exc()
+        print(f"model.py: lock time not measured: {error}", file=sys.stderr)
+        return
+    for (L, K), value in times.items():
+        show(f"lock_us_{L}_{K}", value, 3)
+    show("lock_us", max(times.values()), 3)
+    print(f"# done in {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
