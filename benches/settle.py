@@ -1,0 +1,748 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# settle.py    settling run with behavioural ring and divider
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.events import simulate  # noqa: E402
+from model.loop import Filter, Loop  # noqa: E402
+from model.mash import Mash  # noqa: E402
+
+FREF       = 250e6
+TREF       = 1 / FREF
+RATIO_L    = 14
+RATIO_K    = 128
+RATIO      = RATIO_L + RATIO_K / 256
+TARGET     = RATIO * FREF
+FIRST_WORD = 14
+
+STEP       = 100e-12
+RUN        = 1.2e-6
+COMPARED   = 1.0e-6
+SETTLED    = 40
+
+# A 5 ps cap let single steps cross the kit inverter edges at the PFD inputs,
+# and the ff run then stopped on a collapsing time step.
+MAX_STEP   = 2e-12
+GAIN_SPAN  = 5e-3
+WINDOW     = (0.2, 0.325, 0.45)
+VMID       = 0.33
+PRESET_MV  = 1.0
+JUDGED     = 60
+
+# Block and bench names
+BLOCKS     = ROOT / "benches" / "settle"
+SOURCES    = [BLOCKS / "divider.sv", ROOT / "rtl" / "fujor_lfsr.sv", ROOT / "rtl" / "fujor_mash.sv"]
+KIT_INV    = "INVx2_ASAP7_75t_R"
+ROLLBACK   = "XSPICE time is behind vtime"
+REVERSAL   = "time reversal"
+TROUBLE    = re.compile(r"simulation\(s\) aborted|Timestep too small|doAnalyses|"
+                        r"^\s*Error\b|could not be simulated|Unable to find", re.I | re.M)
+
+
+class SettleError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveforms and edges
+# ----------------------------------------------------------------------------
+
+def read_waves(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    keyed by node name (v(xpfd.up) gives up)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SettleError(f"{path} was not written")
+    with open(path) as stream:
+        line = stream.readline()
+        while line.startswith("#"):
+            line = stream.readline()
+        header = [word.lower() for word in line.split()]
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError:
+            raise SettleError(f"{path}: a row is short or holds a value that is not a number") from None
+    if not header or header[0] != "time":
+        raise SettleError(f"{path}: the first line must name the columns, starting with time")
+    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise SettleError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for a header of {len(header)}, "
+                          "or a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SettleError(f"{path}: time must rise from row to row")
+    keys = [re.sub(r"^v\((.*)\)$", r"\1", name).rsplit(".", 1)[-1] for name in header]
+    waves = dict(zip(keys, data.T))
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise SettleError(f"{path}: no column for {', '.join(missing)}")
+    return waves
+
+
+def rising_edges(time, wave, level):
+    """Times at which the wave rises through the level, interpolated linearly."""
+    index = np.nonzero((wave[:-1] <= level) & (wave[1:] > level))[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def cycle_errors(reference, divider):
+    """Divider edge less reference edge for every reference edge, pairing the
+    n-th edges. Each pair must lie within half a period, or the loop slipped."""
+    if len(reference) < 2:
+        raise SettleError(f"{len(reference)} reference edges: the run holds no cycle")
+    period = float(np.median(np.diff(reference)))
+    for number, edge in enumerate(reference):
+        near = np.nonzero((divider >= edge - period / 2) & (divider < edge + period / 2))[0]
+        if list(near) != [number]:
+            raise SettleError(f"reference edge {number} at {edge * 1e9:.3f} ns is not paired with divider edge "
+                              f"{number} alone (divider edges {list(near)} lie within half a period)")
+    return divider[:len(reference)] - reference
+
+
+def modulator_steps(words, frequency=TARGET):
+    """Shift of each divider edge that the modulator's words alone give, from
+    the first edge on, for an oscillator at the frequency."""
+    words = np.asarray(words, dtype=float)
+    return np.concatenate(([0.0], np.cumsum(words[1:] - RATIO))) / frequency
+
+
+def divider_counts(clock, divider):
+    """Oscillator edges in each divider cycle, after the edge that opens it up
+    to the edge that closes it."""
+    return [int(np.count_nonzero((clock > start) & (clock <= end))) for start, end in zip(divider, divider[1:])]
+
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+def response(errors, settled=SETTLED):
+    """Errors relative to their settled value, the mean of the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < settled + 1 or not np.all(np.isfinite(errors)):
+        raise SettleError(f"a response needs more than {settled} finite cycles, got {errors.shape}")
+    return errors - errors[-settled:].mean()
+
+
+def step_error_pct(run, model, step, cycles):
+    """Largest difference of two responses over the first cycles, in percent
+    of the step."""
+    run, model = np.asarray(run, dtype=float), np.asarray(model, dtype=float)
+    if not math.isfinite(step) or abs(step) < 1e-15:
+        raise SettleError(f"the step ({step}) must be a finite number away from zero")
+    if cycles < 1 or len(run) < cycles or len(model) < cycles:
+        raise SettleError(f"{cycles} cycles compared, but the run holds {len(run)} and the model {len(model)}")
+    difference = run[:cycles] - model[:cycles]
+    if not np.all(np.isfinite(difference)):
+        raise SettleError("a compared cycle is not a finite number")
+    return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+# ----------------------------------------------------------------------------
+# Logs
+# ----------------------------------------------------------------------------
+
+def check_log(text, name):
+    trouble = TROUBLE.search(text)
+    if trouble:
+        line = text[text.rfind("\n", 0, trouble.start()) + 1:].split("\n", 1)[0].strip()
+        raise SettleError(f"ngspice failed on {name}: {line}")
+
+
+def check_end(time, stop, name):
+    """ngspice can exit 0 after a transient that stopped early."""
+    if time[-1] < stop * (1 - 1e-6):
+        raise SettleError(f"{name} ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+
+
+def count_messages(text, message):
+    return text.count(message)
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+
+def interpolate(points, vctrl):
+    """Frequency of a band's (vctrl, Hz) points, linear between and past them."""
+    points = sorted(points)
+    index = min(max(np.searchsorted([v for v, _ in points], vctrl) - 1, 0), len(points) - 2)
+    (v_low, f_low), (v_high, f_high) = points[index], points[index + 1]
+    return f_low + (f_high - f_low) * (vctrl - v_low) / (v_high - v_low)
+
+
+def lock_voltage(points, frequency):
+    """vctrl at which the band's curve reaches the frequency."""
+    points = sorted(points)
+    if any(f_high <= f_low for (_, f_low), (_, f_high) in zip(points, points[1:])):
+        raise SettleError(f"the band's frequency does not rise with vctrl: {points}")
+    low, high = points[0][0] - 1.0, points[-1][0] + 1.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if interpolate(points, middle) < frequency else (low, middle)
+    return (low + high) / 2
+
+
+def band_in_use(frequencies, target=TARGET):
+    """The band whose frequency at vmid is nearest the target, as the band
+    search keeps it."""
+    if not frequencies:
+        raise SettleError("no band was measured")
+    return min(frequencies, key=lambda band: abs(frequencies[band] - target))
+
+
+def gain(points, vctrl, span=GAIN_SPAN):
+    return (interpolate(points, vctrl + span) - interpolate(points, vctrl - span)) / (2 * span)
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SettleError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def filter_parts(netlist, rscale, cscale):
+    """R1, C1, C2, R3 and C3 of fujor_filter, scaled to the corner."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+fujor_filter\b(.*?)^\.ends", text)
+    if not body:
+        raise SettleError(f"{netlist} holds no fujor_filter")
+    parts = {}
+    for name in ("R1", "C1", "C2", "R3", "C3"):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{?([^\s}}*]+)(?:\*(rscale|cscale))?\}}?", body[1])
+        if not line:
+            raise SettleError(f"fujor_filter has no {name}")
+        scale = {"rscale": rscale, "cscale": cscale}.get(line[2], 1.0)
+        parts[name.lower()] = spice_number(line[1]) * scale
+    return parts
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def modulus_source():
+    """The modulator's words in divider order, starting with its reset word."""
+    mash = Mash(RATIO_L, RATIO_K, 1)
+    first = [True]
+
+    def next_word():
+        if first[0]:
+            first[0] = False
+            return mash.modulus
+        return mash.step()
+    return next_word
+
+
+def model_errors(figures, parts, kvco, vlock, step, cycles):
+    """Per-cycle phase error of the model from the run's step."""
+    loop = Loop(Filter(cin=figures["cin"], **parts), icp=(figures["icp_up"] + figures["icp_down"]) / 2,
+                kvco=kvco, n=RATIO, fref=FREF, reset_delay=figures["reset_delay"])
+    run = simulate(loop, cycles, modulus_source(), phase_error=step, vctrl=vlock, v0=vlock, f0=TARGET,
+                   up_current=figures["icp_up"], down_current=figures["icp_down"])
+    return run.phase_error
+
+
+def model_step(figures, parts, kvco, vlock, step, steps):
+    """Model response, less the modulator's steps, whose first cycle lies step
+    from its settled value. The model's own static offset is not known before
+    it has run, so the start is moved by it and the model run once more."""
+    cycles = len(steps)
+    start = step
+    for _ in range(2):
+        errors = model_errors(figures, parts, kvco, vlock, start, cycles)[:cycles] - steps
+        offset = float(errors[-SETTLED:].mean())
+        if abs(offset) < 1e-3 * abs(step):
+            break
+        start += offset
+    return response(errors)
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def simulate_deck(folder, name, text):
+    """Run one deck in batch and return its log."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise SettleError(f"ngspice exited with {done.returncode} on {name}, see {folder / name}.log")
+    check_log(log, name)
+    return log
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
+def code_sources(codes, vdd, start, hold):
+    """PWL band pins that hold each code for hold seconds from start."""
+    lines = []
+    for bit in range(5):
+        points, level = [(0, 0)], 0
+        for number, code in enumerate(codes):
+            value = vdd if code >> bit & 1 else 0
+            moment = start + number * hold
+            if value != level:
+                points += [(moment, level), (moment + 20e-12, value)]
+                level = value
+        lines.append(f"vband{bit} code{bit} 0 {pwl(points)}")
+        lines.append(f"rband{bit} code{bit} band{bit} 1k")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Ring and divider at the corner
+# ----------------------------------------------------------------------------
+# The ring is loaded as in the loop: output buffer into 50 fF and the whole
+# divider at modulus 14, whose output drives a kit inverter as the PFD would.
+# vctrl is driven directly, so its current gives the control input charge.
+
+RING_LEAD = 1.5e-9
+RING_HOLD = 1.3e-9
+RING_SKIP = 0.2e-9
+
+# The slowest codes run near 1.5 GHz at ss, so the coarse plateaus are longer.
+COARSE_CODES = (0, 8, 16, 24, 31)
+COARSE_HOLD  = 2.0e-9
+
+RING_FIXTURE = """\
+vdd vdd 0 {{vdd}}
+xring vctrl band0 band1 band2 band3 band4 en ibias ck vdd 0 fujor_ring
+xbias en ibias_cp ibias vmid vdd 0 fujor_bias
+rpump vdd ibias_cp 20k
+xbuffer ck clk_out vdd 0 fujor_outbuf
+cout clk_out 0 50f
+xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider
+xoutload 0 vdd out outload {inverter}
+xmclkload 0 vdd mclk mclkload {inverter}
+croute ck 0 {{0.3f*wirescale}}
+ven enable 0 pwl(0 0 0.1n 0 0.12n {{vdd}})
+ren enable en 1k
+vp0 word0 0 0
+vp1 word1 0 {{vdd}}
+vp2 word2 0 {{vdd}}
+vp3 word3 0 {{vdd}}
+vp4 word4 0 0
+rp0 word0 p0 1k
+rp1 word1 p1 1k
+rp2 word2 p2 1k
+rp3 word3 p3 1k
+rp4 word4 p4 1k
+vset vctrl 0 {vset}
+{codes}
+"""
+
+
+def ring_deck(header, netlist, vdd, codes, vset, stop, hold=None):
+    """One transient holding each code in turn, with vctrl on the PWL points vset."""
+    hold = hold or RING_HOLD
+    return "\n".join([
+        "* settle bench: ring and divider at the corner",
+        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'fujor_divider.sp'}",
+        RING_FIXTURE.format(inverter=KIT_INV, vset=pwl(vset), codes=code_sources(codes, vdd, RING_LEAD, hold)),
+        ".control", f"tran 1p {stop:.6g} 0 2p uic", "set wr_singlescale", "set wr_vecnames",
+        "wrdata ring.dat v(ck) v(out) v(vctrl) i(vset)", ".endc", ".end", ""])
+
+
+def plateaus_at(folder, name, header, netlist, vdd, codes, vctrl, hold):
+    """Frequency of each code, held for hold seconds with vctrl fixed."""
+    stop = RING_LEAD + len(codes) * hold
+    simulate_deck(folder, name, ring_deck(header, netlist, vdd, codes, [(0, vctrl)], stop, hold))
+    waves = read_waves(folder / "ring.dat", ["ck"])
+    check_end(waves["time"], stop, f"the {name} band run")
+    clock = rising_edges(waves["time"], waves["ck"], vdd / 2)
+    return {code: plateau_frequency(clock, RING_LEAD + number * hold, RING_LEAD + (number + 1) * hold)
+            for number, code in enumerate(codes)}
+
+
+def predicted_band(at_vmid, target=TARGET):
+    """Code whose period the measured codes put nearest the target's. The
+    bank adds load in steps, so the period is close to linear in the code."""
+    codes = sorted(at_vmid)
+    periods = [1 / at_vmid[code] for code in codes]
+    if any(later <= earlier for earlier, later in zip(periods, periods[1:])):
+        raise SettleError(f"the ring does not slow with the band code: {at_vmid}")
+    return int(round(float(np.interp(1 / target, periods, codes))))
+
+
+def plateau_frequency(clock, start, stop):
+    inside = clock[(clock >= start + RING_SKIP) & (clock <= stop)]
+    if len(inside) < 2:
+        raise SettleError(f"the ring gave {len(inside)} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def measure_ring(folder, header, netlist, vdd, vmid):
+    """Band in use, its points, the divider delay and the control input capacitance."""
+
+    # a few codes at vmid, then the codes about the predicted band
+    at_vmid = plateaus_at(folder, "coarse", header, netlist, vdd, COARSE_CODES, vmid, COARSE_HOLD)
+    nearest = predicted_band(at_vmid)
+    codes = [code for code in range(nearest - 2, nearest + 3) if 0 <= code < 32 and code not in at_vmid]
+    at_vmid.update(plateaus_at(folder, "fine", header, netlist, vdd, codes, vmid, RING_HOLD))
+    band = band_in_use(at_vmid)
+
+    # the band at the window points, then a ramp back down for the input charge
+    vset, moment = [(0, WINDOW[0])], RING_LEAD
+    for before, after in zip(WINDOW, WINDOW[1:]):
+        moment += RING_HOLD
+        vset += [(moment, before), (moment + 20e-12, after)]
+    vset += [(RING_LEAD + 3 * RING_HOLD, WINDOW[-1]), (RING_LEAD + 4 * RING_HOLD - 0.1e-9, WINDOW[0])]
+    stop = RING_LEAD + 4 * RING_HOLD
+    simulate_deck(folder, "band", ring_deck(header, netlist, vdd, [band] * 4, vset, stop))
+    waves = read_waves(folder / "ring.dat", ["ck", "out", "vctrl", "i(vset)"])
+    time = waves["time"]
+    check_end(time, stop, "the band run")
+    clock = rising_edges(time, waves["ck"], vdd / 2)
+    points = [(level, plateau_frequency(clock, RING_LEAD + number * RING_HOLD, RING_LEAD + (number + 1) * RING_HOLD))
+              for number, level in enumerate(WINDOW)]
+
+    # divider delay: each output edge after the oscillator edge that made it
+    divided = rising_edges(time, waves["out"], vdd / 2)
+    divided = divided[divided > RING_LEAD + RING_SKIP]
+    delays = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
+    if not delays:
+        raise SettleError("the divider gave no output edge in the band run")
+    return band, at_vmid[band], points, float(np.median(delays)), input_capacitance(time, clock, waves)
+
+
+def input_capacitance(time, clock, waves):
+    """Charge drawn over whole cycles of the ramp, less that of the same span
+    of the steady plateau before it, over the voltage moved."""
+    current = waves["i(vset)"]
+    ramp_start, ramp_stop = RING_LEAD + 3 * RING_HOLD + 20e-12, RING_LEAD + 4 * RING_HOLD - 0.1e-9
+    flat_start, flat_stop = RING_LEAD + 2 * RING_HOLD + RING_SKIP, RING_LEAD + 3 * RING_HOLD
+
+    def whole_cycles(start, stop):
+        edges = clock[(clock >= start) & (clock <= stop)]
+        if len(edges) < 3:
+            raise SettleError("too few oscillator cycles to weigh the control input")
+        grid = np.concatenate(([edges[0]], time[(time > edges[0]) & (time < edges[-1])], [edges[-1]]))
+        return np.trapezoid(np.interp(grid, time, current), grid), edges[-1] - edges[0], edges[0], edges[-1]
+
+    flat_charge, flat_span, _, _ = whole_cycles(flat_start, flat_stop)
+    ramp_charge, ramp_span, first, last = whole_cycles(ramp_start, ramp_stop)
+    moved = np.interp(last, time, waves["vctrl"]) - np.interp(first, time, waves["vctrl"])
+    if abs(moved) < 0.05:
+        raise SettleError(f"vctrl moved only {moved * 1e3:.1f} mV over the ramp")
+    return abs((ramp_charge - flat_charge * ramp_span / flat_span) / moved)
+
+
+# ----------------------------------------------------------------------------
+# PFD and pump at the corner
+# ----------------------------------------------------------------------------
+# vcp is held at the window middle. In the up run both inputs rise together at
+# 1 ns, which gives the reset pulse, and the reference alone rises again at
+# 5 ns and leaves up asserted, since the divider input stays high. The down
+# run asserts dn with one divider edge.
+
+PUMP_STOP   = 14e-9
+PUMP_WINDOW = (9e-9, 14e-9)
+
+PUMP_FIXTURE = """\
+.option rshunt=1e9
+vdd vdd 0 {{vdd}}
+vref refsource 0 {ref}
+rref refsource refin 100
+xref 0 vdd refin ref {inverter}
+vdiv divsource 0 {div}
+rdiv divsource divin 100
+xdiv 0 vdd divin div {inverter}
+xbias vdd ibias_cp ibias_ring vmid vdd 0 fujor_bias
+rring vdd ibias_ring 30k
+xpfd ref div 0 up upb dn dnb vdd 0 fujor_pfd
+xpump up upb dn dnb 0 vmid ibias_cp vcp vdd 0 fujor_pump
+xfilter vcp vctrl 0 fujor_filter
+cring vctrl 0 20f
+vfix vcp 0 {vcp}
+"""
+
+
+def pump_deck(header, netlist, asserted, vcp):
+    falls = {"up": ("pwl(0 {vdd} 1n {vdd} 1.02n 0 3n 0 3.02n {vdd} 5n {vdd} 5.02n 0)", "pwl(0 {vdd} 1n {vdd} 1.02n 0)"),
+             "dn": ("{vdd}", "pwl(0 {vdd} 5n {vdd} 5.02n 0)")}[asserted]
+    return "\n".join([
+        f"* settle bench: pump with {asserted} asserted", f".include {header}", f".include {netlist}",
+        PUMP_FIXTURE.format(ref=falls[0], div=falls[1], inverter=KIT_INV, vcp=vcp),
+        ".control", f"tran 1p {PUMP_STOP:.6g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata pump_{asserted}.dat v(up) v(dn) v(vmid) i(vfix)", ".endc", ".end", ""])
+
+
+def high_spans(time, wave, level):
+    """(start, end) of each stretch where the wave is above the level."""
+    above = wave > level
+    starts = rising_edges(time, wave, level)
+    ends = rising_edges(time, -wave, -level)
+    spans = [(start, ends[ends > start][0]) for start in starts if np.any(ends > start)]
+    if above[0] and len(ends):
+        spans.insert(0, (time[0], ends[0]))
+    return spans
+
+
+def reset_width(time, up, dn, level, before):
+    """Time that up and dn are both high in the first cycle, the PFD reset delay."""
+    overlap = 0.0
+    for up_start, up_end in high_spans(time, up, level):
+        for dn_start, dn_end in high_spans(time, dn, level):
+            if up_start < before and dn_start < before:
+                overlap = max(overlap, min(up_end, dn_end) - max(up_start, dn_start))
+    if overlap <= 0:
+        raise SettleError("up and dn were never high together after the common edge")
+    return overlap
+
+
+def window_mean(time, wave, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise SettleError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def measure_pump(folder, header, netlist, vdd, vcp):
+    found = {}
+    for asserted in ("up", "dn"):
+        simulate_deck(folder, f"pump_{asserted}", pump_deck(header, netlist, asserted, vcp))
+        waves = read_waves(folder / f"pump_{asserted}.dat", ["up", "dn", "vmid", "i(vfix)"])
+        time = waves["time"]
+        check_end(time, PUMP_STOP, f"the {asserted} run")
+        held, other = (waves["up"], waves["dn"]) if asserted == "up" else (waves["dn"], waves["up"])
+        inside = (time >= PUMP_WINDOW[0]) & (time <= PUMP_WINDOW[1])
+        if held[inside].min() < 0.8 * vdd or other[inside].max() > 0.2 * vdd:
+            raise SettleError(f"the PFD did not hold {asserted} alone in the {asserted} run")
+        found[asserted] = abs(window_mean(time, waves["i(vfix)"], *PUMP_WINDOW))
+        if asserted == "up":
+            found["reset_delay"] = reset_width(time, waves["up"], waves["dn"], vdd / 2, 3e-9)
+            found["vmid"] = window_mean(time, waves["vmid"], *PUMP_WINDOW)
+    return {"icp_up": found["up"], "icp_down": found["dn"], "reset_delay": found["reset_delay"], "vmid": found["vmid"]}
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+# Transistor bias, PFD, pump and filter close the loop through the
+# behavioural ring and divider. The operating point is solved with the filter
+# nodes held at the lock point, so the bias and pump start settled. rshunt
+# lets the PFD's stacked nodes converge at -40 C.
+
+SETTLE_DECK = """\
+* settle bench: settling run at {corner}
+.include {header}
+.include {netlist}
+.include {blocks}/oscillator.sp
+.include {blocks}/divider.sp
+.option rshunt=1e9
+
+.model settle_tuning  d_osc cntl_array=[{controls}] freq_array=[{frequencies}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+.model settle_counter d_cosim simulation="ivlng" delay=20p sim_args=["{program}"]
+.model settle_probe   dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
+
+vdd vdd 0 {{vdd}}
+
+* reference through a source resistance and a kit inverter
+vreference refsource 0 pulse({{vdd}} 0 {first:.6g} 20p 20p {high:.6g} {period:.6g})
+rreference refsource refin 100
+xreference 0 vdd refin ref {inverter}
+
+* loop
+xbias    vdd ibias_cp ibias_ring vmid vdd 0                       fujor_bias
+xpfd     ref div 0 up upb dn dnb vdd 0                            fujor_pfd
+xpump    up upb dn dnb 0 vmid ibias_cp vcp vdd 0                  fujor_pump
+xfilter  vcp vctrl 0                                              fujor_filter
+xring    vctrl 0 0 0 0 0 vdd ibias_ring clock vdd 0               settle_oscillator cin={cin:.6g}
+xdivider clock div p0 p1 p2 p3 p4 vdd 0                           settle_divider delay={delay:.6g}
+cdivwire div 0 {{0.5f*wirescale}}
+
+* oscillator probe for the lock judge
+aprobe [clock] [ck] settle_probe
+
+.ic v(vcp)={vlock:.6f} v(vctrl)={vlock:.6f} v(xfilter.vc1)={vlock:.6f}
+
+.control
+tran 1p {stop:.10g} 0 {cap:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(ref) v(div) v(up) v(dn) v(ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl) v(vcp)
+quit
+.endc
+.end
+"""
+
+
+def first_reference(frequency, delay, step=STEP):
+    """Start of the first reference edge that leaves the first divider edge
+    about step late. The divider ends its first cycle on the oscillator's
+    FIRST_WORD-th rising edge, which d_osc places half a period in."""
+    return (FIRST_WORD - 0.5) / frequency + delay - step
+
+
+def compile_divider(folder):
+    program = folder / "divider.vvp"
+    missing = [str(path) for path in SOURCES if not path.is_file()]
+    if missing:
+        raise SettleError(f"missing source: {', '.join(missing)}")
+    done = subprocess.run(["iverilog", "-g2012", "-s", "settle_divider", "-o", str(program), *map(str, SOURCES)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise SettleError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
+    return program
+
+
+def settle_deck(corner, header, netlist, program, points, figures, vlock, first, stop, cap):
+    return SETTLE_DECK.format(
+        corner=corner, header=header, netlist=netlist, blocks=BLOCKS, program=program,
+        controls=" ".join(f"{v:.6g}" for v, _ in points), frequencies=" ".join(f"{f:.8g}" for _, f in points),
+        first=first, high=TREF / 2 - 20e-12, period=TREF, inverter=KIT_INV, cin=figures["cin"],
+        delay=figures["divider_delay"], vlock=vlock, stop=stop, cap=cap)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def environment():
+    try:
+        return {"header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+                "folder": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+                "cscale": float(os.environ["SIGNOFF_CSCALE"])}
+    except (KeyError, ValueError) as error:
+        raise SettleError("runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _VDD, _RSCALE "
+                          f"and _CSCALE ({error})") from None
+
+
+def block_figures(place):
+    """Pump, PFD, ring and divider figures at the corner, from short runs."""
+    folder, header, netlist, vdd = place["folder"], place["header"], place["netlist"], place["vdd"]
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SettleError(f"{path} is missing")
+    figures = measure_pump(folder, header, netlist, vdd, VMID)
+    band, at_vmid, points, delay, cin = measure_ring(folder, header, netlist, vdd, figures["vmid"])
+    figures.update(band=band, band_frequency=at_vmid, points=points, divider_delay=delay, cin=cin)
+    return figures
+
+
+def judge(folder, vdd):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "lockjudge.py"), str(folder / "settle.dat"),
+                           "--vdd", str(vdd), "--window", str(JUDGED)], capture_output=True, text=True)
+    if done.returncode:
+        raise SettleError(f"lock judge: {(done.stdout + done.stderr).strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise SettleError(f"lock judge printed '{line}'")
+        figures[name.strip()] = float(value)
+    if "locked" not in figures:
+        raise SettleError("the lock judge printed no locked figure")
+    return figures
+
+
+def measure(place=None, cap=MAX_STEP, run=RUN):
+    """Run the settling run at the corner and return its figures. place
+    defaults to the corner and folder that signoff sets."""
+    place = place or environment()
+    folder, vdd = place["folder"], place["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = block_figures(place)
+    points = figures["points"]
+    vlock = lock_voltage(points, TARGET)
+    if not WINDOW[0] <= vlock <= WINDOW[-1]:
+        raise SettleError(f"band {figures['band']} locks at {vlock:.4f} V, outside the control window")
+    parts = filter_parts(place["netlist"], place["rscale"], place["cscale"])
+
+    # transistor run
+    first = first_reference(TARGET, figures["divider_delay"])
+    stop = first + run
+    program = compile_divider(folder)
+    log = simulate_deck(folder, "settle", settle_deck(place["corner"], place["header"], place["netlist"], program,
+                                                      points, figures, vlock, first, stop, cap))
+    waves = read_waves(folder / "settle.dat", ["ref", "div", "up", "dn", "ck", "vctrl"])
+    time = waves["time"]
+    check_end(time, stop, "the settling run")
+    reference = rising_edges(time, waves["ref"], vdd / 2)
+    divider = rising_edges(time, waves["div"], vdd / 2)
+    clock = rising_edges(time, waves["ck"], vdd / 2)
+    errors = cycle_errors(reference[:-1], divider)
+
+    # the divider must have counted the modulator's words
+    source = modulus_source()
+    words = [source() for _ in range(len(divider))]
+    counted = divider_counts(clock, divider)
+    wrong = [number for number, (count, word) in enumerate(zip(counted, words[1:])) if count != word]
+    if wrong:
+        raise SettleError(f"divider cycle {wrong[0] + 1} held {counted[wrong[0]]} edges, "
+                          f"the modulator gave {words[wrong[0] + 1]}")
+    steps = modulator_steps(words[:len(errors)])
+
+    # model from the same step
+    kvco = gain(points, vlock)
+    run_response = response(errors - steps)
+    step = float(run_response[0])
+    model_response = model_step(figures, parts, kvco, vlock, step, steps)
+    compared = int(np.count_nonzero(reference[:len(errors)] - reference[0] < COMPARED))
+
+    settled = (time >= reference[-SETTLED]) & (time <= reference[-1])
+    result = {
+        "band": figures["band"], "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6,
+        "icp_up_ua": figures["icp_up"] * 1e6, "icp_down_ua": figures["icp_down"] * 1e6,
+        "reset_delay_ps": figures["reset_delay"] * 1e12, "divider_delay_ps": figures["divider_delay"] * 1e12,
+        "cin_ff": figures["cin"] * 1e15, "vmid_v": figures["vmid"],
+        "step_ps": step * 1e12, "settled_error_ps": float(errors[-SETTLED:].mean() * 1e12),
+        "preset_error_mv": float((waves["vctrl"][settled].mean() - vlock) * 1e3),
+        "step_error_pct": step_error_pct(run_response, model_response, step, compared),
+        "rollbacks": count_messages(log, ROLLBACK), "time_reversals": count_messages(log, REVERSAL),
+    }
+    if abs(result["preset_error_mv"]) > PRESET_MV:
+        raise SettleError(f"vctrl settled {result['preset_error_mv']:.2f} mV from its preset, "
+                          f"more than {PRESET_MV} mV")
+    result.update(judge(folder, vdd))
+    np.savetxt(folder / "responses.txt", np.column_stack([reference[:len(errors)], run_response, model_response]),
+               header="reference_edge_s run_response_s model_response_s", fmt="%.9e")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Settling run of the loop with a behavioural ring and divider.")
+    parser.add_argument("--cap", type=float, default=MAX_STEP, help="largest time step, s")
+    parser.add_argument("--run", type=float, default=RUN, help="run length after the first reference edge, s")
+    options = parser.parse_args(argv)
+    try:
+        figures = measure(environment(), options.cap, options.run)
+    except SettleError as error:
+        sys.exit(f"settle.py: {error}")
+    figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in
+                           (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------------
+# test_settle.py    settling bench measurements
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("settle_bench", ROOT / "benches" / "settle.py")
+settle = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(settle)
+
+STEP = 100e-12
+
+
+def decay(cycles, amplitude=STEP, tau=20.0):
+    return amplitude * np.exp(-np.arange(cycles) / tau)
+
+
+# ----------------------------------------------------------------------------
+# Step error
+# ----------------------------------------------------------------------------
+
+def test_equal_responses_give_no_error():
+    run = decay(250)
+    assert settle.step_error_pct(run, run.copy(), STEP, 250) == 0.0
+
+
+def test_a_model_of_half_the_step_is_caught():
+    run = decay(250)
+    assert settle.step_error_pct(run, run / 2, STEP, 250) == pytest.approx(50.0, abs=1e-9)
+    assert settle.step_error_pct(run, run * 2, STEP, 250) == pytest.approx(100.0, abs=1e-9)
+
+
+def test_a_slower_model_gives_the_known_error():
+    run, model = decay(250, tau=20.0), decay(250, tau=40.0)
+    cycles = np.arange(250)
+    expected = np.max(np.exp(-cycles / 40.0) - np.exp(-cycles / 20.0)) * 100
+    assert settle.step_error_pct(run, model, STEP, 250) == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_model_of_the_wrong_sign_is_caught():
+    run = decay(250)
+    assert settle.step_error_pct(run, -run, STEP, 250) == pytest.approx(200.0, abs=1e-9)
+
+
+def test_the_largest_difference_is_kept_in_either_order():
+    run = np.zeros(100)
+    early, late = run.copy(), run.copy()
+    early[3], early[80] = 5e-12, -12e-12
+    late[3], late[80] = -12e-12, 5e-12
+    assert settle.step_error_pct(run, early, STEP, 100) == pytest.approx(12.0, abs=1e-9)
+    assert settle.step_error_pct(run, late, STEP, 100) == pytest.approx(12.0, abs=1e-9)
+    assert settle.step_error_pct(early, run, STEP, 100) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_only_the_compared_cycles_count():
+    run, model = np.zeros(100), np.zeros(100)
+    model[90] = 50e-12
+    assert settle.step_error_pct(run, model, STEP, 90) == 0.0
+    assert settle.step_error_pct(run, model, STEP, 91) == pytest.approx(50.0)
+
+
+def test_a_short_or_broken_response_fails():
+    with pytest.raises(settle.SettleError):
+        settle.step_error_pct(np.zeros(50), np.zeros(100), STEP, 60)
+    with pytest.raises(settle.SettleError):
+        settle.step_error_pct(np.zeros(50), np.zeros(50), 0.0, 50)
+    broken = np.zeros(50)
+    broken[10] = np.nan
+    with pytest.raises(settle.SettleError):
+        settle.step_error_pct(broken, np.zeros(50), STEP, 50)
+
+
+def test_response_is_taken_from_the_settled_value():
+    errors = decay(200) + 20e-12
+    response = settle.response(errors)
+    assert response[0] == pytest.approx(STEP - decay(200)[-settle.SETTLED:].mean(), abs=1e-18)
+    assert np.mean(response[-settle.SETTLED:]) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(settle.SettleError):
+        settle.response(errors[:settle.SETTLED])
+
+
+# ----------------------------------------------------------------------------
+# Edges and cycles
+# ----------------------------------------------------------------------------
+
+def test_phase_errors_of_known_waves():
+    waves = settle.read_waves(CASES / "settle_waves.txt", ["ref", "div"])
+    reference = settle.rising_edges(waves["time"], waves["ref"], 0.35)
+    divider = settle.rising_edges(waves["time"], waves["div"], 0.35)
+    errors = settle.cycle_errors(reference, divider)
+    assert errors * 1e12 == pytest.approx([100.0, 40.0, -100.0], abs=1e-6)
+
+
+def test_a_missing_divider_edge_is_a_slip():
+    reference = np.array([1e-9, 5e-9, 9e-9, 13e-9])
+    with pytest.raises(settle.SettleError, match="edge 2"):
+        settle.cycle_errors(reference, np.array([1.1e-9, 5.1e-9, 13.1e-9]))
+
+
+def test_an_extra_divider_edge_is_a_slip():
+    reference = np.array([1e-9, 5e-9, 9e-9])
+    with pytest.raises(settle.SettleError):
+        settle.cycle_errors(reference, np.array([1.1e-9, 4.0e-9, 5.1e-9, 9.1e-9]))
+
+
+def test_divider_counts_of_known_edges():
+    clock = np.arange(1, 60) * 0.25e-9
+    divider = np.array([14, 28, 44]) * 0.25e-9 + 40e-12
+    assert settle.divider_counts(clock, divider) == [14, 16]
+
+
+def test_modulator_steps_follow_the_words():
+    words = [14, 14, 16, 13, 15]
+    steps = settle.modulator_steps(words, frequency=1e9)
+    assert steps * 1e9 == pytest.approx([0.0, -0.5, 1.0, -0.5, 0.0])
+
+
+def test_the_source_starts_with_the_reset_word():
+    source = settle.modulus_source()
+    words = [source() for _ in range(9)]
+    assert words[:5] == [14, 14, 16, 13, 15]
+    assert np.mean(words[1:]) == pytest.approx(settle.RATIO, abs=0.2)
+
+
+# ----------------------------------------------------------------------------
+# Waveform files and logs
+# ----------------------------------------------------------------------------
+
+def test_a_missing_file_fails():
+    with pytest.raises(settle.SettleError, match="was not written"):
+        settle.read_waves(CASES / "settle_waves_none.txt", ["ref"])
+
+
+def test_a_garbled_file_fails():
+    with pytest.raises(settle.SettleError, match="not a number"):
+        settle.read_waves(CASES / "settle_waves_garbled.txt", ["ref"])
+
+
+def test_a_short_row_fails():
+    with pytest.raises(settle.SettleError):
+        settle.read_waves(CASES / "settle_waves_short_row.txt", ["ref"])
+
+
+def test_a_missing_column_fails():
+    with pytest.raises(settle.SettleError, match="no column for ck"):
+        settle.read_waves(CASES / "settle_waves.txt", ["ref", "div", "ck"])
+
+
+def test_an_aborted_run_fails_and_its_rollbacks_are_counted():
+    text = (CASES / "settle_aborted.log").read_text()
+    assert settle.count_messages(text, settle.ROLLBACK) == 2
+    with pytest.raises(settle.SettleError, match="ngspice failed on settle"):
+        settle.check_log(text, "settle")
+
+
+def test_a_run_that_stops_early_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    settle.check_end(time, 2e-9, "run")
+    with pytest.raises(settle.SettleError, match="before"):
+        settle.check_end(time, 2.1e-9, "run")
+
+
+# ----------------------------------------------------------------------------
+# Lock point and parts
+# ----------------------------------------------------------------------------
+
+POINTS = [(0.2, 3.0e9), (0.325, 3.5e9), (0.45, 3.75e9)]
+
+
+def test_lock_voltage_on_each_segment():
+    assert settle.lock_voltage(POINTS, 3.25e9) == pytest.approx(0.2625, abs=1e-9)
+    assert settle.lock_voltage(POINTS, 3.625e9) == pytest.approx(0.3875, abs=1e-9)
+    assert settle.lock_voltage(POINTS, 2.9e9) == pytest.approx(0.175, abs=1e-9)
+
+
+def test_gain_about_the_lock_point():
+    assert settle.gain(POINTS, 0.25) == pytest.approx(4.0e9, rel=1e-9)
+    assert settle.gain(POINTS, 0.325) == pytest.approx(3.0e9, rel=1e-9)
+
+
+def test_band_in_use_is_the_nearest_in_either_order():
+    assert settle.band_in_use({8: 3.80e9, 9: 3.64e9, 10: 3.49e9}) == 9
+    assert settle.band_in_use({10: 3.62e9, 9: 3.80e9}) == 10
+    with pytest.raises(settle.SettleError):
+        settle.band_in_use({})
+
+
+def test_predicted_band_from_coarse_codes():
+    at_vmid = {0: 5.0e9, 8: 1 / (1 / 5.0e9 + 8 * 10e-12), 16: 1 / (1 / 5.0e9 + 16 * 10e-12)}
+    assert settle.predicted_band(at_vmid, target=1 / (1 / 5.0e9 + 11 * 10e-12)) == 11
+    with pytest.raises(settle.SettleError):
+        settle.predicted_band({0: 3e9, 8: 4e9}, target=3.5e9)
+
+
+def test_filter_parts_are_scaled_to_the_corner():
+    parts = settle.filter_parts(CASES / "settle_filter.spice", 1.2, 0.8)
+    assert parts["r1"] == pytest.approx(3240.0)
+    assert parts["c1"] == pytest.approx(88e-12)
+    assert parts["c2"] == pytest.approx(2.24e-12)
+    assert parts["r3"] == pytest.approx(8880.0)
+    assert parts["c3"] == pytest.approx(0.392e-12)
+    with pytest.raises(settle.SettleError, match="C2"):
+        settle.filter_parts(CASES / "settle_filter_no_c2.spice", 1.0, 1.0)
+
+
+def test_spice_numbers():
+    assert settle.spice_number("2.7k") == pytest.approx(2700.0)
+    assert settle.spice_number("1meg") == pytest.approx(1e6)
+    assert settle.spice_number("0.49p") == pytest.approx(0.49e-12)
+    with pytest.raises(settle.SettleError):
+        settle.spice_number("k2")
+
+
+def test_reset_width_is_the_overlap_of_up_and_dn():
+    time = np.linspace(0, 4e-9, 4001)
+    up = np.where((time > 1.00e-9) & (time < 1.08e-9), 0.7, 0.0)
+    dn = np.where((time > 1.03e-9) & (time < 1.09e-9), 0.7, 0.0)
+    assert settle.reset_width(time, up, dn, 0.35, 3e-9) == pytest.approx(50e-12, abs=2e-12)
+    assert settle.reset_width(time, dn, up, 0.35, 3e-9) == pytest.approx(50e-12, abs=2e-12)
+    with pytest.raises(settle.SettleError):
+        settle.reset_width(time, up, np.zeros_like(time), 0.35, 3e-9)
+
+
+def test_plateau_frequency_of_known_edges():
+    clock = 1e-9 + np.arange(20) * 0.25e-9
+    assert settle.plateau_frequency(clock, 1e-9, 5e-9) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(settle.SettleError):
+        settle.plateau_frequency(clock, 5.6e-9, 6.0e-9)
+
+
+def test_input_capacitance_of_a_known_load():
+    # 20 fF on a ramp of -0.25 V over the ramp span, with a coupling current at
+    # the clock rate that whole cycles must cancel
+    lead, hold = settle.RING_LEAD, settle.RING_HOLD
+    time = np.linspace(0, lead + 4 * hold, 200001)
+    ramp_start, ramp_stop = lead + 3 * hold, lead + 4 * hold - 0.1e-9
+    vctrl = np.interp(time, [0, ramp_start, ramp_stop, time[-1]], [0.45, 0.45, 0.2, 0.2])
+    period = 0.25e-9
+    current = 20e-15 * np.gradient(vctrl, time) + 5e-6 * np.sin(2 * np.pi * time / period)
+    clock = np.arange(period / 4, time[-1], period)
+    found = settle.input_capacitance(time, clock, {"i(vset)": current, "vctrl": vctrl})
+    assert found == pytest.approx(20e-15, rel=0.02)
