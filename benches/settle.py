@@ -10,6 +10,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -265,19 +266,77 @@ def model_errors(figures, parts, kvco, vlock, step, cycles):
     return run.phase_error
 
 
-def model_step(figures, parts, kvco, vlock, step, steps):
+def model_step(figures, parts, kvco, vlock, step, steps, attempts=2):
     """Model response, less the modulator's steps, whose first cycle lies step
     from its settled value. The model's own static offset is not known before
-    it has run, so the start is moved by it and the model run once more."""
+    it has run, so the start is moved by it and the model run again.
+
+    A run much shorter than R1*C1 ends with its tail still moving, and the
+    end value then follows the start, so such runs need more attempts."""
     cycles = len(steps)
     start = step
-    for _ in range(2):
+    for _ in range(attempts):
         errors = model_errors(figures, parts, kvco, vlock, start, cycles)[:cycles] - steps
         offset = float(errors[-SETTLED:].mean())
-        if abs(offset) < 1e-3 * abs(step):
+        if abs(start - offset - step) < 1e-3 * abs(step):
             break
-        start += offset
+        start = step + offset
     return response(errors)
+
+
+# ----------------------------------------------------------------------------
+# Comparison with the model
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Agreement:
+    reference:      np.ndarray
+    errors:         np.ndarray
+    run:            np.ndarray
+    model:          np.ndarray
+    step:           float
+    compared:       int
+    step_error_pct: float
+
+
+def agreement(waves, vdd, figures, parts, kvco, vlock, span=None, startup=False, attempts=2):
+    """Step response of a loop run against the model's from the same step and
+    the same modulator words, over the reference cycles that begin within
+    span of the first one (every cycle of the run when span is None).
+
+    A whole-loop run leaves divider edges from its start-up before the first
+    reference cycle. With startup set they are dropped, and the divider's own
+    counts then show whether the modulator's words still line up."""
+    missing = [name for name in ("icp_up", "icp_down", "reset_delay", "cin") if name not in figures]
+    missing += [name for name in ("r1", "c1", "c2", "r3", "c3") if name not in parts]
+    if missing:
+        raise SettleError(f"the model needs {', '.join(missing)}")
+    time = waves["time"]
+    reference = rising_edges(time, waves["ref"], vdd / 2)
+    divider = rising_edges(time, waves["div"], vdd / 2)
+    clock = rising_edges(time, waves["ck"], vdd / 2)
+    if startup and len(reference):
+        divider = divider[divider >= reference[0] - TREF / 2]
+    errors = cycle_errors(reference[:-1], divider)
+
+    # the divider must have counted the modulator's words
+    source = modulus_source()
+    words = [source() for _ in range(len(divider))]
+    counted = divider_counts(clock, divider)
+    wrong = [number for number, (count, word) in enumerate(zip(counted, words[1:])) if count != word]
+    if wrong:
+        raise SettleError(f"divider cycle {wrong[0] + 1} held {counted[wrong[0]]} edges, "
+                          f"the modulator gave {words[wrong[0] + 1]}")
+    steps = modulator_steps(words[:len(errors)])
+
+    # model from the same step
+    run_response = response(errors - steps)
+    step = float(run_response[0])
+    model_response = model_step(figures, parts, kvco, vlock, step, steps, attempts)
+    starts = reference[:len(errors)] - reference[0]
+    compared = len(errors) if span is None else int(np.count_nonzero(starts < span))
+    return Agreement(reference, errors, run_response, model_response, step, compared,
+                     step_error_pct(run_response, model_response, step, compared))
 
 
 # ----------------------------------------------------------------------------
@@ -407,19 +466,7 @@ def measure_ring(folder, header, netlist, vdd, vmid):
     codes = [code for code in range(nearest - 2, nearest + 3) if 0 <= code < 32 and code not in at_vmid]
     at_vmid.update(plateaus_at(folder, "fine", header, netlist, vdd, codes, vmid, RING_HOLD))
     band = band_in_use(at_vmid)
-
-    # the band at the window points, then a ramp back down for the input charge
-    vset, moment = [(0, WINDOW[0])], RING_LEAD
-    for before, after in zip(WINDOW, WINDOW[1:]):
-        moment += RING_HOLD
-        vset += [(moment, before), (moment + 20e-12, after)]
-    vset += [(RING_LEAD + 3 * RING_HOLD, WINDOW[-1]), (RING_LEAD + 4 * RING_HOLD - 0.1e-9, WINDOW[0])]
-    stop = RING_LEAD + 4 * RING_HOLD
-    simulate_deck(folder, "band", ring_deck(header, netlist, vdd, [band] * 4, vset, stop))
-    waves = read_waves(folder / "ring.dat", ["ck", "out", "vctrl", "i(vset)"])
-    time = waves["time"]
-    check_end(time, stop, "the band run")
-    clock = rising_edges(time, waves["ck"], vdd / 2)
+    time, clock, waves = band_run(folder, header, netlist, vdd, band)
     points = [(level, plateau_frequency(clock, RING_LEAD + number * RING_HOLD, RING_LEAD + (number + 1) * RING_HOLD))
               for number, level in enumerate(WINDOW)]
 
@@ -430,6 +477,21 @@ def measure_ring(folder, header, netlist, vdd, vmid):
     if not delays:
         raise SettleError("the divider gave no output edge in the band run")
     return band, at_vmid[band], points, float(np.median(delays)), input_capacitance(time, clock, waves)
+
+
+def band_run(folder, header, netlist, vdd, band):
+    """The band at the window points, then a ramp back down for the input charge."""
+    vset, moment = [(0, WINDOW[0])], RING_LEAD
+    for before, after in zip(WINDOW, WINDOW[1:]):
+        moment += RING_HOLD
+        vset += [(moment, before), (moment + 20e-12, after)]
+    vset += [(RING_LEAD + 3 * RING_HOLD, WINDOW[-1]), (RING_LEAD + 4 * RING_HOLD - 0.1e-9, WINDOW[0])]
+    stop = RING_LEAD + 4 * RING_HOLD
+    simulate_deck(folder, "band", ring_deck(header, netlist, vdd, [band] * 4, vset, stop))
+    waves = read_waves(folder / "ring.dat", ["ck", "out", "vctrl", "i(vset)"])
+    time = waves["time"]
+    check_end(time, stop, "the band run")
+    return time, rising_edges(time, waves["ck"], vdd / 2), waves
 
 
 def input_capacitance(time, clock, waves):
@@ -623,6 +685,62 @@ def settle_deck(corner, header, netlist, program, points, figures, vlock, first,
 
 
 # ----------------------------------------------------------------------------
+# Whole transistor loop
+# ----------------------------------------------------------------------------
+# The loop bench finds its own band, vlock and gain. The pump is measured with
+# vcp held at that vlock, and the control input on a band run of that band.
+
+LOOP_ATTEMPTS = 6
+
+def save_responses(path, comparison):
+    cycles = len(comparison.errors)
+    np.savetxt(path, np.column_stack([comparison.reference[:cycles], comparison.run, comparison.model]),
+               header="reference_edge_s run_response_s model_response_s", fmt="%.9e")
+
+
+def loop_agreement(place, data, band, kvco, vlock):
+    """A whole-loop run against the model, from block figures measured at
+    the corner, with the figures to print."""
+    folder, header, netlist, vdd = place["folder"], place["header"], place["netlist"], place["vdd"]
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SettleError(f"{path} is missing")
+    start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+
+    # blocks at the loop's corner and lock point
+    figures = measure_pump(folder, header, netlist, vdd, vlock)
+    time, clock, waves = band_run(folder, header, netlist, vdd, band)
+    figures["cin"] = input_capacitance(time, clock, waves)
+    parts = filter_parts(netlist, place["rscale"], place["cscale"])
+
+    # run against model
+    comparison = agreement(read_waves(data, ["ref", "div", "ck"]), vdd, figures, parts, kvco, vlock,
+                           startup=True, attempts=LOOP_ATTEMPTS)
+    save_responses(Path(folder) / "responses.txt", comparison)
+    stop = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    edges = comparison.reference
+    return {
+        "step_error_pct":       comparison.step_error_pct,
+        "step_ps":              comparison.step * 1e12,
+        "compared_cycles":      comparison.compared,
+        "compared_ns":          (edges[comparison.compared - 1] - edges[0]) * 1e9,
+        "model_icp_up_ua":      figures["icp_up"] * 1e6,
+        "model_icp_down_ua":    figures["icp_down"] * 1e6,
+        "model_reset_delay_ps": figures["reset_delay"] * 1e12,
+        "model_cin_ff":         figures["cin"] * 1e15,
+        "model_kvco_mhz_per_v": kvco / 1e6,
+        "model_vlock_v":        vlock,
+        "model_r1_kohm":        parts["r1"] / 1e3,
+        "model_c1_pf":          parts["c1"] * 1e12,
+        "model_c2_pf":          parts["c2"] * 1e12,
+        "model_r3_kohm":        parts["r3"] / 1e3,
+        "model_c3_pf":          parts["c3"] * 1e12,
+        "agreement_cpu_s":      sum(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+                                    for before, after in zip(start, stop)),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -687,27 +805,9 @@ def measure(place=None, cap=MAX_STEP, run=RUN):
     waves = read_waves(folder / "settle.dat", ["ref", "div", "up", "dn", "ck", "vctrl"])
     time = waves["time"]
     check_end(time, stop, "the settling run")
-    reference = rising_edges(time, waves["ref"], vdd / 2)
-    divider = rising_edges(time, waves["div"], vdd / 2)
-    clock = rising_edges(time, waves["ck"], vdd / 2)
-    errors = cycle_errors(reference[:-1], divider)
-
-    # the divider must have counted the modulator's words
-    source = modulus_source()
-    words = [source() for _ in range(len(divider))]
-    counted = divider_counts(clock, divider)
-    wrong = [number for number, (count, word) in enumerate(zip(counted, words[1:])) if count != word]
-    if wrong:
-        raise SettleError(f"divider cycle {wrong[0] + 1} held {counted[wrong[0]]} edges, "
-                          f"the modulator gave {words[wrong[0] + 1]}")
-    steps = modulator_steps(words[:len(errors)])
-
-    # model from the same step
     kvco = gain(points, vlock)
-    run_response = response(errors - steps)
-    step = float(run_response[0])
-    model_response = model_step(figures, parts, kvco, vlock, step, steps)
-    compared = int(np.count_nonzero(reference[:len(errors)] - reference[0] < COMPARED))
+    comparison = agreement(waves, vdd, figures, parts, kvco, vlock, COMPARED)
+    reference = comparison.reference
 
     settled = (time >= reference[-SETTLED]) & (time <= reference[-1])
     result = {
@@ -715,17 +815,16 @@ def measure(place=None, cap=MAX_STEP, run=RUN):
         "icp_up_ua": figures["icp_up"] * 1e6, "icp_down_ua": figures["icp_down"] * 1e6,
         "reset_delay_ps": figures["reset_delay"] * 1e12, "divider_delay_ps": figures["divider_delay"] * 1e12,
         "cin_ff": figures["cin"] * 1e15, "vmid_v": figures["vmid"],
-        "step_ps": step * 1e12, "settled_error_ps": float(errors[-SETTLED:].mean() * 1e12),
+        "step_ps": comparison.step * 1e12, "settled_error_ps": float(comparison.errors[-SETTLED:].mean() * 1e12),
         "preset_error_mv": float((waves["vctrl"][settled].mean() - vlock) * 1e3),
-        "step_error_pct": step_error_pct(run_response, model_response, step, compared),
+        "step_error_pct": comparison.step_error_pct,
         "rollbacks": count_messages(log, ROLLBACK), "time_reversals": count_messages(log, REVERSAL),
     }
     if abs(result["preset_error_mv"]) > PRESET_MV:
         raise SettleError(f"vctrl settled {result['preset_error_mv']:.2f} mV from its preset, "
                           f"more than {PRESET_MV} mV")
     result.update(judge(folder, vdd))
-    np.savetxt(folder / "responses.txt", np.column_stack([reference[:len(errors)], run_response, model_response]),
-               header="reference_edge_s run_response_s model_response_s", fmt="%.9e")
+    save_responses(folder / "responses.txt", comparison)
     return result
 
 
