@@ -22,9 +22,10 @@ Cout     clk_out  0  50f
 Cnext    divided  0  1f
 Croute   ck       0  {0.3f*wirescale}
 
-* enable
-Ven      enable  0  PWL(0 0 0.1n 0 0.12n {vdd})
-Ren      enable  en  1k
+* enable through a kit inverter
+Ven      enable     0          PWL(0 {vdd} 0.1n {vdd} 0.12n 0)
+Ren      enable     enable_in  1k
+Xenable  0 vdd enable_in en    INVx2_ASAP7_75t_R
 
 * control voltage through the loop filter's R3
 * Every band code holds vctrl at 0.2, 0.325 and 0.45 V for 0.78 ns plus 41 ps
@@ -111,6 +112,7 @@ Rband4   code4  band4  1k
 .control
 tran 1p 137.388n 0 2p uic
 wrdata ring.dat v(ck) i(vring) v(vset) v(band0) v(band1) v(band2) v(band3) v(band4)
+wrdata ring_start.dat v(en) v(ck)
 .endc
 
 .end

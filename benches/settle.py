@@ -16,8 +16,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+
+# The project root goes first, because benches/model.py would otherwise stand
+# in for the model package when this file is imported from benches/.
+sys.path.insert(0, str(ROOT))
 
 from model.events import simulate  # noqa: E402
 from model.loop import Filter, Loop  # noqa: E402

@@ -29,7 +29,7 @@ def phase_errors(waves, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the lock transient of a loop run.")
-    parser.add_argument("data", help="wrdata file of benches/loop.sp")
+    parser.add_argument("data", help="loop.dat written by benches/loop.py")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--title", default="fujor_pll lock transient, tt, L = 14, K = 128, dithered")

@@ -2,19 +2,20 @@
 # ----------------------------------------------------------------------------
 # staged_loop.py    loop runs with blocks swapped in one at a time
 # ----------------------------------------------------------------------------
-"""Close the loop deck of benches/loop.sp with behavioural stand-ins for some
+"""Close the loop deck of benches/loop.py with behavioural stand-ins for some
 blocks, at the typical corner, and judge lock from each run's waveforms."""
 
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
 
 # Stand-ins in the order in which their blocks are swapped for transistors.
 # The divider has no stand-in: Icarus's runtime loads once in an ngspice
@@ -28,7 +29,6 @@ HEADER = """* staged loop, stage {stage}: behavioural {behavioural}
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wirescale=1 vtsigma=0.015
 .param icp={icp} f_centre={f_centre} kvco={kvco} v_centre={v_centre}
-.include {kit}
 """
 
 
@@ -42,47 +42,52 @@ def kit_cells(folder):
     return path
 
 
-def staged_top(stage):
+def staged_top(stage, folder):
     """fujor_pll with the blocks not yet swapped replaced by their stand-ins."""
     text = (ROOT / "spice" / "fujor_pll.sp").read_text()
     text = text.replace(".include fujor_divider.sp", f".include {ROOT / 'spice' / 'fujor_divider.sp'}")
     for cell, model in SWAPS[stage:]:
         text = re.sub(rf"\b{cell}\b(?=\s*$)", model, text, flags=re.M)
-    return text
+    path = folder / "top.sp"
+    path.write_text(text)
+    return path
 
 
-def deck(stage, folder, options):
+def corner(stage, folder, options, v_centre):
+    """A tt corner whose header and netlist hold the kit, the leaf cells and the stand-ins."""
     behavioural = ", ".join(model for _, model in SWAPS[stage:]) or "none"
-    parts = [HEADER.format(stage=stage, behavioural=behavioural, models=PDK / "models/ngspice/7nm_TT.pm",
-                           kit=kit_cells(folder), icp=options.icp, f_centre=options.f_centre,
-                           kvco=options.kvco, v_centre=options.v_centre)]
-    for cell in ALWAYS + [cell for cell, _ in SWAPS[:stage]]:
+    header = folder / "header.sp"
+    header.write_text(HEADER.format(stage=stage, behavioural=behavioural, models=PDK / "models/ngspice/7nm_TT.pm",
+                                    icp=options.icp, f_centre=options.f_centre, kvco=options.kvco,
+                                    v_centre=v_centre))
+    parts = [f".include {kit_cells(folder)}"]
+    for cell in ALWAYS + [cell for cell, _ in SWAPS]:
         netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
         if not netlist.is_file():
             raise SystemExit(f"staged_loop: {netlist} is missing: run make netlists")
         parts.append(f".include {netlist}")
     parts.append(f".include {ROOT / 'benches' / 'staged' / 'blocks.sp'}")
-    (folder / "top.sp").write_text(staged_top(stage))
-
-    # the bench itself, with its includes pointed here
-    body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include ../spice/fujor_pll.sp", f".include {folder / 'top.sp'}")
-    body = body.replace(".include cosim/modulator.sp", f".include {ROOT / 'benches' / 'cosim' / 'modulator.sp'}")
-    body = re.sub(r"(?m)^\.param tstop\s*=.*$", f".param tstop = {options.tstop}", body)
-    return "\n".join(parts) + "\n" + body
+    netlist = folder / "cells.sp"
+    netlist.write_text("\n".join(parts) + "\n")
+    return loop.Corner(name="tt", vdd=0.7, rscale=1.0, header=header, netlist=netlist, folder=folder)
 
 
 def run_stage(stage, options):
     folder = ROOT / "build" / "staged" / f"stage{stage}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset norefvalue\nosdi {PDK / 'models/osdi/bsimcmg.osdi'}\n")
-    (folder / "loop.sp").write_text(deck(stage, folder, options))
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    if done.returncode != 0 or not (folder / "loop.dat").is_file():
-        raise SystemExit(f"staged_loop: stage {stage} failed, see {folder / 'run.log'}")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        # lock point of the transistor ring; the stand-in oscillator is centred on it
+        setup = loop.prepare(corner(stage, folder, options, options.v_centre))
+        place = corner(stage, folder, options, setup["vctrl"])
+        deck = loop.render("loop.sp", name="loop", header=place.header, netlist=place.netlist,
+                           pll=staged_top(stage, folder), modulator=loop.cosim_model(place),
+                           bands=loop.band_ties(setup["band"]), presets=loop.ic_lines(setup["presets"]),
+                           tfirst=f"{setup['tfirst']:.6g}", tstop=options.tstop, step="4p")
+        cpu = loop.simulate(place, "loop", deck, float(options.tstop.rstrip("n")) * 1e-9, data="loop.dat")
+    except loop.BenchError as error:
+        raise SystemExit(f"staged_loop: stage {stage}: {error}") from None
     judged = subprocess.run([sys.executable, str(ROOT / "tools" / "lockjudge.py"), str(folder / "loop.dat"), "--vdd", "0.7"],
                             capture_output=True, text=True)
     if judged.returncode != 0:
@@ -95,11 +100,11 @@ def run_stage(stage, options):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--stages", default="0,1,2,3", help="stages to run, 0 = every block behavioural")
-    parser.add_argument("--tstop", default="400n")
+    parser.add_argument("--tstop", default="480n")
     parser.add_argument("--icp", default="40u")
     parser.add_argument("--f-centre", default="3.625e9", help="stand-in oscillator at v_centre, Hz")
     parser.add_argument("--kvco", default="1.0e9", help="stand-in oscillator gain, Hz/V")
-    parser.add_argument("--v-centre", default="0.33")
+    parser.add_argument("--v-centre", default="0.33", help="stand-in oscillator centre before the lock point is found")
     parser.add_argument("--record", help="append a table row for each stage to this file")
     options = parser.parse_args(argv)
     failed = False

@@ -19,6 +19,12 @@ BITS       = 5
 # vctrl through R3 and the mirror gate settle within 0.1 ns of a step
 SETTLE     = 0.25e-9
 
+# start from the enable edge
+START_LIMIT  = 0.5e-9
+START_SPAN   = 1.2e-9
+START_EDGES  = 4
+START_SPREAD = 0.2
+
 
 class TuningError(Exception):
     pass
@@ -150,6 +156,49 @@ def figures(points):
     }
 
 
+# ----------------------------------------------------------------------------
+# Start from the enable edge
+# ----------------------------------------------------------------------------
+
+def read_start(path):
+    """time, en and ck from the start record (wrdata of v(en) and v(ck)).
+    wrdata prints time to ten digits, so rows closer than that repeat a time
+    and are dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise TuningError(f"{path} does not exist")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise TuningError(f"{path} is not a wrdata table: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise TuningError(f"{path} holds {data.shape[1]} columns, {data.shape[0]} rows, or a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0) or np.any(data[:, 0] != data[:, 2]):
+        raise TuningError(f"{path}: time falls from one row to the next, or the two time columns differ")
+    kept = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    return data[kept, 0], data[kept, 1], data[kept, 3]
+
+
+def start_figures(time, enable, clock, vdd):
+    """started = 1 when ck is quiet until the first rising edge of en, its
+    first rising edge follows within START_LIMIT, and START_EDGES or more
+    edges of steady period follow within START_SPAN."""
+    enabled = rising_crossings(time, enable, vdd / 2)
+    if not len(enabled):
+        raise TuningError("en never rises")
+    edge = enabled[0]
+    clocks = rising_crossings(time, clock, vdd / 2)
+    early = np.count_nonzero(clocks < edge)
+    after = clocks[(clocks > edge) & (clocks <= edge + START_SPAN)]
+    delay = after[0] - edge if len(after) else math.inf
+    steady = False
+    if len(after) >= START_EDGES:
+        periods = np.diff(after)
+        steady = periods.max() - periods.min() <= START_SPREAD * np.median(periods)
+    started = early == 0 and delay <= START_LIMIT and steady
+    return {"started": int(started), "start_ps": delay * 1e12 if math.isfinite(delay) else -1.0}
+
+
 def run_points(folder, vdd):
     return plateaus(*read_table(Path(folder) / "ring.dat"), vdd)
 
@@ -161,6 +210,7 @@ def main():
         sys.exit("tuning.py: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
         values = figures(run_points(folder, vdd))
+        values.update(start_figures(*read_start(Path(folder) / "ring_start.dat"), vdd))
     except TuningError as error:
         sys.exit(f"tuning.py: {error}")
     for name, value in values.items():

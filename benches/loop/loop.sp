@@ -1,0 +1,70 @@
+loop bench: $name, whole fujor_pll on transistors at L = 14, K = 128, dithered
+* ----------------------------------------------------------------------------
+* loop.sp    whole transistor loop from a phase error at the lock point
+* ----------------------------------------------------------------------------
+
+.include $header
+.include $netlist
+.include $pll
+.include $modulator
+
+vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference, enable and reset
+* ----------------------------------------------------------------------------
+* The ring starts from a real enable edge at 0.1 ns, and the modulator leaves
+* reset at 0.5 ns, after the spurious mclk edge of the divider's uic start.
+
+vreference reference_source 0 pulse({vdd} 0 $tfirst 20p 20p {2n-20p} 4n)
+rreference reference_source reference_in 100
+xreference 0 vdd reference_in ref INVx2_ASAP7_75t_R
+
+venable enable_source 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
+renable enable_source enable_in 1k
+xenable 0 vdd enable_in en INVx2_ASAP7_75t_R
+
+vreset reset_source 0 pwl(0 0 0.5n 0 0.52n {vdd})
+rreset reset_source rstn 100
+
+xhold 0 vdd hold TIELOx1_ASAP7_75t_R
+$bands
+
+* ----------------------------------------------------------------------------
+* Loop and its loads
+* ----------------------------------------------------------------------------
+* mclk drives the root buffer of the logic clock tree, and div the counter
+* and lock detector inputs beside the PFD.
+
+xpll ref hold en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
++ div mclk clk_out vcp vctrl vdd 0 fujor_pll
+cout clk_out 0 50f
+
+cmclkwire mclk 0 {1f*wirescale}
+xclockroot 0 vdd mclk logic_clock BUFx2_ASAP7_75t_R
+cclocktree logic_clock 0 20f
+
+cdivwire div 0 {1f*wirescale}
+xcounter 0 vdd div counter_clock INVx2_ASAP7_75t_R
+xdetector 0 vdd div detector_clock INVx2_ASAP7_75t_R
+
+xmodulator logic_clock rstn p0 p1 p2 p3 p4 vdd 0 modulator
+
+* ----------------------------------------------------------------------------
+* Presets at the lock point of this corner
+* ----------------------------------------------------------------------------
+
+$presets
+
+* Time is written to 15 digits. At 10 digits two time points closer than the
+* last digit print the same time, which the lock judge refuses.
+.control
+tran $step $tstop 0 $step uic
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata $name.dat v(ref) v(div) v(xpll.up) v(xpll.dn) v(xpll.ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl) v(mclk) v(vcp) v(xpll.xfilter.vc1)
+rusage totcputime
+quit
+.endc
+.end

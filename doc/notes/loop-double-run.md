@@ -10,4 +10,4 @@ In batch mode ngspice runs the deck's own analysis cards after the .control bloc
 
 ## 3. Fix
 
-The .control block of benches/loop.sp ends with `quit`. No other bench holds both a `run` command and an analysis card.
+The .control block of the loop deck (benches/loop/loop.sp) ends with `quit`. No other bench holds both a `run` command and an analysis card.
