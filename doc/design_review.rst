@@ -40,7 +40,8 @@ named as an open row of the pending list in signoff/pending.
      - C3, with the ring's control input counted, stays under C2/5. The
        filter is recomputed from the measured oscillator gain.
      - Model tests in tests/test_model*.py; rows phase_margin and
-       bandwidth (pending until the model bench runs).
+       bandwidth (model bench at tt, ss and ff, and the fault
+       pump_mirror_ratio on bandwidth).
    * - 2
      - The lock detector compared the closed-loop window with the search
        target and sampled the divider on the reference rising edge, where
@@ -50,17 +51,19 @@ named as an open row of the pending list in signoff/pending.
      - The closed-loop window expects 64 +/- 1 edges, and a toggle copy of
        the divider is sampled on the reference falling edge.
      - Logic bench on the model at K = 0, 3 and 128 with a forced slip
-       (pending: logic bench not built).
+       (logic bench, and tests/test_logic_rtl.py in Icarus).
    * - 3
      - The binary search stops on one side of the target, so with 20%
        band overlap the lock point can settle near 0.1 or 0.52 V, outside
        the control window. Code 0 is never counted.
      - serious
      - The search counts the final code and its neighbour and keeps the
-       nearer. The bank is designed for 40% overlap. cal_fail is set only
-       for an end band that fails to lock.
-     - Row ring_overlap (ring bench); row window_margin (pending: model
-       bench not built); logic bench cases (pending).
+       nearer. The bank is designed for 40% overlap. A search whose lock is
+       not declared within the budget is repeated in any band, and cal_fail
+       is set after the third attempt.
+     - Row ring_overlap (ring bench); row window_margin (model bench);
+       logic bench cases with the target in the end bands and beyond the
+       ring's range.
    * - 4
      - At modulus 8 in hold the running PFD draws 26 to 36 uA from vcp and
        C1 charging adds 58 uA, so a preset from the bias node sags by tens
@@ -76,7 +79,8 @@ named as an open row of the pending list in signoff/pending.
      - serious
      - Apply and loss of lock re-enter hold and search, and a write during
        a search restarts it.
-     - Logic bench on the model (pending: sequencer not built).
+     - Logic bench on the model (ratio range and back, K from 255 to 0
+       and back, a write in every search trial, a band step after lock).
    * - 6
      - The whole transistor loop at a 1 ps cap was estimated at 20 to 40
        minutes for 0.6 us, and too short for the lock bit.
@@ -136,9 +140,95 @@ that shows it, where the part exists.
      - A supply step during the search leaves an inner band that can't
        lock, and the sequencer neither retries nor flags it.
      - serious
-     - Not built yet. The rule is part of the sequencer's description in
-       the pending list: breaks act only after lock, a search whose lock is
-       not declared within the budget is repeated, and cal_fail is set after
-       a fixed number of attempts.
-     - Pending row fujor_sequencer, with an inner-band failure case for the
-       logic bench.
+     - Fixed. Breaks act only after lock, a search whose lock is not
+       declared within 2.56 us of release is repeated in any band, and
+       cal_fail is set after the third attempt.
+     - Logic bench case supply_step (the ring table moves from slow to fast
+       during the search, the first search keeps an inner band that can't
+       lock, the second locks); tests/test_logic_rtl.py.
+
+4. Findings on the first loop
+=============================
+
+The first loop was read again once it had landed: its netlists, decks,
+measurement code and waveforms, with short copies of the loop deck at tt, ss
+and ff, a charge-transfer run of PFD and pump, a linear model of the built
+filter and the lock judge fed with cut and made-up waveforms. Each finding is
+given with its failing case, the repair and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run
+   * - 1
+     - The loop deck preset vcp, vctrl and the C1 node to 0.33 V, about
+       9.5 mV above the tt lock point, so C1 drained through R1 for the
+       whole 320 ns run and the mean error of -182 ps was that tail.
+     - serious
+     - The loop, settling and ten-cycle benches find the band and control
+       voltage of their frequency at their own corner with short ring
+       runs, and preset the filter there with the bias and pump nodes at
+       their operating point.
+     - Rows lock_tt (loop bench), lock and agreement (settle bench),
+       lock_count, lock_sign and ref_spur (cycles bench).
+   * - 2
+     - The lock judge took no slip, no count error and short PFD pulses
+       over 40 cycles as lock, so a run cut inside its settling, a slow
+       exponential tail and an undamped 2.5 MHz oscillation were all
+       called locked.
+     - serious
+     - Lock also needs a window of at least 60 cycles, the last 10-cycle
+       mean error within 5 ps of the 10 before, with the modulator's own
+       steps taken out, and a vctrl drift under 0.5 mV.
+     - tests/test_lockjudge.py, with a real tt run cut at 180 ns.
+   * - 3
+     - The loop deck stopped on a collapsing time step during changes of
+       the modulus word, at tt, ss and ff, with a moved preset too.
+     - serious
+     - At ff a step of the full 4 ps cap carried p4 and three other bits
+       through their whole kit-inverter edge, and no later step converged.
+       The loop deck runs at 3 ps at ff and 4 ps at tt and ss. A 10 ps
+       buffer stage and a 20 ps d_cosim delay ahead of the bridges removed
+       the roll-backs. The device state that blocks the later steps was not
+       traced.
+     - make loop-sweep: 33 of 33 runs reached 150 ns with no roll-back
+       (doc/runs/loop_start_sweep.md).
+   * - 4
+     - mclk drove only an ideal bridge, div carried 0.5 fF, the modulus
+       bits came from ideal 5 ps ramps and every preset was a tt value.
+     - serious
+     - mclk drives a kit buffer with the clock tree's load, div drives the
+       PFD, the modulus bits come through 1 kOhm and kit inverters, and
+       presets come from the corner's own measurement.
+     - Row divider_sequence at tt, ss and ff (divider bench); loop and
+       cycles benches.
+   * - 5
+     - The loop ran at a 4 ps step cap that had only been compared with
+       2 ps on a short run of an earlier divider cell.
+     - minor
+     - The phase-step response was compared at 2 ps and 4 ps at tt. The
+       4 ps run differs by 8.86% of the step, against the 1% that must hold
+       before the cap is relaxed, so the finding stays open.
+     - doc/runs/loop_step_cap.md (make loop-step-cap); pending row
+       loop_step_cap.
+   * - 6
+     - The modulator moves the divider edge over about -420 to +540 ps, so
+       every cycle crosses the zero of the pump's charge curve, whose
+       pulsed slopes differ by 1.5% at tt against 0.04% in the DC bench.
+     - serious
+     - The model's spur runs use the charge per reference cycle against
+       lag measured on transistors at the run's corner, never the DC
+       mismatch.
+     - Row frac_spur (model bench at tt, ss and ff).
+   * - 7
+     - The top band at ss reaches 4.228 GHz, and 3.884 GHz with doubled
+       wire loads.
+     - serious
+     - Open. The top of the range must rise while the bottom band at ff
+       stays under 3.2 GHz.
+     - Stretch row ring_high_wire2 (pending row ring_high_wire2_ss).
