@@ -33,34 +33,96 @@ The leaf blocks are listed in this table.
 | fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF |
 | fujor_divider | spice/fujor_divider.sp | four 2/3 cells, moduli 8 to 31, logic clock mclk |
 | fujor_pll | spice/fujor_pll.sp | analog top |
+| fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, clock-domain crossings |
 | fujor_mash, fujor_lfsr | rtl/ | modulator in SystemVerilog |
 
 ## 2. Results
 
-The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value and its status. Every figure comes from the schematic (pre-layout) through `signoff sim` of the named bench at tt, ss and ff. Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
+The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value, its status and the run that made it. Transistor figures come from the schematics (pre-layout) and model figures from the loop model fed by block figures that the same bench measured on the schematics at its corner. Every figure comes from the sign-off run named in section 2.4, at tt, ss and ff unless the row names one corner. Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
 
 | Row | Limit | Worst value | Corner | Status | Run |
 |---|---|---|---|---|---|
 | ring_low | at most 3.2 GHz | 2.838 GHz | ff | met | ring bench |
-| ring_high | at least 4.0 GHz | 4.224 GHz | ss | met | ring bench |
+| ring_high | at least 4.0 GHz | 4.228 GHz | ss | met | ring bench |
 | ring_overlap | at least 20% | 47.5% | ss | met | ring bench |
-| divider_margin | at least 0% | 101.0% | ff | met | divider bench |
+| ring_start (own row) | 1 | 1 | every corner | met | ring bench, ck within 0.5 ns of the enable edge |
+| divider_margin | at least 0% | 152% | ff | met | divider bench |
 | divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
 | bias_startup | 1 | 1 | every corner | met | bias bench |
 | pump_mismatch | at most 3% | 0.216% | ss | met | pump bench |
 | pump_mismatch_seeds | at most 3% | 1.342% | ff | met | pump bench, 16 fixed seeds |
 | hold_error | at most 5 mV | 0.340 mV | tt | met | pump bench |
 | lock_tt | 1 | 1 | tt | met | loop bench, whole loop on transistors |
+| agreement_tt | at most 20% | 11.54% | tt | met | loop bench against the model, 118 cycles (468 ns) |
+| lock | 1 | 1 | every corner | met | settle bench, behavioural ring and divider |
+| agreement | at most 20% | 5.44% | ss | met | settle bench against the model, 250 cycles (1 µs) |
+| lock_count | 0 cycles | 0 | every corner | met | cycles bench, ten reference cycles on transistors |
+| lock_sign | 0 | 0 | every corner | met | cycles bench, divider 40 ps early and late |
+| ref_spur | at most -33 dBc | -66.66 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
+| power | at most 16 mW | 0.357 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
+| phase_margin | at least 50° | 62.09° | ff | met | model bench (model) |
+| bandwidth | 2.25 to 2.75 MHz | 2.484 MHz | tt | met | model bench (model) |
+| frac_spur | at most -35 dBc | -47.05 dBc | tt | met | model bench (model), K = 3 and 128, dithered |
+| lock_time | at most 8 µs | 3.64 µs | every corner | met | model bench (model and RTL through cocotb) |
+| window_margin | at least 20 mV | 49.85 mV | ss | met | model bench (model), targets over 12.8 to 16.0 |
+| logic_bench | 0 failures | 0 | no corner | met | logic bench (RTL in Icarus around the model's plant) |
+| logic_reset | 0 outputs | 0 | no corner | met | reset bench (Icarus) |
+| frac_spur_stretch (stretch) | at most -42 dBc | -47.05 dBc | tt | met | model bench (model) |
 | output_duty (stretch) | 45 to 55% | 48.99% | ss | met | buffer bench |
-| ring_high_wire2 (stretch) | at least 4.0 GHz | 3.887 GHz | ss | missed | ring bench, wirescale = 2 |
+| ring_high_wire2 (stretch) | at least 4.0 GHz | 3.884 GHz | ss | missed | ring bench, wirescale = 2 |
 
-The model rows (phase margin, bandwidth, spurs, jitter, lock time, window margin), the settling and ten-cycle runs, the logic's bench, reset test and flow, and the agreement of model and transistors are not built yet and stand in signoff/pending.
+The jitter row, the logic's flow and its slack rows, and the total power goal are not built yet and stand in signoff/pending.
 
-The loop was designed with the loop model from the measured block figures at tt: Icp 42.6 uA (pump bench) and Kvco 1995 MHz/V (ring bench) give R1 2.7 k, C1 110 p, C2 2.8 p, R3 7.4 k and C3 0.49 p, with fc 2.47 MHz and 65.0 degrees at tt and a worst margin of 56.3 degrees over the loop-gain and passive spread (model, linear loop).
+### 2.1 Loop on transistors
 
-The loop bench runs the whole loop on transistors at tt, at L = 14 and K = 128 with dither, with the modulator co-simulated in Icarus and its word passed through kit inverters into the divider. It starts at the preset band code and control voltage with the first reference edge 121 ps ahead of the first divider edge and runs for 320 ns at a 4 ps step cap. In the last 40 reference cycles the widest PFD pulse was 634 ps and the mean divider error -182 ps, every one of 77 divider cycles held the modulus that was asked for, and no cycle slipped (signoff sim of the loop bench, schematic). The run took 14.2 CPU-minutes on one core. doc/plots/lock_tt.png shows its lock transient, and doc/plots/tuning_tt.png the ring's tuning curves at tt.
+Three benches close the loop on transistors. Each one finds its own start at its corner: a ring run with the loop's loads picks the band nearest the target and fits the control voltage that gives it, an operating point with vcp held there gives the bias and pump nodes, and vcp, vctrl and the C1 node start at that lock point. None of them takes a preset from another corner or another bench.
 
-A 2 ps step cap was compared with 4 ps only on a 24 ns run of the deck with an earlier divider cell, where every divider edge came within 2 ps of the other run's. The comparison of the two caps on the step response, which the plan asks for before the cap is relaxed, has not been run and is listed in signoff/pending.
+The benches are listed in this table with the CPU time of one run on one core, taken from the sign-off run of section 2.4.
+
+| Bench | Blocks on transistors | Run | tt | ss | ff |
+|---|---|---|---|---|---|
+| loop | every block | 480 ns from 100 ps of phase error, 4 ps cap | 1544 s | | |
+| settle | bias, PFD, pump, filter | 1.2 µs from 100 ps of phase error, 2 ps cap | 1216 s | 1206 s | 1207 s |
+| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 632 s | 599 s | 636 s |
+
+The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider, from about 100 ps of phase error for 480 ns. The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns, and a settled window of 60 reference cycles: the last 10-cycle mean error, with the modulator's own steps taken out, within 5 ps of the 10 before, and vctrl moving under 0.5 mV. At tt the run locked with a widest PFD pulse of 477 ps, all 117 divider cycles of the asked length, no slip, 3.1 ps between the last two 10-cycle means and 0.07 mV of vctrl drift, and no "XSPICE time is behind vtime" message. Its mean error over the last 60 cycles is -12.6 ps, 32 ps from the pump's static offset of about +20 ps that the settling runs show. The 4 ps step cap moves the tt phase-step response by 8.86% of the step against a 2 ps run (doc/runs/loop_step_cap.md), far above the 1% that must hold before the cap is relaxed, so both stand in signoff/pending. At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md). doc/plots/lock_tt.png shows the tt lock transient.
+
+The settling bench keeps bias, PFD, pump and filter on transistors and replaces the ring and the divider with behavioural blocks fitted to the corner's own ring run, so that 1.2 µs can run at every corner. The ten-cycle bench runs ten reference cycles of the whole transistor loop started in lock at 3.999 GHz (L = 15, K = 255), and twice more with the divider 40 ps early and late to check the sign of the correction.
+
+### 2.2 Loop model
+
+The filter was designed with the loop model (`python3 -m model.design`) from the block figures measured at tt in the first loop's benches: Icp 42.6 µA (pump bench) and Kvco 1995 MHz/V (ring bench) give R1 2.7 kΩ, C1 110 pF, C2 2.8 pF, R3 7.4 kΩ and C3 0.49 pF, with fc 2.47 MHz and 65.0° at tt and a worst margin of 56.3° over the loop-gain and passive spread (model, linear loop).
+
+The model bench measures, at its corner, the ring's tuning over every band, the pump's net charge per reference cycle against the ref-to-div lag from -0.6 to +0.6 ns (at least 20 cycles at each lag), the pump currents, the PFD reset pulse, the divider delay and the ring's control input. It then computes the phase margin over every band in use and the whole control window, the bandwidth at 3.625 GHz, the fractional spurs from event-driven runs of 524 µs with that charge curve and the bit-exact modulator, the window margin over targets swept through the band search, and the lock time from reset with the RTL in Icarus through cocotb. model/README.md gives the equations and the method of each figure.
+
+The worst fractional spur at every corner is the fraction's own tone at K = 3 (2.93 MHz), at -47.05 dBc at tt. In the block measurement of the model bench (`signoff sim` of the same code at tt, ss and ff) the pump's charge curve has a step of 0.07 to 0.20 fC at zero lag, and its up and down slopes differ by 0.5 to 0.9%. These fold that tone into the output although the dither breaks the modulator's period.
+
+### 2.3 Logic
+
+The logic bench runs fujor_logic in Icarus through cocotb with its loop closed by the model's plant and ring tables measured at ss, tt and ff (tests/cases/). It locks at L = 14 with K = 128, 3 and 0 on each table, at both ends of the ratio range, after a band step and after a forced slip, restarts on a write during every search trial, refuses the four ratio edges, sets cal_fail for a target beyond the ring's range, retries after a supply step that leaves the first search in the wrong band, and finds no period in 65,536 closed-loop moduli at K = 128. The reset test drives every input unknown and counts output bits that are unknown after reset.
+
+The register map of fujor_logic is given in the following table. doc/notes/logic-control.md describes its ports, sequence and clock-domain crossings.
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | ratio_integer | [4:0] L | rw | 14 |
+| 1 | ratio_fraction | [7:0] K | rw | 128 |
+| 2 | control | [0] dither_en, [1] band_override_en, [7] apply (reads 0) | rw | 0x01 |
+| 3 | band_override | [4:0] band used when band_override_en is set | rw | 0 |
+| 4 | status | [0] locked, [1] loss_of_lock (write 1 to clear), [2] cal_fail, [3] searching, [4] ratio_error | r, w1c bit 1 | 0 |
+| 5 | band_in_use | [4:0] | r | 0 |
+
+Values written to addresses 0 to 3 are staged, and an apply puts them in force together. An apply of a ratio outside 12.8 to 16.0 (256·L + K outside 3277 to 4096) sets ratio_error and keeps the old values. K = 0 gives integer mode.
+
+### 2.4 Sign-off run
+
+The figures above come from one run of .ci/run on a clean clone of this repository, with an empty HOME, on 8 cores (schematic, pre-layout). pytest ran 569 tests with one listed miss, and the sign-off ended with this line:
+
+```
+SIGNOFF OPEN fujor (not signed off): 1 passed; open: spec, goals; not applicable: lock, logic, liberty, arcs, reference, rebuilt
+```
+
+Every failing row was on the pending list: jitter, the five flow rows and the total power goal. The three planted faults (bank_msb, pump_mirror_ratio and dither_last_stage) were caught. The whole run took about 40 minutes of wall time, of which the benches took 32, against the 30 minutes that CI aims at. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there.
 
 ## 3. Use
 
@@ -73,16 +135,22 @@ make test
 
 The sign-off tool `signoff` must be installed (it is not part of this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay open in signoff/pending the verdict is SIGNOFF OPEN.
 
-The tools needed are ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under PDK_ROOT, xschem, Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3 with the packages in requirements.txt. .ci/run installs the packages.
+The tools needed are ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under PDK_ROOT, xschem, Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3 with the packages in requirements.txt (cocotb 2.1.0 among them). .ci/run installs the packages.
 
 Longer runs are make targets whose results are recorded, not sign-off figures.
 
 | Target | Run |
 |---|---|
+| make loop-sweep | the loop deck for 150 ns with the first reference edge at 3.80 to 4.00 ns in 20 ps steps at tt, ss and ff (doc/runs/loop_start_sweep.md) |
+| make loop-step-cap | the loop's phase-step response at 2 ps and 4 ps step caps at tt (doc/runs/loop_step_cap.md) |
 | make staged-loop | the loop deck with behavioural PFD, pump and ring, swapped for transistors one at a time (doc/runs/staged_loop.md) |
 | make rtl-test | modulator tests in Icarus and the bit-exact Python copy |
 | make cosim-check | the co-simulated modulator against its Python copy |
+| make logic-synth | fujor_logic through Yosys with read_slang, with no latch and check -assert (log in build/rtl/logic) |
+| make reset-test | the reset test of fujor_logic in Icarus |
+| make logic-test | synthesis check, reset test and the directed Icarus cases of the logic |
+| make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff |
 
 ## 4. Documents
 
-Design notes, each with a failure seen, its cause and its fix, are in doc/notes/. The review of the plan is doc/design_review.rst. Open rows, parts not yet built and listed misses are in signoff/pending, which CI prints.
+Design notes, each with a failure seen, its cause and its fix, are in doc/notes/. The review of the plan and of the first loop is doc/design_review.rst. Open rows, parts not yet built and listed misses are in signoff/pending, which CI prints.
