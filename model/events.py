@@ -77,30 +77,39 @@ class _Plant:
         return self.kvco * state[2] + self.offset
 
 
-def _edge_time(plant, generator, state, target, span):
-    """Time after which the oscillator phase reaches target, within span."""
-    frequency = plant.frequency(state)
+def _checked(frequency):
     if frequency <= 0:
         raise ValueError(f"oscillator frequency fell to {frequency:.4g} Hz")
+    return frequency
+
+
+def _phase_time(frequency, needed, span, outcome, tolerance):
+    """Time within span at which the phase has gained `needed` cycles, by
+    Newton steps kept inside a bracket. outcome(h) gives the phase error at h
+    and the oscillator frequency there."""
     low, high = 0.0, span
-    step = min(max((target - state[3]) / frequency, 0.0), span)
+    step = min(max(needed / _checked(frequency), 0.0), span)
     for _ in range(NEWTON_LIMIT):
-        moved = expm(generator * step) @ state
-        error = moved[3] - target
+        error, frequency = outcome(step)
         if error > 0:
             high = step
         else:
             low = step
-        frequency = plant.frequency(moved)
-        if frequency <= 0:
-            raise ValueError(f"oscillator frequency fell to {frequency:.4g} Hz")
-        update = step - error / frequency
+        update = step - error / _checked(frequency)
         if not low <= update <= high:
             update = (low + high) / 2
-        if abs(update - step) < TIME_TOLERANCE:
+        if abs(update - step) < tolerance:
             return update
         step = update
     raise RuntimeError("divider edge time did not converge")
+
+
+def _edge_time(plant, generator, state, target, span):
+    """Time after which the oscillator phase reaches target, within span."""
+    def outcome(step):
+        moved = expm(generator * step) @ state
+        return moved[3] - target, plant.frequency(moved)
+    return _phase_time(plant.frequency(state), target - state[3], span, outcome, TIME_TOLERANCE)
 
 
 # ----------------------------------------------------------------------------
@@ -324,28 +333,10 @@ class _Modes:
 
     def time_to(self, modes, current, needed, span):
         """Time within span after which the phase has gained `needed` cycles."""
-        low, high = 0.0, span
-        frequency = self.frequency(modes)
-        if frequency <= 0:
-            raise ValueError(f"oscillator frequency fell to {frequency:.4g} Hz")
-        h = min(max(needed / frequency, 0.0), span)
-        for _ in range(NEWTON_LIMIT):
+        def outcome(h):
             moved, gained = self.advance(modes, current, h)
-            error = gained - needed
-            if error > 0:
-                high = h
-            else:
-                low = h
-            frequency = self.frequency(moved)
-            if frequency <= 0:
-                raise ValueError(f"oscillator frequency fell to {frequency:.4g} Hz")
-            update = h - error / frequency
-            if not low <= update <= high:
-                update = (low + high) / 2
-            if abs(update - h) < TIME_TOLERANCE * 10:
-                return update
-            h = update
-        raise RuntimeError("divider edge time did not converge")
+            return gained - needed, self.frequency(moved)
+        return _phase_time(self.frequency(modes), needed, span, outcome, TIME_TOLERANCE * 10)
 
 
 # ----------------------------------------------------------------------------
