@@ -55,4 +55,4 @@ logic-tunings: netlists
 clean:
 	rm -rf $(BUILD)
 
--include rtl/rtl.mk rtl/logic.mk benches/loop.mk benches/model.mk
+-include rtl/rtl.mk rtl/logic.mk benches/loop.mk benches/model.mk benches/crossings.mk

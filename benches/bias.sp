@@ -3,8 +3,9 @@ FUJOR bias start-up bench
 * bias.sp    bias start-up on fast and slow supply ramps
 * ----------------------------------------------------------------------------
 
-* The current is set by R1 of the bias, so the nominal follows rscale.
+* The currents are set by R1 of the bias, so the nominals follow rscale.
 .csparam inominal = {10u/rscale}
+.csparam iring    = {40u/rscale}
 .csparam tolerance = 0.2
 
 * Each ramp gets its own transient, and the other supply stays at 0 V meanwhile.
@@ -23,7 +24,7 @@ Xfast      en_fast cp_fast ring_fast vmid_fast vdd_fast 0  fujor_bias
 Vcp_fast   cp_load_fast    cp_fast    0
 Vring_fast ring_load_fast  ring_fast  0
 Ncp_fast   cp_load_fast   cp_load_fast   vdd_fast vdd_fast pmos_lvt l=20n nfin=4
-Nring_fast ring_load_fast ring_load_fast vdd_fast vdd_fast pmos_lvt l=20n nfin=4
+Nring_fast ring_load_fast ring_load_fast vdd_fast vdd_fast pmos_lvt l=20n nfin=16
 Xvmid_fast 0 vdd_fast vmid_fast vmid_out_fast  INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
@@ -37,7 +38,7 @@ Xslow      en_slow cp_slow ring_slow vmid_slow vdd_slow 0  fujor_bias
 Vcp_slow   cp_load_slow    cp_slow    0
 Vring_slow ring_load_slow  ring_slow  0
 Ncp_slow   cp_load_slow   cp_load_slow   vdd_slow vdd_slow pmos_lvt l=20n nfin=4
-Nring_slow ring_load_slow ring_load_slow vdd_slow vdd_slow pmos_lvt l=20n nfin=4
+Nring_slow ring_load_slow ring_load_slow vdd_slow vdd_slow pmos_lvt l=20n nfin=16
 Xvmid_slow 0 vdd_slow vmid_slow vmid_out_slow  INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
@@ -47,8 +48,12 @@ Xvmid_slow 0 vdd_slow vmid_slow vmid_out_slow  INVx2_ASAP7_75t_R
 .control
 let low  = inominal * (1 - tolerance)
 let high = inominal * (1 + tolerance)
+let ring_low  = iring * (1 - tolerance)
+let ring_high = iring * (1 + tolerance)
 set low_value  = "$&low"
 set high_value = "$&high"
+set ring_low_value  = "$&ring_low"
+set ring_high_value = "$&ring_high"
 
 * fast ramp
 * A step cap of 20 ps is kept here because larger steps on this 10 ns ramp and on the
@@ -61,8 +66,8 @@ meas tran ring_fast_off   find i(vring_fast) at=0.59u
 meas tran cp_fast_again   find i(vcp_fast)   at=0.89u
 meas tran ring_fast_again find i(vring_fast) at=0.89u
 meas tran vmid_on         find v(vmid_fast)  at=0.29u
-let fast_ok  = (cp_fast_on gt low) * (cp_fast_on lt high) * (ring_fast_on gt low) * (ring_fast_on lt high)
-let again_ok = (cp_fast_again gt low) * (cp_fast_again lt high) * (ring_fast_again gt low) * (ring_fast_again lt high)
+let fast_ok  = (cp_fast_on gt low) * (cp_fast_on lt high) * (ring_fast_on gt ring_low) * (ring_fast_on lt ring_high)
+let again_ok = (cp_fast_again gt low) * (cp_fast_again lt high) * (ring_fast_again gt ring_low) * (ring_fast_again lt ring_high)
 let cp_ua    = cp_fast_on * 1e6
 let ring_ua  = ring_fast_on * 1e6
 let off      = max(abs(cp_fast_off), abs(ring_fast_off)) * 1e9
@@ -80,7 +85,7 @@ reset
 tran 10n 12u 0 10n
 meas tran cp_slow_on   find i(vcp_slow)   at=11.9u
 meas tran ring_slow_on find i(vring_slow) at=11.9u
-let slow_ok = (cp_slow_on gt $low_value) * (cp_slow_on lt $high_value) * (ring_slow_on gt $low_value) * (ring_slow_on lt $high_value)
+let slow_ok = (cp_slow_on gt $low_value) * (cp_slow_on lt $high_value) * (ring_slow_on gt $ring_low_value) * (ring_slow_on lt $ring_high_value)
 
 let started       = $fast_value * slow_ok
 let restarted     = $again_value

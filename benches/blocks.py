@@ -72,8 +72,10 @@ TUNING_SPLIT    = (range(0, 19), range(19, 32))
 PARALLEL        = 2
 
 # largest time steps
+# The tuning sweep at ff stopped on its time step at a band change with a 5 ps
+# cap (blocks-tuning-timestep.md); 3 ps leaves room beyond the 4 ps that ran.
 PULSED_STEP     = 100e-12
-TUNING_STEP     = 5e-12
+TUNING_STEP     = 3e-12
 DIVIDER_STEP    = 4e-12
 INPUT_STEP      = 4e-12
 
@@ -91,6 +93,7 @@ def load(name, path):
 
 pump = load("fujor_pump_bench", ROOT / "benches" / "pump.py")
 tuning = load("fujor_tuning", ROOT / "tools" / "tuning.py")
+noise = load("fujor_noise_bench", ROOT / "benches" / "noise.py")
 
 
 # ----------------------------------------------------------------------------
@@ -602,8 +605,32 @@ def check_corner(header, corner_params):
             raise BlockError(f"{header} sets {key} = {found[-1]}, the corner {corner_params[key]}")
 
 
-def measure(folder, header, netlist, vdd, corner_params=None):
-    """Block figures at the corner that header and netlist set up, run in folder."""
+def noise_point(table, vmid):
+    """Band and vctrl that the search gives at the jitter row's ratio, and the frequency there."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model.tuning import Tuning
+    from model.window import chosen_band
+    ring = Tuning(table)
+    target = (noise.NOISE_L + noise.NOISE_K / 256) * noise.FREF
+    band = chosen_band(ring, noise.NOISE_L, noise.NOISE_K, vmid, noise.FREF)
+    return band, ring.vctrl_for(band, target), target
+
+
+def noise_figures(pool, folder, header, netlist, vdd, vmid, table):
+    """Noise figures, or {"error": text} when a noise run fails. The jitter
+    row then goes unmeasured while the other block figures stand."""
+    try:
+        band, vctrl, target = noise_point(table, vmid)
+        nodesets = {state: pump.last_point_nodeset(folder / f"latch_{state}.raw") for state in ("up", "dn")}
+        return noise.measure(pool, simulate, folder, header, netlist, vdd, vmid, band, vctrl, target, nodesets)
+    except (noise.NoiseError, pump.BenchError, BlockError, ValueError) as error:
+        return {"error": str(error)}
+
+
+def measure(folder, header, netlist, vdd, corner_params=None, with_noise=False):
+    """Block figures at the corner that header and netlist set up, run in folder.
+    with_noise adds the ring sensitivity and the device noise."""
     folder, header, netlist = Path(folder), Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
@@ -627,7 +654,8 @@ def measure(folder, header, netlist, vdd, corner_params=None):
         table = {}
         for job in tables:
             table.update(job.result())
-    return finite({
+        extra = {"noise": noise_figures(pool, folder, header, netlist, vdd, vmid, table)} if with_noise else {}
+    return extra | finite({
         "tuning": table,
         "charge_curve": [(lag, charge) for lag, charge, _ in curve],
         "charge_scatter": [(lag, scatter) for lag, _, scatter in curve],

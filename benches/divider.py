@@ -45,14 +45,19 @@ PATH_DELAY     = 15e-12
 FINE_STEP      = 2e-12
 EDGE_STEP      = 4e-12
 
+# The ring's start from uic at ff left no convergent step after 114 ps at a
+# 4 ps cap once the bias was widened (divider-bench-ring-timestep.md).
+RING_STEP      = 3e-12
+
 # p may change for this many input periods after mclk rises
 WINDOW_PERIODS = 2
 
 # a clean mclk edge goes from vdd/4 to 3*vdd/4 within this time
 MCLK_RISE      = 50e-12
 
-# ring as the clock, band codes for about 3.6 GHz with vctrl at 0.325 V
-RING_BANDS     = {"tt": 9, "ss": 2, "ff": 24}
+# ring as the clock, band codes for about 3.6 GHz with vctrl at 0.325 V and
+# single wire loads; doubled loads slow them by about 5%
+RING_BANDS     = {"tt": 10, "ss": 3, "ff": 25}
 RING_CONTROL   = 0.325
 RING_RELEASE   = 1e-9
 
@@ -83,9 +88,13 @@ def read_columns(path, count):
         raise BenchError(f"{path} holds no data")
     if data.shape[1] != count or not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: expected {count} finite numbers a row")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if np.any(np.diff(data[:, 0]) < 0):
         raise BenchError(f"{path}: time does not increase")
-    return [data[:, index] for index in range(count)]
+
+    # wrdata prints time to ten digits, so a last point close to the stop
+    # time can repeat the time of the row before
+    kept = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    return [data[kept, index] for index in range(count)]
 
 
 def crossings(time, wave, level, rising=True):
@@ -431,7 +440,7 @@ def ring_sequence_deck(includes, folder, name, code, words, stop):
     return "\n".join([
         f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
         ring_block(code, control), RING_DIVIDER, LOADS, program, bits, ".control",
-        transient(stop, EDGE_STEP), "set wr_singlescale",
+        transient(stop, RING_STEP), "set wr_singlescale",
         f"wrdata {name}.txt v(ck) v(out) v(mclk)", ".endc", ".end", ""])
 
 

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.events import VMID  # noqa: E402
+from model.window import searched_bands  # noqa: E402
 from model.logic_loop import (BAND_IN_USE, CONTROL, DITHER_EN, RATIO_INTEGER, STATUS, TREF,  # noqa: E402
                               LogicLoopError, case, load_tuning, run_cases, write_ratio)
 
@@ -269,8 +270,10 @@ def band_step_case():
     typical = load_tuning("typical")
     target = target_hz(14, 128)
 
-    # band 9 holds the target at tt; the step makes it 5% fast at 0 V
-    stepped = typical.scaled(1.05 * target / typical.frequency(9, 0.0))
+    # The step makes the slowest band the search can end on 5% fast at 0 V,
+    # so no band it can lock in still reaches the target.
+    bands = searched_bands(typical, 14, 128, VMID)
+    stepped = typical.scaled(1.05 * target / typical.frequency(max(bands), 0.0))
     steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(SLIP_AFTER),
              {"op": "retune", "tuning": "stepped"}, mark("step"),
              until("locked", 0, 2000, "lost"), until("locked", 1, LOCK_LIMIT + 1000, "relock"), run(2000)]
@@ -280,8 +283,8 @@ def band_step_case():
         if problems:
             return problems, "crashed"
         before = record.value_at("band", record.marks["step"])
-        if before != 9:
-            problems.append(f"case setup: locked in band {before}, not 9")
+        if before not in bands:
+            problems.append(f"case setup: locked in band {before}, not one of {bands}")
         if record.marks["lost"] is None:
             return problems + ["lock not cleared after the band step"], "held"
         if record.rises("loss_of_lock", 1, after=record.marks["step"]) is None:

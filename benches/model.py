@@ -4,11 +4,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import os
 import resource
 import sys
 import traceback
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
@@ -16,8 +19,10 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 from model.corner import (check_figures, corner_filter, filter_from_netlist, nominal_point,  # noqa: E402
                           read_figures, spur_runs, worst_phase_margin, worst_spur_of, worst_window)
 
-LOCK_TARGETS = ((12, 205), (14, 102), (16, 0))
-PLANT_KEYS   = ("icp_up", "icp_down", "reset_delay", "vmid", "cin")
+LOCK_TARGETS  = ((12, 205), (14, 102), (16, 0))
+NOISE_CORNERS = ("tt",)
+NOISE_K       = 3
+PLANT_KEYS    = ("icp_up", "icp_down", "reset_delay", "vmid", "cin")
 
 
 class BenchError(Exception):
@@ -55,15 +60,75 @@ def show(name, value, digits=4):
 # nothing is kept between runs.
 
 def measured_figures(folder, vdd, corner):
+    """Block figures, and the noise figures at the corner of the jitter row (else None)."""
     try:
         import blocks
     except ImportError as error:
         raise BenchError(f"benches/blocks.py cannot be imported: {error}") from None
+    with_noise = corner["corner"] in NOISE_CORNERS
     try:
-        raw = blocks.measure(folder, environment("HEADER"), environment("NETLIST"), vdd, corner)
+        raw = blocks.measure(folder, environment("HEADER"), environment("NETLIST"), vdd, corner, with_noise=with_noise)
     except blocks.BlockError as error:
         raise BenchError(f"block measurement: {error}") from None
-    return check_figures(raw)
+    return check_figures(raw), raw.get("noise")
+
+
+# ----------------------------------------------------------------------------
+# Jitter
+# ----------------------------------------------------------------------------
+# An estimate from the ring's kick sensitivity and the devices' .noise at
+# their bias points, since ngspice devices are silent in a transient.
+
+def jitter_estimate(measured, figures, network, runs, temperature, folder):
+    from model.corner import loop_at
+    from model.noise import estimate, on_fraction, sensitivity
+    isf_run, ring = measured["isf"], measured["ring"]
+    phases = sorted({round(phase, 9) for _, phase, *_ in next(iter(ring["sources"].values()))})
+    isf = sensitivity(isf_run["kicks"], phases, ring["capacitance"], isf_run["swing"])
+    loop, _, _ = loop_at(figures, network, measured["band"], measured["vctrl"])
+    run = runs[NOISE_K]
+    span = max(abs(run.lag_ps[0]), abs(run.lag_ps[1])) * 1e-12
+    fraction = on_fraction(figures.reset_delay, span)
+    result = estimate(loop, isf, ring["sources"], ring["frequencies"], measured["pump"], fraction,
+                      measured["buffer"], measured["frequencies"], temperature, (run.phase, run.rate),
+                      measured["frequency"])
+    write_phase_noise(folder / "phase_noise.txt", result)
+    (folder / "noise_figures.json").write_text(json.dumps(measured))
+    return result, isf, fraction
+
+
+def write_phase_noise(path, result):
+    from model.noise import SOURCES, dbc
+    names = list(SOURCES) + ["total"]
+    lines = ["# Output phase noise by source, L(f) in dBc/Hz, an estimate from the model bench",
+             f"# jitter_ps = {result.jitter() * 1e12:.3f}",
+             "# offset_hz  " + "  ".join(names)]
+    columns = [dbc(result.density[name]) for name in SOURCES] + [dbc(result.total)]
+    for index, offset in enumerate(result.frequency):
+        lines.append(f"{offset:.6e}  " + "  ".join(f"{column[index]:.3f}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def show_jitter(result, isf, fraction, measured):
+    from model.noise import SOURCES, dbc
+    isf_run = measured["isf"]
+    show("jitter_ps", result.jitter() * 1e12, 3)
+    for name in SOURCES:
+        show(f"jitter_{name}_ps", result.jitter(name) * 1e12, 3)
+    show("noise_band", measured["band"], 0)
+    show("noise_vctrl_v", measured["vctrl"], 4)
+    show("noise_ghz", measured["frequency"] / 1e9, 4)
+    show("kick_fc", isf_run["kick_charge"] * 1e15, 3)
+    show("kick_shift_max_mrad", isf_run["shift_max_rad"] * 1e3, 2)
+    show("kick_linearity_pct", isf_run["linearity_pct"], 2)
+    show("kick_rms_ratio", isf_run["rms_ratio"], 4)
+    show("q_max_fc", float(np.mean(isf.q_max)) * 1e15, 3)
+    show("gamma_rms", float(np.mean(isf.gamma_rms)), 4)
+    show("gamma_dc", float(np.mean(isf.gamma_dc)), 4)
+    show("pump_on_fraction", fraction, 4)
+    ring = result.density["ring"]
+    show("pn_1mhz_dbc", float(np.interp(6, np.log10(result.frequency), dbc(result.total))), 2)
+    show("pn_ring_100mhz_dbc", float(dbc(ring[-1])), 2)
 
 
 # ----------------------------------------------------------------------------
@@ -102,11 +167,11 @@ def main(argv=None):
         nominal, wire_cin = filter_from_netlist(netlist.read_text(), wirescale=wirescale)
 
         if arguments.figures:
-            figures = read_figures(arguments.figures)
+            figures, noise = read_figures(arguments.figures), None
         else:
             corner = {"corner": environment("CORNER", ""), "rscale": rscale, "cscale": cscale,
                       "wirescale": wirescale}
-            figures = measured_figures(folder, vdd, corner)
+            figures, noise = measured_figures(folder, vdd, corner)
         print(f"# block figures in {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
         network = corner_filter(nominal, wire_cin, figures, rscale, cscale)
 
@@ -148,6 +213,19 @@ def main(argv=None):
             show(f"frac_spur_k{K}_lag_max_ps", run.lag_ps[1], 1)
         show("frac_spur_dbc", worst_spur_of(runs).dbc, 2)
         print(f"# linear loop, window and spur runs done at {cpu_seconds() - start:.1f} s of CPU", file=sys.stderr)
+
+        # jitter estimate
+        if noise is not None and "error" in noise:
+            print(f"model.py: jitter not estimated: {noise['error']}", file=sys.stderr)
+        elif noise is not None:
+            try:
+                temperature = scale("TEMP") + 273.15
+                result, isf, fraction = jitter_estimate(noise, figures, network, runs, temperature, folder)
+            except (ValueError, KeyError, TypeError, IndexError) as error:
+                traceback.print_exc()
+                print(f"model.py: jitter not estimated: {error}", file=sys.stderr)
+            else:
+                show_jitter(result, isf, fraction, noise)
     except (BenchError, ValueError, RuntimeError) as error:
         sys.exit(f"model.py: {error}")
 

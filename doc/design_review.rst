@@ -229,6 +229,10 @@ given with its failing case, the repair and the test or run that covers it.
      - The top band at ss reaches 4.228 GHz, and 3.884 GHz with doubled
        wire loads.
      - serious
-     - Open. The top of the range must rise while the bottom band at ff
-       stays under 3.2 GHz.
-     - Stretch row ring_high_wire2 (pending row ring_high_wire2_ss).
+     - The fixed load is 3.5 fF a stage instead of 4 fF. Code 0 at ss
+       reaches 4.566 GHz, and 4.179 GHz with doubled wire loads, while the
+       bottom band at ff stays at 2.903 GHz and the least overlap at
+       42.7%. The filter was kept, because the gain at 3.625 GHz moved by
+       under 2% at tt.
+     - Rows ring_high_wire2, ring_low and ring_overlap at tt, ss and ff,
+       wirescale 1 and 2 (ring bench); the model bench at wirescale 1 and 2.

@@ -112,8 +112,8 @@ def test_curve_means_and_scatter():
               for charge in charges]
     curve = blocks.charge_curve(cycles, least=2)
     assert [point[0] for point in curve] == [-1e-10, 1e-10]
-    assert [point[1] for point in curve] == pytest.approx([-5e-15, 4e-15])
-    assert [point[2] for point in curve] == pytest.approx([math.sqrt(2) * 1e-15] * 2)
+    assert [point[1] for point in curve] == pytest.approx([-5e-15, 4e-15], rel=1e-9, abs=0)
+    assert [point[2] for point in curve] == pytest.approx([math.sqrt(2) * 1e-15] * 2, rel=1e-9, abs=0)
 
 
 def test_curve_with_too_few_cycles_fails():
@@ -225,7 +225,7 @@ def test_input_capacitance_through_ripple_and_leakage():
     level = 0.25 + 0.15 * ramp(time, 4.25e-9, 7.25e-9, rise=0.5e-9)
     current = 2e-15 * np.gradient(level, time) + 1e-9 + 2e-7 * np.sin(2 * np.pi * 3.6e9 * time)
     values = blocks.input_capacitance(time, current, blocks.INPUT_STEPS, 0.15)
-    assert values == pytest.approx([2e-15, 2e-15], rel=0.02)
+    assert values == pytest.approx([2e-15, 2e-15], rel=0.02, abs=0)
 
 
 def test_input_run_too_short_fails():

@@ -232,7 +232,7 @@ def test_line_fit_gives_gain_and_control():
 
 def test_waveforms_read_by_name():
     waves = cycles.read_waves(CASES / "cycles_waves.txt", ["v(ref)", "i(vpll)"])
-    assert waves["time"][-1] == pytest.approx(3e-12)
+    assert waves["time"][-1] == pytest.approx(3e-12, rel=1e-9, abs=0)
     assert waves["i(vpll)"][1] == pytest.approx(-6.1e-4)
 
 

@@ -207,7 +207,7 @@ def test_runts_without_two_edges_of_out_fail():
 
 
 def test_ring_band_of_each_corner():
-    assert [divider.ring_band(corner) for corner in ("tt", "ss", "ff")] == [9, 2, 24]
+    assert [divider.ring_band(corner) for corner in ("tt", "ss", "ff")] == [10, 3, 25]
     with pytest.raises(divider.BenchError):
         divider.ring_band("sf")
 
@@ -342,3 +342,14 @@ def test_known_file_reads_back():
     time, clock, out, current = divider.read_columns(CASES / "divider_power.txt", 4)
     assert len(time) == 5
     assert current[2] == pytest.approx(-21e-6)
+
+
+def test_repeated_last_time_is_dropped_and_falling_time_fails(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text("1.0e-12 0.1\n2.0e-12 0.2\n3.0e-12 0.3\n3.0e-12 0.31\n")
+    time, wave = divider.read_columns(path, 2)
+    assert list(time) == [1.0e-12, 2.0e-12, 3.0e-12]
+    assert list(wave) == [0.1, 0.2, 0.3]
+    path.write_text("1.0e-12 0.1\n3.0e-12 0.2\n2.0e-12 0.3\n")
+    with pytest.raises(divider.BenchError, match="time does not increase"):
+        divider.read_columns(path, 2)

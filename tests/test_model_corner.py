@@ -45,15 +45,15 @@ def network(figures, rscale=1.0, cscale=1.0):
 
 def test_filter_values_and_wire_loads():
     nominal, wire = filter_from_netlist(NETLIST, wirescale=2)
-    assert (nominal.r1, nominal.c1, nominal.r3, nominal.c3) == pytest.approx((2.7e3, 110e-12, 7.4e3, 0.49e-12))
-    assert nominal.c2 == pytest.approx(2.8e-12 + 0.3e-15)
-    assert wire == pytest.approx(0.3e-15)
+    assert (nominal.r1, nominal.c1, nominal.r3, nominal.c3) == pytest.approx((2.7e3, 110e-12, 7.4e3, 0.49e-12), rel=1e-9, abs=0)
+    assert nominal.c2 == pytest.approx(2.8e-12 + 0.3e-15, rel=1e-9, abs=0)
+    assert wire == pytest.approx(0.3e-15, rel=1e-9, abs=0)
 
 
 def test_corner_scales_reach_every_part(typical):
     slow = network(typical, 1.2, 1.2)
-    assert (slow.r1, slow.c1, slow.r3) == pytest.approx((3.24e3, 132e-12, 8.88e3))
-    assert slow.cin == pytest.approx(typical.cin + 0.15e-15)
+    assert (slow.r1, slow.c1, slow.r3) == pytest.approx((3.24e3, 132e-12, 8.88e3), rel=1e-9, abs=0)
+    assert slow.cin == pytest.approx(typical.cin + 0.15e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", [
@@ -71,13 +71,13 @@ def test_garbled_netlist_is_refused(text):
 # ----------------------------------------------------------------------------
 # Linear figures at tt
 # ----------------------------------------------------------------------------
-# The case holds the ring bench's tuning at tt, in which band 9 reaches
+# The case holds the ring bench's tuning at tt, in which band 10 reaches
 # 3.625 GHz near 0.32 V.
 
 def test_nominal_point_at_typical(typical):
     here = nominal_point(typical, network(typical))
-    assert here.band == 9
-    assert typical.tuning.frequency(9, here.vctrl) == pytest.approx(3.625e9)
+    assert here.band == 10
+    assert typical.tuning.frequency(10, here.vctrl) == pytest.approx(3.625e9)
     loop = Loop(network(typical), 42.6e-6, here.kvco, 14.5)
     assert here.fc == pytest.approx(crossover(loop), rel=1e-9)
     assert here.margin == pytest.approx(phase_margin(loop) - 360 * here.fc * 40e-12, abs=1e-6)
@@ -173,4 +173,4 @@ def test_garbled_figures_file_is_refused(tmp_path, text):
 def test_plan_filter_passes_through_corner_filter(typical):
     nominal = Filter(5.8e3, 60e-12, 1.4e-12, 16e3, 0.25e-12)
     scaled = corner_filter(nominal, 0.0, typical, 0.8, 0.8)
-    assert scaled.c3_total == pytest.approx(0.2e-12 + typical.cin)
+    assert scaled.c3_total == pytest.approx(0.2e-12 + typical.cin, rel=1e-9, abs=0)

@@ -50,7 +50,7 @@ def test_design_keeps_c3_under_a_fifth_of_c2(typical):
 
 def test_round_value():
     assert round_value(5811.0) == pytest.approx(5800.0)
-    assert round_value(0.2404e-12) == pytest.approx(0.24e-12)
+    assert round_value(0.2404e-12) == pytest.approx(0.24e-12, rel=1e-9, abs=0)
     assert round_value(15.72e3) == pytest.approx(16e3)
 
 

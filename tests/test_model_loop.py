@@ -75,13 +75,13 @@ def test_impedance_falls_as_second_order_at_high_frequency():
 
 def test_ring_input_counts_in_c3_but_not_in_cscale():
     network = Filter(r1=1e3, c1=10e-12, c2=1e-12, r3=2e3, c3=0.2e-12, cin=0.05e-12)
-    assert network.c3_total == pytest.approx(0.25e-12)
+    assert network.c3_total == pytest.approx(0.25e-12, rel=1e-9, abs=0)
     corner = network.scaled(rscale=1.2, cscale=0.8)
     assert corner.r1 == pytest.approx(1.2e3)
     assert corner.r3 == pytest.approx(2.4e3)
-    assert corner.c1 == pytest.approx(8e-12)
-    assert corner.c2 == pytest.approx(0.8e-12)
-    assert corner.c3_total == pytest.approx(0.16e-12 + 0.05e-12)
+    assert corner.c1 == pytest.approx(8e-12, rel=1e-9, abs=0)
+    assert corner.c2 == pytest.approx(0.8e-12, rel=1e-9, abs=0)
+    assert corner.c3_total == pytest.approx(0.16e-12 + 0.05e-12, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------

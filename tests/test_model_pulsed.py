@@ -104,9 +104,9 @@ def test_spur_run_with_dithered_modulator():
 
 def test_charge_curve_interpolates_and_extends():
     curve = ChargeCurve([(-0.6e-9, -30e-15), (0.0, -1e-15), (0.6e-9, 25e-15)])
-    assert curve(0.3e-9) == pytest.approx(12e-15)
-    assert curve(-0.7e-9) == pytest.approx(-30e-15 - 29e-15 / 6)
-    assert curve.zero_lag() == pytest.approx(1e-15 / 26e-15 * 0.6e-9)
+    assert curve(0.3e-9) == pytest.approx(12e-15, rel=1e-9, abs=0)
+    assert curve(-0.7e-9) == pytest.approx(-30e-15 - 29e-15 / 6, rel=1e-9, abs=0)
+    assert curve.zero_lag() == pytest.approx(1e-15 / 26e-15 * 0.6e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("lag", [-0.6e-9 - EXTEND * 1.01, 0.6e-9 + EXTEND * 1.01])

@@ -135,6 +135,25 @@ def test_msb_sized_as_next_bit_gives_negative_overlap():
     assert tuning.overlap_pct(tuning.curves(points_for(ghz))) < 0
 
 
+def test_gain_spread_over_the_segments_in_range():
+    # code 0 stays above 4 GHz and code 31 below 3.2 GHz; codes 1 and 2 reach in
+    def ghz(code, vctrl):
+        if code == 1:
+            return 3.9 + (1.2 if vctrl > 0.3 else 2.0) * (vctrl - 0.325)
+        if code == 2:
+            return 3.3 + 1.6 * (vctrl - 0.325)
+        return 20.0 + vctrl if code == 0 else 1.0 + vctrl * 0.1 * (32 - code)
+
+    curves = tuning.curves(points_for(ghz))
+    assert tuning.gain_spread(curves) == pytest.approx((1200, 2000))
+    assert tuning.gain_spread(dict(reversed(list(curves.items())))) == pytest.approx((1200, 2000))
+
+
+def test_gain_spread_out_of_range_fails():
+    with pytest.raises(tuning.TuningError, match="no code reaches"):
+        tuning.gain_spread(tuning.curves(points_for(band_ghz)), low=20, high=30)
+
+
 def test_power_taken_nearest_4_ghz():
     points = [(3, 0.2, 3.7, 60.0), (2, 0.45, 4.05, 90.0), (1, 0.45, 4.6, 120.0)]
     assert tuning.power_uw(points) == 90.0

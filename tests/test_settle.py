@@ -201,10 +201,10 @@ def test_predicted_band_from_coarse_codes():
 def test_filter_parts_are_scaled_to_the_corner():
     parts = settle.filter_parts(CASES / "settle_filter.spice", 1.2, 0.8)
     assert parts["r1"] == pytest.approx(3240.0)
-    assert parts["c1"] == pytest.approx(88e-12)
-    assert parts["c2"] == pytest.approx(2.24e-12)
+    assert parts["c1"] == pytest.approx(88e-12, rel=1e-9, abs=0)
+    assert parts["c2"] == pytest.approx(2.24e-12, rel=1e-9, abs=0)
     assert parts["r3"] == pytest.approx(8880.0)
-    assert parts["c3"] == pytest.approx(0.392e-12)
+    assert parts["c3"] == pytest.approx(0.392e-12, rel=1e-9, abs=0)
     with pytest.raises(settle.SettleError, match="C2"):
         settle.filter_parts(CASES / "settle_filter_no_c2.spice", 1.0, 1.0)
 
@@ -212,7 +212,7 @@ def test_filter_parts_are_scaled_to_the_corner():
 def test_spice_numbers():
     assert settle.spice_number("2.7k") == pytest.approx(2700.0)
     assert settle.spice_number("1meg") == pytest.approx(1e6)
-    assert settle.spice_number("0.49p") == pytest.approx(0.49e-12)
+    assert settle.spice_number("0.49p") == pytest.approx(0.49e-12, rel=1e-9, abs=0)
     with pytest.raises(settle.SettleError):
         settle.spice_number("k2")
 
@@ -245,4 +245,4 @@ def test_input_capacitance_of_a_known_load():
     current = 20e-15 * np.gradient(vctrl, time) + 5e-6 * np.sin(2 * np.pi * time / period)
     clock = np.arange(period / 4, time[-1], period)
     found = settle.input_capacitance(time, clock, {"i(vset)": current, "vctrl": vctrl})
-    assert found == pytest.approx(20e-15, rel=0.02)
+    assert found == pytest.approx(20e-15, rel=0.02, abs=0)

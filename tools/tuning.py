@@ -14,6 +14,7 @@ WINDOW     = (0.2, 0.45)
 MIDDLE     = 0.325
 TARGET_GHZ = 3.625
 POWER_GHZ  = 4.0
+RANGE_GHZ  = (3.2, 4.0)
 BITS       = 5
 
 # vctrl through R3 and the mirror gate settle within 0.1 ns of a step
@@ -139,6 +140,18 @@ def gain_mhz_per_v(tuning, target=TARGET_GHZ):
     return best[1] * 1e3
 
 
+def gain_spread(tuning, low=RANGE_GHZ[0], high=RANGE_GHZ[1]):
+    """Least and greatest slope, MHz/V, of the segments that reach into the range."""
+    slopes = []
+    for levels, ghz in tuning.values():
+        for index in range(len(levels) - 1):
+            if max(ghz[index], ghz[index + 1]) >= low and min(ghz[index], ghz[index + 1]) <= high:
+                slopes.append((ghz[index + 1] - ghz[index]) / (levels[index + 1] - levels[index]) * 1e3)
+    if not slopes:
+        raise TuningError(f"no code reaches {low} to {high} GHz inside the window")
+    return min(slopes), max(slopes)
+
+
 def power_uw(points, target=POWER_GHZ):
     nearest = min(points, key=lambda point: abs(point[2] - target))
     return nearest[3]
@@ -152,7 +165,10 @@ def figures(points):
         "f_high_ghz": max(ghz.max() for ghz in every),
         "overlap_pct": overlap_pct(tuning),
         "kvco_mhz_per_v": gain_mhz_per_v(tuning),
+        "kvco_least_mhz_per_v": gain_spread(tuning)[0],
+        "kvco_most_mhz_per_v": gain_spread(tuning)[1],
         "power_uw": power_uw(points),
+        "power_3625_uw": power_uw(points, TARGET_GHZ),
     }
 
 

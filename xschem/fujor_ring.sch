@@ -17,34 +17,34 @@ C {opin.sym} -520 180 0 0 {name=p9 lab=ck}
 C {iopin.sym} -520 210 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -520 240 0 0 {name=p11 lab=vss}
 T {Bias mirror and control} -120 -120 0 0 0.3 0.3 {}
-C {pfet.sym} -100 0 0 0 {name=N1 model=pmos_lvt nfin=12}
+C {pfet.sym} -100 0 0 0 {name=N1 model=pmos_lvt nfin=48}
 C {lab_pin.sym} -80 30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -120 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} -80 -30 0 0 {name=l3 lab=diode}
 C {lab_pin.sym} -80 0 0 0 {name=l4 lab=vdd}
-T {12 lvt fins: a higher threshold than the copies, so their current falls with temperature} -70 -10 0 0 0.2 0.2 {}
-C {pfet.sym} -100 -100 0 0 {name=N2 model=pmos_slvt nfin=12}
+T {48 lvt fins: a higher threshold than the copies, so their current falls with temperature} -70 -10 0 0 0.2 0.2 {}
+C {pfet.sym} -100 -100 0 0 {name=N2 model=pmos_slvt nfin=48}
 C {lab_pin.sym} -80 -70 0 0 {name=l5 lab=diode}
 C {lab_pin.sym} -120 -100 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} -80 -130 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -80 -100 0 0 {name=l8 lab=vdd}
-T {12 slvt fins: diode for the 10 uA bias} -70 -110 0 0 0.2 0.2 {}
-C {nfet.sym} -100 200 0 0 {name=N3 model=nmos_slvt nfin=16}
+T {48 slvt fins: diode for the 40 uA bias, wide so that its noise stays low} -70 -110 0 0 0.2 0.2 {}
+C {nfet.sym} -100 200 0 0 {name=N3 model=nmos_slvt nfin=64}
 C {lab_pin.sym} -80 170 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} -120 200 0 0 {name=l10 lab=vctrl}
 C {lab_pin.sym} -80 230 0 0 {name=l11 lab=control}
 C {lab_pin.sym} -80 200 0 0 {name=l12 lab=vss}
-T {16 slvt fins: low gate drive, so R1 sets the slope} -70 190 0 0 0.2 0.2 {}
-C {nfet.sym} -100 300 0 0 {name=N4 model=nmos_rvt nfin=4}
+T {64 slvt fins: low gate drive, so R1 sets the slope} -70 190 0 0 0.2 0.2 {}
+C {nfet.sym} -100 300 0 0 {name=N4 model=nmos_rvt nfin=16}
 C {lab_pin.sym} -80 270 0 0 {name=l13 lab=control}
 C {lab_pin.sym} -120 300 0 0 {name=l14 lab=en}
 C {lab_pin.sym} -80 330 0 0 {name=l15 lab=degen}
 C {lab_pin.sym} -80 300 0 0 {name=l16 lab=vss}
-T {4 fins: cuts the control current while off} -70 290 0 0 0.2 0.2 {}
-C {res.sym} -80 420 0 0 {name=R1 value="\{60k*rscale\}"}
+T {16 fins: cuts the control current while off} -70 290 0 0 0.2 0.2 {}
+C {res.sym} -80 420 0 0 {name=R1 value="\{15k*rscale\}"}
 C {lab_pin.sym} -80 390 0 0 {name=l17 lab=degen}
 C {lab_pin.sym} -80 450 0 0 {name=l18 lab=vss}
-T {60k: sets the gain near 2 GHz/V} -50 410 0 0 0.2 0.2 {}
+T {15k: sets the gain near 2 GHz/V} -50 410 0 0 0.2 0.2 {}
 T {Stage 1} 480 -220 0 0 0.3 0.3 {}
 C {pfet.sym} 500 -100 0 0 {name=N5 model=pmos_slvt nfin=32}
 C {lab_pin.sym} 520 -70 0 0 {name=l19 lab=series1}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 630 100 0 0 {name=l40 lab=en}
 C {lab_pin.sym} 670 70 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 670 100 0 0 {name=l42 lab=vdd}
 T {2 fins: holds stage 1 high while off} 680 90 0 0 0.2 0.2 {}
-C {capa.sym} 760 200 0 0 {name=C10 value="\{4f*cscale\}"}
+C {capa.sym} 760 200 0 0 {name=C10 value="\{3.5f*cscale\}"}
 C {lab_pin.sym} 760 170 0 0 {name=l43 lab=stage1}
 C {lab_pin.sym} 760 230 0 0 {name=l44 lab=vss}
-T {4 fF: fixed load sets the top band} 790 190 0 0 0.2 0.2 {}
+T {3.5 fF: fixed load sets the top band, leaving room for doubled wire loads at ss} 790 190 0 0 0.2 0.2 {}
 C {capa.sym} 500 420 0 0 {name=C11 value="\{0.6f*cscale\}"}
 C {lab_pin.sym} 500 390 0 0 {name=l45 lab=stage1}
 C {lab_pin.sym} 500 450 0 0 {name=l46 lab=bank1_0}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1020 170 0 0 {name=l87 lab=stage2}
 C {lab_pin.sym} 980 200 0 0 {name=l88 lab=stage1}
 C {lab_pin.sym} 1020 230 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l90 lab=vss}
-C {capa.sym} 1260 200 0 0 {name=C20 value="\{4f*cscale\}"}
+C {capa.sym} 1260 200 0 0 {name=C20 value="\{3.5f*cscale\}"}
 C {lab_pin.sym} 1260 170 0 0 {name=l91 lab=stage2}
 C {lab_pin.sym} 1260 230 0 0 {name=l92 lab=vss}
 C {capa.sym} 1000 420 0 0 {name=C21 value="\{0.6f*cscale\}"}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1520 170 0 0 {name=l135 lab=stage3}
 C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=stage2}
 C {lab_pin.sym} 1520 230 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l138 lab=vss}
-C {capa.sym} 1760 200 0 0 {name=C30 value="\{4f*cscale\}"}
+C {capa.sym} 1760 200 0 0 {name=C30 value="\{3.5f*cscale\}"}
 C {lab_pin.sym} 1760 170 0 0 {name=l139 lab=stage3}
 C {lab_pin.sym} 1760 230 0 0 {name=l140 lab=vss}
 C {capa.sym} 1500 420 0 0 {name=C31 value="\{0.6f*cscale\}"}

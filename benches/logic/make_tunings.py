@@ -62,10 +62,14 @@ def table_text(corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write tests/cases/tuning_*.txt from ring bench runs.")
-    parser.add_argument("corners", nargs="*", default=list(CORNERS), choices=list(CORNERS))
+    # argparse here refuses an empty list against choices, so corners are checked below
+    parser.add_argument("corners", nargs="*", help=f"corners out of {', '.join(CORNERS)} (default all)")
     parser.add_argument("--reuse", action="store_true", help="convert the last run at each corner without running it")
     args = parser.parse_args(argv)
-    for corner in args.corners:
+    unknown = [corner for corner in args.corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corners {unknown}; choose from {', '.join(CORNERS)}")
+    for corner in args.corners or list(CORNERS):
         try:
             folder = RUNS / corner if args.reuse else run_ring(corner)
             text = table_text(corner, folder)

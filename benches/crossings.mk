@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# crossings.mk    Block benches at the crossings of the corners
+# ----------------------------------------------------------------------------
+# The generator writes its own configuration under $(BUILD)/crossings from the
+# bench entries of signoff/fujor.toml. The record is written even when a run
+# fails, and the exit code then says so.
+
+.PHONY: crossings
+
+crossings: netlists
+	$(PYTHON) tools/crossings.py --jobs 2 --record doc/runs/crossings.md

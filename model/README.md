@@ -84,7 +84,7 @@ For each target the settled vctrl is solved from the tuning of each band the sea
 
 ## 6. Model bench
 
-benches/model.py is the command bench `model`. At its corner it calls `measure()` of benches/blocks.py for the block figures, reads R1, C1, C2, R3 and C3 from the fujor_filter subcircuit of the corner's netlist, and scales them by the corner's rscale and cscale. The ring input and the wire load at vctrl are added to C3 unscaled. With `--figures FILE` it reads a block figures file instead, for work on the model alone.
+benches/model.py is the command bench `model`. At its corner it calls `measure()` of benches/blocks.py for the block figures, reads R1, C1, C2, R3 and C3 from the fujor_filter subcircuit of the corner's netlist, and scales them by the corner's rscale and cscale. The ring input and the wire load at vctrl are added to C3 unscaled. With `--figures FILE` it reads a block figures file instead, for work on the model alone, and then prints no jitter figure because the file holds no noise figures.
 
 The bench prints the figures below. A failed block measurement or spur run stops it with a non-zero exit. A lock run that cannot be made leaves lock_us unprinted, with its error in the log, so the lock_time row fails as not measured while the other figures stand.
 
@@ -100,10 +100,75 @@ The bench prints the figures below. A failed block measurement or spur run stops
 | frac_spur_k3_dbc, frac_spur_k128_dbc | spur runs at L = 14, dithered, each at the band and vctrl that the search gives, with their offsets, line flags and lag spans |
 | frac_spur_dbc | the higher of the two |
 | lock_us | the longest of `lock_time_us` in model/logic_loop.py at 12 + 205/256, 14 + 102/256 and 16 + 0/256, dithered, with the corner's tuning, currents, rscale and cscale (model/plant.py holds its own copy of the filter values) |
+| jitter_ps | estimate of section 7, at tt only, with its parts jitter_ring_ps, jitter_pump_ps, jitter_pfd_ps, jitter_buffer_ps, jitter_filter_ps and jitter_quantization_ps |
 
-The jitter figure waits for the ring's sensitivity function and the pump and PFD noise sources, so the bench does not print it.
+## 7. Phase noise and jitter
 
-## 7. Results
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter figure is an estimate from simulated sensitivities and device noise. At tt the model bench asks `measure()` for the noise figures as well (benches/noise.py), and model/noise.py turns them into the output phase noise of the closed loop at L = 14, K = 3, dithered, at the band and vctrl that the search gives there. The phase noise of each source and the total go to phase_noise.txt in the run folder, and tools/plot_phase_noise.py draws them.
+
+### 7.1 Ring sensitivity
+
+fujor_ring runs with the loads of the ring bench (output buffer into 50 fF, the first divider cell, route capacitance) and vctrl through R3 with C3. Its netlist is copied as fujor_ring_probe with the three stage nodes as extra ports, so that each node can take a current source. After a lead-in of 3 ns, 36 kicks of 0.125 fC (triangles 2 ps wide at the base) fall on the stage nodes, 12 phases of the cycle on each node, one kick every three cycles. Their sign alternates along each node's sweep, so the phase drift that they add up to stays within about one shift (doc/notes/noise-kick-drift.md). A run with sources of zero charge gives the reference edges with the same time-step breaks. The shift of a kick is the step in the delay of the later ck edges against that run, averaged over the edges after one settling edge, and its phase is read on the kicked run's own edges. The runs use trap with a 2 ps step cap. In a scratch comparison of kicks of 0.5 fC, a 1 ps cap moved the first five shifts by 0.6% or less.
+
+A third run with doubled kicks checks linearity. Both sensitivities per unit charge are interpolated onto the planned phases, and the bench prints their largest difference in percent of the largest value (kick_linearity_pct) and the ratio of their rms values (kick_rms_ratio).
+
+The shift per unit charge h_k(x) of node k at phase x is the measured quantity. The normalised function is Γ_k(x) = h_k(x)·q_max,k with q_max = C·swing, where C is the node capacitance from the imaginary part of the held node's current at 1 GHz, averaged over the bias points of section 7.2, and the swing is the node's peak-to-peak voltage in the unkicked run. Γ_rms and Γ_dc are printed as means over the three nodes. They are reported only, since the phase noise is computed from h directly.
+
+### 7.2 Device noise
+
+At each of the 12 phases the stage voltages of the unkicked run are held by voltage sources, and the held current of each node is read through a current-controlled source of 1 V/A. The enable and band pins are driven through 1 kΩ from DC, so no kit cell adds its own noise, and vctrl is held. .noise runs on the sparse solver, because KLU gives wrong noise figures, once from 10 kHz to 100 MHz at one point a decade and once at the first six harmonics of the carrier. Each device of fujor_ring and fujor_bias gives its white and flicker (_1overf) densities into each node.
+
+The pump figures come from fujor_pfd, fujor_pump and fujor_bias with vcp held at vmid, with ref, div and hold through 1 kΩ and kit inverters, in three PFD states: up and dn (operating points from the latch runs of the block measurement) and idle (from a run that releases hold with no edge). The devices are summed in two groups, the PFD and the pump with its bias. The filter is left off the held vcp, because its resistors' noise would flow into the held node, and it is a source of its own in section 7.3. The reference inverter is solved at its trip point with the PFD input as its load. Its own white noise at the output is integrated from 1 kHz to 1 THz, and its slope is that of its rising output edge for a 20 ps input edge through 1 kΩ.
+
+### 7.3 Equations
+
+One device is one noise process, so its sensitivity sums over the nodes it reaches, g(x, f) = Σ_k h_k(x)·√(w_k(x, f)) for a density w_k. With c_n the Fourier coefficients of g over the cycle, the free-running ring gives
+
+    S_ring(f) = (c_0,white(f)² + c_0,flicker(f)² + 2·Σ_n |c_n(n·f0)|²) / (2π·f)²
+
+in rad²/Hz, one-sided. Noise near the offset comes in through the mean of g and noise near each harmonic through that harmonic, and for white noise the sum is the mean of g² over the cycle. Densities between the simulated frequencies are interpolated in log-log.
+
+The output phase noise of each source is given in this table, where G is the open-loop gain and CL = N·G/(1+G) of model/loop.py, Icp the mean pump current and d the fraction of the reference period in which the pump conducts.
+
+| Source | Output phase noise S(f) in rad²/Hz |
+|---|---|
+| ring | \|1/(1+G)\|² · S_ring(f) |
+| pump and its bias, PFD | \|CL\|² · (2π)² · S_i(f) / Icp², with S_i = d·W_on + (1−d)·W_idle + d²·V_on + (1−d)²·V_idle |
+| reference inverter | \|CL\|² · (2π·fref)² · (2σ²/fref + V(f)) / slope² |
+| loop filter | \|1/(1+G)\|² · (Kvco/f)² · Σ 4kT/R·\|Z_R(f)\|², R1 and R3 to vctrl |
+| modulator | Hann periodogram of the output phase of the K = 3 spur run |
+
+W and V are white and flicker current densities. The on state is the up and dn states added less the idle state, since both sources conduct for the reset pulse. White noise is averaged over the cycle, while switched flicker folds down by the mean of the switching, hence d². The bench takes d = (reset delay + widest |lag| of the K = 3 spur run)·fref, an upper bound. The jitter is
+
+    jitter = √(∫ S(f) df) / (2π·f0)
+
+from 10 kHz to 100 MHz at the carrier f0 of the kick runs, and L(f) = S(f)/2.
+
+The estimate leaves out some effects. Each bias point is quasi-static, so the internal nodes of a stage settle in DC. Noise of different devices is taken as uncorrelated. The PFD's flip-flop edges are not simulated, so its figure holds only its static output noise through the pump switches. The reference source itself and its 1 kΩ are not counted.
+
+### 7.4 Result
+
+The model bench was run at tt through `signoff sim` on the schematic netlists (pre-layout) after the stage capacitors of fujor_ring had become 3.5 fF. The figures below are estimates from the model, fed by the sensitivities and .noise that the same run simulated. The whole bench took 602.1 s of CPU, and in scratch runs the noise runs alone took about 200 s of it.
+
+| Figure | Value |
+|---|---|
+| Band, vctrl and carrier of the kick runs | 11, 0.3265 V, 3.5040 GHz |
+| Kick charge, largest shift of the doubled kicks | 0.125 fC, 90.2 mrad |
+| Linearity of the doubled kicks, rms ratio | 4.90%, 0.9919 |
+| q_max, Γ_rms, Γ_dc (means over the three nodes) | 8.68 fC, 1.669, 0.739 |
+| Pump on-time fraction | 0.158 |
+| L(f) at 1 MHz, total | -73.3 dBc/Hz |
+| jitter_ring_ps | 27.40 |
+| jitter_pump_ps (pump and its bias) | 1.81 |
+| jitter_quantization_ps | 1.11 |
+| jitter_filter_ps | 0.96 |
+| jitter_buffer_ps | 0.02 |
+| jitter_pfd_ps | 0.003 |
+| jitter_ps | 27.50, against at most 20 |
+
+The ring's bias line sets the figure, and doc/notes/noise-ring-bias-line.md gives the split by device and the fix that it needs. doc/plots/phase_noise_tt.png shows each source and the total from the same run.
+
+## 8. Results
 
 The model bench was run through `signoff sim` at each corner on the schematic netlists (pre-layout), with the block figures that `measure()` made in the same run. Every figure in this table comes from the model fed by those schematic figures. benches/blocks.py was still changing between the runs, so the corners did not all see the same version of it.
 
@@ -125,7 +190,7 @@ At K = 3 the worst line at every corner is the fraction's own tone at K·Fref/25
 
 The planted fault tests/faults/pump_mirror_ratio.patch doubles the fins of the pump's mirror input. On a patched copy of the project the bench at tt gave pump currents of 35.6 µA and bw_mhz = 2.106, outside 2.25 to 2.75 MHz, while every other row held (signoff sim of the model bench, schematic).
 
-## 8. Verification
+## 9. Verification
 
 The model tests run with `python3 -m pytest -q tests/test_model_*.py`. Their main results are given in this table.
 
@@ -144,7 +209,14 @@ The model tests run with `python3 -m pytest -q tests/test_model_*.py`. Their mai
 | Charge curve offset of ±0.85 fC | loop settles at the curve's zero within 0.05 ps |
 | Band search with a range end that no band reaches, at either end | worst target at that end, negative margin where vctrl leaves the window |
 | Worst phase margin with the odd band at code 3 or at code 7 | that band is reported |
+| Cosine sensitivity with one white source, integrated jitter against its closed form (tests/test_noise.py) | within 5%, and √3 times that for three nodes |
+| Flicker through a sensitivity with a mean of A/2, and one device on two nodes of opposite sensitivity | (A/2)²·K/f within 0.1%, and full cancellation |
+| White and flicker of one device equal at 1 MHz | twice one of them (added in power) |
+| Pump current and reference inverter far inside the loop | N·2π·i/Icp and N·2π·fref·t within 2% |
+| Loop filter noise at vctrl over all frequencies | kT/C3 within 5% |
+| Phase tone of 0.01 rad in the periodogram, white phase sequence | 5e-5 rad² within 2%, 2σ²/rate within 3% |
+| Kicked edges built with known shifts of both signs | each shift read back within 1e-9 rad, earlier edges read as a positive shift |
 
-Bad input is refused in every part: a phase sequence that is too short, not finite or not one-dimensional, a charge curve with one point, a repeated lag, a value that is not finite or the wrong sign, a tuning table with a missing band, one point, a falling band or a garbled row, block figures with a missing or garbled entry, and a filter netlist with a missing part or a part on the wrong scale or node.
+The noise parts refuse a sensitivity with under four kicks or a repeated phase, noise on no point of the grid, a density that is negative or of the wrong length, a missing pump state, a record too short for 10 kHz, a noise run at other frequencies, a garbled or cut raw file, and a kick that moves an edge by over a quarter period. Bad input is refused in every part: a phase sequence that is too short, not finite or not one-dimensional, a charge curve with one point, a repeated lag, a value that is not finite or the wrong sign, a tuning table with a missing band, one point, a falling band or a garbled row, block figures with a missing or garbled entry, and a filter netlist with a missing part or a part on the wrong scale or node.
 
 The first plan's R1, C1 and R3 were not recorded, so the fourth row holds the model to a reconstruction. doc/notes/model-first-filter.md gives what the quoted figures establish.

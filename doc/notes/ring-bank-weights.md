@@ -12,4 +12,4 @@ An open switch leaves its drain and the 0.15 fF wire load of the switch node in 
 
 Bits 0 to 2 are sized above binary (0.6, 1.2 and 2.3 fF with 4.4 and 8.6 fF). The fitted weights are then within 3.5% of binary at tt and within 3% at ss. At ff the capacitors are 20% smaller while the switch node load is not, so bit 0 is 11% light there. The least overlap at ff is still 54.6% (ring bench, schematic, pre-layout).
 
-The wire load changes with wirescale, so the correction is exact only at wirescale = 1. At wirescale = 2 the top band also drops from 6.02 to 5.52 GHz at tt and from 4.22 to 3.89 GHz at ss, because every open bit adds its switch node load to the fixed stage load (ring bench, schematic, pre-layout). The ss figure misses the 4.0 GHz of the doubled-load stretch row, and this remains open.
+The wire load changes with wirescale, so the correction is exact only at wirescale = 1. At wirescale = 2 the top band also drops from 6.02 to 5.52 GHz at tt and from 4.22 to 3.89 GHz at ss, because every open bit adds its switch node load to the fixed stage load (ring bench, schematic, pre-layout). The ss figure missed the 4.0 GHz of the doubled-load stretch row. The fixed load was then lowered to 3.5 fF a stage (note "Top band at ss falls below 4.0 GHz with doubled wire loads").
