@@ -230,9 +230,10 @@ given with its failing case, the repair and the test or run that covers it.
        wire loads.
      - serious
      - The fixed load is 3.5 fF a stage instead of 4 fF. Code 0 at ss
-       reaches 4.566 GHz, and 4.179 GHz with doubled wire loads, while the
-       bottom band at ff stays at 2.903 GHz and the least overlap at
-       42.7%. The filter was kept, because the gain at 3.625 GHz moved by
-       under 2% at tt.
+       reaches 4.549 GHz, and 4.163 GHz with doubled wire loads, while the
+       bottom band at ff stays at 2.887 GHz and the least overlap at
+       42.8% (ring bench with the widened bias of the jitter repair). The
+       filter was kept, because the gain at 3.625 GHz moved by under 2% at
+       tt.
      - Rows ring_high_wire2, ring_low and ring_overlap at tt, ss and ff,
        wirescale 1 and 2 (ring bench); the model bench at wirescale 1 and 2.

@@ -38,64 +38,66 @@ The leaf blocks are listed in this table.
 
 ## 2. Results
 
-The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value, its status and the run that made it. Transistor figures come from the schematics (pre-layout) and model figures from the loop model fed by block figures that the same bench measured on the schematics at its corner. Every figure comes from the sign-off run named in section 2.4, at tt, ss and ff unless the row names one corner. Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
+The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value, its status and the run that made it. Transistor figures come from the schematics (pre-layout) and model figures from the loop model fed by block figures that the same bench measured on the schematics at its corner. Every figure comes from the sign-off run named in section 2.8, at tt, ss and ff unless the row names one corner. Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
 
 | Row | Limit | Worst value | Corner | Status | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 3.2 GHz | 2.838 GHz | ff | met | ring bench |
-| ring_high | at least 4.0 GHz | 4.228 GHz | ss | met | ring bench |
-| ring_overlap | at least 20% | 47.5% | ss | met | ring bench |
+| ring_low | at most 3.2 GHz | 2.887 GHz | ff | met | ring bench |
+| ring_high | at least 4.0 GHz | 4.549 GHz | ss | met | ring bench |
+| ring_overlap | at least 20% | 42.8% | ss | met | ring bench |
 | ring_start (own row) | 1 | 1 | every corner | met | ring bench, ck within 0.5 ns of the enable edge |
-| divider_margin | at least 0% | 152% | ff | met | divider bench |
+| divider_margin | at least 0% | 137.6% | ff | met | divider bench |
 | divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
 | bias_startup | 1 | 1 | every corner | met | bias bench |
 | pump_mismatch | at most 3% | 0.216% | ss | met | pump bench |
 | pump_mismatch_seeds | at most 3% | 1.342% | ff | met | pump bench, 16 fixed seeds |
 | hold_error | at most 5 mV | 0.340 mV | tt | met | pump bench |
 | lock_tt | 1 | 1 | tt | met | loop bench, whole loop on transistors |
-| agreement_tt | at most 20% | 11.54% | tt | met | loop bench against the model, 118 cycles (468 ns) |
+| agreement_tt | at most 20% | 9.33% | tt | met | loop bench against the model, 119 cycles (472 ns) |
 | lock | 1 | 1 | every corner | met | settle bench, behavioural ring and divider |
-| agreement | at most 20% | 5.44% | ss | met | settle bench against the model, 250 cycles (1 µs) |
+| agreement | at most 20% | 5.53% | ss | met | settle bench against the model, 250 cycles (1 µs) |
 | lock_count | 0 cycles | 0 | every corner | met | cycles bench, ten reference cycles on transistors |
 | lock_sign | 0 | 0 | every corner | met | cycles bench, divider 40 ps early and late |
-| ref_spur | at most -33 dBc | -66.66 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
-| power | at most 16 mW | 0.357 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
-| phase_margin | at least 50° | 62.09° | ff | met | model bench (model) |
-| bandwidth | 2.25 to 2.75 MHz | 2.484 MHz | tt | met | model bench (model) |
-| frac_spur | at most -35 dBc | -47.05 dBc | tt | met | model bench (model), K = 3 and 128, dithered |
+| ref_spur | at most -33 dBc | -66.54 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
+| power | at most 16 mW | 0.427 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
+| phase_margin | at least 50° | 62.17° | ff | met | model bench (model) |
+| bandwidth | 2.25 to 2.75 MHz | 2.515 MHz | tt | met | model bench (model) |
+| frac_spur | at most -35 dBc | -46.95 dBc | tt | met | model bench (model), K = 3 and 128, dithered |
 | lock_time | at most 8 µs | 3.64 µs | every corner | met | model bench (model and RTL through cocotb) |
-| window_margin | at least 20 mV | 49.85 mV | ss | met | model bench (model), targets over 12.8 to 16.0 |
+| window_margin | at least 20 mV | 50.46 mV | ss | met | model bench (model), targets over 12.8 to 16.0 |
+| jitter | at most 20 ps | 15.15 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise), L = 14, K = 3, dithered |
 | logic_bench | 0 failures | 0 | no corner | met | logic bench (RTL in Icarus around the model's plant) |
 | logic_reset | 0 outputs | 0 | no corner | met | reset bench (Icarus) |
-| frac_spur_stretch (stretch) | at most -42 dBc | -47.05 dBc | tt | met | model bench (model) |
+| frac_spur_stretch (stretch) | at most -42 dBc | -46.95 dBc | tt | met | model bench (model) |
 | output_duty (stretch) | 45 to 55% | 48.99% | ss | met | buffer bench |
-| ring_high_wire2 (stretch) | at least 4.0 GHz | 3.884 GHz | ss | missed | ring bench, wirescale = 2 |
+| ring_high_wire2 (stretch) | at least 4.0 GHz | 4.163 GHz | ss | met | ring bench, wirescale = 2 |
+| temperature_tracking (own row) | at least 20 mV | -215.89 mV | ss | missed | tracking bench, band search at one supply and temperature condition and settled at another (model search on schematic tuning) |
 
-The jitter row, the logic's flow and its slack rows, and the total power goal are not built yet and stand in signoff/pending.
+The temperature tracking row is missed (section 2.6), and the logic's flow, its slack rows and the total power goal are not built yet. All of them stand in signoff/pending.
 
 ### 2.1 Loop on transistors
 
 Three benches close the loop on transistors. Each one finds its own start at its corner: a ring run with the loop's loads picks the band nearest the target and fits the control voltage that gives it, an operating point with vcp held there gives the bias and pump nodes, and vcp, vctrl and the C1 node start at that lock point. None of them takes a preset from another corner or another bench.
 
-The benches are listed in this table with the CPU time of one run on one core, taken from the sign-off run of section 2.4.
+The benches are listed in this table with the CPU time of one run on one core, taken from the sign-off run of section 2.8.
 
 | Bench | Blocks on transistors | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| loop | every block | 480 ns from 100 ps of phase error, 4 ps cap | 1544 s | | |
-| settle | bias, PFD, pump, filter | 1.2 µs from 100 ps of phase error, 2 ps cap | 1216 s | 1206 s | 1207 s |
-| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 632 s | 599 s | 636 s |
+| loop | every block | 480 ns from 100 ps of phase error, 4 ps cap | 1526 s | | |
+| settle | bias, PFD, pump, filter | 1.2 µs from 100 ps of phase error, 2 ps cap | 1223 s | 1228 s | 1191 s |
+| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 571 s | 560 s | 597 s |
 
-The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider, from about 100 ps of phase error for 480 ns. The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns, and a settled window of 60 reference cycles: the last 10-cycle mean error, with the modulator's own steps taken out, within 5 ps of the 10 before, and vctrl moving under 0.5 mV. At tt the run locked with a widest PFD pulse of 477 ps, all 117 divider cycles of the asked length, no slip, 3.1 ps between the last two 10-cycle means and 0.07 mV of vctrl drift, and no "XSPICE time is behind vtime" message. Its mean error over the last 60 cycles is -12.6 ps, 32 ps from the pump's static offset of about +20 ps that the settling runs show. The 4 ps step cap moves the tt phase-step response by 8.86% of the step against a 2 ps run (doc/runs/loop_step_cap.md), far above the 1% that must hold before the cap is relaxed, so both stand in signoff/pending. At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md). doc/plots/lock_tt.png shows the tt lock transient.
+The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider, from about 100 ps of phase error for 480 ns. The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns, and a settled window of 60 reference cycles: the last 10-cycle mean error, with the modulator's own steps taken out, within 5 ps of the 10 before, and vctrl moving under 0.5 mV. At tt the run locked with a widest PFD pulse of 476 ps, all 117 divider cycles of the asked length, no slip, 2.6 ps between the last two 10-cycle means and 0.015 mV of vctrl drift, and no "XSPICE time is behind vtime" message. Its mean error over the last 60 cycles is -18.2 ps, 38 ps from the pump's static offset of about +20 ps that the settling runs show. The 4 ps step cap moves the tt phase-step response by 8.86% of the step against a 2 ps run (doc/runs/loop_step_cap.md), far above the 1% that must hold before the cap is relaxed, so both stand in signoff/pending. At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md). doc/plots/lock_tt.png shows the tt lock transient.
 
 The settling bench keeps bias, PFD, pump and filter on transistors and replaces the ring and the divider with behavioural blocks fitted to the corner's own ring run, so that 1.2 µs can run at every corner. The ten-cycle bench runs ten reference cycles of the whole transistor loop started in lock at 3.999 GHz (L = 15, K = 255), and twice more with the divider 40 ps early and late to check the sign of the correction.
 
 ### 2.2 Loop model
 
-The filter was designed with the loop model (`python3 -m model.design`) from the block figures measured at tt in the first loop's benches: Icp 42.6 µA (pump bench) and Kvco 1995 MHz/V (ring bench) give R1 2.7 kΩ, C1 110 pF, C2 2.8 pF, R3 7.4 kΩ and C3 0.49 pF, with fc 2.47 MHz and 65.0° at tt and a worst margin of 56.3° over the loop-gain and passive spread (model, linear loop).
+The filter was designed with the loop model (`python3 -m model.design`) from the block figures measured at tt in the first loop's benches: Icp 42.6 µA (pump bench) and Kvco 1995 MHz/V (ring bench) give R1 2.7 kΩ, C1 110 pF, C2 2.8 pF, R3 7.4 kΩ and C3 0.49 pF, with fc 2.47 MHz and 65.0° at tt and a worst margin of 56.3° over the loop-gain and passive spread (model, linear loop). It was kept when the ring's fixed load and bias changed (sections 2.4 and 2.5), because the gain at 3.625 GHz moved by under 2% at tt.
 
 The model bench measures, at its corner, the ring's tuning over every band, the pump's net charge per reference cycle against the ref-to-div lag from -0.6 to +0.6 ns (at least 20 cycles at each lag), the pump currents, the PFD reset pulse, the divider delay and the ring's control input. It then computes the phase margin over every band in use and the whole control window, the bandwidth at 3.625 GHz, the fractional spurs from event-driven runs of 524 µs with that charge curve and the bit-exact modulator, the window margin over targets swept through the band search, and the lock time from reset with the RTL in Icarus through cocotb. model/README.md gives the equations and the method of each figure.
 
-The worst fractional spur at every corner is the fraction's own tone at K = 3 (2.93 MHz), at -47.05 dBc at tt. In the block measurement of the model bench (`signoff sim` of the same code at tt, ss and ff) the pump's charge curve has a step of 0.07 to 0.20 fC at zero lag, and its up and down slopes differ by 0.5 to 0.9%. These fold that tone into the output although the dither breaks the modulator's period.
+The worst fractional spur at every corner is the fraction's own tone at K = 3 (2.93 MHz), at -46.95 dBc at tt. In the block measurement of the model bench (`signoff sim` of the same code at tt, ss and ff) the pump's charge curve has a step of 0.07 to 0.20 fC at zero lag, and its up and down slopes differ by 0.5 to 0.9%. These fold that tone into the output although the dither breaks the modulator's period.
 
 ### 2.3 Logic
 
@@ -114,15 +116,85 @@ The register map of fujor_logic is given in the following table. doc/notes/logic
 
 Values written to addresses 0 to 3 are staged, and an apply puts them in force together. An apply of a ratio outside 12.8 to 16.0 (256·L + K outside 3277 to 4096) sets ratio_error and keeps the old values. K = 0 gives integer mode.
 
-### 2.4 Sign-off run
+### 2.4 Doubled wire loads
 
-The figures above come from one run of .ci/run on a clean clone of this repository, with an empty HOME, on 8 cores (schematic, pre-layout). pytest ran 569 tests with one listed miss, and the sign-off ended with this line:
+Nothing analog is drawn on ASAP7, so the ring with its bank and the first divider cell were run with every local wire load doubled (wirescale = 2) instead of a parasitic extraction. The fixed load of each ring stage is 3.5 fF, lowered from 4 fF so that the top band at ss keeps its range with the doubled loads (doc/notes/ring-top-band-wire-load.md). The following table gives the figures that move, each at wirescale 1 and 2. The ring and divider figures come from the sign-off run of section 2.8, where both benches run at both wire loads. The phase margin and the bandwidth come from the model bench run through `signoff sim` at tt, ss and ff with wirescale 2 on the same commit, beside the sign-off run's own model bench at wirescale 1 (model fed by schematic block figures). The table is printed by tools/wire_table.py from those run folders.
+
+| Figure | Corner | Wirescale 1 | Wirescale 2 | Move |
+|---|---|---|---|---|
+| Lowest frequency (GHz) | tt | 1.743 | 1.736 | -0.4% |
+| Lowest frequency (GHz) | ss | 1.164 | 1.160 | -0.4% |
+| Lowest frequency (GHz) | ff | 2.887 | 2.874 | -0.5% |
+| Highest frequency (GHz) | tt | 6.440 | 5.861 | -9.0% |
+| Highest frequency (GHz) | ss | 4.549 | 4.163 | -8.5% |
+| Highest frequency (GHz) | ff | 9.568 | 8.690 | -9.2% |
+| Least band overlap (%) | tt | 51.4 | 49.3 | -3.9% |
+| Least band overlap (%) | ss | 42.8 | 46.4 | +8.5% |
+| Least band overlap (%) | ff | 52.8 | 46.0 | -13.0% |
+| Gain at 3.625 GHz (MHz/V) | tt | 2032 | 2003 | -1.4% |
+| Gain at 3.625 GHz (MHz/V) | ss | 1642 | 1619 | -1.4% |
+| Gain at 3.625 GHz (MHz/V) | ff | 1905 | 1866 | -2.0% |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | tt | 1693 | 1624 | -4.1% |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | ss | 1466 | 1424 | -2.8% |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | ff | 1636 | 1623 | -0.8% |
+| Most gain in 3.2 to 4.0 GHz (MHz/V) | tt | 2290 | 2312 | +1.0% |
+| Most gain in 3.2 to 4.0 GHz (MHz/V) | ss | 2062 | 1979 | -4.0% |
+| Most gain in 3.2 to 4.0 GHz (MHz/V) | ff | 2194 | 2171 | -1.0% |
+| Ring power at 3.625 GHz (uW) | tt | 107.3 | 108.8 | +1.3% |
+| Ring power at 3.625 GHz (uW) | ss | 80.8 | 87.6 | +8.5% |
+| Ring power at 3.625 GHz (uW) | ff | 165.4 | 143.0 | -13.5% |
+| First cell top rate (GHz) | tt | 17.52 | 11.21 | -36.0% |
+| First cell top rate (GHz) | ss | 12.14 | 7.64 | -37.0% |
+| First cell top rate (GHz) | ff | 23.81 | 16.12 | -32.3% |
+| Divider power at 4.0 GHz (uW) | tt | 6.00 | 8.26 | +37.8% |
+| Divider power at 4.0 GHz (uW) | ss | 5.35 | 7.44 | +39.0% |
+| Divider power at 4.0 GHz (uW) | ff | 7.10 | 9.59 | +35.0% |
+| Phase margin, worst band (deg) | tt | 64.85 | 64.87 | +0.0% |
+| Phase margin, worst band (deg) | ss | 63.84 | 63.96 | +0.2% |
+| Phase margin, worst band (deg) | ff | 62.17 | 62.13 | -0.1% |
+| Bandwidth at 3.625 GHz (MHz) | tt | 2.515 | 2.482 | -1.3% |
+| Bandwidth at 3.625 GHz (MHz) | ss | 2.009 | 2.322 | +15.6% |
+| Bandwidth at 3.625 GHz (MHz) | ff | 2.508 | 2.502 | -0.3% |
+
+The top band falls by about 9% with the doubled loads and the first cell's top rate by about a third, while the bottom band and the phase margin barely move. The gain, the ring power and the bandwidth are taken at one frequency, in the band and on the plateau that reach it, so they step when the doubled loads move that band (the bandwidth at ss rises from 2.01 to 2.32 MHz, the ring power at ff falls by 13.5%). Every row holds with the doubled loads. The first cell's top rate stays at least 77% above the ring's fastest band (ff), and its lowest value is 7.64 GHz at ss.
+
+### 2.5 Phase noise and jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from simulated sensitivities and device noise. At tt the model bench kicks each of the three ring stage nodes at 12 phases of the cycle with 0.125 fC in one transient and reads the phase shift of each kick from the later edges (a run with doubled kicks agreed within 4.67%). It then runs .noise of every device of the ring and the bias at those bias points, and of the pump and PFD in their on and off states. The loop model turns these into the output phase noise of each source and integrates it from 10 kHz to 100 MHz at L = 14, K = 3, dithered. model/README.md section 7 gives the method and its limits.
+
+The estimate from the sign-off run (model bench at tt, schematic, pre-layout) is given in this table.
+
+| Source | Jitter (ps rms) |
+|---|---|
+| ring, with its bias | 15.03 |
+| pump and its bias | 1.22 |
+| modulator quantization | 1.10 |
+| loop filter resistors | 0.96 |
+| reference inverter | 0.02 |
+| PFD | 0.003 |
+| total | 15.15 |
+
+The ring's bias line sets the figure. A first run with the bias at 10 µA gave 27.50 ps. The bias core and the ring's mirror are now four times as wide at the same current densities, which halves their current noise relative to the current (doc/notes/noise-ring-bias-line.md). doc/plots/phase_noise_tt.png shows the phase noise by source from the sign-off run (tools/plot_phase_noise.py).
+
+### 2.6 Temperature tracking
+
+A loop whose band search ran at one temperature and supply extreme must settle inside the control window at the other while the band is held. The tracking bench measures every band of the ring at five conditions of the corner's process (-40 and 125 °C at 0.665 and 0.735 V, and 25 °C at 0.665 V), runs the logic's band search with one condition's tuning and vmid over the whole ratio range, and solves the settled vctrl with every other condition's tuning. Its row asks for 20 mV from both ends of the 0.2 to 0.45 V window.
+
+The row is missed at every corner: -181.59 mV at tt, -215.89 mV at ss and -173.93 mV at ff (sign-off run). The ring moves about 10.4% at a fixed band and vctrl between -40 °C at 0.735 V and 25 or 125 °C at 0.665 V, against a window that spans about 12.5% of the frequency. The supply gives 5 to 7% of the move through the bias current, and temperature 3.4 to 5.3%. Three design attempts are recorded in doc/runs/tracking_attempts.md. A supply-independent vmid gained 12 mV, and a stacked bias with a supply trim cut the move to about 7% (-58.5 mV at tt). Only a band span about 2.5 times wider, with the ring's gain raised to match, met the row at all three corners (39.16, 37.25 and 38.62 mV on scratch netlists), and that gain needs a new loop filter before it can land. The row stays in signoff/pending with these figures.
+
+### 2.7 Crossings
+
+The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). Every block worked at every point, and 18 of the 20 runs gave their figures. The divider bench stopped at the two points where the passives sit at the opposite end from the transistors, because it picks its ring band by the corner's name and that band then runs the ring outside the bench's 3.2 to 3.8 GHz. bias_startup reads 0 at ff, 125 °C with slow passives, where the bias starts but its current is 21.8% above the nominal over rscale, outside the bench's 20% window. ring_start reads 0 at ff, 125 °C with fast passives, where the ring's first edge comes 10 ps before en reaches half the supply. These three cases stand in signoff/pending. The record was written with `tools/crossings.py --reread` from the runs of `make crossings` and a second run of the divider bench at the four points after a fix to the bench's reader.
+
+### 2.8 Sign-off run
+
+The figures above come from one run of .ci/run on a clean clone of this repository at commit bcbed8a, with an empty HOME, on 8 cores (schematic, pre-layout). pytest ran 684 tests with one listed miss, and the sign-off ended with this line:
 
 ```
 SIGNOFF OPEN fujor (not signed off): 1 passed; open: spec, goals; not applicable: lock, logic, liberty, arcs, reference, rebuilt
 ```
 
-Every failing row was on the pending list: jitter, the five flow rows and the total power goal. The three planted faults (bank_msb, pump_mirror_ratio and dither_last_stage) were caught. The whole run took about 40 minutes of wall time, of which the benches took 32, against the 30 minutes that CI aims at. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there.
+Every failing row was on the pending list: temperature_tracking, the five flow rows and the total power goal. The three planted faults (bank_msb, pump_mirror_ratio and dither_last_stage) were caught. The whole run took about 50 minutes of wall time, of which the benches took 37 and the faults 6, against the 30 minutes that CI aims at. Only text changed after that run: this README, signoff/pending, the notes, the records of runs and the phase-noise plot, which was drawn from that run. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there.
 
 ## 3. Use
 
@@ -150,7 +222,8 @@ Longer runs are make targets whose results are recorded, not sign-off figures.
 | make reset-test | the reset test of fujor_logic in Icarus |
 | make logic-test | synthesis check, reset test and the directed Icarus cases of the logic |
 | make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff |
+| make crossings | the ring, divider, pump, bias and buffer benches at ss -40 °C and ff 125 °C, both at 0.665 V, with rscale and cscale at 0.8 and 1.2 (doc/runs/crossings.md) |
 
 ## 4. Documents
 
-Design notes, each with a failure seen, its cause and its fix, are in doc/notes/. The review of the plan and of the first loop is doc/design_review.rst. Open rows, parts not yet built and listed misses are in signoff/pending, which CI prints.
+Design notes, each with a failure seen, its cause and its fix, are in doc/notes/. The review of the plan and of the first loop is doc/design_review.rst. Records of longer runs are in doc/runs/, and the plots in doc/plots/ (tuning curves, the tt lock transient and the phase noise by source). Open rows, parts not yet built and listed misses are in signoff/pending, which CI prints.

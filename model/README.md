@@ -148,25 +148,25 @@ The estimate leaves out some effects. Each bias point is quasi-static, so the in
 
 ### 7.4 Result
 
-The model bench was run at tt through `signoff sim` on the schematic netlists (pre-layout) after the stage capacitors of fujor_ring had become 3.5 fF. The figures below are estimates from the model, fed by the sensitivities and .noise that the same run simulated. The whole bench took 602.1 s of CPU, and in scratch runs the noise runs alone took about 200 s of it.
+The figures below come from the model bench at tt in the sign-off run of the project's README (schematic netlists, pre-layout). They are estimates from the model, fed by the sensitivities and .noise that the same run simulated. The whole bench took 511 s of CPU.
 
 | Figure | Value |
 |---|---|
-| Band, vctrl and carrier of the kick runs | 11, 0.3265 V, 3.5040 GHz |
-| Kick charge, largest shift of the doubled kicks | 0.125 fC, 90.2 mrad |
-| Linearity of the doubled kicks, rms ratio | 4.90%, 0.9919 |
-| q_max, Γ_rms, Γ_dc (means over the three nodes) | 8.68 fC, 1.669, 0.739 |
+| Band, vctrl and carrier of the kick runs | 11, 0.3348 V, 3.5031 GHz |
+| Kick charge, largest shift of the doubled kicks | 0.125 fC, 89.5 mrad |
+| Linearity of the doubled kicks, rms ratio | 4.67%, 1.0032 |
+| q_max, Γ_rms, Γ_dc (means over the three nodes) | 8.46 fC, 1.610, 0.726 |
 | Pump on-time fraction | 0.158 |
-| L(f) at 1 MHz, total | -73.3 dBc/Hz |
-| jitter_ring_ps | 27.40 |
-| jitter_pump_ps (pump and its bias) | 1.81 |
-| jitter_quantization_ps | 1.11 |
+| L(f) at 1 MHz, total | -78.6 dBc/Hz |
+| jitter_ring_ps | 15.03 |
+| jitter_pump_ps (pump and its bias) | 1.22 |
+| jitter_quantization_ps | 1.10 |
 | jitter_filter_ps | 0.96 |
 | jitter_buffer_ps | 0.02 |
 | jitter_pfd_ps | 0.003 |
-| jitter_ps | 27.50, against at most 20 |
+| jitter_ps | 15.15, against at most 20 |
 
-The ring's bias line sets the figure, and doc/notes/noise-ring-bias-line.md gives the split by device and the fix that it needs. doc/plots/phase_noise_tt.png shows each source and the total from the same run.
+The ring's bias line sets the figure. A first run with the bias core at 10 µA gave 27.50 ps, and doc/notes/noise-ring-bias-line.md gives the split by device and the widening of the bias that brought it down. doc/plots/phase_noise_tt.png shows each source and the total from the sign-off run.
 
 ## 8. Results
 

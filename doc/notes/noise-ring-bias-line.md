@@ -16,6 +16,6 @@ A filter on the bias line was not taken, because a corner well below 1 MHz settl
 
 The bias core of fujor_bias (N1 to N4, R1, the start-up pull N9 and N10) and its ring output N6 are four times as wide, with R1 at a quarter, so the same current densities give four times the current (40 µA to the ring, 10 µA still to the pump through N5). The ring's mirror diode (N1, N2), its control device N3, switch N4 and R1 are scaled the same way, so the stage currents, the gain and the temperature behaviour keep their operating points. The current noise of each scaled device falls by half relative to its current, in its white and flicker parts alike.
 
-The model bench at tt with these schematics (`signoff sim` of the model bench on scratch copies of the netlists that match the committed schematics, schematic, pre-layout) gave jitter_ps = 15.24, an estimate, with 15.12 ps from the ring, 1.22 ps from the pump, 1.10 ps from the modulator and 0.96 ps from the filter. The bias core still gives 11.6 ps of the ring's part. Scaling further, or a bias with less current noise per ampere, is the next step if margin is needed. The bias draws about 0.1 mA more than before, which is small against the power row.
+The model bench at tt with these schematics (`signoff sim` of the model bench on scratch copies of the netlists that match the committed schematics, schematic, pre-layout) gave jitter_ps = 15.24, an estimate, with 15.12 ps from the ring, 1.22 ps from the pump, 1.10 ps from the modulator and 0.96 ps from the filter. The model bench of the sign-off run on the committed schematics gave 15.15 ps. The bias core still gives about 11.6 ps of the ring's part (split by device in a scratch computation on the scratch run's figures). Scaling further, or a bias with less current noise per ampere, is the next step if margin is needed. The bias draws about 0.1 mA more than before, which is small against the power row.
 
 Note that the wider core also leaks more while off. With en low the ring output of the bias carried 3.36 µA at ss and 125 °C (bias bench at ss, schematic, pre-layout), 2.1 nA at ff and -40 °C. No row judges the off current, and no pull-down holds ngate while off.

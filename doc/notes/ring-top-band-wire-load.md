@@ -18,4 +18,6 @@ The fixed load is 3.5 fF a stage. Scratch runs of the ring bench at 3 fF and 3.5
 | 3.5 fF | 4.179 GHz | 2.903 GHz | 42.7% (ss) |
 | 3 fF | 4.509 GHz | 2.971 GHz | 40.5% (ss) |
 
-At 3 fF the least overlap at ss comes within 0.5 points of the 40% the band search was planned around, so 3.5 fF was kept. The gain at 3.625 GHz rose at ss from 1629 to 1938 MHz/V at wirescale 1, because the lock point now falls in a band whose segment through 3.625 GHz is steeper, so the loop figures were rerun with the new tuning.
+At 3 fF the least overlap at ss comes within 0.5 points of the 40% the band search was planned around, so 3.5 fF was kept. The gain at 3.625 GHz at ss read 1938 MHz/V in the 3.5 fF run against 1629 MHz/V before, because the figure is taken in the band that reaches 3.625 GHz nearest the middle of the window, and that band and its segment changed. The loop figures were therefore rerun with the new tuning, and the model bench kept every loop row met.
+
+The bias core and the ring's mirror were later made four times as wide for noise (note "Jitter estimate above its limit from the ring's bias line"). The ring bench then gave 4.163 GHz at ss with doubled wire loads, 2.887 GHz at ff and a least overlap of 42.8% at ss (`signoff sim` of the ring bench at tt, ss and ff, wirescale 1 and 2, schematic, pre-layout).
