@@ -160,13 +160,14 @@ def power_uw(points, target=POWER_GHZ):
 def figures(points):
     tuning = curves(points)
     every = [ghz for _, ghz in tuning.values()]
+    least, most = gain_spread(tuning)
     return {
         "f_low_ghz": min(ghz.min() for ghz in every),
         "f_high_ghz": max(ghz.max() for ghz in every),
         "overlap_pct": overlap_pct(tuning),
         "kvco_mhz_per_v": gain_mhz_per_v(tuning),
-        "kvco_least_mhz_per_v": gain_spread(tuning)[0],
-        "kvco_most_mhz_per_v": gain_spread(tuning)[1],
+        "kvco_least_mhz_per_v": least,
+        "kvco_most_mhz_per_v": most,
         "power_uw": power_uw(points),
         "power_3625_uw": power_uw(points, TARGET_GHZ),
     }
