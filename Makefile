@@ -11,7 +11,7 @@ SYMBOLS    := $(wildcard xschem/devices/*.sym)
 
 export FUJOR_XSCHEM := $(CURDIR)/xschem/devices
 
-.PHONY: all netlists signoff test clean staged-loop logic-tunings
+.PHONY: all netlists signoff test clean staged-loop logic-tunings logic-flow logic-layout datasheet
 
 all: netlists
 
@@ -51,6 +51,23 @@ staged-loop: netlists cosim
 
 logic-tunings: netlists
 	$(PYTHON) benches/logic/make_tunings.py
+
+# ----------------------------------------------------------------------------
+# Logic layout and datasheet
+# ----------------------------------------------------------------------------
+# The datasheet's tables are rewritten from a sign-off report, named by RUN.
+
+LOGIC_GDS := $(BUILD)/flow/work/results/asap7/fujor_logic/base/6_final.gds
+
+logic-flow:
+	$(PYTHON) flow/flow.py
+
+logic-layout: logic-flow
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LOGIC_GDS)
+
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: set RUN to the run that made the report" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py --report $(BUILD)/signoff/fujor --run "$(RUN)" doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

@@ -91,6 +91,11 @@ def load(name, path):
     return module
 
 
+sys.path.insert(0, str(ROOT / "tools"))
+
+import waves  # noqa: E402
+from waves import crossings, pulses  # noqa: E402
+
 pump = load("fujor_pump_bench", ROOT / "benches" / "pump.py")
 tuning = load("fujor_tuning", ROOT / "tools" / "tuning.py")
 noise = load("fujor_noise_bench", ROOT / "benches" / "noise.py")
@@ -101,29 +106,7 @@ noise = load("fujor_noise_bench", ROOT / "benches" / "noise.py")
 # ----------------------------------------------------------------------------
 
 def read_columns(path, count):
-    """Columns of a wrdata file written with wr_singlescale, each row holding count numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"{path}: {error}") from None
-    if data.size == 0:
-        raise BlockError(f"{path} holds no data")
-    if data.shape[1] != count or not np.all(np.isfinite(data)):
-        raise BlockError(f"{path}: expected {count} finite numbers a row")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BlockError(f"{path}: time does not increase")
-    return [data[:, index] for index in range(count)]
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which wave crosses level in one direction, interpolated."""
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waves.read_columns(path, count, error=BlockError)
 
 
 def charge_between(time, current, starts, stops):
@@ -135,17 +118,6 @@ def charge_between(time, current, starts, stops):
         raise BlockError("a charge window reaches outside the record")
     running = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
     return np.interp(stops, time, running) - np.interp(starts, time, running)
-
-
-def pulses(time, wave, level):
-    """(rise, fall) of every stretch above level that begins and ends inside the record."""
-    rises, falls = crossings(time, wave, level), crossings(time, wave, level, rising=False)
-    found = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            found.append((rise, later[0]))
-    return found
 
 
 # ----------------------------------------------------------------------------

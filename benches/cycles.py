@@ -15,9 +15,10 @@ from string import Template
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 from model.mash import sequence  # noqa: E402
+from waves import crossings, read_named  # noqa: E402
 
 DECKS   = ROOT / "benches" / "cycles"
 DIVIDER = ROOT / "spice" / "fujor_divider.sp"
@@ -109,46 +110,7 @@ class BenchError(Exception):
 def read_waves(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
     by the names in its first line."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    if not header or header[0] != "time":
-        raise BenchError(f"{path}: the first line must name the columns, starting with time")
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise BenchError(f"{path}: no column for {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(header):
-            raise BenchError(f"{path}:{number}: {len(words)} values for {len(header)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    data = np.array(rows)
-    if len(data) < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: fewer than two rows, or a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not increase")
-    waves = {"time": data[:, 0]}
-    for name in names:
-        waves[name.lower()] = data[:, header.index(name.lower())]
-    return waves
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which wave crosses level in one direction, interpolated."""
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return read_named(path, names, error=BenchError)
 
 
 def pulse_widths(time, wave, level, start, stop):

@@ -13,6 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from waves import WaveError, crossings, read_columns  # noqa: E402
+
 # modulus sequence, power and top rate. Cell 3 parks for four cycles at 12,
 # which covers the shorter parks.
 SEQUENCE       = (16, 15, 16, 14, 16, 13, 16, 12, 12, 12, 12, 17, 11, 18, 9, 20)
@@ -20,7 +24,7 @@ SEQUENCE_LEAD  = 16
 SEQUENCE_GHZ   = 3.6
 RING_WORDS     = (14, 16, 14, 16, 9, 20, 13)
 POWER_GHZ      = 4.0
-POWER_MODULUS  = 16
+POWER_MODULUS  = 16    # tied in power.sp
 POWER_CYCLES   = 3
 TOP_WORDS      = (8, 31, 8)
 TOP_STEP       = 1.02
@@ -58,7 +62,6 @@ MCLK_RISE      = 50e-12
 # ring as the clock, band codes for about 3.6 GHz with vctrl at 0.325 V and
 # single wire loads; doubled loads slow them by about 5%
 RING_BANDS     = {"tt": 10, "ss": 3, "ff": 25}
-RING_CONTROL   = 0.325
 RING_RELEASE   = 1e-9
 
 # The ring run is long enough at RING_LOW_GHZ, and a changing word is held
@@ -74,36 +77,6 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def read_columns(path, count):
-    """Columns of a wrdata file written with wr_singlescale, each row holding count numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.size == 0:
-        raise BenchError(f"{path} holds no data")
-    if data.shape[1] != count or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected {count} finite numbers a row")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise BenchError(f"{path}: time does not increase")
-
-    # wrdata prints time to ten digits, so a last point close to the stop
-    # time can repeat the time of the row before
-    kept = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    return [data[kept, index] for index in range(count)]
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which wave crosses level in one direction, interpolated."""
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def cycle_lengths(clock_edges, out_edges):
     """Input rising edges in each divider cycle, from one rising edge of out to the next."""
@@ -288,78 +261,12 @@ def top_rate(passes, start, step=TOP_STEP, first_step=TOP_FIRST_STEP, trials=TOP
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-# The p path starts at a d_state machine stepped by mclk, and each bit passes
-# 1 kohm and a kit inverter. Do not drive BUFx2_ASAP7_75t_R straight from a
-# bridge: held at exactly 0 V it slows the transient about tenfold.
+# The circuits are decks in benches/divider. Each run's own deck includes the
+# models and cells, sets what the run computes and then includes one of them.
 
-CLOCK = """\
-vclock clock_source 0 {source}
-rclock clock_source clock_in 200
-xclock_a 0 vdd clock_in clock_mid INVx2_ASAP7_75t_R
-xclock_b 0 vdd clock_mid ck INVx2_ASAP7_75t_R
-"""
-
-DIVIDER = """\
-vdivider vdd_divider 0 {vdd}
-xdivider ck p0 p1 p2 p3 p4 out mclk vdd_divider 0 fujor_divider
-"""
-
-# out drives the PFD, held in reset so that its div input stays a plain gate
-# load. The logic takes no input from out: the modulator, the edge counter and
-# the lock detection all run on div_clk, which is mclk, so mclk drives the
-# root buffer of that clock tree.
-LOADS = """\
-xidle 0 vdd idle TIELOx1_ASAP7_75t_R
-cout out 0 {0.5f*wirescale}
-xpfd idle out vdd up upb dn dnb vdd 0 fujor_pfd
-cmclk mclk 0 {0.5f*wirescale}
-xtree 0 vdd mclk tree BUFx2_ASAP7_75t_R
-ctree tree 0 {20f*wirescale}
-"""
-
-PROGRAM = """\
-vrelease release_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
-.model program_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-.model program_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
-.model program_late d_state(clk_delay={late} reset_delay=1p state_file="{states}" reset_state=0)
-.model program_early d_state(clk_delay={early} reset_delay=1p state_file="{states}" reset_state=0)
-aprogram_in [mclk 0 release_source] [mclk_d zero_d release_d] program_in
-aprogram_late [zero_d] mclk_d release_d [late0 late1 late2 late3 late4] program_late
-aprogram_early [zero_d] mclk_d release_d [early0 early1 early2 early3 early4] program_early
-aprogram_out [~late0 ~late1 ~late2 ~late3 ~early4] [pb0 pb1 pb2 pb3 pb4] program_out
-"""
-
-BIT = """\
-rbit{bit} pb{bit} pr{bit} 1k
-xbit{bit} 0 vdd pr{bit} p{bit} INVx2_ASAP7_75t_R
-cbit{bit} p{bit} 0 {{0.5f*wirescale}}
-"""
-
-TIE = "xtie{bit} 0 vdd_divider p{bit} {cell}\n"
-
-
-RING = """\
-venable enable_source 0 pwl(0 0 0.1n 0 0.12n {{vdd}})
-renable enable_source en 1k
-xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
-rpump vdd ibias_cp 20k
-{control}
-{bands}xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
-xbuffer ck clk_out vdd 0 fujor_outbuf
-cclk_out clk_out 0 50f
-"""
-
-RING_DIVIDER = "xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider\n"
-
-RING_PROGRAM = """\
-vrelease release_source 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
-.model program_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
-.model program_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
-.model program_word d_state(clk_delay={delay} reset_delay=1p state_file="{states}" reset_state=0)
-aprogram_in [mclk 0 release_source] [mclk_d zero_d release_d] program_in
-aprogram_word [zero_d] mclk_d release_d [word0 word1 word2 word3 word4] program_word
-aprogram_out [~word0 ~word1 ~word2 ~word3 ~word4] [pb0 pb1 pb2 pb3 pb4] program_out
-"""
+DECKS     = Path(__file__).resolve().with_suffix("")
+TIE_HIGH  = "TIEHIx1_ASAP7_75t_R"
+TIE_LOW   = "TIELOx1_ASAP7_75t_R"
 
 
 def ring_band(corner):
@@ -369,16 +276,18 @@ def ring_band(corner):
     return RING_BANDS[corner]
 
 
-def ring_block(code, control):
-    """fujor_ring with bias and output buffer, band code from tie cells."""
-    bands = "".join(f"xband{bit} 0 vdd band{bit} {'TIEHIx1_ASAP7_75t_R' if (code >> bit) & 1 else 'TIELOx1_ASAP7_75t_R'}\n"
-                    for bit in range(5))
-    return RING.format(control=control, bands=bands)
+def band_ties(code):
+    return [f"xband{bit} 0 vdd band{bit} {TIE_HIGH if (code >> bit) & 1 else TIE_LOW}" for bit in range(5)]
 
 
-def pulse_clock(ghz):
+def clock_values(ghz):
     period = 1 / (ghz * 1e9)
-    return f"pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})"
+    return {"clock_high": f"{period / 2 - 20e-12:.6g}", "clock_period": f"{period:.6g}"}
+
+
+def program_values(release, late, early):
+    return {"release": f"{release:.4g}", "release_end": f"{release + 10e-12:.4g}",
+            "late_delay": f"{late:.4g}", "early_delay": f"{early:.4g}"}
 
 
 def state_table(words):
@@ -391,57 +300,38 @@ def state_table(words):
     return "\n".join(lines) + "\n"
 
 
-def transient(stop, step):
-    """Every run starts from 0 V (divider-operating-point.md)."""
-    return f"tran 1p {stop:.5g} 0 {step * 1e12:.3g}p uic"
+def run_deck(includes, name, deck, stop, step, values=None, lines=(), words=None):
+    """The deck of one run. Every run starts from 0 V, because the divider chain
+    has no DC operating point."""
+    text = [f"* divider bench: {name}", includes]
+    if words:
+        text.append("* words " + " ".join(map(str, words)))
+    if values:
+        text.append(".param " + " ".join(f"{key}={value}" for key, value in values.items()))
+    text += list(lines)
+    text += [".control", f"set stop = {stop:.5g}", f"set maxstep = {step * 1e12:.3g}p", f"set data = {name}.txt",
+             ".endc", f".include {DECKS / deck}", ".end", ""]
+    return "\n".join(text)
 
 
-def dynamic_deck(includes, folder, name, ghz, words, late, early, stop):
-    (folder / f"{name}.states").write_text(state_table(words))
-    bits = "".join(BIT.format(bit=bit) for bit in range(5))
-    program = PROGRAM.format(release=f"{RELEASE:.4g}", release_end=f"{RELEASE + 10e-12:.4g}",
-                             late=f"{late:.4g}", early=f"{early:.4g}", states=f"{name}.states")
-    return "\n".join([
-        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, LOADS, program, bits, ".control",
-        transient(stop, EDGE_STEP), "set wr_singlescale",
-        f"wrdata {name}.txt v(ck) v(out) v(mclk) v(p0) v(p1) v(p2) v(p3) v(p4)", ".endc", ".end", ""])
+def words_deck(includes, folder, name, ghz, words, late, early, stop):
+    (folder / "words.states").write_text(state_table(words))
+    values = {**clock_values(ghz), **program_values(RELEASE, late, early)}
+    return run_deck(includes, name, "words.sp", stop, EDGE_STEP, values, words=words)
 
 
-def power_deck(includes, name, ghz, modulus, stop):
-    """Static modulus from tie cells on the divider supply, which also feeds
-    cell 3 through p4."""
-    ties = "".join(TIE.format(bit=bit, cell="TIEHIx1_ASAP7_75t_R" if (modulus >> bit) & 1 else "TIELOx1_ASAP7_75t_R")
-                   for bit in range(5))
-    return "\n".join([
-        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        CLOCK.format(source=pulse_clock(ghz)), DIVIDER, LOADS, ties, ".control",
-        transient(stop, FINE_STEP), "set wr_singlescale",
-        f"wrdata {name}.txt v(ck) v(out) i(vdivider)", ".endc", ".end", ""])
+def power_deck(includes, name, ghz, stop):
+    return run_deck(includes, name, "power.sp", stop, FINE_STEP, clock_values(ghz))
 
 
 def ring_deck(includes, name, stop):
-    """fujor_ring at band 0 with vctrl at vdd, loaded as in fujor_pll."""
-    return "\n".join([
-        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        ring_block(0, "rcontrol vdd vctrl 16k"),
-        "xdivider ck vdd vdd vdd vdd vdd out mclk vdd 0 fujor_divider",
-        ".control", transient(stop, FINE_STEP), "set wr_singlescale",
-        f"wrdata {name}.txt v(ck)", ".endc", ".end", ""])
+    return run_deck(includes, name, "ring.sp", stop, FINE_STEP)
 
 
-def ring_sequence_deck(includes, folder, name, code, words, stop):
-    """The modulus sequence clocked by fujor_ring at a fixed band and vctrl."""
-    (folder / f"{name}.states").write_text(state_table(words))
-    control = f"vcontrol control_source 0 {RING_CONTROL}\nrcontrol control_source vctrl 16k"
-    program = RING_PROGRAM.format(release=f"{RING_RELEASE:.4g}", release_end=f"{RING_RELEASE + 10e-12:.4g}",
-                                  delay=f"{EARLIEST_DELAY:.4g}", states=f"{name}.states")
-    bits = "".join(BIT.format(bit=bit) for bit in range(5))
-    return "\n".join([
-        f"* divider bench: {name}", includes, "vdd vdd 0 {vdd}",
-        ring_block(code, control), RING_DIVIDER, LOADS, program, bits, ".control",
-        transient(stop, RING_STEP), "set wr_singlescale",
-        f"wrdata {name}.txt v(ck) v(out) v(mclk)", ".endc", ".end", ""])
+def ring_words_deck(includes, folder, name, code, words, stop):
+    (folder / "words.states").write_text(state_table(words))
+    values = program_values(RING_RELEASE, EARLIEST_DELAY, EARLIEST_DELAY)
+    return run_deck(includes, name, "ring_words.sp", stop, RING_STEP, values, band_ties(code), words)
 
 
 # ----------------------------------------------------------------------------
@@ -470,7 +360,7 @@ def run_words(folder, includes, vdd, name, ghz, words, late, early):
     """One dynamic run, long enough for every word after two lead-in cycles."""
     period = 1 / (ghz * 1e9)
     stop = float(f"{RELEASE + (2 * words[0] + sum(words[1:]) + 4) * period:.5g}")
-    seconds = simulate(folder, name, dynamic_deck(includes, folder, name, ghz, words, late, early, stop))
+    seconds = simulate(folder, name, words_deck(includes, folder, name, ghz, words, late, early, stop))
     columns = read_columns(folder / f"{name}.txt", 9)
     time, clock, out, mclk = columns[:4]
     if time[-1] < stop * (1 - 1e-6):
@@ -511,7 +401,7 @@ def main():
         # power at 4.0 GHz, modulus 16, over the last two cycles
         period = 1 / (POWER_GHZ * 1e9)
         stop = (POWER_CYCLES * POWER_MODULUS + 4) * period
-        cpu += simulate(folder, "power", power_deck(includes, "power", POWER_GHZ, POWER_MODULUS, stop))
+        cpu += simulate(folder, "power", power_deck(includes, "power", POWER_GHZ, stop))
         time, clock, out, current = read_columns(folder / "power.txt", 4)
         out_edges = crossings(time, out, vdd / 2)
         lengths = cycle_lengths(crossings(time, clock, vdd / 2), out_edges)
@@ -535,7 +425,7 @@ def main():
         code = ring_band(corner)
         words = (SEQUENCE_LEAD, *RING_WORDS)
         stop = float(f"{RING_RELEASE + (2 * words[0] + sum(words[1:]) + 4) / (RING_LOW_GHZ * 1e9):.5g}")
-        cpu += simulate(folder, "ring_sequence", ring_sequence_deck(includes, folder, "ring_sequence", code, words, stop))
+        cpu += simulate(folder, "ring_sequence", ring_words_deck(includes, folder, "ring_sequence", code, words, stop))
         time, clock_wave, out_wave, mclk_wave = read_columns(folder / "ring_sequence.txt", 4)
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"ring_sequence ends at {time[-1]:.4g} s, before {stop:.4g} s")
@@ -546,7 +436,7 @@ def main():
         clock, out, mclk = (crossings(time, wave, vdd / 2) for wave in (clock_wave, out_wave, mclk_wave))
         ring_errors = sequence_errors(clock, out, mclk, words, RING_RELEASE)
         ring_runts = mclk_runts(time, mclk_wave, vdd, out, RING_RELEASE)
-    except BenchError as error:
+    except (BenchError, WaveError) as error:
         sys.exit(f"divider.py: {error}")
 
     print(f"top_ghz = {top_ghz:.4f}")

@@ -17,7 +17,11 @@ from pathlib import Path
 
 import numpy as np
 
-import settle
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import settle  # noqa: E402
+import waves as wrdata  # noqa: E402
+from waves import crossings  # noqa: E402
 
 ROOT            = Path(__file__).resolve().parents[1]
 TEMPLATES       = ROOT / "benches" / "loop"
@@ -194,27 +198,12 @@ def last_time(path):
 
 def read_columns(path, count):
     """Columns of a wrdata file written with wr_singlescale, count numbers a row."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != count or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected rows of {count} finite numbers")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not rise from row to row")
-    return [data[:, index] for index in range(count)]
-
-
-def rising_edges(time, wave, level):
-    above = wave > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    return wrdata.read_columns(path, count, error=BenchError)
 
 
 def frequency(time, wave, level, start, stop, least=3):
     """Mean frequency of the rising edges between start and stop, Hz."""
-    edges = rising_edges(time, wave, level)
+    edges = crossings(time, wave, level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < least:
         raise BenchError(f"{len(edges)} rising edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
@@ -413,22 +402,14 @@ def run_loop(corner, name, band, presets, tfirst, tstop, step=None):
 
 def read_named(path):
     """Columns of a wrdata file with a header line, by name."""
-    try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            data = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.shape[1] != len(names) or len(data) < 2:
-        raise BenchError(f"{path}: rows do not match the header")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+    return wrdata.read_named(path, error=BenchError)
 
 
 def first_divider_edge(corner, band, presets, step=None):
     """Time of the first rising edge of div after PROBE_AFTER, with no reference edge."""
     run_loop(corner, "probe", band, presets, 1e-6, PROBE_STOP, step)
     waves = read_named(corner.folder / "probe.dat")
-    edges = rising_edges(waves["time"], waves["v(div)"], corner.vdd / 2)
+    edges = crossings(waves["time"], waves["v(div)"], corner.vdd / 2)
     edges = edges[edges > PROBE_AFTER]
     if not len(edges):
         raise BenchError(f"no divider edge between {PROBE_AFTER * 1e9:g} and {PROBE_STOP * 1e9:g} ns")

@@ -4,10 +4,22 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 from string import Template
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import waves  # noqa: E402
+from waves import crossings  # noqa: E402
+
+# Appended, not put first, so that benches/model.py never hides the model package.
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.append(str(Path(__file__).resolve().parent))
+
+import noise_pfd  # noqa: E402
 
 DECKS = Path(__file__).resolve().with_suffix("")
 
@@ -144,25 +156,7 @@ def device_noise(vectors, blocks, expected=None):
 # ----------------------------------------------------------------------------
 
 def read_columns(path, count):
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseError(f"{path}: {error}") from None
-    if data.size == 0 or data.shape[1] != count or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: expected {count} finite numbers a row")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise NoiseError(f"{path}: time does not increase")
-    return [data[:, index] for index in range(count)]
-
-
-def rising(time, wave, level):
-    above = wave > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waves.read_columns(path, count, error=NoiseError)
 
 
 # ----------------------------------------------------------------------------
@@ -486,7 +480,7 @@ KICK_RUNS = (("isf_zero", 0.0), ("isf_single", KICK_CHARGE), ("isf_double", 2 * 
 def kick_schedule(folder, plan, vdd):
     """First kicked cycle, kick times and stop time from the plan run's ck edges."""
     time, ck, *_ = read_columns(folder / "isf_plan.txt", 5)
-    edges = rising(time, ck, vdd / 2)
+    edges = crossings(time, ck, vdd / 2)
     first = int(np.searchsorted(edges, LEAD_IN))
     if len(edges) - first < PLAN_EDGES or first < 2:
         raise NoiseError(f"the ring gave {len(edges) - first} ck edges after the lead-in, {PLAN_EDGES} needed")
@@ -506,7 +500,7 @@ def kick_figures(folder, plan, first, times, stop, vdd):
         time, ck, *stages = read_columns(folder / f"{name}.txt", 5)
         if time[-1] < stop * (1 - 1e-5):
             raise NoiseError(f"{name} ends at {time[-1]:.4g} s, before {stop:.4g} s")
-        edges[name] = rising(time, ck, vdd / 2)
+        edges[name] = crossings(time, ck, vdd / 2)
         if name == "isf_zero":
             reference = (time, stages)
 
@@ -611,6 +605,7 @@ def measure(pool, simulate, folder, header, netlist, vdd, vmid, band, vctrl, fre
     probe = folder / "fujor_ring_probe.spice"
     probe.write_text(ring_probe(Path(netlist).read_text()))
     pump = pump_noise(pool, simulate, folder, header, netlist, vdd, vmid, nodesets)
+    pump["edges"] = noise_pfd.measure(pool, simulate, folder, header, netlist, vdd, vmid, read_raw, buffer_density)
     isf, points = ring_isf(pool, simulate, folder, header, netlist, probe, vdd, band, vctrl, frequency)
     ring = ring_noise(simulate, folder, header, netlist, probe, vdd, band, vctrl, points, 1 / isf["period"])
     buffer = buffer_noise(simulate, folder, header, netlist, vdd)

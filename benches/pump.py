@@ -11,6 +11,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import waves  # noqa: E402
+
 SEEDS = range(1, 17)
 SWEEP = (0.2, 0.45, 0.025)
 HOLD_SETTLE = 16e-9
@@ -28,23 +34,7 @@ class BenchError(Exception):
 
 def read_columns(path, count):
     """Rows of a wrdata file written with wr_singlescale, each with count numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise BenchError(f"{path}: not a number in '{line.strip()}'") from None
-        if len(row) != count or not all(map(math.isfinite, row)):
-            raise BenchError(f"{path}: expected {count} finite numbers in '{line.strip()}'")
-        rows.append(row)
-    if not rows:
-        raise BenchError(f"{path} holds no data")
-    return rows
+    return np.column_stack(waves.read_columns(path, count, error=BenchError)).tolist()
 
 
 def check_state(rows, vdd, asserted):

@@ -19,11 +19,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # The project root goes first, because benches/model.py would otherwise stand
 # in for the model package when this file is imported from benches/.
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 from model.events import simulate  # noqa: E402
 from model.loop import Filter, Loop  # noqa: E402
 from model.mash import Mash  # noqa: E402
+from waves import crossings, node_name, read_named  # noqa: E402
 
 FREF       = 250e6
 TREF       = 1 / FREF
@@ -68,38 +69,7 @@ class SettleError(Exception):
 def read_waves(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
     keyed by node name (v(xpfd.up) gives up)."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettleError(f"{path} was not written")
-    with open(path) as stream:
-        line = stream.readline()
-        while line.startswith("#"):
-            line = stream.readline()
-        header = [word.lower() for word in line.split()]
-        try:
-            data = np.loadtxt(stream, ndmin=2)
-        except ValueError:
-            raise SettleError(f"{path}: a row is short or holds a value that is not a number") from None
-    if not header or header[0] != "time":
-        raise SettleError(f"{path}: the first line must name the columns, starting with time")
-    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise SettleError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for a header of {len(header)}, "
-                          "or a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise SettleError(f"{path}: time must rise from row to row")
-    keys = [re.sub(r"^v\((.*)\)$", r"\1", name).rsplit(".", 1)[-1] for name in header]
-    waves = dict(zip(keys, data.T))
-    missing = [name for name in names if name not in waves]
-    if missing:
-        raise SettleError(f"{path}: no column for {', '.join(missing)}")
-    return waves
-
-
-def rising_edges(time, wave, level):
-    """Times at which the wave rises through the level, interpolated linearly."""
-    index = np.nonzero((wave[:-1] <= level) & (wave[1:] > level))[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    return read_named(path, names, key=node_name, error=SettleError)
 
 
 def cycle_errors(reference, divider):
@@ -314,9 +284,9 @@ def agreement(waves, vdd, figures, parts, kvco, vlock, span=None, startup=False,
     if missing:
         raise SettleError(f"the model needs {', '.join(missing)}")
     time = waves["time"]
-    reference = rising_edges(time, waves["ref"], vdd / 2)
-    divider = rising_edges(time, waves["div"], vdd / 2)
-    clock = rising_edges(time, waves["ck"], vdd / 2)
+    reference = crossings(time, waves["ref"], vdd / 2)
+    divider = crossings(time, waves["div"], vdd / 2)
+    clock = crossings(time, waves["ck"], vdd / 2)
     if startup and len(reference):
         divider = divider[divider >= reference[0] - TREF / 2]
     errors = cycle_errors(reference[:-1], divider)
@@ -437,7 +407,7 @@ def plateaus_at(folder, name, header, netlist, vdd, codes, vctrl, hold):
     simulate_deck(folder, name, ring_deck(header, netlist, vdd, codes, [(0, vctrl)], stop, hold))
     waves = read_waves(folder / "ring.dat", ["ck"])
     check_end(waves["time"], stop, f"the {name} band run")
-    clock = rising_edges(waves["time"], waves["ck"], vdd / 2)
+    clock = crossings(waves["time"], waves["ck"], vdd / 2)
     return {code: plateau_frequency(clock, RING_LEAD + number * hold, RING_LEAD + (number + 1) * hold)
             for number, code in enumerate(codes)}
 
@@ -473,7 +443,7 @@ def measure_ring(folder, header, netlist, vdd, vmid):
               for number, level in enumerate(WINDOW)]
 
     # divider delay: each output edge after the oscillator edge that made it
-    divided = rising_edges(time, waves["out"], vdd / 2)
+    divided = crossings(time, waves["out"], vdd / 2)
     divided = divided[divided > RING_LEAD + RING_SKIP]
     delays = [edge - clock[clock < edge][-1] for edge in divided if np.any(clock < edge)]
     if not delays:
@@ -493,7 +463,7 @@ def band_run(folder, header, netlist, vdd, band):
     waves = read_waves(folder / "ring.dat", ["ck", "out", "vctrl", "i(vset)"])
     time = waves["time"]
     check_end(time, stop, "the band run")
-    return time, rising_edges(time, waves["ck"], vdd / 2), waves
+    return time, crossings(time, waves["ck"], vdd / 2), waves
 
 
 def input_capacitance(time, clock, waves):
@@ -561,8 +531,8 @@ def pump_deck(header, netlist, asserted, vcp):
 def high_spans(time, wave, level):
     """(start, end) of each stretch where the wave is above the level."""
     above = wave > level
-    starts = rising_edges(time, wave, level)
-    ends = rising_edges(time, -wave, -level)
+    starts = crossings(time, wave, level)
+    ends = crossings(time, wave, level, rising=False)
     spans = [(start, ends[ends > start][0]) for start in starts if np.any(ends > start)]
     if above[0] and len(ends):
         spans.insert(0, (time[0], ends[0]))

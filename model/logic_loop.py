@@ -15,13 +15,15 @@ import numpy as np
 
 from .plant import IGNORED_KEYS, Plant, TuningError, tuning_of
 
-ROOT         = Path(__file__).resolve().parents[1]
-BENCH        = ROOT / "benches/logic"
-CASES        = ROOT / "tests/cases"
-TOP          = "fujor_logic_bench"
-TEST_MODULE  = "closed_loop"
-TREF         = 4e-9
-LOCK_BUDGET  = 5000
+ROOT               = Path(__file__).resolve().parents[1]
+BENCH              = ROOT / "benches/logic"
+CASES              = ROOT / "tests/cases"
+TOP                = "fujor_logic_bench"
+SYNCHRONISER       = "fujor_sync.sv"
+SYNCHRONISER_MODEL = "fujor_sync_aperture.sv"
+TEST_MODULE        = "closed_loop"
+TREF               = 4e-9
+LOCK_BUDGET        = 5000
 
 RATIO_INTEGER, RATIO_FRACTION, CONTROL, BAND_OVERRIDE, STATUS, BAND_IN_USE = range(6)
 DITHER_EN, OVERRIDE_EN, APPLY = 0x01, 0x02, 0x80
@@ -147,7 +149,8 @@ def work_folder(root, work=None):
 
 
 def sources(root):
-    """The logic's own source list, in compile order, and the bench top."""
+    """The logic's own source list, in compile order, with the synchroniser
+    model in place of fujor_sync, and the bench top."""
     listing = Path(root) / "rtl/fujor_logic.f"
     if not listing.is_file():
         raise LogicLoopError(f"{listing} does not exist")
@@ -156,6 +159,9 @@ def sources(root):
     missing = [str(path) for path in files if not path.is_file()]
     if not files or missing:
         raise LogicLoopError(f"{listing} lists no sources or missing ones: {missing}")
+    if SYNCHRONISER not in [path.name for path in files]:
+        raise LogicLoopError(f"{listing} does not list {SYNCHRONISER}, which the bench replaces with its model")
+    files = [BENCH / SYNCHRONISER_MODEL if path.name == SYNCHRONISER else path for path in files]
     return files + [BENCH / "fujor_logic_bench.sv"]
 
 

@@ -238,6 +238,21 @@ def buffer_to_output(loop, buffer, points, f):
     return np.abs(closed_loop(loop, f)) ** 2 * (2 * np.pi * loop.fref) ** 2 * timing
 
 
+def edge_to_output(loop, edges, points, f):
+    """Output phase noise from the timing noise of the PFD edges.
+
+    edges holds the white variance in s^2 and the flicker density in s^2/Hz
+    of the difference of the up and dn pulse widths, which the pump turns
+    into charge as a reference edge time error would."""
+    try:
+        variance = checked("PFD edge variance", edges["variance"])
+        flicker = spread(points, edges["flicker"], f)
+    except (KeyError, TypeError):
+        raise ValueError("the PFD edge figures lack variance or flicker") from None
+    timing = 2 * variance / loop.fref + flicker
+    return np.abs(closed_loop(loop, f)) ** 2 * (2 * np.pi * loop.fref) ** 2 * timing
+
+
 def filter_density(loop, f, temperature):
     """Open-circuit voltage noise at vctrl from R1 and R3, V^2/Hz."""
     network = loop.filter
@@ -363,10 +378,14 @@ def estimate(loop, isf, ring_sources, ring_points, pump_states, fraction, buffer
     if not isinstance(isf, Sensitivity):
         raise ValueError(f"isf must be a Sensitivity, got {isf!r}")
     f = grid(low, high)
+    edges = pump_states.get("edges") if isinstance(pump_states, dict) else None
+    if edges is None:
+        raise ValueError("the pump states hold no PFD edge figures")
     density = {
         "ring": np.abs(1 / (1 + open_loop(loop, f))) ** 2 * ring_free(isf, ring_sources, ring_points, f, carrier),
         "pump": current_to_output(loop, pump_density(pump_states, "pump", fraction, points, f), f),
-        "pfd": current_to_output(loop, pump_density(pump_states, "pfd", fraction, points, f), f),
+        "pfd": current_to_output(loop, pump_density(pump_states, "pfd", fraction, points, f), f)
+               + edge_to_output(loop, edges, points, f),
         "buffer": buffer_to_output(loop, buffer, points, f),
         "filter": vctrl_to_output(loop, filter_density(loop, f, temperature), f),
     }

@@ -285,18 +285,36 @@ def test_top_rate_gives_up_after_its_trials():
 # Decks
 # ----------------------------------------------------------------------------
 
+def expanded(text, folder=divider.DECKS):
+    """A run deck with the decks of benches/divider that it includes written in."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and (folder / words[1]).resolve().parent == divider.DECKS:
+            path = folder / words[1]
+            lines += expanded(path.read_text(), path.parent).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_text(kind, folder):
+    if kind == "words":
+        text = divider.words_deck("", folder, "deck", 3.6, (16, 15), 500e-12, 1e-12, 10e-9)
+    elif kind == "power":
+        text = divider.power_deck("", "deck", 4.0, 10e-9)
+    else:
+        text = divider.ring_words_deck("", folder, "deck", 9, (16, 15), 10e-9)
+    return expanded(text)
+
+
 def deck_lines(text, model):
     return [line for line in text.splitlines() if line.startswith("x") and line.split()[-1] == model]
 
 
-@pytest.mark.parametrize("kind", ["dynamic", "power", "ring_sequence"])
+@pytest.mark.parametrize("kind", ["words", "power", "ring_words"])
 def test_outputs_carry_their_next_stages(tmp_path, kind):
-    if kind == "dynamic":
-        text = divider.dynamic_deck("", tmp_path, "deck", 3.6, (16, 15), 500e-12, 1e-12, 10e-9)
-    elif kind == "power":
-        text = divider.power_deck("", "deck", 4.0, 16, 10e-9)
-    else:
-        text = divider.ring_sequence_deck("", tmp_path, "deck", 9, (16, 15), 10e-9)
+    text = deck_text(kind, tmp_path)
     pfd = deck_lines(text, "fujor_pfd")
     assert len(pfd) == 1 and pfd[0].split()[2] == "out"
     tree = deck_lines(text, "BUFx2_ASAP7_75t_R")
@@ -304,52 +322,31 @@ def test_outputs_carry_their_next_stages(tmp_path, kind):
     assert "ctree tree 0 {20f*wirescale}" in text
 
 
-@pytest.mark.parametrize("kind", ["dynamic", "ring_sequence"])
+@pytest.mark.parametrize("kind", ["words", "ring_words"])
 def test_bits_come_from_kit_inverters_through_a_resistance(tmp_path, kind):
-    if kind == "dynamic":
-        text = divider.dynamic_deck("", tmp_path, "deck", 3.6, (16, 15), 500e-12, 1e-12, 10e-9)
-    else:
-        text = divider.ring_sequence_deck("", tmp_path, "deck", 9, (16, 15), 10e-9)
+    text = deck_text(kind, tmp_path)
     for bit in range(5):
         assert f"rbit{bit} pb{bit} pr{bit} 1k" in text
         assert f"xbit{bit} 0 vdd pr{bit} p{bit} INVx2_ASAP7_75t_R" in text
 
 
-def test_step_cap_is_written_in_picoseconds():
-    assert divider.transient(12.5e-9, 4e-12) == "tran 1p 1.25e-08 0 4p uic"
+def test_power_deck_ties_its_modulus():
+    ties = deck_lines(deck_text("power", None), "TIEHIx1_ASAP7_75t_R")
+    high = sum(1 << int(line.split()[3][1:]) for line in ties if line.split()[2] == "vdd_divider")
+    assert high == divider.POWER_MODULUS
 
 
-# ----------------------------------------------------------------------------
-# Data files
-# ----------------------------------------------------------------------------
-
-def test_garbled_data_fails():
-    with pytest.raises(divider.BenchError):
-        divider.read_columns(CASES / "divider_garbled.txt", 9)
+def test_ring_words_deck_ties_the_band_code(tmp_path):
+    lines = deck_text("ring_words", tmp_path).splitlines()
+    code = sum(1 << bit for bit in range(5) if f"xband{bit} 0 vdd band{bit} TIEHIx1_ASAP7_75t_R" in lines)
+    assert code == 9
+    assert all(any(line.startswith(f"xband{bit} ") for line in lines) for bit in range(5))
 
 
-def test_short_rows_fail():
-    with pytest.raises(divider.BenchError):
-        divider.read_columns(CASES / "divider_short_row.txt", 4)
-
-
-def test_missing_data_fails(tmp_path):
-    with pytest.raises(divider.BenchError):
-        divider.read_columns(tmp_path / "absent.txt", 4)
-
-
-def test_known_file_reads_back():
-    time, clock, out, current = divider.read_columns(CASES / "divider_power.txt", 4)
-    assert len(time) == 5
-    assert current[2] == pytest.approx(-21e-6)
-
-
-def test_repeated_last_time_is_dropped_and_falling_time_fails(tmp_path):
-    path = tmp_path / "repeat.txt"
-    path.write_text("1.0e-12 0.1\n2.0e-12 0.2\n3.0e-12 0.3\n3.0e-12 0.31\n")
-    time, wave = divider.read_columns(path, 2)
-    assert list(time) == [1.0e-12, 2.0e-12, 3.0e-12]
-    assert list(wave) == [0.1, 0.2, 0.3]
-    path.write_text("1.0e-12 0.1\n3.0e-12 0.2\n2.0e-12 0.3\n")
-    with pytest.raises(divider.BenchError, match="time does not increase"):
-        divider.read_columns(path, 2)
+def test_words_deck_values_and_word_table(tmp_path):
+    text = divider.words_deck("", tmp_path, "deck", 3.6, (16, 15), 500e-12, 1e-12, 12.5e-9)
+    assert ".param clock_high=1.18889e-10 clock_period=2.77778e-10 release=5e-10 release_end=5.1e-10 " \
+           "late_delay=5e-10 early_delay=1e-12" in text.splitlines()
+    assert "set stop = 1.25e-08" in text and "set maxstep = 4p" in text and "set data = deck.txt" in text
+    assert (tmp_path / "words.states").read_text() == divider.state_table((16, 15))
+    assert "tran 1p $stop 0 $maxstep uic" in expanded(text)

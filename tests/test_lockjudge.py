@@ -356,7 +356,7 @@ def test_command_prints_figures(loop_file):
 
 
 def test_missing_file_fails(tmp_path):
-    fails(tmp_path / "absent.dat", "cannot read")
+    fails(tmp_path / "absent.dat", "was not written")
 
 
 def test_garbled_value_fails(tmp_path, loop_file):

@@ -84,7 +84,7 @@ def test_filter_without_r1_fails(tmp_path):
 
 def operating_record(path, current):
     nodes = {"vmid": 0.332, "ibias_cp": 0.41, "ibias_ring": 0.405, "xring.diode": 0.676, "xring.control": 0.19,
-             "xring.degen": 0.01, "xbias.ngate": 0.346, "xpump.vbn": 0.232, "n.xpump.n1#di": 0.7, "xring.stage1": 0.34}
+             "xring.degen": 0.01, "xbias.ngate": 0.346, "xpump.vbn": 0.232, "n.xpump.nmirror_diode#di": 0.7, "xring.stage1": 0.34}
     lines = [f"{node} = {value:.10e}" for node, value in nodes.items()] + [f"i(vlock) = {current:.10e}"]
     path.write_text("\n".join(lines) + "\n")
 

@@ -290,6 +290,7 @@ def inputs():
     isf = cosine_isf(nodes=3)
     sources = {f"n.xring.n{node}": flat([node], WHITE, FLICKER) for node in (1, 2, 3)}
     states = {name: {"pump": state(1e-24, 1e-22), "pfd": state(1e-26, 0.0)} for name in ("up", "dn", "off")}
+    states["edges"] = {"variance": 1e-25, "flicker": [1e-28 / f for f in POINTS]}
     buffer = {"variance": 1e-6, "flicker": [1e-16 / f for f in POINTS], "slope": 5e9}
     rate = 500e6
     t = np.arange(1 << 17) / rate

@@ -2,7 +2,6 @@
 # test_ring_tuning.py    ring tuning figures from known waveforms
 # ----------------------------------------------------------------------------
 
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -54,14 +53,6 @@ def points_for(ghz_of):
 # ----------------------------------------------------------------------------
 # Plateaus
 # ----------------------------------------------------------------------------
-
-def test_rising_crossings_of_a_sine():
-    time = np.arange(0, 5e-9, 1e-12)
-    wave = 0.35 + 0.35 * np.sin(2 * math.pi * 3.7e9 * time)
-    crossings = tuning.rising_crossings(time, wave, 0.35)
-    period = np.diff(crossings).mean()
-    assert period == pytest.approx(1 / 3.7e9, rel=1e-4)
-
 
 def test_plateaus_give_frequency_power_and_code():
     schedule = [(1, 0.2, 4.0, 100e-6), (16, 0.45, 2.5, 40e-6), (5, 0.325, 3.1, 70e-6)]

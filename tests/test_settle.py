@@ -91,8 +91,8 @@ def test_response_is_taken_from_the_settled_value():
 
 def test_phase_errors_of_known_waves():
     waves = settle.read_waves(CASES / "settle_waves.txt", ["ref", "div"])
-    reference = settle.rising_edges(waves["time"], waves["ref"], 0.35)
-    divider = settle.rising_edges(waves["time"], waves["div"], 0.35)
+    reference = settle.crossings(waves["time"], waves["ref"], 0.35)
+    divider = settle.crossings(waves["time"], waves["div"], 0.35)
     errors = settle.cycle_errors(reference, divider)
     assert errors * 1e12 == pytest.approx([100.0, 40.0, -100.0], abs=1e-6)
 

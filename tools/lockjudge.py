@@ -6,8 +6,14 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from waves import crossings, node_name, read_named  # noqa: E402
+from waves import pulses as high_spans  # noqa: E402
 
 REQUIRED = ("ref", "div", "up", "dn", "ck", "p0", "p1", "p2", "p3", "p4", "vctrl")
 
@@ -26,72 +32,20 @@ class JudgeError(Exception):
 # Input
 # ----------------------------------------------------------------------------
 
-def column_key(name):
-    """'v(xpll.up)' and 'up' both give 'up'."""
-    name = name.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name.rsplit(".", 1)[-1]
-
-
 def read_waveforms(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames. Lines starting with '#' before the header are skipped."""
-    try:
-        with open(path) as stream:
-            lines = [line for line in stream if line.strip()]
-    except OSError as error:
-        raise JudgeError(f"cannot read {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise JudgeError(f"{path}: not a text file") from None
-    while lines and lines[0].startswith("#"):
-        lines.pop(0)
-    header = lines[0].split() if lines else []
-    if not header or column_key(header[0]) != "time":
-        raise JudgeError(f"{path}: the first line must name the columns, starting with time")
-    rows = [line.split() for line in lines[1:]]
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise JudgeError(f"{path}: data row {number - 1} has {len(row)} columns, the header {len(header)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise JudgeError(f"{path}: a value is not a number") from None
-    if len(data) < 2:
-        raise JudgeError(f"{path}: fewer than two rows of data")
-    if not np.all(np.isfinite(data)):
-        raise JudgeError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise JudgeError(f"{path}: time must rise from row to row")
-    waves = {column_key(name): data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in REQUIRED if name not in waves]
-    if missing:
-        raise JudgeError(f"{path}: no column for {', '.join(missing)}")
-    return waves
+    wr_vecnames, keyed by node name. Lines starting with '#' before the
+    header are skipped."""
+    return read_named(path, REQUIRED, key=node_name, error=JudgeError)
 
 
 # ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------
 
-def crossings(time, wave, level, rising=True):
-    """Times at which the wave crosses the level, interpolated linearly."""
-    above = wave > level
-    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def pulses(time, wave, level):
     """(start, width) of each high pulse that both starts and ends inside the run."""
-    starts = crossings(time, wave, level, True)
-    ends = crossings(time, wave, level, False)
-    found = []
-    for start in starts:
-        after = ends[ends > start]
-        if len(after):
-            found.append((start, after[0] - start))
-    return found
+    return [(rise, fall - rise) for rise, fall in high_spans(time, wave, level)]
 
 
 def partners(reference, divider, period):

@@ -33,8 +33,8 @@ def starts():
 def initial_error(corner, name):
     """First divider edge less the reference edge it belongs to, ps."""
     waves = loop.read_named(corner.folder / f"{name}.dat")
-    reference = loop.rising_edges(waves["time"], waves["v(ref)"], corner.vdd / 2)
-    divider = loop.rising_edges(waves["time"], waves["v(div)"], corner.vdd / 2)
+    reference = loop.crossings(waves["time"], waves["v(ref)"], corner.vdd / 2)
+    divider = loop.crossings(waves["time"], waves["v(div)"], corner.vdd / 2)
     for edge in reference:
         near = divider[abs(divider - edge) < 2e-9]
         if len(near):

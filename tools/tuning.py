@@ -10,6 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from waves import crossings, read_paired  # noqa: E402
+
 WINDOW     = (0.2, 0.45)
 MIDDLE     = 0.325
 TARGET_GHZ = 3.625
@@ -35,32 +39,19 @@ class TuningError(Exception):
 # Waveform table
 # ----------------------------------------------------------------------------
 
+# The sweep takes steps shorter than wrdata prints at its breakpoints (70 rows
+# of one time at 16.38 ns at tt), so both records drop rows that repeat a time.
+
 def read_table(path):
-    """Columns of ngspice wrdata output: time, ck, ring supply current, vset, band0..band4."""
-    path = Path(path)
-    if not path.is_file():
-        raise TuningError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TuningError(f"{path} is not a wrdata table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 16 or not np.all(np.isfinite(data)):
-        raise TuningError(f"{path} holds {data.shape[1]} columns, {data.shape[0]} rows, or a value that is not finite")
-    # wrdata repeats the time axis before every vector
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7::2]
+    """time, ck, ring supply current, vset and band0..band4 from ngspice
+    wrdata output, in which every vector carries its own time column."""
+    time, clock, current, setting, *bands = read_paired(path, 3 + BITS, error=TuningError, merged=True)
+    return time, clock, current, setting, np.column_stack(bands)
 
 
 # ----------------------------------------------------------------------------
 # Plateaus
 # ----------------------------------------------------------------------------
-
-def rising_crossings(time, signal, threshold):
-    below = signal[:-1] < threshold
-    above = signal[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
 
 def plateaus(time, clock, current, setting, bands, vdd):
     """(code, vctrl, GHz, uW) for every stretch of constant code and control setting."""
@@ -80,14 +71,14 @@ def plateaus(time, clock, current, setting, bands, vdd):
         if np.count_nonzero(inside) < 3:
             continue
         seen, wave, drawn = time[span][inside], clock[span][inside], current[span][inside]
-        crossings = rising_crossings(seen, wave, vdd / 2)
-        if len(crossings) < 2:
-            raise TuningError(f"code {code[start]} at {level[start]:g} V has {len(crossings)} rising edges after settling")
-        period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
-        cycles = (seen > crossings[0]) & (seen < crossings[-1])
-        grid = np.concatenate(([crossings[0]], seen[cycles], [crossings[-1]]))
+        rises = crossings(seen, wave, vdd / 2)
+        if len(rises) < 2:
+            raise TuningError(f"code {code[start]} at {level[start]:g} V has {len(rises)} rising edges after settling")
+        period = (rises[-1] - rises[0]) / (len(rises) - 1)
+        cycles = (seen > rises[0]) & (seen < rises[-1])
+        grid = np.concatenate(([rises[0]], seen[cycles], [rises[-1]]))
         charge = np.trapezoid(np.interp(grid, seen, drawn), grid)
-        power = -charge / (crossings[-1] - crossings[0]) * vdd
+        power = -charge / (rises[-1] - rises[0]) * vdd
         found.append((int(code[start]), float(level[start]), 1e-9 / period, power * 1e6))
     return found
 
@@ -178,33 +169,19 @@ def figures(points):
 # ----------------------------------------------------------------------------
 
 def read_start(path):
-    """time, en and ck from the start record (wrdata of v(en) and v(ck)).
-    wrdata prints time to ten digits, so rows closer than that repeat a time
-    and are dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise TuningError(f"{path} does not exist")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise TuningError(f"{path} is not a wrdata table: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise TuningError(f"{path} holds {data.shape[1]} columns, {data.shape[0]} rows, or a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0) or np.any(data[:, 0] != data[:, 2]):
-        raise TuningError(f"{path}: time falls from one row to the next, or the two time columns differ")
-    kept = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    return data[kept, 0], data[kept, 1], data[kept, 3]
+    """time, en and ck from the start record (wrdata of v(en) and v(ck))."""
+    return read_paired(path, 2, error=TuningError, merged=True)
 
 
 def start_figures(time, enable, clock, vdd):
     """started = 1 when ck is quiet until the first rising edge of en, its
     first rising edge follows within START_LIMIT, and START_EDGES or more
     edges of steady period follow within START_SPAN."""
-    enabled = rising_crossings(time, enable, vdd / 2)
+    enabled = crossings(time, enable, vdd / 2)
     if not len(enabled):
         raise TuningError("en never rises")
     edge = enabled[0]
-    clocks = rising_crossings(time, clock, vdd / 2)
+    clocks = crossings(time, clock, vdd / 2)
     early = np.count_nonzero(clocks < edge)
     after = clocks[(clocks > edge) & (clocks <= edge + START_SPAN)]
     delay = after[0] - edge if len(after) else math.inf

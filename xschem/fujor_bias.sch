@@ -1,95 +1,146 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=en}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=ibias_cp}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=ibias_ring}
-C {opin.sym} -200 120 0 0 {name=p4 lab=vmid}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {16 slvt fins: 0.25 V of gate drive at 40 uA, four cells wide to halve the current noise} 40 10 0 0 0.2 0.2 {}
-C {pfet.sym} 400 0 0 0 {name=N2 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {16 slvt fins: matches N1} 440 10 0 0 0.2 0.2 {}
-C {nfet.sym} 0 200 0 0 {name=N3 model=nmos_rvt l=20n nfin=24}
-C {lab_pin.sym} 20 170 0 0 {name=l9 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} -20 200 0 1 {name=l10 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 20 230 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {24 rvt fins: low current density} 40 210 0 0 0.2 0.2 {}
-C {nfet.sym} 400 200 0 0 {name=N4 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 420 170 0 0 {name=l13 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 380 200 0 1 {name=l14 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 420 230 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 420 200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {8 slvt fins: threshold step over R1} 440 210 0 0 0.2 0.2 {}
-C {res.sym} 420 330 0 0 {name=R1 value="\{2k*rscale\}"}
-C {lab_pin.sym} 420 300 0 1 {name=l17 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 420 360 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {2k: 40 uA at tt} 460 340 0 0 0.2 0.2 {}
-C {nfet.sym} 800 200 0 0 {name=N5 model=nmos_rvt l=20n nfin=6}
-C {lab_pin.sym} 820 170 0 0 {name=l19 sig_type=std_logic lab=ibias_cp}
-C {lab_pin.sym} 780 200 0 1 {name=l20 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 820 230 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {6 rvt fins: a quarter of N3, 10 uA to the pump} 840 210 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 200 0 0 {name=N6 model=nmos_rvt l=20n nfin=24}
-C {lab_pin.sym} 1220 170 0 0 {name=l23 sig_type=std_logic lab=ibias_ring}
-C {lab_pin.sym} 1180 200 0 1 {name=l24 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 1220 230 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 200 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {24 rvt fins: copies N3, 40 uA to the ring} 1240 210 0 0 0.2 0.2 {}
-C {pfet.sym} 0 500 0 0 {name=N7 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 20 530 0 0 {name=l27 sig_type=std_logic lab=kick}
-C {lab_pin.sym} -20 500 0 1 {name=l28 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 20 470 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 500 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {1 rvt fin: weak pull-up} 40 510 0 0 0.2 0.2 {}
-C {nfet.sym} 0 650 0 0 {name=N8 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 620 0 0 {name=l31 sig_type=std_logic lab=kick}
-C {lab_pin.sym} -20 650 0 1 {name=l32 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 20 680 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 650 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {2 lvt fins: wins once ngate is up} 40 660 0 0 0.2 0.2 {}
-C {nfet.sym} 400 500 0 0 {name=N9 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 420 470 0 0 {name=l35 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 380 500 0 1 {name=l36 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 420 530 0 0 {name=l37 sig_type=std_logic lab=kick_tail}
-C {lab_pin.sym} 420 500 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {8 rvt fins: start-up pull on pgate} 440 510 0 0 0.2 0.2 {}
-C {nfet.sym} 400 650 0 0 {name=N10 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 420 620 0 0 {name=l39 sig_type=std_logic lab=kick_tail}
-C {lab_pin.sym} 380 650 0 1 {name=l40 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 680 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 650 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {8 rvt fins: start-up only while en} 440 660 0 0 0.2 0.2 {}
-C {pfet.sym} 800 500 0 0 {name=N11 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 820 530 0 0 {name=l43 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 780 500 0 1 {name=l44 sig_type=std_logic lab=en}
-C {lab_pin.sym} 820 470 0 0 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 500 0 0 {name=l46 sig_type=std_logic lab=vdd}
-T {2 rvt fins: holds pgate at vdd while off} 840 510 0 0 0.2 0.2 {}
-C {res.sym} 1200 480 0 0 {name=R2 value="\{90k*rscale\}"}
-C {lab_pin.sym} 1200 450 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 510 0 1 {name=l48 sig_type=std_logic lab=vmid}
-T {90k over 80k: 0.471 of vdd} 1240 490 0 0 0.2 0.2 {}
-C {res.sym} 1200 560 0 0 {name=R3 value="\{80k*rscale\}"}
-C {lab_pin.sym} 1200 530 0 1 {name=l49 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1200 590 0 1 {name=l50 sig_type=std_logic lab=divider}
-C {nfet.sym} 1180 650 0 0 {name=N12 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1200 620 0 0 {name=l51 sig_type=std_logic lab=divider}
-C {lab_pin.sym} 1160 650 0 1 {name=l52 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1200 680 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 650 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {4 lvt fins: switch under 1% of R3} 1220 660 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+fujor_bias.sch    beta-multiplier bias with start-up and vmid
+--------------------------------------------------------} -420 -340 0 0 0.3 0.3 {}
+T {Beta multiplier} -20 -200 0 0 0.3 0.3 {}
+T {16 slvt fins: 0.25 V of gate drive at 40 uA,
+four cells wide to halve the current noise} -360 -50 0 0 0.2 0.2 {}
+T {24 rvt fins: low current density} -360 190 0 0 0.2 0.2 {}
+T {16 slvt fins: matches Nmirror_copy} 280 -10 0 0 0.2 0.2 {}
+T {8 slvt fins: threshold step
+over Rcore} 280 150 0 0 0.2 0.2 {}
+T {2k: 40 uA at tt} 320 240 0 0 0.2 0.2 {}
+T {Current outputs} 560 -200 0 0 0.3 0.3 {}
+T {6 rvt fins: a quarter of
+Ncore_diode, 10 uA to the pump} 650 150 0 0 0.2 0.2 {}
+T {24 rvt fins: copies
+Ncore_diode, 40 uA to the ring} 1010 150 0 0 0.2 0.2 {}
+T {Start-up} 1300 -200 0 0 0.3 0.3 {}
+T {1 rvt fin: weak pull-up} 1400 45 0 0 0.2 0.2 {}
+T {2 lvt fins: wins once
+ngate is up} 1400 150 0 0 0.2 0.2 {}
+T {2 rvt fins: holds pgate
+at vdd while off} 1820 45 0 0 0.2 0.2 {}
+T {8 rvt fins: start-up
+pull on pgate} 1820 205 0 0 0.2 0.2 {}
+T {8 rvt fins: start-up
+only while en} 1820 295 0 0 0.2 0.2 {}
+T {vmid divider} 2080 -200 0 0 0.3 0.3 {}
+T {90k over 80k: 0.471 of vdd} 2240 10 0 0 0.2 0.2 {}
+T {4 lvt fins: switch under
+1% of Rvmid_bottom} 2220 210 0 0 0.2 0.2 {}
+N -20 -80 -20 -30 {}
+N 220 -80 220 -30 {}
+N 20 0 100 0 {}
+N 100 0 140 0 {}
+N 140 0 180 0 {}
+N 140 0 140 60 {}
+N 140 60 220 60 {}
+N 220 30 220 60 {}
+N 220 60 220 130 {}
+N -20 30 -20 100 {}
+N -20 100 -20 130 {}
+N -20 100 60 100 {}
+N 60 100 60 160 {}
+N 20 160 60 160 {}
+N 60 160 120 160 {}
+N 120 160 180 160 {}
+N 220 190 220 220 {}
+N -20 190 -20 380 {}
+N 220 280 220 380 {}
+N 600 80 600 130 {}
+N 600 80 660 80 {}
+N 540 160 560 160 {}
+N 600 190 600 380 {}
+N 960 80 960 130 {}
+N 960 80 1020 80 {}
+N 900 160 920 160 {}
+N 960 190 960 380 {}
+N 1340 -80 1340 30 {}
+N 1340 190 1340 380 {}
+N 1280 60 1300 60 {}
+N 1280 60 1280 110 {}
+N 1280 110 1280 160 {}
+N 1280 160 1300 160 {}
+N 1260 110 1280 110 {}
+N 1340 90 1340 110 {}
+N 1340 110 1340 130 {}
+N 1340 110 1480 110 {}
+N 1480 110 1660 110 {}
+N 1660 110 1660 220 {}
+N 1660 220 1700 220 {}
+N 1740 -80 1740 30 {}
+N 1680 60 1700 60 {}
+N 1740 90 1740 140 {}
+N 1740 140 1740 190 {}
+N 1740 140 1780 140 {}
+N 1740 250 1740 280 {}
+N 1680 310 1700 310 {}
+N 1740 340 1740 380 {}
+N 2140 -80 2140 -10 {}
+N 2140 50 2140 70 {}
+N 2140 70 2140 90 {}
+N 2140 70 2300 70 {}
+N 2140 150 2140 190 {}
+N 2080 220 2100 220 {}
+N 2140 250 2140 380 {}
+N -420 -80 -20 -80 {}
+N -20 -80 220 -80 {}
+N 220 -80 1340 -80 {}
+N 1340 -80 1740 -80 {}
+N 1740 -80 2140 -80 {}
+N -420 380 -20 380 {}
+N -20 380 220 380 {}
+N 220 380 600 380 {}
+N 600 380 960 380 {}
+N 960 380 1340 380 {}
+N 1340 380 1740 380 {}
+N 1740 380 2140 380 {}
+C {ipin.sym} -380 460 0 0 {name=p1 lab=en}
+C {iopin.sym} 660 80 0 0 {name=p2 lab=ibias_cp}
+C {iopin.sym} 1020 80 0 0 {name=p3 lab=ibias_ring}
+C {opin.sym} 2300 70 0 0 {name=p4 lab=vmid}
+C {iopin.sym} -420 -80 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -420 380 0 1 {name=p6 lab=vss}
+C {pfet.sym} 0 0 0 1 {name=Nmirror_copy model=pmos_slvt l=20n nfin=16}
+C {pfet.sym} 200 0 0 0 {name=Nmirror_diode model=pmos_slvt l=20n nfin=16}
+C {nfet.sym} 0 160 0 1 {name=Ncore_diode model=nmos_rvt l=20n nfin=24}
+C {nfet.sym} 200 160 0 0 {name=Ncore_degen model=nmos_slvt l=20n nfin=8}
+C {res.sym} 220 250 0 0 {name=Rcore value="\{2k*rscale\}"}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 160 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 160 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 100 0 0 0 {name=l5 sig_type=std_logic lab=pgate}
+C {lab_wire.sym} 120 160 0 0 {name=l6 sig_type=std_logic lab=ngate}
+C {nfet.sym} 580 160 0 0 {name=Ncopy_pump model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 600 160 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 160 0 0 {name=l8 sig_type=std_logic lab=ngate}
+C {nfet.sym} 940 160 0 0 {name=Ncopy_ring model=nmos_rvt l=20n nfin=24}
+C {lab_pin.sym} 960 160 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 160 0 0 {name=l10 sig_type=std_logic lab=ngate}
+C {pfet.sym} 1320 60 0 0 {name=Nkick_p model=pmos_rvt l=20n nfin=1}
+C {nfet.sym} 1320 160 0 0 {name=Nkick_n model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1340 60 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 160 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 110 0 0 {name=l13 sig_type=std_logic lab=ngate}
+C {pfet.sym} 1720 60 0 0 {name=Nshutdown model=pmos_rvt l=20n nfin=2}
+C {nfet.sym} 1720 220 0 0 {name=Nstart_pull model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 1720 310 0 0 {name=Nstart_enable model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1740 60 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1740 220 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 310 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1480 110 0 0 {name=l17 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1680 60 0 0 {name=l18 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1780 140 0 1 {name=l19 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1680 310 0 0 {name=l20 sig_type=std_logic lab=en}
+C {res.sym} 2140 20 0 0 {name=Rvmid_top value="\{90k*rscale\}"}
+C {res.sym} 2140 120 0 0 {name=Rvmid_bottom value="\{80k*rscale\}"}
+C {nfet.sym} 2120 220 0 0 {name=Nvmid_switch model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2140 220 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 220 0 0 {name=l22 sig_type=std_logic lab=en}

@@ -1,284 +1,394 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {fujor_ring} -560 -160 0 0 0.4 0.4 {}
-C {ipin.sym} -520 -60 0 0 {name=p1 lab=vctrl}
-C {ipin.sym} -520 -30 0 0 {name=p2 lab=band0}
-C {ipin.sym} -520 0 0 0 {name=p3 lab=band1}
-C {ipin.sym} -520 30 0 0 {name=p4 lab=band2}
-C {ipin.sym} -520 60 0 0 {name=p5 lab=band3}
-C {ipin.sym} -520 90 0 0 {name=p6 lab=band4}
-C {ipin.sym} -520 120 0 0 {name=p7 lab=en}
-C {ipin.sym} -520 150 0 0 {name=p8 lab=ibias}
-C {opin.sym} -520 180 0 0 {name=p9 lab=ck}
-C {iopin.sym} -520 210 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -520 240 0 0 {name=p11 lab=vss}
-T {Bias mirror and control} -120 -120 0 0 0.3 0.3 {}
-C {pfet.sym} -100 0 0 0 {name=N1 model=pmos_lvt nfin=48}
-C {lab_pin.sym} -80 30 0 0 {name=l1 lab=ibias}
-C {lab_pin.sym} -120 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} -80 -30 0 0 {name=l3 lab=diode}
-C {lab_pin.sym} -80 0 0 0 {name=l4 lab=vdd}
-T {48 lvt fins: a higher threshold than the copies, so their current falls with temperature} -70 -10 0 0 0.2 0.2 {}
-C {pfet.sym} -100 -100 0 0 {name=N2 model=pmos_slvt nfin=48}
-C {lab_pin.sym} -80 -70 0 0 {name=l5 lab=diode}
-C {lab_pin.sym} -120 -100 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} -80 -130 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} -80 -100 0 0 {name=l8 lab=vdd}
-T {48 slvt fins: diode for the 40 uA bias, wide so that its noise stays low} -70 -110 0 0 0.2 0.2 {}
-C {nfet.sym} -100 200 0 0 {name=N3 model=nmos_slvt nfin=64}
-C {lab_pin.sym} -80 170 0 0 {name=l9 lab=ibias}
-C {lab_pin.sym} -120 200 0 0 {name=l10 lab=vctrl}
-C {lab_pin.sym} -80 230 0 0 {name=l11 lab=control}
-C {lab_pin.sym} -80 200 0 0 {name=l12 lab=vss}
-T {64 slvt fins: low gate drive, so R1 sets the slope} -70 190 0 0 0.2 0.2 {}
-C {nfet.sym} -100 300 0 0 {name=N4 model=nmos_rvt nfin=16}
-C {lab_pin.sym} -80 270 0 0 {name=l13 lab=control}
-C {lab_pin.sym} -120 300 0 0 {name=l14 lab=en}
-C {lab_pin.sym} -80 330 0 0 {name=l15 lab=degen}
-C {lab_pin.sym} -80 300 0 0 {name=l16 lab=vss}
-T {16 fins: cuts the control current while off} -70 290 0 0 0.2 0.2 {}
-C {res.sym} -80 420 0 0 {name=R1 value="\{15k*rscale\}"}
-C {lab_pin.sym} -80 390 0 0 {name=l17 lab=degen}
-C {lab_pin.sym} -80 450 0 0 {name=l18 lab=vss}
-T {15k: sets the gain near 2 GHz/V} -50 410 0 0 0.2 0.2 {}
-T {Stage 1} 480 -220 0 0 0.3 0.3 {}
-C {pfet.sym} 500 -100 0 0 {name=N5 model=pmos_slvt nfin=32}
-C {lab_pin.sym} 520 -70 0 0 {name=l19 lab=series1}
-C {lab_pin.sym} 480 -100 0 0 {name=l20 lab=ibias}
-C {lab_pin.sym} 520 -130 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 520 -100 0 0 {name=l22 lab=vdd}
-T {32 slvt fins, two in series: about 60 uA, twice minimum length for flicker noise} 530 -110 0 0 0.2 0.2 {}
-C {pfet.sym} 500 0 0 0 {name=N6 model=pmos_slvt nfin=32}
-C {lab_pin.sym} 520 30 0 0 {name=l23 lab=source1}
-C {lab_pin.sym} 480 0 0 0 {name=l24 lab=ibias}
-C {lab_pin.sym} 520 -30 0 0 {name=l25 lab=series1}
-C {lab_pin.sym} 520 0 0 0 {name=l26 lab=vdd}
-C {pfet.sym} 500 100 0 0 {name=N7 model=pmos_rvt nfin=24}
-C {lab_pin.sym} 520 130 0 0 {name=l27 lab=stage1}
-C {lab_pin.sym} 480 100 0 0 {name=l28 lab=stage3}
-C {lab_pin.sym} 520 70 0 0 {name=l29 lab=source1}
-C {lab_pin.sym} 520 100 0 0 {name=l30 lab=vdd}
-T {24 fins: little drop under the starved source} 530 90 0 0 0.2 0.2 {}
-C {nfet.sym} 500 200 0 0 {name=N8 model=nmos_rvt nfin=16}
-C {lab_pin.sym} 520 170 0 0 {name=l31 lab=stage1}
-C {lab_pin.sym} 480 200 0 0 {name=l32 lab=stage3}
-C {lab_pin.sym} 520 230 0 0 {name=l33 lab=enable}
-C {lab_pin.sym} 520 200 0 0 {name=l34 lab=vss}
-T {16 fins: fast falling edge} 530 190 0 0 0.2 0.2 {}
-C {nfet.sym} 500 300 0 0 {name=N9 model=nmos_rvt nfin=32}
-C {lab_pin.sym} 520 270 0 0 {name=l35 lab=enable}
-C {lab_pin.sym} 480 300 0 0 {name=l36 lab=en}
-C {lab_pin.sym} 520 330 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 520 300 0 0 {name=l38 lab=vss}
-T {32 fins: series gate of the enable NAND, keeps stage 1 as fast as the others} 530 290 0 0 0.2 0.2 {}
-C {pfet.sym} 650 100 0 0 {name=N10 model=pmos_rvt nfin=2}
-C {lab_pin.sym} 670 130 0 0 {name=l39 lab=stage1}
-C {lab_pin.sym} 630 100 0 0 {name=l40 lab=en}
-C {lab_pin.sym} 670 70 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 670 100 0 0 {name=l42 lab=vdd}
-T {2 fins: holds stage 1 high while off} 680 90 0 0 0.2 0.2 {}
-C {capa.sym} 760 200 0 0 {name=C10 value="\{3.5f*cscale\}"}
-C {lab_pin.sym} 760 170 0 0 {name=l43 lab=stage1}
-C {lab_pin.sym} 760 230 0 0 {name=l44 lab=vss}
-T {3.5 fF: fixed load sets the top band, leaving room for doubled wire loads at ss} 790 190 0 0 0.2 0.2 {}
-C {capa.sym} 500 420 0 0 {name=C11 value="\{0.6f*cscale\}"}
-C {lab_pin.sym} 500 390 0 0 {name=l45 lab=stage1}
-C {lab_pin.sym} 500 450 0 0 {name=l46 lab=bank1_0}
-C {nfet.sym} 580 480 0 0 {name=N11 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 600 450 0 0 {name=l47 lab=bank1_0}
-C {lab_pin.sym} 560 480 0 0 {name=l48 lab=band0}
-C {lab_pin.sym} 600 510 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 600 480 0 0 {name=l50 lab=vss}
-T {Bits 0 to 2 are sized above binary to make up for the wire and drain load left in series by an open switch} 480 330 0 0 0.2 0.2 {}
-T {bit 0: 0.6 fF, 1 fin} 630 460 0 0 0.2 0.2 {}
-C {capa.sym} 500 580 0 0 {name=C12 value="\{1.2f*cscale\}"}
-C {lab_pin.sym} 500 550 0 0 {name=l51 lab=stage1}
-C {lab_pin.sym} 500 610 0 0 {name=l52 lab=bank1_1}
-C {nfet.sym} 580 640 0 0 {name=N12 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 600 610 0 0 {name=l53 lab=bank1_1}
-C {lab_pin.sym} 560 640 0 0 {name=l54 lab=band1}
-C {lab_pin.sym} 600 670 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 600 640 0 0 {name=l56 lab=vss}
-T {bit 1: 1.2 fF, 1 fin} 630 620 0 0 0.2 0.2 {}
-C {capa.sym} 500 740 0 0 {name=C13 value="\{2.3f*cscale\}"}
-C {lab_pin.sym} 500 710 0 0 {name=l57 lab=stage1}
-C {lab_pin.sym} 500 770 0 0 {name=l58 lab=bank1_2}
-C {nfet.sym} 580 800 0 0 {name=N13 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 600 770 0 0 {name=l59 lab=bank1_2}
-C {lab_pin.sym} 560 800 0 0 {name=l60 lab=band2}
-C {lab_pin.sym} 600 830 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 600 800 0 0 {name=l62 lab=vss}
-T {bit 2: 2.3 fF, 2 fins} 630 780 0 0 0.2 0.2 {}
-C {capa.sym} 500 900 0 0 {name=C14 value="\{4.4f*cscale\}"}
-C {lab_pin.sym} 500 870 0 0 {name=l63 lab=stage1}
-C {lab_pin.sym} 500 930 0 0 {name=l64 lab=bank1_3}
-C {nfet.sym} 580 960 0 0 {name=N14 model=nmos_rvt nfin=4}
-C {lab_pin.sym} 600 930 0 0 {name=l65 lab=bank1_3}
-C {lab_pin.sym} 560 960 0 0 {name=l66 lab=band3}
-C {lab_pin.sym} 600 990 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 600 960 0 0 {name=l68 lab=vss}
-T {bit 3: 4.4 fF, 4 fins} 630 940 0 0 0.2 0.2 {}
-C {capa.sym} 500 1060 0 0 {name=C15 value="\{8.6f*cscale\}"}
-C {lab_pin.sym} 500 1030 0 0 {name=l69 lab=stage1}
-C {lab_pin.sym} 500 1090 0 0 {name=l70 lab=bank1_4}
-C {nfet.sym} 580 1120 0 0 {name=N15 model=nmos_rvt nfin=8}
-C {lab_pin.sym} 600 1090 0 0 {name=l71 lab=bank1_4}
-C {lab_pin.sym} 560 1120 0 0 {name=l72 lab=band4}
-C {lab_pin.sym} 600 1150 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 600 1120 0 0 {name=l74 lab=vss}
-T {bit 4: 8.6 fF, 8 fins} 630 1100 0 0 0.2 0.2 {}
-T {Stage 2} 980 -220 0 0 0.3 0.3 {}
-C {pfet.sym} 1000 -100 0 0 {name=N16 model=pmos_slvt nfin=32}
-C {lab_pin.sym} 1020 -70 0 0 {name=l75 lab=series2}
-C {lab_pin.sym} 980 -100 0 0 {name=l76 lab=ibias}
-C {lab_pin.sym} 1020 -130 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1020 -100 0 0 {name=l78 lab=vdd}
-C {pfet.sym} 1000 0 0 0 {name=N17 model=pmos_slvt nfin=32}
-C {lab_pin.sym} 1020 30 0 0 {name=l79 lab=source2}
-C {lab_pin.sym} 980 0 0 0 {name=l80 lab=ibias}
-C {lab_pin.sym} 1020 -30 0 0 {name=l81 lab=series2}
-C {lab_pin.sym} 1020 0 0 0 {name=l82 lab=vdd}
-C {pfet.sym} 1000 100 0 0 {name=N18 model=pmos_rvt nfin=24}
-C {lab_pin.sym} 1020 130 0 0 {name=l83 lab=stage2}
-C {lab_pin.sym} 980 100 0 0 {name=l84 lab=stage1}
-C {lab_pin.sym} 1020 70 0 0 {name=l85 lab=source2}
-C {lab_pin.sym} 1020 100 0 0 {name=l86 lab=vdd}
-C {nfet.sym} 1000 200 0 0 {name=N19 model=nmos_rvt nfin=16}
-C {lab_pin.sym} 1020 170 0 0 {name=l87 lab=stage2}
-C {lab_pin.sym} 980 200 0 0 {name=l88 lab=stage1}
-C {lab_pin.sym} 1020 230 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 1020 200 0 0 {name=l90 lab=vss}
-C {capa.sym} 1260 200 0 0 {name=C20 value="\{3.5f*cscale\}"}
-C {lab_pin.sym} 1260 170 0 0 {name=l91 lab=stage2}
-C {lab_pin.sym} 1260 230 0 0 {name=l92 lab=vss}
-C {capa.sym} 1000 420 0 0 {name=C21 value="\{0.6f*cscale\}"}
-C {lab_pin.sym} 1000 390 0 0 {name=l93 lab=stage2}
-C {lab_pin.sym} 1000 450 0 0 {name=l94 lab=bank2_0}
-C {nfet.sym} 1080 480 0 0 {name=N20 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1100 450 0 0 {name=l95 lab=bank2_0}
-C {lab_pin.sym} 1060 480 0 0 {name=l96 lab=band0}
-C {lab_pin.sym} 1100 510 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 1100 480 0 0 {name=l98 lab=vss}
-C {capa.sym} 1000 580 0 0 {name=C22 value="\{1.2f*cscale\}"}
-C {lab_pin.sym} 1000 550 0 0 {name=l99 lab=stage2}
-C {lab_pin.sym} 1000 610 0 0 {name=l100 lab=bank2_1}
-C {nfet.sym} 1080 640 0 0 {name=N21 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1100 610 0 0 {name=l101 lab=bank2_1}
-C {lab_pin.sym} 1060 640 0 0 {name=l102 lab=band1}
-C {lab_pin.sym} 1100 670 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1100 640 0 0 {name=l104 lab=vss}
-C {capa.sym} 1000 740 0 0 {name=C23 value="\{2.3f*cscale\}"}
-C {lab_pin.sym} 1000 710 0 0 {name=l105 lab=stage2}
-C {lab_pin.sym} 1000 770 0 0 {name=l106 lab=bank2_2}
-C {nfet.sym} 1080 800 0 0 {name=N22 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 1100 770 0 0 {name=l107 lab=bank2_2}
-C {lab_pin.sym} 1060 800 0 0 {name=l108 lab=band2}
-C {lab_pin.sym} 1100 830 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 1100 800 0 0 {name=l110 lab=vss}
-C {capa.sym} 1000 900 0 0 {name=C24 value="\{4.4f*cscale\}"}
-C {lab_pin.sym} 1000 870 0 0 {name=l111 lab=stage2}
-C {lab_pin.sym} 1000 930 0 0 {name=l112 lab=bank2_3}
-C {nfet.sym} 1080 960 0 0 {name=N23 model=nmos_rvt nfin=4}
-C {lab_pin.sym} 1100 930 0 0 {name=l113 lab=bank2_3}
-C {lab_pin.sym} 1060 960 0 0 {name=l114 lab=band3}
-C {lab_pin.sym} 1100 990 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1100 960 0 0 {name=l116 lab=vss}
-C {capa.sym} 1000 1060 0 0 {name=C25 value="\{8.6f*cscale\}"}
-C {lab_pin.sym} 1000 1030 0 0 {name=l117 lab=stage2}
-C {lab_pin.sym} 1000 1090 0 0 {name=l118 lab=bank2_4}
-C {nfet.sym} 1080 1120 0 0 {name=N24 model=nmos_rvt nfin=8}
-C {lab_pin.sym} 1100 1090 0 0 {name=l119 lab=bank2_4}
-C {lab_pin.sym} 1060 1120 0 0 {name=l120 lab=band4}
-C {lab_pin.sym} 1100 1150 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 1100 1120 0 0 {name=l122 lab=vss}
-T {Stage 3} 1480 -220 0 0 0.3 0.3 {}
-C {pfet.sym} 1500 -100 0 0 {name=N25 model=pmos_slvt nfin=32}
-C {lab_pin.sym} 1520 -70 0 0 {name=l123 lab=series3}
-C {lab_pin.sym} 1480 -100 0 0 {name=l124 lab=ibias}
-C {lab_pin.sym} 1520 -130 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 1520 -100 0 0 {name=l126 lab=vdd}
-C {pfet.sym} 1500 0 0 0 {name=N26 model=pmos_slvt nfin=32}
-C {lab_pin.sym} 1520 30 0 0 {name=l127 lab=source3}
-C {lab_pin.sym} 1480 0 0 0 {name=l128 lab=ibias}
-C {lab_pin.sym} 1520 -30 0 0 {name=l129 lab=series3}
-C {lab_pin.sym} 1520 0 0 0 {name=l130 lab=vdd}
-C {pfet.sym} 1500 100 0 0 {name=N27 model=pmos_rvt nfin=24}
-C {lab_pin.sym} 1520 130 0 0 {name=l131 lab=stage3}
-C {lab_pin.sym} 1480 100 0 0 {name=l132 lab=stage2}
-C {lab_pin.sym} 1520 70 0 0 {name=l133 lab=source3}
-C {lab_pin.sym} 1520 100 0 0 {name=l134 lab=vdd}
-C {nfet.sym} 1500 200 0 0 {name=N28 model=nmos_rvt nfin=16}
-C {lab_pin.sym} 1520 170 0 0 {name=l135 lab=stage3}
-C {lab_pin.sym} 1480 200 0 0 {name=l136 lab=stage2}
-C {lab_pin.sym} 1520 230 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 1520 200 0 0 {name=l138 lab=vss}
-C {capa.sym} 1760 200 0 0 {name=C30 value="\{3.5f*cscale\}"}
-C {lab_pin.sym} 1760 170 0 0 {name=l139 lab=stage3}
-C {lab_pin.sym} 1760 230 0 0 {name=l140 lab=vss}
-C {capa.sym} 1500 420 0 0 {name=C31 value="\{0.6f*cscale\}"}
-C {lab_pin.sym} 1500 390 0 0 {name=l141 lab=stage3}
-C {lab_pin.sym} 1500 450 0 0 {name=l142 lab=bank3_0}
-C {nfet.sym} 1580 480 0 0 {name=N29 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1600 450 0 0 {name=l143 lab=bank3_0}
-C {lab_pin.sym} 1560 480 0 0 {name=l144 lab=band0}
-C {lab_pin.sym} 1600 510 0 0 {name=l145 lab=vss}
-C {lab_pin.sym} 1600 480 0 0 {name=l146 lab=vss}
-C {capa.sym} 1500 580 0 0 {name=C32 value="\{1.2f*cscale\}"}
-C {lab_pin.sym} 1500 550 0 0 {name=l147 lab=stage3}
-C {lab_pin.sym} 1500 610 0 0 {name=l148 lab=bank3_1}
-C {nfet.sym} 1580 640 0 0 {name=N30 model=nmos_rvt nfin=1}
-C {lab_pin.sym} 1600 610 0 0 {name=l149 lab=bank3_1}
-C {lab_pin.sym} 1560 640 0 0 {name=l150 lab=band1}
-C {lab_pin.sym} 1600 670 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 1600 640 0 0 {name=l152 lab=vss}
-C {capa.sym} 1500 740 0 0 {name=C33 value="\{2.3f*cscale\}"}
-C {lab_pin.sym} 1500 710 0 0 {name=l153 lab=stage3}
-C {lab_pin.sym} 1500 770 0 0 {name=l154 lab=bank3_2}
-C {nfet.sym} 1580 800 0 0 {name=N31 model=nmos_rvt nfin=2}
-C {lab_pin.sym} 1600 770 0 0 {name=l155 lab=bank3_2}
-C {lab_pin.sym} 1560 800 0 0 {name=l156 lab=band2}
-C {lab_pin.sym} 1600 830 0 0 {name=l157 lab=vss}
-C {lab_pin.sym} 1600 800 0 0 {name=l158 lab=vss}
-C {capa.sym} 1500 900 0 0 {name=C34 value="\{4.4f*cscale\}"}
-C {lab_pin.sym} 1500 870 0 0 {name=l159 lab=stage3}
-C {lab_pin.sym} 1500 930 0 0 {name=l160 lab=bank3_3}
-C {nfet.sym} 1580 960 0 0 {name=N32 model=nmos_rvt nfin=4}
-C {lab_pin.sym} 1600 930 0 0 {name=l161 lab=bank3_3}
-C {lab_pin.sym} 1560 960 0 0 {name=l162 lab=band3}
-C {lab_pin.sym} 1600 990 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 1600 960 0 0 {name=l164 lab=vss}
-C {capa.sym} 1500 1060 0 0 {name=C35 value="\{8.6f*cscale\}"}
-C {lab_pin.sym} 1500 1030 0 0 {name=l165 lab=stage3}
-C {lab_pin.sym} 1500 1090 0 0 {name=l166 lab=bank3_4}
-C {nfet.sym} 1580 1120 0 0 {name=N33 model=nmos_rvt nfin=8}
-C {lab_pin.sym} 1600 1090 0 0 {name=l167 lab=bank3_4}
-C {lab_pin.sym} 1560 1120 0 0 {name=l168 lab=band4}
-C {lab_pin.sym} 1600 1150 0 0 {name=l169 lab=vss}
-C {lab_pin.sym} 1600 1120 0 0 {name=l170 lab=vss}
-T {Level restorer} 1980 -220 0 0 0.3 0.3 {}
-C {pfet.sym} 2000 0 0 0 {name=N34 model=pmos_rvt nfin=4}
-C {lab_pin.sym} 2020 30 0 0 {name=l171 lab=restore}
-C {lab_pin.sym} 1980 0 0 0 {name=l172 lab=stage3}
-C {lab_pin.sym} 2020 -30 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 2020 0 0 0 {name=l174 lab=vdd}
-C {nfet.sym} 2000 100 0 0 {name=N35 model=nmos_rvt nfin=4}
-C {lab_pin.sym} 2020 70 0 0 {name=l175 lab=restore}
-C {lab_pin.sym} 1980 100 0 0 {name=l176 lab=stage3}
-C {lab_pin.sym} 2020 130 0 0 {name=l177 lab=vss}
-C {lab_pin.sym} 2020 100 0 0 {name=l178 lab=vss}
-T {4 fins each: light load on stage 3} 2030 90 0 0 0.2 0.2 {}
-C {pfet.sym} 2300 0 0 0 {name=N36 model=pmos_rvt nfin=8}
-C {lab_pin.sym} 2320 30 0 0 {name=l179 lab=ck}
-C {lab_pin.sym} 2280 0 0 0 {name=l180 lab=restore}
-C {lab_pin.sym} 2320 -30 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 2320 0 0 0 {name=l182 lab=vdd}
-C {nfet.sym} 2300 100 0 0 {name=N37 model=nmos_rvt nfin=8}
-C {lab_pin.sym} 2320 70 0 0 {name=l183 lab=ck}
-C {lab_pin.sym} 2280 100 0 0 {name=l184 lab=restore}
-C {lab_pin.sym} 2320 130 0 0 {name=l185 lab=vss}
-C {lab_pin.sym} 2320 100 0 0 {name=l186 lab=vss}
-T {8 fins each: drives the buffer and divider} 2330 90 0 0 0.2 0.2 {}
+T {--------------------------------------------------------
+fujor_ring.sch    starved three-stage ring with band bank
+--------------------------------------------------------} -700 -400 0 0 0.3 0.3 {}
+T {Bias mirror and control} -460 -200 0 0 0.3 0.3 {}
+T {48 slvt fins: diode for the 40 uA bias,
+wide so that its noise stays low} -300 -20 0 0 0.2 0.2 {}
+T {48 lvt fins: a higher threshold than the copies,
+so their current falls with temperature} -300 80 0 0 0.2 0.2 {}
+T {64 slvt fins: low gate drive,
+so Rdegen sets the slope} -300 205 0 0 0.2 0.2 {}
+T {16 fins: cuts the control
+current while off} -300 310 0 0 0.2 0.2 {}
+T {15k: sets the gain
+near 2 GHz/V} -300 410 0 0 0.2 0.2 {}
+T {Stage 1} 40 -200 0 0 0.3 0.3 {}
+T {32 slvt fins, two in series:
+about 60 uA, twice minimum
+length for flicker noise} 160 -25 0 0 0.2 0.2 {}
+T {24 fins: little drop under
+the starved source} 160 140 0 0 0.2 0.2 {}
+T {16 fins: fast falling edge} 160 235 0 0 0.2 0.2 {}
+T {32 fins: series gate of the
+enable NAND, keeps stage 1
+as fast as the others} 160 310 0 0 0.2 0.2 {}
+T {2 fins: holds stage 1
+high while off} 430 100 0 0 0.2 0.2 {}
+T {bit 0: 0.6 fF,
+1 fin} 500 520 0 0 0.2 0.2 {}
+T {bit 1: 1.2 fF,
+1 fin} 700 520 0 0 0.2 0.2 {}
+T {bit 2: 2.3 fF,
+2 fins} 900 520 0 0 0.2 0.2 {}
+T {bit 3: 4.4 fF,
+4 fins} 1100 520 0 0 0.2 0.2 {}
+T {bit 4: 8.6 fF,
+8 fins} 1300 520 0 0 0.2 0.2 {}
+T {Bits 0 to 2 are sized above binary to make up for the wire
+and drain load left in series by an open switch} 500 580 0 0 0.2 0.2 {}
+T {3.5 fF: fixed load sets the top
+band, leaving room for doubled
+wire loads at ss} 1570 330 0 0 0.2 0.2 {}
+T {Stage 2} 1720 -200 0 0 0.3 0.3 {}
+T {Stage 3} 3400 -200 0 0 0.3 0.3 {}
+T {Level restorer} 5080 -200 0 0 0.3 0.3 {}
+T {4 fins each: light
+load on stage 3} 5200 250 0 0 0.2 0.2 {}
+T {8 fins each: drives the
+buffer and divider} 5400 250 0 0 0.2 0.2 {}
+N -380 -80 -380 -30 {}
+N -380 30 -380 70 {}
+N -440 0 -420 0 {}
+N -440 0 -440 100 {}
+N -440 100 -440 150 {}
+N -440 100 -420 100 {}
+N -380 130 -380 150 {}
+N -380 150 -380 190 {}
+N -500 150 -440 150 {}
+N -440 150 -380 150 {}
+N -500 220 -420 220 {}
+N -380 250 -380 290 {}
+N -440 320 -420 320 {}
+N -380 350 -380 390 {}
+N -380 450 -380 500 {}
+N 80 -80 80 -30 {}
+N 80 30 80 50 {}
+N 80 110 80 130 {}
+N 20 0 40 0 {}
+N 20 0 20 40 {}
+N 20 40 20 80 {}
+N 20 80 40 80 {}
+N 0 40 20 40 {}
+N 80 190 80 200 {}
+N 80 200 80 210 {}
+N 20 160 40 160 {}
+N 20 160 20 200 {}
+N 20 200 20 240 {}
+N 20 240 40 240 {}
+N -20 200 20 200 {}
+N 80 270 80 290 {}
+N 20 320 40 320 {}
+N 80 350 80 500 {}
+N 380 -80 380 90 {}
+N 380 150 380 200 {}
+N 320 120 340 120 {}
+N 540 200 540 250 {}
+N 540 310 540 340 {}
+N 480 370 500 370 {}
+N 540 400 540 500 {}
+N 740 200 740 250 {}
+N 740 310 740 340 {}
+N 680 370 700 370 {}
+N 740 400 740 500 {}
+N 940 200 940 250 {}
+N 940 310 940 340 {}
+N 880 370 900 370 {}
+N 940 400 940 500 {}
+N 1140 200 1140 250 {}
+N 1140 310 1140 340 {}
+N 1080 370 1100 370 {}
+N 1140 400 1140 500 {}
+N 1340 200 1340 250 {}
+N 1340 310 1340 340 {}
+N 1280 370 1300 370 {}
+N 1340 400 1340 500 {}
+N 1540 200 1540 250 {}
+N 1540 310 1540 500 {}
+N 80 200 180 200 {}
+N 180 200 380 200 {}
+N 380 200 540 200 {}
+N 540 200 740 200 {}
+N 740 200 940 200 {}
+N 940 200 1140 200 {}
+N 1140 200 1340 200 {}
+N 1340 200 1540 200 {}
+N 1540 200 1700 200 {}
+N 1760 -80 1760 -30 {}
+N 1760 30 1760 50 {}
+N 1760 110 1760 130 {}
+N 1700 0 1720 0 {}
+N 1700 0 1700 40 {}
+N 1700 40 1700 80 {}
+N 1700 80 1720 80 {}
+N 1680 40 1700 40 {}
+N 1760 190 1760 200 {}
+N 1760 200 1760 210 {}
+N 1700 160 1720 160 {}
+N 1700 160 1700 200 {}
+N 1700 200 1700 240 {}
+N 1700 240 1720 240 {}
+N 1760 270 1760 500 {}
+N 2220 200 2220 250 {}
+N 2220 310 2220 340 {}
+N 2160 370 2180 370 {}
+N 2220 400 2220 500 {}
+N 2420 200 2420 250 {}
+N 2420 310 2420 340 {}
+N 2360 370 2380 370 {}
+N 2420 400 2420 500 {}
+N 2620 200 2620 250 {}
+N 2620 310 2620 340 {}
+N 2560 370 2580 370 {}
+N 2620 400 2620 500 {}
+N 2820 200 2820 250 {}
+N 2820 310 2820 340 {}
+N 2760 370 2780 370 {}
+N 2820 400 2820 500 {}
+N 3020 200 3020 250 {}
+N 3020 310 3020 340 {}
+N 2960 370 2980 370 {}
+N 3020 400 3020 500 {}
+N 3220 200 3220 250 {}
+N 3220 310 3220 500 {}
+N 1760 200 1860 200 {}
+N 1860 200 2220 200 {}
+N 2220 200 2420 200 {}
+N 2420 200 2620 200 {}
+N 2620 200 2820 200 {}
+N 2820 200 3020 200 {}
+N 3020 200 3220 200 {}
+N 3220 200 3380 200 {}
+N 3440 -80 3440 -30 {}
+N 3440 30 3440 50 {}
+N 3440 110 3440 130 {}
+N 3380 0 3400 0 {}
+N 3380 0 3380 40 {}
+N 3380 40 3380 80 {}
+N 3380 80 3400 80 {}
+N 3360 40 3380 40 {}
+N 3440 190 3440 200 {}
+N 3440 200 3440 210 {}
+N 3380 160 3400 160 {}
+N 3380 160 3380 200 {}
+N 3380 200 3380 240 {}
+N 3380 240 3400 240 {}
+N 3440 270 3440 500 {}
+N 3900 200 3900 250 {}
+N 3900 310 3900 340 {}
+N 3840 370 3860 370 {}
+N 3900 400 3900 500 {}
+N 4100 200 4100 250 {}
+N 4100 310 4100 340 {}
+N 4040 370 4060 370 {}
+N 4100 400 4100 500 {}
+N 4300 200 4300 250 {}
+N 4300 310 4300 340 {}
+N 4240 370 4260 370 {}
+N 4300 400 4300 500 {}
+N 4500 200 4500 250 {}
+N 4500 310 4500 340 {}
+N 4440 370 4460 370 {}
+N 4500 400 4500 500 {}
+N 4700 200 4700 250 {}
+N 4700 310 4700 340 {}
+N 4640 370 4660 370 {}
+N 4700 400 4700 500 {}
+N 4900 200 4900 250 {}
+N 4900 310 4900 500 {}
+N 3440 200 3540 200 {}
+N 3540 200 3900 200 {}
+N 3900 200 4100 200 {}
+N 4100 200 4300 200 {}
+N 4300 200 4500 200 {}
+N 4500 200 4700 200 {}
+N 4700 200 4900 200 {}
+N 4900 200 5060 200 {}
+N 5120 -80 5120 130 {}
+N 5120 270 5120 500 {}
+N 5060 160 5080 160 {}
+N 5060 160 5060 200 {}
+N 5060 200 5060 240 {}
+N 5060 240 5080 240 {}
+N 5120 190 5120 200 {}
+N 5120 200 5120 210 {}
+N 5320 -80 5320 130 {}
+N 5320 270 5320 500 {}
+N 5260 160 5280 160 {}
+N 5260 160 5260 200 {}
+N 5260 200 5260 240 {}
+N 5260 240 5280 240 {}
+N 5320 190 5320 200 {}
+N 5320 200 5320 210 {}
+N 5120 200 5190 200 {}
+N 5190 200 5260 200 {}
+N 5320 200 5420 200 {}
+N -540 -80 -380 -80 {}
+N -380 -80 80 -80 {}
+N 80 -80 380 -80 {}
+N 380 -80 1760 -80 {}
+N 1760 -80 3440 -80 {}
+N 3440 -80 5120 -80 {}
+N 5120 -80 5320 -80 {}
+N -540 500 -380 500 {}
+N -380 500 80 500 {}
+N 80 500 540 500 {}
+N 540 500 740 500 {}
+N 740 500 940 500 {}
+N 940 500 1140 500 {}
+N 1140 500 1340 500 {}
+N 1340 500 1540 500 {}
+N 1540 500 1760 500 {}
+N 1760 500 2220 500 {}
+N 2220 500 2420 500 {}
+N 2420 500 2620 500 {}
+N 2620 500 2820 500 {}
+N 2820 500 3020 500 {}
+N 3020 500 3220 500 {}
+N 3220 500 3440 500 {}
+N 3440 500 3900 500 {}
+N 3900 500 4100 500 {}
+N 4100 500 4300 500 {}
+N 4300 500 4500 500 {}
+N 4500 500 4700 500 {}
+N 4700 500 4900 500 {}
+N 4900 500 5120 500 {}
+N 5120 500 5320 500 {}
+C {ipin.sym} -500 220 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} -580 580 0 0 {name=p2 lab=band0}
+C {ipin.sym} -580 610 0 0 {name=p3 lab=band1}
+C {ipin.sym} -580 640 0 0 {name=p4 lab=band2}
+C {ipin.sym} -580 670 0 0 {name=p5 lab=band3}
+C {ipin.sym} -580 700 0 0 {name=p6 lab=band4}
+C {ipin.sym} -580 730 0 0 {name=p7 lab=en}
+C {ipin.sym} -500 150 0 0 {name=p8 lab=ibias}
+C {opin.sym} 5420 200 0 0 {name=p9 lab=ck}
+C {iopin.sym} -540 -80 0 1 {name=p10 lab=vdd}
+C {iopin.sym} -540 500 0 1 {name=p11 lab=vss}
+C {pfet.sym} -400 0 0 0 {name=Ndiode_upper model=pmos_slvt nfin=48}
+C {lab_pin.sym} -380 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {pfet.sym} -400 100 0 0 {name=Ndiode_lower model=pmos_lvt nfin=48}
+C {lab_pin.sym} -380 100 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} -380 50 0 0 {name=l3 sig_type=std_logic lab=diode}
+C {nfet.sym} -400 220 0 0 {name=Ncontrol_input model=nmos_slvt nfin=64}
+C {lab_pin.sym} -380 220 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {nfet.sym} -400 320 0 0 {name=Ncontrol_switch model=nmos_rvt nfin=16}
+C {lab_pin.sym} -380 320 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_wire.sym} -380 270 0 0 {name=l6 sig_type=std_logic lab=control}
+C {lab_pin.sym} -440 320 0 0 {name=l7 sig_type=std_logic lab=en}
+C {res.sym} -380 420 0 0 {name=Rdegen value="\{15k*rscale\}"}
+C {lab_wire.sym} -380 370 0 0 {name=l8 sig_type=std_logic lab=degen}
+C {pfet.sym} 60 0 0 0 {name=Nstarve1_upper model=pmos_slvt nfin=32}
+C {pfet.sym} 60 80 0 0 {name=Nstarve1_lower model=pmos_slvt nfin=32}
+C {pfet.sym} 60 160 0 0 {name=Nstage1_p model=pmos_rvt nfin=24}
+C {nfet.sym} 60 240 0 0 {name=Nstage1_n model=nmos_rvt nfin=16}
+C {lab_pin.sym} 80 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 80 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 160 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 240 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 40 0 0 {name=l13 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=stage3}
+C {nfet.sym} 60 320 0 0 {name=Nenable model=nmos_rvt nfin=32}
+C {lab_pin.sym} 80 320 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 320 0 0 {name=l16 sig_type=std_logic lab=en}
+C {pfet.sym} 360 120 0 0 {name=Nhold model=pmos_rvt nfin=2}
+C {lab_pin.sym} 380 120 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 120 0 0 {name=l18 sig_type=std_logic lab=en}
+C {capa.sym} 540 280 0 0 {name=Cbank1_0 value="\{0.6f*cscale\}"}
+C {nfet.sym} 520 370 0 0 {name=Nbank1_0 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 540 370 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 370 0 0 {name=l20 sig_type=std_logic lab=band0}
+C {capa.sym} 740 280 0 0 {name=Cbank1_1 value="\{1.2f*cscale\}"}
+C {nfet.sym} 720 370 0 0 {name=Nbank1_1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 740 370 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 370 0 0 {name=l22 sig_type=std_logic lab=band1}
+C {capa.sym} 940 280 0 0 {name=Cbank1_2 value="\{2.3f*cscale\}"}
+C {nfet.sym} 920 370 0 0 {name=Nbank1_2 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 940 370 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 370 0 0 {name=l24 sig_type=std_logic lab=band2}
+C {capa.sym} 1140 280 0 0 {name=Cbank1_3 value="\{4.4f*cscale\}"}
+C {nfet.sym} 1120 370 0 0 {name=Nbank1_3 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 1140 370 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 370 0 0 {name=l26 sig_type=std_logic lab=band3}
+C {capa.sym} 1340 280 0 0 {name=Cbank1_4 value="\{8.6f*cscale\}"}
+C {nfet.sym} 1320 370 0 0 {name=Nbank1_4 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 1340 370 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 370 0 0 {name=l28 sig_type=std_logic lab=band4}
+C {capa.sym} 1540 280 0 0 {name=Cload1 value="\{3.5f*cscale\}"}
+C {lab_wire.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=stage1}
+C {pfet.sym} 1740 0 0 0 {name=Nstarve2_upper model=pmos_slvt nfin=32}
+C {pfet.sym} 1740 80 0 0 {name=Nstarve2_lower model=pmos_slvt nfin=32}
+C {pfet.sym} 1740 160 0 0 {name=Nstage2_p model=pmos_rvt nfin=24}
+C {nfet.sym} 1740 240 0 0 {name=Nstage2_n model=nmos_rvt nfin=16}
+C {lab_pin.sym} 1760 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 80 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 160 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 240 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 40 0 0 {name=l34 sig_type=std_logic lab=ibias}
+C {capa.sym} 2220 280 0 0 {name=Cbank2_0 value="\{0.6f*cscale\}"}
+C {nfet.sym} 2200 370 0 0 {name=Nbank2_0 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2220 370 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 370 0 0 {name=l36 sig_type=std_logic lab=band0}
+C {capa.sym} 2420 280 0 0 {name=Cbank2_1 value="\{1.2f*cscale\}"}
+C {nfet.sym} 2400 370 0 0 {name=Nbank2_1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 2420 370 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 370 0 0 {name=l38 sig_type=std_logic lab=band1}
+C {capa.sym} 2620 280 0 0 {name=Cbank2_2 value="\{2.3f*cscale\}"}
+C {nfet.sym} 2600 370 0 0 {name=Nbank2_2 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 2620 370 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2560 370 0 0 {name=l40 sig_type=std_logic lab=band2}
+C {capa.sym} 2820 280 0 0 {name=Cbank2_3 value="\{4.4f*cscale\}"}
+C {nfet.sym} 2800 370 0 0 {name=Nbank2_3 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 2820 370 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2760 370 0 0 {name=l42 sig_type=std_logic lab=band3}
+C {capa.sym} 3020 280 0 0 {name=Cbank2_4 value="\{8.6f*cscale\}"}
+C {nfet.sym} 3000 370 0 0 {name=Nbank2_4 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 3020 370 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2960 370 0 0 {name=l44 sig_type=std_logic lab=band4}
+C {capa.sym} 3220 280 0 0 {name=Cload2 value="\{3.5f*cscale\}"}
+C {lab_wire.sym} 1860 200 0 0 {name=l45 sig_type=std_logic lab=stage2}
+C {pfet.sym} 3420 0 0 0 {name=Nstarve3_upper model=pmos_slvt nfin=32}
+C {pfet.sym} 3420 80 0 0 {name=Nstarve3_lower model=pmos_slvt nfin=32}
+C {pfet.sym} 3420 160 0 0 {name=Nstage3_p model=pmos_rvt nfin=24}
+C {nfet.sym} 3420 240 0 0 {name=Nstage3_n model=nmos_rvt nfin=16}
+C {lab_pin.sym} 3440 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 80 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 160 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3440 240 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3360 40 0 0 {name=l50 sig_type=std_logic lab=ibias}
+C {capa.sym} 3900 280 0 0 {name=Cbank3_0 value="\{0.6f*cscale\}"}
+C {nfet.sym} 3880 370 0 0 {name=Nbank3_0 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3900 370 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3840 370 0 0 {name=l52 sig_type=std_logic lab=band0}
+C {capa.sym} 4100 280 0 0 {name=Cbank3_1 value="\{1.2f*cscale\}"}
+C {nfet.sym} 4080 370 0 0 {name=Nbank3_1 model=nmos_rvt nfin=1}
+C {lab_pin.sym} 4100 370 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4040 370 0 0 {name=l54 sig_type=std_logic lab=band1}
+C {capa.sym} 4300 280 0 0 {name=Cbank3_2 value="\{2.3f*cscale\}"}
+C {nfet.sym} 4280 370 0 0 {name=Nbank3_2 model=nmos_rvt nfin=2}
+C {lab_pin.sym} 4300 370 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4240 370 0 0 {name=l56 sig_type=std_logic lab=band2}
+C {capa.sym} 4500 280 0 0 {name=Cbank3_3 value="\{4.4f*cscale\}"}
+C {nfet.sym} 4480 370 0 0 {name=Nbank3_3 model=nmos_rvt nfin=4}
+C {lab_pin.sym} 4500 370 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4440 370 0 0 {name=l58 sig_type=std_logic lab=band3}
+C {capa.sym} 4700 280 0 0 {name=Cbank3_4 value="\{8.6f*cscale\}"}
+C {nfet.sym} 4680 370 0 0 {name=Nbank3_4 model=nmos_rvt nfin=8}
+C {lab_pin.sym} 4700 370 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4640 370 0 0 {name=l60 sig_type=std_logic lab=band4}
+C {capa.sym} 4900 280 0 0 {name=Cload3 value="\{3.5f*cscale\}"}
+C {lab_wire.sym} 3540 200 0 0 {name=l61 sig_type=std_logic lab=stage3}
+C {pfet.sym} 5100 160 0 0 {name=Nrestore_p model=pmos_rvt nfin=4}
+C {nfet.sym} 5100 240 0 0 {name=Nrestore_n model=nmos_rvt nfin=4}
+C {lab_pin.sym} 5120 160 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5120 240 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {pfet.sym} 5300 160 0 0 {name=Ndrive_p model=pmos_rvt nfin=8}
+C {nfet.sym} 5300 240 0 0 {name=Ndrive_n model=nmos_rvt nfin=8}
+C {lab_pin.sym} 5320 160 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5320 240 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 5190 200 0 0 {name=l66 sig_type=std_logic lab=restore}

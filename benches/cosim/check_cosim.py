@@ -5,54 +5,27 @@
 """Moduli decoded from a co-simulation waveform, against model/mash.py."""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 from model.mash import RESET_MODULUS, sequence  # noqa: E402
+from waves import crossings, read_named  # noqa: E402
 
 SIGNALS = ["v(div)", "v(rstn)", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)"]
 
 
 def read_waves(path):
     """Columns of a wrdata file by vector name. Raises ValueError on anything
-    that is not a clean table holding every signal."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-    names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or any(name not in names for name in SIGNALS):
-        raise ValueError(f"{path}: header {' '.join(lines[0])} lacks time or one of {' '.join(SIGNALS)}")
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise ValueError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {' '.join(words)}") from None
-        if not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2 or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise ValueError(f"{path}: time does not increase")
-    return columns
-
-
-def crossings(time, volts, threshold, rising):
-    """Interpolated times at which the signal passes the threshold."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = volts[index - 1] - threshold, volts[index] - threshold
-        if (before < 0 <= after) if rising else (before >= 0 > after):
-            fraction = before / (before - after)
-            found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-    return found
+    that is not a clean table holding every signal. Rows that repeat a time
+    are dropped, because the run takes steps shorter than wrdata prints at the
+    clock's breakpoints (26 rows at 9.75 ns at tt)."""
+    return read_named(path, SIGNALS, merged=True)
 
 
 def level_at(time, volts, moment):
@@ -77,9 +50,9 @@ def decode(waves, vdd):
     divider rising edges after reset, and the latest settling of any modulus
     bit after its edge (s)."""
     time, threshold = waves["time"], vdd / 2
-    released = crossings(time, waves["v(rstn)"], threshold, rising=True)
-    all_edges = crossings(time, waves["v(div)"], threshold, rising=True)
-    if not released or not all_edges or min(released[0], all_edges[0]) < time[0] + 100e-12:
+    released = crossings(time, waves["v(rstn)"], threshold)
+    all_edges = crossings(time, waves["v(div)"], threshold)
+    if not len(released) or not len(all_edges) or min(released[0], all_edges[0]) < time[0] + 100e-12:
         raise ValueError("rstn must be low, and div must not rise, for the first 100 ps")
 
     # Sample before the first divider edge too, so that only the asynchronous
@@ -88,8 +61,8 @@ def decode(waves, vdd):
     edges = [edge for edge in all_edges if edge > released[0]]
     if len(edges) < 2:
         raise ValueError("fewer than two divider edges after reset")
-    bit_edges = [crossings(time, waves[f"v(p{bit})"], threshold, rising=True)
-                 + crossings(time, waves[f"v(p{bit})"], threshold, rising=False) for bit in range(5)]
+    bit_edges = [np.concatenate((crossings(time, waves[f"v(p{bit})"], threshold),
+                                 crossings(time, waves[f"v(p{bit})"], threshold, rising=False))) for bit in range(5)]
 
     moduli, settle = [], 0.0
     for edge, following in zip(edges, edges[1:]):

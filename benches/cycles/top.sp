@@ -30,7 +30,7 @@ $replica
 ren   vdd en 1k
 rhold hold 0 1k
 $bands
-xpll ref hold en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
+xpll ref hold en en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
 + div mclk clk_out vcp vctrl vdd_pll 0 fujor_pll
 cout clk_out 0 50f
 

@@ -36,7 +36,7 @@ $bands
 * mclk drives the root buffer of the logic clock tree, and div the counter
 * and lock detector inputs beside the PFD.
 
-xpll ref hold en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
+xpll ref hold en en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
 + div mclk clk_out vcp vctrl vdd 0 fujor_pll
 cout clk_out 0 50f
 

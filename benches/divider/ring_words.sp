@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* ring_words.sp    moving modulus word clocked by fujor_ring
+* ----------------------------------------------------------------------------
+* The run's deck ties the band pins (band0 to band4) to the corner's code
+* ahead of this deck.
+
+vdd vdd 0 {vdd}
+
+* ring with its bias and output buffer, enabled through 1k
+venable enable_source 0 pwl(0 0 0.1n 0 0.12n {vdd})
+renable enable_source en 1k
+xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
+rpump vdd ibias_cp 20k
+
+* vctrl held through R3
+vcontrol control_source 0 0.325
+rcontrol control_source vctrl 16k
+xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
+xbuffer ck clk_out vdd 0 fujor_outbuf
+cclk_out clk_out 0 50f
+
+* divider
+xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider
+
+.include loads.sp
+.include program.sp
+
+.control
+tran 1p $stop 0 $maxstep uic
+set wr_singlescale
+wrdata $data v(ck) v(out) v(mclk)
+.endc

@@ -101,7 +101,7 @@ The worst fractional spur at every corner is the fraction's own tone at K = 3 (2
 
 ### 2.3 Logic
 
-The logic bench runs fujor_logic in Icarus through cocotb with its loop closed by the model's plant and ring tables measured at ss, tt and ff (tests/cases/). It locks at L = 14 with K = 128, 3 and 0 on each table, at both ends of the ratio range, after a band step and after a forced slip, restarts on a write during every search trial, refuses the four ratio edges, sets cal_fail for a target beyond the ring's range, retries after a supply step that leaves the first search in the wrong band, and finds no period in 65,536 closed-loop moduli at K = 128. The reset test drives every input unknown and counts output bits that are unknown after reset.
+The logic bench runs fujor_logic in Icarus through cocotb with its loop closed by the model's plant and ring tables measured at ss, tt and ff (tests/cases/). It locks at L = 14 with K = 128, 3 and 0 on each table, at both ends of the ratio range, after a band step and after a forced slip, restarts on a write during every search trial, refuses the four ratio edges, sets cal_fail for a target beyond the ring's range, retries after a supply step that leaves the first search in the wrong band, and finds no period of up to half a record of 65,536 closed-loop moduli at K = 128. The modulator's whole state repeats after 65,280 cycles, which stands as a listed miss in signoff/pending (mash_period_65536). Every synchroniser of the logic is compiled as a bench model that takes an input moving within 100 ps of its sampling edge at random as its old or its new value (doc/notes/logic-sampling-aperture.md). The reset test drives every input unknown and counts output bits that are unknown after reset.
 
 The register map of fujor_logic is given in the following table. doc/notes/logic-control.md describes its ports, sequence and clock-domain crossings.
 
@@ -224,6 +224,30 @@ Longer runs are make targets whose results are recorded, not sign-off figures.
 | make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff |
 | make crossings | the ring, divider, pump, bias and buffer benches at ss -40 °C and ff 125 °C, both at 0.665 V, with rscale and cscale at 0.8 and 1.2 (doc/runs/crossings.md) |
 
+### 3.1 Benches
+
+The benches of signoff/fujor.toml are listed in this table with the figures that each prints and the rows that they feed. Every bench prints its figures as `name = value` lines in its run log (command.log, or post.log and run.log for the deck benches).
+
+| Bench | Deck or script | Prints | Rows |
+|---|---|---|---|
+| ring | benches/ring.sp, post tools/tuning.py | f_low_ghz f_high_ghz overlap_pct kvco_mhz_per_v kvco_least_mhz_per_v kvco_most_mhz_per_v power_uw power_3625_uw started start_ps | ring_low ring_high ring_overlap ring_start, and at wirescale 2 ring_low_wire2 ring_high_wire2 ring_overlap_wire2 ring_gain ring_power |
+| divider | benches/divider.py | top_ghz ring_ghz margin_pct power_uw sequence_errors mclk_runts ring_sequence_errors ring_sequence_ghz p_earliest_ps p_latest_ps p_slack_ps mclk_lead_ps top_trials cpu_s | divider_margin divider_sequence divider_top_wire2 divider_power |
+| pump | benches/pump.py | mismatch_pct mismatch_seeds_pct hold_error_mv icp_ua | pump_mismatch pump_mismatch_seeds hold_error |
+| bias | benches/bias.sp | started restarted ibias_cp_ua ibias_ring_ua off_na vmid_v | bias_startup |
+| tracking | benches/tracking.py | margin_mv, the margin and move of each pair of conditions, the worst case's ratio, band, conditions and voltages, cpu_s | temperature_tracking |
+| buffer | benches/buffer.sp | duty_pct ck_duty_pct | output_duty |
+| reset | benches/reset.py | unknown_outputs | logic_reset |
+| logic | benches/logic.py | failures lock_us | logic_bench |
+| flow | flow/flow.py, flow/config.mk, flow/constraint.sdc, flow/measure.tcl | route_violations setup_slack_slow_ps hold_slack_slow_ps setup_slack_fast_ps hold_slack_fast_ps power_mw | flow_drc setup_slow hold_slow setup_fast hold_fast logic_power, and the goal total_power_mw |
+| model | benches/model.py | block figures (icp_ua reset_delay_ps static_lag_ps kvco_mhz_per_v band_3625 vctrl_3625_v), pm_deg bw_mhz window_margin_mv, frac_spur_dbc with the K = 3 and K = 128 spurs, jitter_ps with one figure per noise source, kick and ISF figures, lock_us with one figure per ratio | frac_spur frac_spur_stretch phase_margin bandwidth lock_time jitter window_margin |
+| loop | benches/loop.py | locked step_error_pct, the lock judge's figures, the start point, the model's figures, cpu_s | lock_tt agreement_tt |
+| settle | benches/settle.py | locked step_error_pct, the fitted block figures, the lock judge's figures, cpu_s | lock agreement |
+| cycles | benches/cycles.py | count_errors sign_errors ref_spur_dbc power_mw, the start point, the error and pump charge of the locked, late and early runs, roll-backs, cpu_s | lock_count lock_sign ref_spur power |
+
+### 3.2 Adding a block or bench
+
+A new leaf block is drawn as an xschem schematic in xschem/, with the reason for each size beside the device. The Makefile's pattern rule netlists every xschem/*.sch into build/netlist/ with the estimated wire loads, so no rule is added. The cell goes into `cells` of [library] in signoff/fujor.toml, and a level above the leaves (like fujor_divider or fujor_pll) stays hand-written SPICE in spice/ that the decks include. A new bench is a plain ngspice deck or one Python command that reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints `name = value` lines. It gets a [[bench]] entry with its deck, or its command and the cells it simulates in `cell`, a `post` where a deck needs one, and `minutes`. Its rows go into signoff/fujor.toml as [[spec]] entries with figure, limit, unit and about, and each row stands in signoff/pending with its reason until the run meets it. The tests of a new measurement go in tests/, with their inputs in tests/cases/. Every design failure met on the way gets a short note in doc/notes/, and the bench's source must be added to BENCHES in tools/datasheet.py before the datasheet can be regenerated.
+
 ## 4. Documents
 
-Design notes, each with a failure seen, its cause and its fix, are in doc/notes/. The review of the plan and of the first loop is doc/design_review.rst. Records of longer runs are in doc/runs/, and the plots in doc/plots/ (tuning curves, the tt lock transient and the phase noise by source). Open rows, parts not yet built and listed misses are in signoff/pending, which CI prints.
+The datasheet, doc/datasheet.md, gives the pins, registers, modes, start-up sequence and every characteristic of the IP. Its tables are written by tools/datasheet.py from a sign-off report (`make datasheet RUN="..."`), and each names the run that made it. Design notes, each with a failure seen, its cause and its fix, are in doc/notes/. The review of the plan and of the first loop is doc/design_review.rst. Records of longer runs are in doc/runs/, and the plots in doc/plots/ (tuning curves, the tt lock transient and the phase noise by source). Open rows, parts not yet built and listed misses are in signoff/pending, which CI prints.

@@ -100,7 +100,7 @@ The bench prints the figures below. A failed block measurement or spur run stops
 | frac_spur_k3_dbc, frac_spur_k128_dbc | spur runs at L = 14, dithered, each at the band and vctrl that the search gives, with their offsets, line flags and lag spans |
 | frac_spur_dbc | the higher of the two |
 | lock_us | the longest of `lock_time_us` in model/logic_loop.py at 12 + 205/256, 14 + 102/256 and 16 + 0/256, dithered, with the corner's tuning, currents, rscale and cscale (model/plant.py holds its own copy of the filter values) |
-| jitter_ps | estimate of section 7, at tt only, with its parts jitter_ring_ps, jitter_pump_ps, jitter_pfd_ps, jitter_buffer_ps, jitter_filter_ps and jitter_quantization_ps |
+| jitter_ps | estimate of section 7, at tt only, with its parts jitter_ring_ps, jitter_pump_ps, jitter_pfd_ps (static noise and edges), jitter_buffer_ps, jitter_filter_ps and jitter_quantization_ps |
 
 ## 7. Phase noise and jitter
 
@@ -118,9 +118,40 @@ The shift per unit charge h_k(x) of node k at phase x is the measured quantity. 
 
 At each of the 12 phases the stage voltages of the unkicked run are held by voltage sources, and the held current of each node is read through a current-controlled source of 1 V/A. The enable and band pins are driven through 1 kΩ from DC, so no kit cell adds its own noise, and vctrl is held. .noise runs on the sparse solver, because KLU gives wrong noise figures, once from 10 kHz to 100 MHz at one point a decade and once at the first six harmonics of the carrier. Each device of fujor_ring and fujor_bias gives its white and flicker (_1overf) densities into each node.
 
-The pump figures come from fujor_pfd, fujor_pump and fujor_bias with vcp held at vmid, with ref, div and hold through 1 kΩ and kit inverters, in three PFD states: up and dn (operating points from the latch runs of the block measurement) and idle (from a run that releases hold with no edge). The devices are summed in two groups, the PFD and the pump with its bias. The filter is left off the held vcp, because its resistors' noise would flow into the held node, and it is a source of its own in section 7.3. The reference inverter is solved at its trip point with the PFD input as its load. Its own white noise at the output is integrated from 1 kHz to 1 THz, and its slope is that of its rising output edge for a 20 ps input edge through 1 kΩ.
+The pump figures come from fujor_pfd, fujor_pump and fujor_bias with vcp held at vmid, with ref, div and hold through 1 kΩ and kit inverters, in three PFD states: up and dn (operating points from the latch runs of the block measurement) and idle (from a run that releases hold with no edge). The devices are summed in two groups, the PFD and the pump with its bias. The filter is left off the held vcp, because its resistors' noise would flow into the held node, and it is a source of its own in section 7.4. The reference inverter is solved at its trip point with the PFD input as its load. Its own white noise at the output is integrated from 1 kHz to 1 THz, and its slope is that of its rising output edge for a 20 ps input edge through 1 kΩ.
 
-### 7.3 Equations
+### 7.3 PFD edges
+
+The devices of fujor_pfd also move the edges of up and dn. The pump turns the difference of the two pulse widths into charge, as it would a reference edge error, so that difference is the timing noise that the loop sees. Each flip-flop reaches the pump in two stages on each edge. The inverted output (upb, dnb) is pulled down by the clocked stack against its keeper, or up by the reset device, and the output inverter follows. The stages of the up side are listed below, and the dn side is the same with div, dnb, dn, dm and dk.
+
+| Stage | Swept input | Output and level | Free nodes |
+|---|---|---|---|
+| set | ref | upb falling, through the trip of the output inverter | upb, um, uk |
+| rise | upb | up rising, through vdd/2 | up |
+| reset | rsb | upb rising, through the trip of the output inverter | upb, um, uk |
+| fall | upb | up falling, through vdd/2 | up |
+
+The noise is computed by the trip-point method, stage by stage, as for the reference inverter. An edge run of three reference cycles (benches/noise/pfd_edges.sp) drives ref and div together through 1 kΩ and kit inverters, with fujor_pump and fujor_bias as load and vcp held at vmid, and records every node of fujor_pfd. At the instant at which a stage output crosses its level in the last cycle, every other node of fujor_pfd is held at its value in that run (benches/noise/pfd_trip.sp). The stage input is swept in DC to find the trip, and .noise at the trip gives the voltage noise of the output, white integrated from 1 kHz to 1 THz and flicker at the noise frequencies. Dividing by the slope of the output in the edge run gives the timing noise of the stage. Holding the other nodes opens the keeper loop and keeps the precharged node (ux, dx) at its value during the edge, so each stage has one DC solution. Each operating point is checked to lie within 5% of the supply of its level.
+
+The kick method of the ring was not used here. A reference cycle of the PFD with the pump as load costs 0.4 to 1 s of CPU, and every kick needs a cycle of its own, because a kick on either flip-flop moves the reset and both falling edges. A map of the internal nodes at a few ps apart over the 80 ps edge window needs several hundred cycles, against 17 short runs for the trip-point method (doc/notes/noise-pfd-kick-cost.md).
+
+The white noise of the eight stages adds in power. Flicker is slow against the 45 ps from the set to the reset, so the four stages of one side are added in amplitude, which bounds it from above, and the two sides in power. The result is a white variance σ_e² per reference cycle and a flicker density S_e(f) of the pulse-width difference.
+
+The edge figures come from the model bench at tt (`signoff sim` of the model bench on the working tree's schematic netlists, pre-layout, vmid 0.3322 V). They are estimates. The phase noise of the edges alone was computed on the loop of the typical block figures in tests/cases (band 11, N = 14.012), where the edges give 0.093 ps as the bench's jitter_pfd_ps does. The figures of the run are given in this table.
+
+| Figure | Value |
+|---|---|
+| Timing noise per stage, white (up set, rise, reset, fall) | 146, 143, 178, 129 fs |
+| Timing noise per stage, white (dn set, rise, reset, fall) | 132, 159, 179, 96 fs |
+| σ_e, white, per reference cycle | 417 fs |
+| S_e at 10 kHz and 1 MHz | 2.54e-32 and 2.54e-34 s²/Hz |
+| L(f) of the edges at 10 kHz, 100 kHz, 1 MHz, 10 MHz, 100 MHz | -111.9, -120.1, -122.6, -137.2, -179.2 dBc/Hz |
+| Jitter of the edges | 0.093 ps, of which 0.084 ps white |
+| CPU of the edge measurement, rerun alone on the same netlists | 26 s |
+
+The trip-point method is coarse for these nodes. The output noise at each trip falls to half its white level between 1.6 and 6.3 GHz, so it stays correlated for 25 to 100 ps, while the output passes its trip in 7 to 20 ps. The integral over all frequencies therefore overstates the white part, roughly by the ratio of the two times, and the rise and fall of one output are not fully independent as the sum assumes. The estimate leaves some effects out. The edges are measured at zero lag, while in the K = 3 spur run the divider edge moves over -0.54 to +0.59 ns. The reset gate from up and dn to rsb and the inverter that makes rsi move both falling edges together, so their noise reaches vcp only through the difference of the up and down currents and is left out. The timing noise of the pump's own switches is not included.
+
+### 7.4 Equations
 
 One device is one noise process, so its sensitivity sums over the nodes it reaches, g(x, f) = Σ_k h_k(x)·√(w_k(x, f)) for a density w_k. With c_n the Fourier coefficients of g over the cycle, the free-running ring gives
 
@@ -133,7 +164,8 @@ The output phase noise of each source is given in this table, where G is the ope
 | Source | Output phase noise S(f) in rad²/Hz |
 |---|---|
 | ring | \|1/(1+G)\|² · S_ring(f) |
-| pump and its bias, PFD | \|CL\|² · (2π)² · S_i(f) / Icp², with S_i = d·W_on + (1−d)·W_idle + d²·V_on + (1−d)²·V_idle |
+| pump and its bias, PFD static noise | \|CL\|² · (2π)² · S_i(f) / Icp², with S_i = d·W_on + (1−d)·W_idle + d²·V_on + (1−d)²·V_idle |
+| PFD edges | \|CL\|² · (2π·fref)² · (2σ_e²/fref + S_e(f)) |
 | reference inverter | \|CL\|² · (2π·fref)² · (2σ²/fref + V(f)) / slope² |
 | loop filter | \|1/(1+G)\|² · (Kvco/f)² · Σ 4kT/R·\|Z_R(f)\|², R1 and R3 to vctrl |
 | modulator | Hann periodogram of the output phase of the K = 3 spur run |
@@ -144,9 +176,9 @@ W and V are white and flicker current densities. The on state is the up and dn s
 
 from 10 kHz to 100 MHz at the carrier f0 of the kick runs, and L(f) = S(f)/2.
 
-The estimate leaves out some effects. Each bias point is quasi-static, so the internal nodes of a stage settle in DC. Noise of different devices is taken as uncorrelated. The PFD's flip-flop edges are not simulated, so its figure holds only its static output noise through the pump switches. The reference source itself and its 1 kΩ are not counted.
+The estimate leaves out some effects. Each bias point is quasi-static, so the internal nodes of a stage settle in DC. Noise of different devices is taken as uncorrelated. The PFD edges follow section 7.3. The reference source itself and its 1 kΩ are not counted.
 
-### 7.4 Result
+### 7.5 Result
 
 The figures below come from the model bench at tt in the sign-off run of the project's README (schematic netlists, pre-layout). They are estimates from the model, fed by the sensitivities and .noise that the same run simulated. The whole bench took 511 s of CPU.
 
@@ -216,7 +248,10 @@ The model tests run with `python3 -m pytest -q tests/test_model_*.py`. Their mai
 | Loop filter noise at vctrl over all frequencies | kT/C3 within 5% |
 | Phase tone of 0.01 rad in the periodogram, white phase sequence | 5e-5 rad² within 2%, 2σ²/rate within 3% |
 | Kicked edges built with known shifts of both signs | each shift read back within 1e-9 rad, earlier edges read as a positive shift |
+| PFD edge: a ramp of 40 µA into 1.2 fF kicked by 0.03 fC (tests/test_noise_pfd.py) | edge moved by q/I within 0.1%, equal to the timing noise of a voltage q/C at the trip |
+| PFD stages: eight equal stages, and one side with a stage nine times larger | white 8 times one stage, flicker 32 times (amplitude within a side), and the unequal case in both sums |
+| PFD edge noise far inside the loop | N²·(2π·fref)²·2σ²/fref within 1e-6 of the closed-loop gain used |
 
-The noise parts refuse a sensitivity with under four kicks or a repeated phase, noise on no point of the grid, a density that is negative or of the wrong length, a missing pump state, a record too short for 10 kHz, a noise run at other frequencies, a garbled or cut raw file, and a kick that moves an edge by over a quarter period. Bad input is refused in every part: a phase sequence that is too short, not finite or not one-dimensional, a charge curve with one point, a repeated lag, a value that is not finite or the wrong sign, a tuning table with a missing band, one point, a falling band or a garbled row, block figures with a missing or garbled entry, and a filter netlist with a missing part or a part on the wrong scale or node.
+The PFD edge parts refuse a missing or cut edge run, a garbled row, a sweep that does not cross its level exactly once, a detector without the expected ports or nodes, a missing stage, and a negative or non-finite noise or slope. The noise parts refuse a sensitivity with under four kicks or a repeated phase, noise on no point of the grid, a density that is negative or of the wrong length, a missing pump state, a record too short for 10 kHz, a noise run at other frequencies, a garbled or cut raw file, and a kick that moves an edge by over a quarter period. Bad input is refused in every part: a phase sequence that is too short, not finite or not one-dimensional, a charge curve with one point, a repeated lag, a value that is not finite or the wrong sign, a tuning table with a missing band, one point, a falling band or a garbled row, block figures with a missing or garbled entry, and a filter netlist with a missing part or a part on the wrong scale or node.
 
 The first plan's R1, C1 and R3 were not recorded, so the fourth row holds the model to a reconstruction. doc/notes/model-first-filter.md gives what the quoted figures establish.

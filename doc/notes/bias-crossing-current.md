@@ -6,7 +6,7 @@ At ff, 125 °C and 0.665 V with rscale and cscale at 1.2, the bias bench printed
 
 ## 2. Cause
 
-The bench counts a start only when both currents lie within 20% of 10 µA/rscale, which is 6.67 to 10.0 µA at rscale 1.2. The current of the beta multiplier is set by R1, but it does not scale as 1/R1, because the gate voltage difference of N3 and N4 grows as the current falls. An operating point of the bias with the bench load gives the following product of current and rscale at each point (scratch runs, schematic, pre-layout).
+The bench counts a start only when both currents lie within 20% of 10 µA/rscale, which is 6.67 to 10.0 µA at rscale 1.2. The current of the beta multiplier is set by Rcore, but it does not scale as 1/Rcore, because the gate voltage difference of Ncore_diode and Ncore_degen grows as the current falls. An operating point of the bias with the bench load gives the following product of current and rscale at each point (scratch runs, schematic, pre-layout).
 
 | Point | ibias_cp | Current times rscale |
 |---|---|---|
@@ -22,4 +22,4 @@ Between rscale 0.8 and 1.2 the current moves roughly as rscale to the power -0.6
 
 ## 3. Fix
 
-None yet. Scratch operating points with N4 at 3 or 4 fins widened the spread (9.67 to 13.65 µA and 10.15 to 14.11 µA), and R1 alone can only move the whole spread, which would leave one end on the edge of the window at 8.2 kOhm. The start-up figure of the bench also judges the level of the current. A figure that judges start-up alone, against the current of the bias's own operating point at the same conditions, would separate the two, and the spread of the current would then be a figure of its own for the loop model.
+None yet. Scratch operating points with Ncore_degen at 3 or 4 fins widened the spread (9.67 to 13.65 µA and 10.15 to 14.11 µA), and Rcore alone can only move the whole spread, which would leave one end on the edge of the window at 8.2 kOhm. The start-up figure of the bench also judges the level of the current. A figure that judges start-up alone, against the current of the bias's own operating point at the same conditions, would separate the two, and the spread of the current would then be a figure of its own for the loop model.

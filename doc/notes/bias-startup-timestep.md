@@ -6,7 +6,7 @@ The bias bench stops with "Timestep too small ... trouble with node en_fast" (or
 
 ## 2. Causes found
 
-The first start-up circuit fed its weak pull-up PMOS from en rather than from vdd. That device sat at a drain-source voltage near zero while both of its terminals moved with en, and every run failed at the en edges. The pull-up now sits on vdd and the start-up pull-down has its own enable device (N10), which removed the failure at tt.
+The first start-up circuit fed its weak pull-up PMOS from en rather than from vdd. That device sat at a drain-source voltage near zero while both of its terminals moved with en, and every run failed at the en edges. The pull-up now sits on vdd and the start-up pull-down has its own enable device (Nstart_enable), which removed the failure at tt.
 
 A kit inverter (INVx2_ASAP7_75t_R) between the enable source and en also fails at its input node with caps of 100 ps or more, even with 5 fF on that node. The same inverter passes alone with a 1 ps cap. The bench therefore drives en through 1 kOhm from a PWL source with 10 ns edges, and the enable ramp is the supply ramp itself.
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The ring's starving current is mirrored from ibias_ring, so a plain PTAT bias (about 0.34 %/°C) would move the ring by about 13 MHz/°C and a locked loop could leave its band over temperature. The core of fujor_bias is therefore not the usual beta multiplier with two devices of one flavour. The diode N3 is an rvt device at low current density (6 fins) and the degenerated device N4 is an slvt device (2 fins). The current is set by the threshold step between the two flavours across R1, and that step changes little with temperature. The ratio of fins sets where the PTAT part of the gate voltage difference cancels the drift of the threshold step. The current still scales with 1/rscale, because R1 sets it.
+The ring's starving current is mirrored from ibias_ring, so a plain PTAT bias (about 0.34 %/°C) would move the ring by about 13 MHz/°C and a locked loop could leave its band over temperature. The core of fujor_bias is therefore not the usual beta multiplier with two devices of one flavour. The diode Ncore_diode is an rvt device at low current density (6 fins) and the degenerated device Ncore_degen is an slvt device (2 fins). The current is set by the threshold step between the two flavours across Rcore, and that step changes little with temperature. The ratio of fins sets where the PTAT part of the gate voltage difference cancels the drift of the threshold step. The current still scales with 1/rscale, because Rcore sets it.
 
 ## 2. Results
 
@@ -14,7 +14,7 @@ The following table gives ibias_ring at tt (0.70 V) with a diode-connected pmos_
 | 25 °C | 10.39 µA | 0.384 V |
 | 125 °C | 10.84 µA | 0.421 V |
 
-The mean slope is about 0.03 %/°C, roughly a tenth of a plain PTAT bias. Most of the rise above 60 °C comes from the higher pin voltage of the load and the output conductance of N6.
+The mean slope is about 0.03 %/°C, roughly a tenth of a plain PTAT bias. Most of the rise above 60 °C comes from the higher pin voltage of the load and the output conductance of Ncopy_ring.
 
 ## 3. Other corners
 

@@ -35,7 +35,7 @@ The pump currents come from the same fixture with a source holding vcp at vmid. 
 
 The divider delay is taken from fujor_divider at modulus 14, set by tie cells, clocked at 3.6 GHz through 200 Ω and a kit inverter. Its output drives the div input of a fujor_pfd held in reset and 0.5 fF times wirescale, and mclk drives a kit buffer in place of the modulator's clock pin. The run starts from uic and the first two output edges are left out. The delay is the time from the last rising edge of the clock before each rising output edge, and the script checks that every cycle counts 14 clock edges. The output rises on the falling edge of the clock, so the delay is half a clock period plus the delay from that edge (about 16 ps at tt).
 
-The control input capacitance comes from fujor_ring at band 16 with its bias, the output buffer into 50 fF and a divider cell as load, as in the ring bench. A source drives vctrl from 0.25 V to 0.40 V and back, each step in 0.5 ns, while the ring runs. The running charge from the source on the flat stretch before and after each step is fitted with a line, which averages out the ripple of the ring and takes out the leakage, and the two lines are compared at the step. cin is the mean of the two steps, which gave 0.374 and 0.375 fF in a first run at tt. The figure includes the ring's own wire load on vctrl (0.15 fF times wirescale), and the gate of N3 is the only device there. It is is far below the 20 fF that the filter design counted in C3 (0.51 pF with the ring control input).
+The control input capacitance comes from fujor_ring at band 16 with its bias, the output buffer into 50 fF and a divider cell as load, as in the ring bench. A source drives vctrl from 0.25 V to 0.40 V and back, each step in 0.5 ns, while the ring runs. The running charge from the source on the flat stretch before and after each step is fitted with a line, which averages out the ripple of the ring and takes out the leakage, and the two lines are compared at the step. cin is the mean of the two steps, which gave 0.374 and 0.375 fF in a first run at tt. The figure includes the ring's own wire load on vctrl (0.15 fF times wirescale), and the gate of Ncontrol_input is the only device there. It is far below the 20 fF that the filter design counted in C3 (0.51 pF with the ring control input).
 
 The tuning table comes from the stimulus of the ring bench, every code held at each control level for 0.78 ns plus 41 ps per code, in two decks (codes 0 to 18 and 19 to 31) with a 5 ps step cap. The ring is enabled through a kit inverter, as in the ring bench. The plateaus are read by the ring bench's own tools/tuning.py. Against the ring bench's run with a 2 ps cap at tt, the frequencies differ by at most 0.19% over all codes and 0.1% in the bands in use, and the span of a band in use over the control window by at most 0.35%.
 

@@ -13,7 +13,7 @@ At the other two crossings the bench ran through, with band 3 at 3.741 GHz (ss, 
 
 ## 2. Cause
 
-The bench takes the band code of the ring-clocked sequence from a table keyed by the corner's name (10, 3 and 25 at tt, ss and ff). Under signoff sim --at the corner keeps its name, so the code chosen for ss at 125 °C with rscale and cscale 1.2 also runs at -40 °C with 0.8. The bank capacitors and R1 of the ring follow cscale and rscale, so one band code runs 1.45 to 1.64 times faster at rscale and cscale 0.8 than at 1.2 for the same process and temperature (ring bench at the crossings, codes 2, 9 and 24 at vctrl = 0.325 V). No fixed code per process can hold the ring inside 3.2 to 3.8 GHz at both passive ends. The divider itself is not at fault.
+The bench takes the band code of the ring-clocked sequence from a table keyed by the corner's name (10, 3 and 25 at tt, ss and ff). Under signoff sim --at the corner keeps its name, so the code chosen for ss at 125 °C with rscale and cscale 1.2 also runs at -40 °C with 0.8. The bank capacitors and Rdegen of the ring follow cscale and rscale, so one band code runs 1.45 to 1.64 times faster at rscale and cscale 0.8 than at 1.2 for the same process and temperature (ring bench at the crossings, codes 2, 9 and 24 at vctrl = 0.325 V). No fixed code per process can hold the ring inside 3.2 to 3.8 GHz at both passive ends. The divider itself is not at fault.
 
 ## 3. Fix
 

@@ -16,18 +16,18 @@ With a fixed word the runt does no harm, but any logic clocked by mclk sees an e
 
 ## 2. Cause
 
-mclk is the modout of cell 2. In the first cell design n2m was discharged in every high phase of the cell clock and pulled up through the header after the clock fell. The clocked PMOS of the modout stage turns on at the same clock edge, so while n2m was still low the stage pulled modout up. Where modout had to stay low (n1 low, or modin low), modout therefore rose until n2m crossed the threshold of N16. In cell 2 with cell 3 parked, n2m charged through the 2-fin N8 alone, and the peak reached 0.39 V. With cell 3 in use the same race gave 0.27 to 0.30 V in the loop run. The divider bench loaded mclk with a kit buffer, which lowers the peak, and counted only cycles of the wrong length.
+mclk is the modout of cell 2. In the first cell design n2m was discharged in every high phase of the cell clock and pulled up through the header after the clock fell. The clocked PMOS of the modout stage turns on at the same clock edge, so while n2m was still low the stage pulled modout up. Where modout had to stay low (n1 low, or modin low), modout therefore rose until n2m crossed the threshold of Nmodout_pulldown. In cell 2 with cell 3 parked, n2m charged through the 2-fin Nn2m_pullup alone, and the peak reached 0.39 V. With cell 3 in use the same race gave 0.27 to 0.30 V in the loop run. The divider bench loaded mclk with a kit buffer, which lowers the peak, and counted only cycles of the wrong length.
 
 The modout stage also floats while the clock is high, and zm, charged to vdd during the low phase, shared its charge with a low modout at each rising clock edge. That raised mclk by about 0.15 V between its edges.
 
 ## 3. Fix
 
-n2m is now discharged only when modout is due to rise, that is while the clock is high with n1 and modin both high. The discharge runs through N10 (gate modin) and N24 (gate n1) into n2a, which N7 (now 2 fins) discharges during the same phase. In every other cycle n2m stays high through the falling clock edge, N16 holds modout low, and no race is left.
+n2m is now discharged only when modout is due to rise, that is while the clock is high with n1 and modin both high. The discharge runs through Nn2m_modin (gate modin) and Nn2m_n1 (gate n1) into n2a, which Nn2a_clock (now 2 fins) discharges during the same phase. In every other cycle n2m stays high through the falling clock edge, Nmodout_pulldown holds modout low, and no race is left.
 
 Two more changes make this hold.
 
-- n2m has its own header (N9, 2 fins). Through the shared header a high n2m would drain into n2a through N5 and N6 while the clock is high. The modin pull-up of the first design (also N9) is no longer needed, because o is low for exactly one clock period, so n2m is still high from the cycle before whenever modin is low at the discharge.
-- The clocked PMOS of modout (N14) is now next to the output. zm then charges to vdd only while n2m is low, which is when modout is high or about to rise, so it never dumps onto a low modout.
+- n2m has its own header (Nn2m_header, 2 fins). Through the shared header a high n2m would drain into n2a through Nn2a_n1 and Nn2a_swallow while the clock is high. The modin pull-up of the first design (its N9) is no longer needed, because o is low for exactly one clock period, so n2m is still high from the cycle before whenever modin is low at the discharge.
+- The clocked PMOS of modout (Nmodout_clock) is now next to the output. zm then charges to vdd only while n2m is low, which is when modout is high or about to rise, so it never dumps onto a low modout.
 
 The cell keeps 24 devices and the same port list. The divider's contract is unchanged. modin must now settle before the clock of its cell rises, half a clock period earlier than before, but the top rate did not fall (19.0 GHz at ff in the divider bench, against 18.0 GHz for the first design in a scratch top-rate search, schematic, pre-layout).
 
@@ -35,7 +35,7 @@ The staged loop deck, rerun for 24 ns with the new cell at tt, held six divider 
 
 ## 4. Remaining effect
 
-A high mclk now floats above vdd. The rising edge of the cell 2 clock couples through N14, and cell 1's n2m couples through the channel of its N10, whose gate is mclk. mclk reached 0.80 V in the loop run at tt and 0.89 V in the ring run of the divider bench at ff, with the bridge as its only outside load. N10 and N24 have one fin each to keep this coupling small (0.97 V with two fins each, scratch run at ff). A kit buffer on mclk, as the contract allows, lowers the peak to 0.82 V at ff (kit-clock run of the divider bench).
+A high mclk now floats above vdd. The rising edge of the cell 2 clock couples through Nmodout_clock, and cell 1's n2m couples through the channel of its Nn2m_modin, whose gate is mclk. mclk reached 0.80 V in the loop run at tt and 0.89 V in the ring run of the divider bench at ff, with the bridge as its only outside load. Nn2m_modin and Nn2m_n1 have one fin each to keep this coupling small (0.97 V with two fins each, scratch run at ff). A kit buffer on mclk, as the contract allows, lowers the peak to 0.82 V at ff (kit-clock run of the divider bench).
 
 ## 5. Check
 

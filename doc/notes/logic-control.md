@@ -25,7 +25,7 @@ The ports are given in the following table.
 | Port | Dir | Width | Domain | Function |
 |------|-----|-------|--------|----------|
 | ref_clk | in | 1 | | 250 MHz reference |
-| div_clk | in | 1 | | divider output |
+| div_clk | in | 1 | | logic clock of the divider (mclk), once a divider cycle |
 | rst_n | in | 1 | async | reset, active low |
 | reg_write | in | 1 | ref | write strobe, one reference cycle |
 | reg_address | in | 3 | ref | register address |
@@ -99,17 +99,19 @@ An accepted apply restarts the search from any state after start-up and clears c
 
 L, K and dither_en cross into the div domain through a toggle handshake. The reference side copies the values in force into held registers, toggles a request and changes the held registers no more until the acknowledge has returned. The div side loads all three into the modulator inputs on one divider edge, which is a cycle boundary. An apply that arrives while a transfer is in flight is sent when it completes, with the values then in force.
 
-The crossings are listed below with what the logic flow must constrain.
+The crossings are listed below with the constraint that flow/constraint.sdc puts on each. The div period there is 836 ps, the search rate at the fastest band at ff.
 
-| Signal | From | To | Synchroniser | Constraint for the flow |
+| Signal | From | To | Synchroniser | Constraint in the flow |
 |--------|------|----|--------------|-------------------------|
-| count_gray[9:0] | div | ref | falling then rising edge | skew between bits under one divider period (1.6 ns at 625 MHz) |
-| toggle | div | ref | falling then rising edge | false path into the first stage |
-| request | ref | div | two stages | false path into the first stage |
-| held L, K, dither_en | ref | div | held stable by the handshake | maximum delay of two divider periods |
-| acknowledge | div | ref | two stages | false path into the first stage |
-| open_loop | ref | div | two stages | false path into the first stage |
-| rst_n | async | both | fujor_reset_sync | recovery and removal on the synchronised reset only |
+| count_gray[9:0] | div | ref | falling then rising edge | maximum delay of one div period, no hold check |
+| toggle | div | ref | falling then rising edge | maximum delay of one div period, no hold check |
+| request | ref | div | two stages | maximum delay of one div period, no hold check |
+| held L, K, dither_en | ref | div | held stable by the handshake | maximum delay of two div periods, no hold check |
+| acknowledge | div | ref | two stages | maximum delay of one div period, no hold check |
+| open_loop | ref | div | two stages | maximum delay of one div period, no hold check |
+| rst_n | async | both | fujor_reset_sync | maximum delay of one div period, no hold check; recovery and removal on the synchronised reset |
+
+Each crossing keeps a bound on its data path rather than a false path, so that a crossing the SDC does not name stays timed as synchronous and fails.
 
 The falling-edge stages leave half a reference period (2 ns) for the first flip-flop to resolve.
 

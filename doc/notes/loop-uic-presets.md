@@ -6,7 +6,7 @@ A first version of the ten-cycle deck started the whole analog top with `uic`. T
 
 ## 2. Cause
 
-BSIM-CMG through OSDI gives every transistor internal nodes (listed as `n.xpump.n26#di` and `#t` by `print all` after `op`), which hold the device's junction and gate charge. `uic` starts them at 0 V. The preset terminals carry only their wire capacitance, so at the first step they share charge with the internal nodes of the large pump devices (N22, N23 and N26 have 320 to 2700 fins) and lose their values.
+BSIM-CMG through OSDI gives every transistor internal nodes (listed as `n.xpump.nhold_switch#di` and `#t` by `print all` after `op`), which hold the device's junction and gate charge. `uic` starts them at 0 V. The preset terminals carry only their wire capacitance, so at the first step they share charge with the internal nodes of the large pump devices (Nbuffer_output, Nbuffer_sink and Nhold_switch have 320 to 2700 fins) and lose their values.
 
 ## 3. Fix
 

@@ -4,7 +4,7 @@
 
 fujor_pfd is a tristate detector built from two set-only flip-flops of 11 transistors each, with no kit cells. In each flip-flop the node ux (dx) is charged while its clock is low, and the rising clock edge then pulls upb (dnb) low through a two-device stack. A weak keeper holds the output in between, and an inverter gives up (dn). The outputs are used in both polarities by the current-steering pump, so upb and dnb are ports.
 
-When up and dn are both high, the gate N23 to N28 pulls rsb low. rsb resets both flip-flops through N6 and N17, and its inverse rsi discharges ux and dx so that no second edge is taken while a clock is still high. C1 (0.5 fF) slows rsb, so both outputs stay high for about 50 ps and the pump has no dead zone. While rst is high, rsb is held low and up = dn = 0. Up pulses when ref leads div, which raises vcp and the ring frequency.
+When up and dn are both high, the gate of the six Nreset devices pulls rsb low. rsb resets both flip-flops through Nup_reset and Ndn_reset, and its inverse rsi discharges ux and dx so that no second edge is taken while a clock is still high. Cdelay (0.5 fF) slows rsb, so both outputs stay high for about 50 ps and the pump has no dead zone. While rst is high, rsb is held low and up = dn = 0. Up pulses when ref leads div, which raises vcp and the ring frequency.
 
 ## 2. Ports
 

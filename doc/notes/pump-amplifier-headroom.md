@@ -6,8 +6,8 @@ At ss and vcp 0.2 V the replica node sat 20 mV below vcp and the mismatch rose t
 
 ## 2. Cause
 
-The PMOS input pair was SLVT, so at low common mode its sources sat only about 0.1 V above its drains. The drain of N14 is vbn, which was near 0.31 V with RVT sinks, and N14 dropped into triode.
+The PMOS input pair was SLVT, so at low common mode its sources sat only about 0.1 V above its drains. The drain of Namp_vcp is vbn, which was near 0.31 V with RVT sinks, and Namp_vcp dropped into triode.
 
 ## 3. Fix
 
-The sinks N4, N5 and N23 are LVT, which lowers vbn to about 0.24 V at tt and 0.18 V at ss. The input pair is LVT with 120 fins and the load mirror has 40 fins, which also lowers the amplifier offset in the mismatch seeds.
+The sinks Ndown_sink, Ndown_replica and Nbuffer_sink are LVT, which lowers vbn to about 0.24 V at tt and 0.18 V at ss. The input pair is LVT with 120 fins and the load mirror has 40 fins, which also lowers the amplifier offset in the mismatch seeds.

@@ -6,7 +6,7 @@ The operating point of fujor_pump with fujor_pfd, fujor_filter and fujor_bias, h
 
 ## 2. Cause
 
-In DC, C1 is open, so with vc1 near vmid the hold buffer drives vcp through N26 with almost no load. A load of 50 µA or more, as with vc1 at 0.2 V, lets Newton find the solution. Why it fails near zero load was not traced.
+In DC, C1 is open, so with vc1 near vmid the hold buffer drives vcp through Nhold_switch with almost no load. A load of 50 µA or more, as with vc1 at 0.2 V, lets Newton find the solution. Why it fails near zero load was not traced.
 
 ## 3. Fix
 

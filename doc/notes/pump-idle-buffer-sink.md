@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-With dn asserted the up current goes to the idle node, and at ss the idle node rose towards vdd. The pump then showed 0.8% extra mismatch from 0.33 µA of leakage through the off switch N6 (schematic, pre-layout, scratch operating point of the pump with fujor_bias).
+With dn asserted the up current goes to the idle node, and at ss the idle node rose towards vdd. The pump then showed 0.8% extra mismatch from 0.33 µA of leakage through the off switch Nup_switch (schematic, pre-layout, scratch operating point of the pump with fujor_bias).
 
 ## 2. Cause
 
@@ -10,4 +10,4 @@ The buffer's output sink was an 80-fin RVT device on vbn without degeneration. A
 
 ## 3. Fix
 
-N23 is now an LVT device of 1800 fins with its own degeneration (R8), a scaled copy of N4 that sinks about 1.5 Icp. N22 was widened to 96 fins so that it carries that current at balance. Both were widened again for the hold load, as described in the note on the hold buffer load.
+Nbuffer_sink is now an LVT device of 1800 fins with its own degeneration (Rbuffer_sink), a scaled copy of Ndown_sink that sinks about 1.5 Icp. Nbuffer_output was widened to 96 fins so that it carries that current at balance. Both were widened again for the hold load, as described in the note on the hold buffer load.

@@ -10,4 +10,4 @@ At 0.2 V of drain headroom a 20 nm FinFET source has an output resistance of a f
 
 ## 3. Fix
 
-The down current is now set by a replica branch (N3, N10, N11, N5) whose node rep is held at vcp by the matching amplifier, which drives the gates of N4 and N5. The main and replica devices then see the same drain voltages at every vcp, so the output resistance no longer sets the mismatch.
+The down current is now set by a replica branch (Nup_replica, Nreplica_up_switch, Nreplica_down_switch, Ndown_replica) whose node rep is held at vcp by the matching amplifier, which drives the gates of Ndown_sink and Ndown_replica. The main and replica devices then see the same drain voltages at every vcp, so the output resistance no longer sets the mismatch.

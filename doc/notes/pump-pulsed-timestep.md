@@ -14,7 +14,7 @@ The 20 ps run stopped at the same time with rshunt removed, with trtol 20, xmu 0
 
 ## 2. Cause
 
-ref_r is the first node after the sources in the matrix, so the name only says that the solution failed everywhere. The stops come in the first long step that spans a fast change, either an edge or the hold line, which falls slowly because one kit inverter drives the 2400-fin gate of N26. The step at the stop was 1.25e-12 of the cap in every run, so the step had been cut down to its floor and Newton failed at every size. The failure inside the device models was not traced.
+ref_r is the first node after the sources in the matrix, so the name only says that the solution failed everywhere. The stops come in the first long step that spans a fast change, either an edge or the hold line, which falls slowly because one kit inverter drives the 2400-fin gate of Nhold_switch. The step at the stop was 1.25e-12 of the cap in every run, so the step had been cut down to its floor and Newton failed at every size. The failure inside the device models was not traced.
 
 ## 3. Fix
 

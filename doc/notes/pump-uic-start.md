@@ -6,7 +6,7 @@ In scratch transients that start from every node at 0 V (uic) with vcp and C1 pr
 
 ## 2. Cause
 
-Until vbn is up, N4, N5 and N23 are off, so the up source drives vcp or the idle node with nothing to balance it. vbn is slewed by the 2.5 µA tail of the matching amplifier into C1 (1 pF) and the gates of the sinks. rep starts at vdd because N3 charges it first, and when vcp is also near vdd both amplifier inputs are off and vbn recovers only by leakage.
+Until vbn is up, Ndown_sink, Ndown_replica and Nbuffer_sink are off, so the up source drives vcp or the idle node with nothing to balance it. vbn is slewed by the 2.5 µA tail of the matching amplifier into Cpole (1 pF) and the gates of the sinks. rep starts at vdd because Nup_replica charges it first, and when vcp is also near vdd both amplifier inputs are off and vbn recovers only by leakage.
 
 ## 3. Fix
 

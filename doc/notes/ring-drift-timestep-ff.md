@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-With the bias of the second tracking attempt, R1 of fujor_ring at 20k and a fixed load of 5 fF a stage, the tracking bench stopped at ff with "Timestep too small" at node ibias. The stop came at -40 °C and 0.735 V, 67.2 ns into the tuning deck of bands 19 to 31. A scratch tuning run of bands 29 and 31 with 4.5 fF stopped in the same way at 1.22 ns, during the lead-in at vctrl = 0 V. With 3.5 fF and 4 fF, and with R1 at 25k and 4 fF, every deck ran through (scratch runs at ff, schematic, pre-layout).
+With the bias of the second tracking attempt, R1 of fujor_ring (now Rdegen) at 20k and a fixed load of 5 fF a stage, the tracking bench stopped at ff with "Timestep too small" at node ibias. The stop came at -40 °C and 0.735 V, 67.2 ns into the tuning deck of bands 19 to 31. A scratch tuning run of bands 29 and 31 with 4.5 fF stopped in the same way at 1.22 ns, during the lead-in at vctrl = 0 V. With 3.5 fF and 4 fF, and with R1 at 25k and 4 fF, every deck ran through (scratch runs at ff, schematic, pre-layout).
 
 ## 2. Cause
 

@@ -6,7 +6,7 @@ With an slvt diode and slvt starving devices, band 9 at vctrl = 0.325 V ran at 3
 
 ## 2. Cause
 
-The bias current is nearly flat (10.07, 10.01 and 10.31 µA). Two effects in the ring raise the frequency when hot. At 0.7 V the next stage switches near the NMOS threshold, which falls with temperature, so a starved edge needs less charge. The control current (vctrl - Vgs) / R1 also grows as Vgs falls.
+The bias current is nearly flat (10.07, 10.01 and 10.31 µA). Two effects in the ring raise the frequency when hot. At 0.7 V the next stage switches near the NMOS threshold, which falls with temperature, so a starved edge needs less charge. The control current (vctrl - Vgs) / Rdegen also grows as Vgs falls.
 
 ## 3. Fix
 

@@ -1,5 +1,21 @@
 # Tracking attempts
 
+Device names on this page are those of the schematics before the redraw in the Schematic redraw record, and the following table gives the present name of each.
+
+| Cell | Name on this page | Present name |
+|---|---|---|
+| fujor_bias | N1 | Nmirror_copy |
+| fujor_bias | N4 | Ncore_degen |
+| fujor_bias | R1 | Rcore |
+| fujor_bias | N5, N6 | Ncopy_pump, Ncopy_ring |
+| fujor_bias | N8 | Nkick_n |
+| fujor_bias | N9, N10 | Nstart_pull, Nstart_enable |
+| fujor_bias | R2, R3, N12 of the vmid divider | Rvmid_top, Rvmid_bottom, Nvmid_switch |
+| fujor_bias | N12, N13, R2 of the vmid copy | none (attempts only) |
+| fujor_ring | R1 | Rdegen |
+| fujor_ring | N8, N19, N28 | Nstage1_n, Nstage2_n, Nstage3_n |
+| fujor_ring | N9 | Nenable |
+
 ## 1. Runs
 
 The tracking bench (benches/tracking.py, unchanged) measures all 32 bands of fujor_ring fed by fujor_bias at five supply and temperature conditions of the corner's process, runs the band search at each condition and settles at each other one, and prints the least distance margin_mv of the settled vctrl from the 0.2 to 0.45 V window. The temperature_tracking row of the project's configuration asks for at least 20 mV. Every run below is a `signoff sim` of that bench on scratch copies of the leaf netlists, schematic and pre-layout, each attempt with its own configuration:

@@ -1,0 +1,469 @@
+# FUJOR fractional-N clock synthesiser
+
+## 1. Description
+
+FUJOR multiplies a 250 MHz reference to an output clock of 3.2 to 4.0 GHz for the general clock generator of a system on chip. It is built on ASAP7 FinFETs for a supply of 0.7 V ±5% and a temperature of -40 to 125 °C. The output frequency is F = (L + K/256)·Fref, a ratio of 12.8 to 16.0 in steps of Fref/256 (0.977 MHz).
+
+The loop is a type-II charge-pump PLL. A tristate PFD drives a current-steering charge pump into a passive filter, and the filter tunes a three-stage current-starved ring oscillator. A 5-bit capacitor bank sets the band, so the control voltage only trims within a band. The ring clocks a divider of four TSPC 2/3 cells, whose output closes the loop at the PFD. An 8-bit MASH 1-1-1 modulator swings the divider modulus over L-3 to L+4. An 8-bit LFSR replaces the carry-in of the modulator's second stage. This dither breaks the periodicity that dither at the last stage leaves, and its error is shaped to first order, so the mean ratio is kept.
+
+The design is pre-layout on the kit's predictive models. Every analog figure in this datasheet comes from the schematics or from the loop model, and none comes from an extracted layout. The figures of the logic come from its RTL.
+
+The loop and its control are shown below.
+
+```
+ ref ──►┌─────┐ up/dn ┌──────┐  vcp  ┌────────┐ vctrl ┌─────────────┐ ck ┌────────┐
+        │ PFD ├──────►│ pump ├──────►│ filter ├──────►│ ring + bank ├─┬─►│ outbuf ├──► clk_out (50 fF)
+ div ──►└──▲──┘       └──┬───┘       └────────┘       └──────▲──────┘ │  └────────┘
+  ▲        │ hold        │ hold, vmid, ibias                 │ band[4:0]
+  │        │          ┌──┴───┐                               │        │
+  │        │          │ bias ├─► ibias_cp, ibias_ring, vmid  │        │
+  │        │          └──────┘                               │        ▼
+  │   ┌────┴───────────────────── logic ─────────────────────┴──┐ ┌──────────┐
+  └───┤ modulator (MASH 1-1-1, LFSR dither), clocked by mclk    │◄┤ divider  │
+      └──────────────────────────── p[4:0] ─────────────────────►│ 4 × 2/3  │
+                                                                 └──────────┘
+```
+
+The blocks are listed in the following table.
+
+| Block | Source | Function |
+|---|---|---|
+| fujor_pfd | xschem/fujor_pfd.sch | tristate PFD with its own flip-flops and a reset delay, held in reset by hold |
+| fujor_pump | xschem/fujor_pump.sch | current-steering pump whose idle node a unity-gain buffer holds at vcp, and which drives vcp to vmid under hold |
+| fujor_filter | xschem/fujor_filter.sch | R1 (2.7 kΩ) in series with C1 (110 pF), C2 (2.8 pF) at vcp, and R3 (7.4 kΩ) with C3 (0.49 pF) to vctrl |
+| fujor_ring | xschem/fujor_ring.sch | three current-starved stages, a 5-bit bank on every stage and a level restorer to a full-swing ck |
+| fujor_div23 | xschem/fujor_div23.sch | TSPC 2/3 cell |
+| fujor_divider | spice/fujor_divider.sp | four 2/3 cells with range extension, moduli 8 to 31, logic clock mclk |
+| fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, giving the pump and ring currents and vmid |
+| fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF |
+| fujor_pll | spice/fujor_pll.sp | analog top |
+| fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, modulator and clock-domain crossings |
+
+The filter values were designed with the loop model for a loop bandwidth of 2.5 MHz at 3.625 GHz (L = 14, K = 128) at tt. Resistors and capacitors are ideal elements that spread by ±20% over the corners. Every local net of a leaf carries an estimated wire load of 0.15 fF.
+
+## 2. Pins
+
+### 2.1 Analog top
+
+The pins of fujor_pll are given in this table, in the order of its subcircuit line. Logic levels are 0 V and vdd.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| ref | in | logic | 250 MHz reference, rising edge |
+| hold | in | logic | high holds the PFD in reset and drives vcp to vmid through the pump's buffer |
+| bias_en | in | logic | enables the bias, which starts on its own |
+| ring_en | in | logic | enables the ring, held in a fixed state while low; asserted after bias_en |
+| band0 to band4 | in | logic | band code, band0 the LSB, code 0 the fastest band |
+| p0 to p4 | in | logic | divider modulus, 8 to 31, p0 the LSB |
+| div | out | logic | divider output, high for one ring period a cycle, also fed to the PFD |
+| mclk | out | logic | logic clock of the modulator, once a divider cycle about 2.8 ring periods before div rises |
+| clk_out | out | logic | output clock, 3.2 to 4.0 GHz into 50 fF |
+| vcp | analog | 0.2 to 0.45 V in lock | pump output at R1 and C2, brought out for probing and left unloaded |
+| vctrl | analog | 0.2 to 0.45 V in lock | ring control voltage at C3, brought out for probing and left unloaded |
+| vdd | supply | 0.70 V ±5% | supply |
+| vss | supply | 0 V | ground |
+
+The modulus word must follow the divider's timing. p0 to p4 may change from the rising edge of mclk until two ring periods later (500 ps at 4.0 GHz) and must then hold until the next rising edge of mclk. A word loaded after an mclk edge sets the length of the cycle that begins at the next rising edge of div. mclk may be loaded by one kit buffer input at most. p4 supplies the header devices of the last divider cell, so it must come from a driven logic output and never from a tie through a resistor.
+
+### 2.2 Logic
+
+The ports of fujor_logic are given in the following table.
+
+| Port | Direction | Width | Domain | Function |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | 250 MHz reference |
+| div_clk | in | 1 | | logic clock from the divider (mclk) |
+| rst_n | in | 1 | asynchronous | reset, active low |
+| reg_write | in | 1 | ref | write strobe, one reference cycle |
+| reg_address | in | 3 | ref | register address |
+| reg_data_in | in | 8 | ref | write data |
+| reg_data_out | out | 8 | ref | read data of reg_address, combinational |
+| bias_en | out | 1 | ref | bias enable |
+| ring_en | out | 1 | ref | ring enable |
+| hold | out | 1 | ref | PFD reset and vcp held at vmid |
+| band | out | 5 | ref | band code in use, 0 fastest |
+| modulus | out | 5 | div | divider word, 8 during the band search and the modulator output in closed loop |
+| locked | out | 1 | ref | lock declared |
+| loss_of_lock | out | 1 | ref | sticky loss of lock |
+| cal_fail | out | 1 | ref | calibration failed |
+| searching | out | 1 | ref | band search running |
+
+Every output except reg_data_out and modulus comes straight from a flip-flop. modulus is a multiplexer between the search word and the modulator register, with its select and both inputs in the div domain.
+
+### 2.3 Connection
+
+div_clk is taken from mclk and not from div, because the modulus window opens at the mclk edge. modulus drives p0 to p4 and band drives band0 to band4. In the transistor benches the modulus bits reach the divider through 1 kΩ and kit inverters, and the reference comes through 1 kΩ and a kit inverter.
+
+bias_en and ring_en of fujor_logic drive the pins of the same names, so the ring starts 200 ns after the bias. The transistor benches start near lock with both enables tied to one source, and run the modulator alone in co-simulation. fujor_logic has run only around the model's plant, so the logic and the transistor top have not been simulated together.
+
+## 3. Registers
+
+The registers of fujor_logic are listed in this table. They are written and read in the reference domain.
+
+| Address | Name | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | ratio_integer | [4:0] L | rw | 14 |
+| 1 | ratio_fraction | [7:0] K | rw | 128 |
+| 2 | control | [0] dither_en, [1] band_override_en, [7] apply (reads 0) | rw | 0x01 |
+| 3 | band_override | [4:0] band used when band_override_en is in force | rw | 0 |
+| 4 | status | [0] locked, [1] loss_of_lock, [2] cal_fail, [3] searching, [4] ratio_error | r, bit 1 write 1 to clear | 0 |
+| 5 | band_in_use | [4:0] band code driven to the ring | r | 0 |
+| 6, 7 | | | r | 0 |
+
+Writes to addresses 0 to 3 are staged and read back at once, and only an apply puts them in force. An apply is a write to the control register with bit 7 set. It checks the staged 256·L + K against 3277 to 4096, which is the ratio range of 12.8 to 16.0 rounded inwards (12 + 205/256 is accepted and 12 + 204/256 refused). An accepted apply puts L, K, dither_en, band_override_en and the override band in force in one cycle and clears ratio_error. dither_en and band_override_en are taken from the data of the apply write itself, so one write of 0x83 applies both. A refused apply sets ratio_error and changes nothing else.
+
+loss_of_lock is cleared by writing 1 to status bit 1. A loss of lock in the same cycle as that write leaves the bit set. The registers leave reset just after the second reference edge after rst_n rises, so a write sampled on either of those edges is lost.
+
+## 4. Operating modes
+
+The modulator has three modes, set by K and dither_en as given in this table. The reset setting is the dithered mode at L = 14, K = 128 (3.5 GHz).
+
+| Mode | Setting | Modulator | Divider modulus |
+|---|---|---|---|
+| integer | K = 0 | accumulators and differentiators cleared, LFSR held | L on every edge |
+| fractional, undithered | K ≠ 0, dither_en = 0 | MASH 1-1-1, periodic sequence | L-3 to L+4, mean L + K/256 |
+| fractional, dithered | K ≠ 0, dither_en = 1 | MASH 1-1-1 with the LFSR bit as carry-in of the second stage | L-3 to L+4, mean L + K/256 |
+
+The modulator output is y = c1 + (1 - z^-1)·c2 + (1 - z^-1)²·c3, where c1 to c3 are the carries of the three 8-bit accumulators, and the registered modulus is L + y. Over the accepted ratios the modulus stays within 9 to 19, since L = 16 is accepted only with K = 0. The ratio check admits integer mode for L = 13 to 16 (3.25, 3.5, 3.75 and 4.0 GHz), because 12 + 0/256 lies below 12.8.
+
+The undithered modulator repeats its sequence after a few cycles (every 4 cycles at K = 128), so its quantization error falls on lines at multiples of the fractional offset. The fractional spur row of the specification is held with the dither on. The LFSR uses x^8 + x^6 + x^5 + x^4 + 1 from seed 0x01. With its bit at the second stage the dithered modulator returns to its starting state after 65,280 cycles at K = 128 and 130,560 cycles at K = 1, 3 and 255 (state search on model/mash.py, the bit-exact copy of the RTL, in tests/test_mash_model.py). At the 250 MHz divider rate this places any residual lines 3.83 kHz apart at most, below the 10 kHz lower edge of the spur row. The technique follows Gonzalez-Diaz, Garcia-Andrade, Espinosa and Maloberti, "Optimized reduction of spur tones in fractional frequency synthesizers", Analog Integrated Circuits and Signal Processing, 2010, Section 2.
+
+The modulator and the LFSR are reset to modulus 14 and seed 0x01, so the divider has a legal word before its first edge. New values of L, K and dither_en reach the modulator together on one divider edge through a handshake from the reference domain.
+
+## 5. Start-up and calibration
+
+### 5.1 Sequence
+
+The sequencer runs on the reference clock, because the divider has no clock until the ring is running. Its steps from reset are given in this table, counted in reference cycles of 4 ns.
+
+| Step | Duration | hold | modulus | Action |
+|---|---|---|---|---|
+| bias start | 50 cycles (200 ns) | 1 | 8 | bias_en rises on the first reference edge after reset is released |
+| ring start | 25 cycles (100 ns) | 1 | 8 | ring_en rises, ring starts in band 0 |
+| band search | 7 trials of 72 cycles (2.016 µs) | 1 | 8 | binary search from band 16 by counting divider edges |
+| release | at least 8 cycles (32 ns) | 1 | modulator | modulus returns to the modulator, ratio transfer completes |
+| acquisition | windows of 64 cycles | 0 | modulator | PFD released, lock windows counted |
+| lock | | 0 | modulator | locked set |
+
+Each search trial sets a band, waits 8 cycles and counts divider edges over a window of 64 reference cycles at modulus 8, with vcp held at vmid. A trial compares the count times 32 with 256·L + K. A count above the target means the band is too fast, so its bit is kept set. Five binary steps from code 16 give a code. The sixth trial counts that code again and the seventh counts its neighbour on the target's side, and the band with the smaller error is kept (the first code on a tie). When the code is 0 and counts slow, or 31 and counts fast, there is no neighbour and the search ends after six trials (432 cycles, 1.728 µs). One count is 31.25 MHz at the output, so the kept band lies within half a band step and one count of the target.
+
+The edge counter in the divider domain runs freely. The reference domain reads its Gray-coded copy at the start and the end of a window and takes the difference, so a window reads within one count of the true rate.
+
+After the search, hold stays asserted for at least 8 cycles and until the last ratio transfer has completed (at most 64 cycles), and then falls. From reset the shortest path to lock is therefore about 3.4 µs. The measured lock times are given in section 5.3.
+
+With band_override_en in force the trials are skipped, the override band is set at once, and searching stays low.
+
+### 5.2 Lock detection and failure
+
+The divider edge count and a toggle copy of the divider output are both sampled first on the falling edge of the reference. In lock the divider edge lies within 0.56 ns of the reference rising edge, so both are read about 1.4 ns clear of it.
+
+Lock is declared at the end of a window when four windows in a row each counted 63 to 65 edges and the toggle copy changed on every reference cycle within them. Before lock, a break only delays the declaration. After lock, one break of the toggle copy or one window outside 63 to 65 edges clears locked, sets loss_of_lock in the same cycle, and starts a new search with hold asserted. In the directed cases of `make logic-test` (RTL in Icarus) a missing or an extra divider edge cleared locked within 7 ns.
+
+When lock is not declared by the end of the tenth window after release (2.56 µs), the attempt has failed and a new search starts. After the third failed attempt the sequencer sets cal_fail and stays with bias and ring on, hold asserted with vcp at vmid, modulus 8 and the last band kept. The ring then runs near its target with no loop. In the same directed cases, a target 200 MHz beyond either end band set cal_fail 13.29 µs after reset. Only an accepted apply or a reset leaves this state.
+
+An accepted apply restarts the search from any step after start-up and clears cal_fail and the attempt count. A write to addresses 0 to 3 during a search restarts it with the values in force. An apply during start-up only changes the values that the first search uses.
+
+### 5.3 Lock time
+
+<!-- generated by tools/datasheet.py (lock) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The time from reset to the locked bit, band search included, is given in µs in this table. It comes from the model bench of the sign-off run of commit bcbed8a (CI on a clean clone), with the RTL in Icarus closing the model's loop (model with RTL).
+
+| Corner | L = 12, K = 205 | L = 14, K = 102 | L = 16, K = 0 |
+|--------|-----------------|-----------------|---------------|
+| tt     | 3.64            | 3.384           | 3.384         |
+| ss     | 3.64            | 3.64            | 3.384         |
+| ff     | 3.64            | 3.384           | 3.64          |
+<!-- end generated -->
+
+The lock-time budget of the design is 0.3 µs for bias and ring start, 2.0 µs for the search and 2.5 µs for acquisition and detection, 4.8 µs in all against the 8 µs of the specification.
+
+## 6. Characteristics
+
+### 6.1 Conditions
+
+The corners of the specification are given in this table. Every row is held at every corner, except the rows whose corner is marked as the only one.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 0.70 V | 25 °C | nominal |
+| ss | slow | 0.665 V | 125 °C | +20% |
+| ff | fast | 0.735 V | -40 °C | -20% |
+
+Every figure names its source. A figure from the schematic was simulated in ngspice on the leaf schematics with estimated wire loads. A figure from the model comes from the Python loop model, fed by block figures that the same bench measured on the schematics at its corner. The whole transistor loop runs at tt alone. At every corner the settle bench keeps bias, PFD, pump and filter on transistors with a behavioural ring and divider fitted to the corner's own ring run, and the cycles bench runs ten reference cycles of the whole transistor loop started in lock.
+
+### 6.2 Rows of the specification
+
+<!-- generated by tools/datasheet.py (characteristics) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The table gives every binding row with its limit and the worst value over the corners, from the sign-off run of commit bcbed8a (CI on a clean clone). The verdict of that run was OPEN, with 26 of 32 binding rows met. No analog figure comes from an extracted layout.
+
+| Row                            | Description                                                                                | Limit            | Worst      | Corner       | Status                                       | Source                                                 |
+|--------------------------------|--------------------------------------------------------------------------------------------|------------------|------------|--------------|----------------------------------------------|--------------------------------------------------------|
+| ring_low                       | Lowest frequency reached over all bands                                                    | at most 3.2 GHz  | 2.887 GHz  | ff           | met                                          | schematic (ring bench)                                 |
+| ring_high                      | Highest frequency reached over all bands                                                   | at least 4 GHz   | 4.549 GHz  | ss           | met                                          | schematic (ring bench)                                 |
+| ring_overlap                   | Least overlap of adjacent bands, share of a band's span                                    | at least 20%     | 42.76%     | ss           | met                                          | schematic (ring bench)                                 |
+| divider_margin                 | Divider top rate above the ring's fastest frequency                                        | at least 0%      | 137.6%     | ff           | met                                          | schematic (divider bench)                              |
+| bias_startup                   | Bias starts on fast and slow supply ramps                                                  | at least 1       | 1          | every corner | met                                          | schematic (bias bench)                                 |
+| pump_mismatch                  | Up/down mismatch over 0.2 to 0.45 V, untrimmed                                             | at most 3%       | 0.2158%    | ss           | met                                          | schematic (pump bench)                                 |
+| pump_mismatch_seeds            | Up/down mismatch over 0.2 to 0.45 V, worst of fixed mismatch seeds                         | at most 3%       | 1.342%     | ff           | met                                          | schematic (pump bench)                                 |
+| hold_error                     | Control voltage error from vmid while held, PFD clocked                                    | at most 5 mV     | 0.3404 mV  | tt           | met                                          | schematic (pump bench)                                 |
+| lock_tt                        | Whole transistor loop reaches and holds lock                                               | at least 1       | 1          | tt only      | met                                          | schematic (loop bench)                                 |
+| lock                           | Settling run reaches and holds lock                                                        | at least 1       | 1          | every corner | met                                          | schematic, behavioural ring and divider (settle bench) |
+| lock_count                     | Divider cycles of the wrong length in ten locked reference cycles                          | at most 0        | 0          | every corner | met                                          | schematic (cycles bench)                               |
+| lock_sign                      | Pump corrections of the wrong sign in ten locked reference cycles                          | at most 0        | 0          | every corner | met                                          | schematic (cycles bench)                               |
+| ref_spur                       | Reference spur                                                                             | at most -33 dBc  | -66.54 dBc | ff           | met                                          | schematic (cycles bench)                               |
+| power                          | Power of the analog blocks at 4.0 GHz                                                      | at most 16 mW    | 0.4274 mW  | tt only      | met                                          | schematic (cycles bench)                               |
+| frac_spur                      | Fractional spur, dithered, L = 14, K = 3 and 128, 10 kHz to 125 MHz                        | at most -35 dBc  | -46.95 dBc | tt           | met                                          | model (model bench)                                    |
+| phase_margin                   | Phase margin, worst band                                                                   | at least 50°     | 62.17°     | ff           | met                                          | model (model bench)                                    |
+| bandwidth                      | Open-loop unity-gain frequency at 3.625 GHz                                                | 2.25 to 2.75 MHz | 2.515 MHz  | tt only      | met                                          | model (model bench)                                    |
+| lock_time                      | Lock detected after reset, band search included                                            | at most 8 µs     | 3.64 µs    | every corner | met                                          | model with RTL (model bench)                           |
+| jitter                         | Integrated jitter, 10 kHz to 100 MHz, dithered, K = 3, estimate                            | at most 20 ps    | 15.15 ps   | tt only      | met                                          | model (model bench)                                    |
+| window_margin                  | Least distance of the settled control voltage from 0.2 and 0.45 V, targets over the range  | at least 20 mV   | 50.46 mV   | ss           | met                                          | model (model bench)                                    |
+| agreement_tt                   | Model against whole transistor loop, phase step response                                   | at most 20%      | 9.329%     | tt only      | met                                          | model against schematic (loop bench)                   |
+| agreement                      | Model against settling run, phase step response                                            | at most 20%      | 5.529%     | ss           | met                                          | model against schematic (settle bench)                 |
+| logic_bench                    | Failed cases of the self-checking logic bench                                              | at most 0        | 0          | no corner    | met                                          | RTL around the model's plant (logic bench)             |
+| logic_reset                    | Outputs unknown after reset                                                                | at most 0        | 0          | no corner    | met                                          | RTL (reset bench)                                      |
+| flow_drc                       | Routing violations of the logic                                                            | at most 0        | not run    |              | not run: flow script for the logic not built | routed logic (flow bench)                              |
+| setup_slow                     | Setup slack, slow corner, 5% derate                                                        | at least 0 ps    | not run    |              | not run: flow script for the logic not built | routed logic (flow bench)                              |
+| hold_slow                      | Hold slack, slow corner, 5% derate                                                         | at least 0 ps    | not run    |              | not run: flow script for the logic not built | routed logic (flow bench)                              |
+| setup_fast                     | Setup slack, fast corner, 5% derate                                                        | at least 0 ps    | not run    |              | not run: flow script for the logic not built | routed logic (flow bench)                              |
+| hold_fast                      | Hold slack, fast corner, 5% derate                                                         | at least 0 ps    | not run    |              | not run: flow script for the logic not built | routed logic (flow bench)                              |
+| ring_start (own row)           | Ring oscillates within 0.5 ns of its enable edge                                           | at least 1       | 1          | every corner | met                                          | schematic (ring bench)                                 |
+| temperature_tracking (own row) | Settled vctrl inside the window after a search at the other temperature and supply extreme | at least 20 mV   | -215.9 mV  | ss           | missed                                       | model search on schematic tuning (tracking bench)      |
+| divider_sequence (own row)     | Divider cycles of the wrong length, modulus sequence across 15 and 16                      | at most 0        | 0          | every corner | met                                          | schematic (divider bench)                              |
+<!-- end generated -->
+
+The temperature tracking row is a row of the project's own. It asks that a loop whose band search ran at one temperature and supply extreme settles inside the control window at the other while the band is held. It is missed because the ring moves about 10% at a fixed band and vctrl between those conditions, against a window that spans about 12.5% of the frequency. Three design attempts are recorded in doc/runs/tracking_attempts.md.
+
+### 6.3 Stretch and reported rows
+
+<!-- generated by tools/datasheet.py (stretch) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The stretch and reported rows of the sign-off run of commit bcbed8a (CI on a clean clone) are given below. They gate nothing.
+
+| Row                | Description                                                 | Limit           | Worst              | Corner           | Status                                        | Source                    |
+|--------------------|-------------------------------------------------------------|-----------------|--------------------|------------------|-----------------------------------------------|---------------------------|
+| frac_spur_stretch  | Fractional spur, stretch                                    | at most -42 dBc | -46.95 dBc         | tt               | met                                           | model (model bench)       |
+| logic_power        | Power of the routed logic at 4.0 GHz                        | no limit        | not run            |                  | not run: there is no [[bench]] named flow yet | routed logic (flow bench) |
+| ring_low_wire2     | Lowest frequency, doubled wire loads                        | at most 3.2 GHz | 2.874 GHz          | ff, wirescale 2  | met                                           | schematic (ring bench)    |
+| ring_high_wire2    | Highest frequency, doubled wire loads                       | at least 4 GHz  | 4.163 GHz          | ss, wirescale 2  | met                                           | schematic (ring bench)    |
+| ring_overlap_wire2 | Least band overlap, doubled wire loads                      | at least 20%    | 45.95%             | ff, wirescale 2  | met                                           | schematic (ring bench)    |
+| ring_gain          | Oscillator gain at 3.625 GHz, single and doubled wire loads | no limit        | 1619 to 2032 MHz/V | every corner run | measured                                      | schematic (ring bench)    |
+| ring_power         | Ring power at 4.0 GHz, single and doubled wire loads        | no limit        | 80.41 to 168.4 µW  | every corner run | measured                                      | schematic (ring bench)    |
+| divider_top_wire2  | Divider top rate, doubled wire loads                        | at least 4 GHz  | 7.644 GHz          | ss, wirescale 2  | met                                           | schematic (divider bench) |
+| divider_power      | Divider power at 4.0 GHz, single and doubled wire loads     | no limit        | 5.351 to 9.588 µW  | every corner run | measured                                      | schematic (divider bench) |
+| output_duty        | Output duty cycle into 50 fF at 4.0 GHz                     | 45 to 55%       | 48.99%             | ss               | met                                           | schematic (buffer bench)  |
+<!-- end generated -->
+
+### 6.4 Values at each corner
+
+<!-- generated by tools/datasheet.py (corners) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The value of each row at each corner is listed in this table, from the sign-off run of commit bcbed8a (CI on a clean clone). Rows run at one corner, and rows that repeat another row's figure, are left out.
+
+| Row                  | tt         | ss         | ff         |
+|----------------------|------------|------------|------------|
+| ring_low             | 1.743 GHz  | 1.164 GHz  | 2.887 GHz  |
+| ring_high            | 6.44 GHz   | 4.549 GHz  | 9.568 GHz  |
+| ring_overlap         | 51.36%     | 42.76%     | 52.83%     |
+| divider_margin       | 163.1%     | 161.6%     | 137.6%     |
+| bias_startup         | 1          | 1          | 1          |
+| pump_mismatch        | 0.0388%    | 0.2158%    | 0.0277%    |
+| pump_mismatch_seeds  | 1.3%       | 1.313%     | 1.342%     |
+| hold_error           | 0.3404 mV  | 0.2607 mV  | 0.2987 mV  |
+| lock                 | 1          | 1          | 1          |
+| lock_count           | 0          | 0          | 0          |
+| lock_sign            | 0          | 0          | 0          |
+| ref_spur             | -73.94 dBc | -82.04 dBc | -66.54 dBc |
+| frac_spur            | -46.95 dBc | -47.23 dBc | -49.16 dBc |
+| phase_margin         | 64.85°     | 63.84°     | 62.17°     |
+| lock_time            | 3.64 µs    | 3.64 µs    | 3.64 µs    |
+| window_margin        | 67.45 mV   | 50.46 mV   | 61.75 mV   |
+| agreement            | 4.114%     | 5.529%     | 3.261%     |
+| output_duty          | 50.36%     | 48.99%     | 50.72%     |
+| ring_start           | 1          | 1          | 1          |
+| temperature_tracking | -181.6 mV  | -215.9 mV  | -173.9 mV  |
+| divider_sequence     | 0          | 0          | 0          |
+<!-- end generated -->
+
+### 6.5 Loop operating point
+
+<!-- generated by tools/datasheet.py (loop) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The loop's operating point at each corner is given in this table. The block figures were measured on the schematics by the model and bias benches of the sign-off run of commit bcbed8a (CI on a clean clone), and the bandwidth and phase margin come from the model fed by them.
+
+| Figure                                 | tt     | ss     | ff     |
+|----------------------------------------|--------|--------|--------|
+| Pump current, mean of up and down (µA) | 42.56  | 35.43  | 55.26  |
+| Pump bias current (µA)                 | 10.39  | 8.352  | 13.8   |
+| Ring bias current (µA)                 | 41.57  | 33.41  | 55.21  |
+| vmid (V)                               | 0.3323 | 0.3161 | 0.3487 |
+| PFD reset delay (ps)                   | 43.45  | 62.44  | 31.38  |
+| Static lag of the pulsed pump (ps)     | 21.17  | 24.84  | 16.42  |
+| Band for 3.625 GHz                     | 10     | 3      | 25     |
+| vctrl at 3.625 GHz (V)                 | 0.325  | 0.3334 | 0.3589 |
+| Ring gain at 3.625 GHz (MHz/V)         | 2033   | 1640   | 1880   |
+| Bandwidth at 3.625 GHz (MHz)           | 2.515  | 2.009  | 2.508  |
+| Phase margin, worst band (deg)         | 64.85  | 63.84  | 62.17  |
+| Band of the worst phase margin         | 11     | 2      | 25     |
+<!-- end generated -->
+
+### 6.6 Doubled wire loads
+
+Nothing analog is drawn on ASAP7, so the ring with its bank and the first divider cell were run with every local wire load doubled (wirescale = 2) in place of a parasitic extraction.
+
+<!-- generated by tools/datasheet.py (wire) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The ring and divider figures at single and doubled wire loads are given in this table. They come from the ring and divider benches of the sign-off run of commit bcbed8a (CI on a clean clone), on the schematics.
+
+| Figure                               | Corner | Wirescale 1 | Wirescale 2 | Move   |
+|--------------------------------------|--------|-------------|-------------|--------|
+| Lowest frequency (GHz)               | tt     | 1.743       | 1.736       | -0.4%  |
+| Lowest frequency (GHz)               | ss     | 1.164       | 1.160       | -0.4%  |
+| Lowest frequency (GHz)               | ff     | 2.887       | 2.874       | -0.5%  |
+| Highest frequency (GHz)              | tt     | 6.440       | 5.861       | -9.0%  |
+| Highest frequency (GHz)              | ss     | 4.549       | 4.163       | -8.5%  |
+| Highest frequency (GHz)              | ff     | 9.568       | 8.690       | -9.2%  |
+| Least band overlap (%)               | tt     | 51.4        | 49.3        | -3.9%  |
+| Least band overlap (%)               | ss     | 42.8        | 46.4        | +8.5%  |
+| Least band overlap (%)               | ff     | 52.8        | 46.0        | -13.0% |
+| Gain at 3.625 GHz (MHz/V)            | tt     | 2032        | 2003        | -1.4%  |
+| Gain at 3.625 GHz (MHz/V)            | ss     | 1642        | 1619        | -1.4%  |
+| Gain at 3.625 GHz (MHz/V)            | ff     | 1905        | 1866        | -2.0%  |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | tt     | 1693        | 1624        | -4.1%  |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | ss     | 1466        | 1424        | -2.8%  |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | ff     | 1636        | 1623        | -0.8%  |
+| Most gain in 3.2 to 4.0 GHz (MHz/V)  | tt     | 2290        | 2312        | +1.0%  |
+| Most gain in 3.2 to 4.0 GHz (MHz/V)  | ss     | 2062        | 1979        | -4.0%  |
+| Most gain in 3.2 to 4.0 GHz (MHz/V)  | ff     | 2194        | 2171        | -1.0%  |
+| Ring power at 3.625 GHz (uW)         | tt     | 107.3       | 108.8       | +1.3%  |
+| Ring power at 3.625 GHz (uW)         | ss     | 80.8        | 87.6        | +8.5%  |
+| Ring power at 3.625 GHz (uW)         | ff     | 165.4       | 143.0       | -13.5% |
+| First cell top rate (GHz)            | tt     | 17.52       | 11.21       | -36.0% |
+| First cell top rate (GHz)            | ss     | 12.14       | 7.64        | -37.0% |
+| First cell top rate (GHz)            | ff     | 23.81       | 16.12       | -32.3% |
+| Divider power at 4.0 GHz (uW)        | tt     | 6.00        | 8.26        | +37.8% |
+| Divider power at 4.0 GHz (uW)        | ss     | 5.35        | 7.44        | +39.0% |
+| Divider power at 4.0 GHz (uW)        | ff     | 7.10        | 9.59        | +35.0% |
+<!-- end generated -->
+
+The top band falls by about 9% with the doubled loads and the first cell's top rate by about a third, while the bottom band barely moves. The gain and the ring power are taken at one frequency, in the band that reaches it, so they step when the doubled loads move that band. The model bench does not run at wirescale 2 in the sign-off run. A separate run of it through `signoff sim` at tt, ss and ff with wirescale 2 on commit bcbed8a moved the worst phase margin by 0.2% at most and the bandwidth by 1.3% at most at tt and ff, and by +15.6% at ss where the band at 3.625 GHz changes (model fed by schematic block figures).
+
+### 6.7 Phase noise and jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from simulated sensitivities and device noise. At tt the model bench kicks each of the three ring stage nodes at 12 phases of the cycle with 0.125 fC and reads the phase shift of each kick from the later edges. It runs .noise of every device of the ring and the bias at those bias points, and of the pump and the PFD in their on and off states. The PFD's edges are held at the trip point of each of their stages, and the noise there over the edge slope gives their timing noise. The loop model turns these into the output phase noise of each source and integrates it from 10 kHz to 100 MHz.
+
+<!-- generated by tools/datasheet.py (noise) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The integrated jitter from 10 kHz to 100 MHz of each source is given in this table. It is an estimate that the model bench made at tt in the sign-off run of commit bcbed8a (CI on a clean clone), from schematic sensitivities and .noise at L = 14, K = 3, dithered.
+
+| Source                 | Jitter (ps rms) |
+|------------------------|-----------------|
+| ring and its bias      | 15.03           |
+| pump and its bias      | 1.221           |
+| modulator quantization | 1.103           |
+| loop filter resistors  | 0.958           |
+| reference inverter     | 0.02            |
+| PFD                    | 0.003           |
+| total                  | 15.15           |
+
+The phase noise of each source at each decade of offset, from the same run, is listed below in dBc/Hz.
+
+| Offset  | ring   | pump   | modulator | filter | reference | PFD    | total  |
+|---------|--------|--------|-----------|--------|-----------|--------|--------|
+| 10 kHz  | -100.0 | -94.8  | -119.3    | -137.5 | -134.2    | -155.2 | -93.7  |
+| 100 kHz | -88.9  | -100.2 | -119.8    | -117.6 | -136.9    | -155.2 | -88.6  |
+| 1 MHz   | -78.6  | -100.2 | -106.5    | -102.7 | -136.0    | -153.9 | -78.6  |
+| 10 MHz  | -90.9  | -114.1 | -115.4    | -114.9 | -149.9    | -167.3 | -90.9  |
+| 100 MHz | -112.4 | -157.6 | -121.9    | -144.9 | -191.6    | -200.2 | -112.0 |
+<!-- end generated -->
+
+The ring and its bias line set the jitter. The estimate takes every bias point as quasi-static and the devices as uncorrelated. It leaves out the reference source itself, and takes the PFD's edges at zero lag only. doc/plots/phase_noise_tt.png shows the phase noise by source from the model bench at tt of the sign-off run of commit bcbed8a (model fed by schematic sensitivities and .noise).
+
+### 6.8 Spurs
+
+<!-- generated by tools/datasheet.py (spurs) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The largest spur of each kind at each corner is given in this table, from the sign-off run of commit bcbed8a (CI on a clean clone). The fractional spurs come from the model bench (model, dithered, L = 14, 10 kHz to 125 MHz) and the reference spur from the cycles bench (schematic, vctrl ripple and measured gain).
+
+| Corner | Fractional, K = 3      | Fractional, K = 128     | Reference  |
+|--------|------------------------|-------------------------|------------|
+| tt     | -46.95 dBc at 2.93 MHz | -61.43 dBc at 15.43 MHz | -73.94 dBc |
+| ss     | -47.23 dBc at 2.93 MHz | -58.9 dBc at 478.7 kHz  | -82.04 dBc |
+| ff     | -49.16 dBc at 2.93 MHz | -58.95 dBc at 30.87 MHz | -66.54 dBc |
+<!-- end generated -->
+
+The worst fractional spur at every corner is the fraction's own tone at K = 3 (2.93 MHz). The pump's charge curve, measured in pulsed operation at each corner, has a small step at zero lag and unequal up and down slopes. Because the modulator moves the divider edge across zero lag on every cycle, these fold that tone into the output although the dither breaks the modulator's period.
+
+### 6.9 Power
+
+<!-- generated by tools/datasheet.py (power) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The power of each block in µW at each corner is given in this table, from the sign-off run of commit bcbed8a (CI on a clean clone). The analog top includes the ring and the divider.
+
+| Block                                      | tt      | ss      | ff      | Run                                           |
+|--------------------------------------------|---------|---------|---------|-----------------------------------------------|
+| analog top at 3.999 GHz, output into 50 fF | 427.4   | 332.7   | 565.8   | cycles bench, schematic                       |
+| ring at 4.0 GHz                            | 107.7   | 80.41   | 166.3   | ring bench, schematic                         |
+| divider at 4.0 GHz                         | 5.997   | 5.351   | 7.101   | divider bench, schematic                      |
+| routed logic                               | not run | not run | not run | not run: there is no [[bench]] named flow yet |
+
+The power goal of the specification is given below.
+
+| Goal           | Sum                           | Limit         | Result                                                             |
+|----------------|-------------------------------|---------------|--------------------------------------------------------------------|
+| total_power_mw | spec.power + spec.logic_power | at most 16 mW | not run: analog power and routed logic power not both measured yet |
+<!-- end generated -->
+
+The specification sets the power at tt at 4.0 GHz. The analog figure is the supply power of the whole transistor top locked at 3.999 GHz with the output into 50 fF. The power of the routed logic comes from the logic flow.
+
+### 6.10 Crossings
+
+The block benches were run once outside the sign-off run at the crossings of the specification's ranges. These are slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, schematic). The record is doc/runs/crossings.md.
+
+18 of the 20 runs gave their figures, and every row that they judge was met except two. The divider bench stopped at the two points where the passives sit at the opposite end from the transistors, because it picks its ring band by the corner's name and that band then runs the ring outside the bench's 3.2 to 3.8 GHz. bias_startup read 0 at ff, 125 °C with slow passives, where the bias starts but its current is 21.8% above the nominal over rscale, outside the bench's 20% window. ring_start read 0 at ff, 125 °C with fast passives, where the ring's first edge comes 10 ps before en reaches half the supply although the ring then runs steadily. All three cases are open items.
+
+### 6.11 Planted faults
+
+<!-- generated by tools/datasheet.py (faults) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+Each planted fault is a patch applied to a copy of the design, and the sign-off run must see the row named here fail. The results come from the sign-off run of commit bcbed8a (CI on a clean clone).
+
+| Fault             | Slip                                                                                                                                                                                                                                                                                         | Row          | Result                                                                                           |
+|-------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------|--------------------------------------------------------------------------------------------------|
+| bank_msb          | The band bank MSB (bit 4) is sized as bit 3, 4.4 fF in place of 8.6 fF. Codes 16 to 31 then run faster than codes 12 to 15, and the ring bench's least band overlap falls below 20%.                                                                                                         | ring_overlap | caught, ring_overlap: -106.023 % (at least 20) at ss; 3 values from -106.02 to -77.77, 3 outside |
+| dither_last_stage | The LFSR dither enters the third MASH stage instead of the second, where it cannot break the periodicity at K = 128.                                                                                                                                                                         | logic_bench  | caught, logic_bench: 1 (at most 0) at tt                                                         |
+| pump_mirror_ratio | The pump's mirror input N1 is drawn with 600 fins in place of 300. The fin ratio to the pump sources N2 and N3 falls from 4 to 2. Their degeneration holds the loss of both pump currents to about a sixth, and the loop bandwidth that the model bench computes at tt falls below 2.25 MHz. | bandwidth    | caught, bandwidth: 2.1292 MHz (at least 2.25, at most 2.75) at tt                                |
+<!-- end generated -->
+
+The fourth planted fault, a clock period written in ns in the logic flow's SDC, which is read in ps, belongs to the logic flow. It appears in the table once the flow and its fault are in the sign-off configuration, and stands as an open item until then.
+
+### 6.12 Open items
+
+The one binding row that is missed is temperature tracking (section 6.2). The logic flow is not built, so its routing and slack rows, the routed logic power and the total power goal have no figure. The whole transistor loop runs with a 4 ps step cap that moves its phase-step response by more than the 1% that must hold before a cap is relaxed, and its mean phase error ends 38 ps from the pump's static offset. The other items concern the crossings, the noise estimate, the logic bench and the wall time of CI.
+
+<!-- generated by tools/datasheet.py (pending) from the sign-off report of the sign-off run of commit bcbed8a (CI on a clean clone): do not edit -->
+The open items are listed below as signoff/pending gave them when these tables were written. Rows of the sign-off configuration are named by row, goal or fault.
+
+| Item                      | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
+|---------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| row flow_drc              | flow script for the logic not built                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
+| row setup_slow            | flow script for the logic not built                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
+| row hold_slow             | flow script for the logic not built                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
+| row setup_fast            | flow script for the logic not built                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
+| row hold_fast             | flow script for the logic not built                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
+| row temperature_tracking  | the ring moves about 10.4% at a fixed band and vctrl between -40 C at 0.735 V and 25 or 125 C at 0.665 V, so vctrl settles outside the window (-181.59 mV tt, -215.89 mV ss, -173.93 mV ff); the supply gives 5 to 7% and temperature 3.4 to 5.3%; of three recorded design attempts only a band span about 2.5 times wider met it (39.16 mV tt, 37.25 mV ss, 38.62 mV ff on scratch netlists), and that waits for a filter redesign for the higher gain (doc/runs/tracking_attempts.md) |
+| goal total_power_mw       | analog power and routed logic power not both measured yet                                                                                                                                                                                                                                                                                                                                                                                                                                |
+| fault_sdc_period_units    | planted SDC period in ns waits for the flow script                                                                                                                                                                                                                                                                                                                                                                                                                                       |
+| datasheet                 | datasheet of the whole IP not written                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
+| logic_sampling_edge       | the logic bench models no metastability, so a copy that samples the divider count and toggle on the reference rising edge still passes it                                                                                                                                                                                                                                                                                                                                                |
+| noise_pfd_edges           | the PFD's flip-flop edge jitter is not simulated; the PFD part of the jitter estimate holds only its static output noise through the pump switches                                                                                                                                                                                                                                                                                                                                       |
+| crossing_divider_passives | the divider bench picks its band code by the corner's name, so at ss -40 C 0.665 V with passives at 0.8 band 3 runs the ring at 5.516 GHz and at ff 125 C 0.665 V with passives at 1.2 band 25 runs it at 1.977 GHz, outside the bench's 3.2 to 3.8 GHz, and the bench stops; scratch copies with the band taken from the ring bench at the point gave margins of 94.97% and 194.8% with no sequence errors before the bias was widened (doc/runs/crossings.md)                          |
+| crossing_bias_current     | at ff 125 C 0.665 V with rscale 1.2 the bias starts but gives 10.15 uA to the pump and 40.62 uA to the ring, 21.8% above the nominals over rscale and outside the bias bench's 20% window, so bias_startup reads 0 there; the current goes roughly as rscale to the power -0.62 (doc/runs/crossings.md)                                                                                                                                                                                  |
+| crossing_ring_start       | at ff 125 C 0.665 V with passives at 0.8 the ring's first ck edge comes at 111 ps, 10 ps before en reaches half the supply, so ring_start reads 0 there although the ring runs steadily from that edge (doc/runs/crossings.md)                                                                                                                                                                                                                                                           |
+| mash_period_65536         | listed miss: the dithered modulator state repeats after 65,280 cycles, inside 65,536, with an 8-bit LFSR (tests/test_mash.py)                                                                                                                                                                                                                                                                                                                                                            |
+| loop_step_cap             | the 4 ps cap moves the tt phase-step response of the whole transistor loop by 8.86% of the step against a 2 ps run, against the 1% that must hold before the cap is relaxed (doc/runs/loop_step_cap.md); a 2 ps loop bench would take about 42 CPU-minutes at tt, and no cap under 1% is chosen yet                                                                                                                                                                                      |
+| loop_static_offset        | the whole transistor loop at tt ends with a mean error of -18.2 ps over its last 60 cycles, 38 ps from the pump's static offset of about +20 ps, against the 10 ps of the first loop's review; the mean holds the modulator's pattern and the 4 ps cap's error of about 8.7 ps                                                                                                                                                                                                           |
+| ci_wall_time              | the whole CI run on a clean clone took about 50 minutes on 8 cores against the 30 it aims at; the settling bench (about 20 CPU-minutes a corner at its 2 ps cap), the loop bench (25 CPU-minutes at tt) and the tracking bench (10 to 12 CPU-minutes a corner) are the longest runs                                                                                                                                                                                                      |
+<!-- end generated -->
+
+## 7. Regenerating the tables
+
+Every table between the marker comments is written by tools/datasheet.py from one sign-off report, and the text outside them is kept. Each marker names the run. After a new run the tables are rewritten with this command.
+
+```
+python3 tools/datasheet.py --report build/signoff/fujor --run "RUN" doc/datasheet.md
+```
+
+The command fails, and leaves the file unchanged, when the report or a figure that a table needs is missing, or when the report gives a row that the configuration does not hold. A row with no figure is written as not run, with its reason from signoff/pending where it has one.
