@@ -12,7 +12,6 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
@@ -93,6 +92,7 @@ def load(name, path):
 
 sys.path.insert(0, str(ROOT / "tools"))
 
+import decks  # noqa: E402
 import waves  # noqa: E402
 from waves import crossings, pulses  # noqa: E402
 
@@ -289,13 +289,7 @@ def bands_in_use(table, low=3.2e9, high=4.0e9):
 # ----------------------------------------------------------------------------
 
 def fill(name, **values):
-    path = DECKS / name
-    if not path.is_file():
-        raise BlockError(f"deck template {path} is missing")
-    try:
-        return Template(path.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise BlockError(f"deck template {path}: {error}") from None
+    return decks.fill(DECKS / name, BlockError, **values)
 
 
 def pwl(points):

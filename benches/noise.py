@@ -6,12 +6,12 @@ import math
 import re
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import decks  # noqa: E402
 import waves  # noqa: E402
 from waves import crossings  # noqa: E402
 
@@ -64,13 +64,7 @@ class NoiseError(Exception):
 
 
 def fill(name, **values):
-    path = DECKS / name
-    if not path.is_file():
-        raise NoiseError(f"deck template {path} is missing")
-    try:
-        return Template(path.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise NoiseError(f"deck template {path}: {error}") from None
+    return decks.fill(DECKS / name, NoiseError, **values)
 
 
 # ----------------------------------------------------------------------------

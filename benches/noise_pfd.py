@@ -5,12 +5,12 @@
 import re
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import decks  # noqa: E402
 import waves  # noqa: E402
 from waves import crossings  # noqa: E402
 
@@ -58,13 +58,7 @@ class EdgeError(ValueError):
 
 
 def fill(name, **values):
-    path = DECKS / name
-    if not path.is_file():
-        raise EdgeError(f"deck template {path} is missing")
-    try:
-        return Template(path.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise EdgeError(f"deck template {path}: {error}") from None
+    return decks.fill(DECKS / name, EdgeError, **values)
 
 
 def node(side, role):
