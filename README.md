@@ -116,6 +116,8 @@ The register map of fujor_logic is given in the following table. doc/notes/logic
 
 Values written to addresses 0 to 3 are staged, and an apply puts them in force together. An apply of a ratio outside 12.8 to 16.0 (256·L + K outside 3277 to 4096) sets ratio_error and keeps the old values. K = 0 gives integer mode.
 
+The flow bench (flow/flow.py) takes fujor_logic through the kit's OpenROAD-flow-scripts flow for ASAP7 with flow/config.mk and flow/constraint.sdc, from synthesis to a routed block, and then times the routed block with its extracted wire parasitics at the slow and the fast corner of the kit's Liberty, one corner at a time, with a 5% derate. ref_clk is constrained at 250 MHz and div_clk at 836 ps, the divider output at modulus 8 from the fastest band at ff (9.568 GHz in the ring bench). The modulator's accumulators get two div periods, because its word is used only after the search, when a divider cycle is at least 9 ring periods (doc/notes/flow-modulator-setup.md). Every clock-domain crossing is bounded to one div period, or two for the held ratio, with no hold check. Power is taken at the typical corner with div_clk at 250 MHz, as in lock at 4.0 GHz, from OpenSTA's default activity. doc/plots/logic_layout.png shows the routed block (tools/plot_layout.py, drawn from the GDS of a run of the flow bench).
+
 ### 2.4 Doubled wire loads
 
 Nothing analog is drawn on ASAP7, so the ring with its bank and the first divider cell were run with every local wire load doubled (wirescale = 2) instead of a parasitic extraction. The fixed load of each ring stage is 3.5 fF, lowered from 4 fF so that the top band at ss keeps its range with the doubled loads (doc/notes/ring-top-band-wire-load.md). The following table gives the figures that move, each at wirescale 1 and 2. The ring and divider figures come from the sign-off run of section 2.8, where both benches run at both wire loads. The phase margin and the bandwidth come from the model bench run through `signoff sim` at tt, ss and ff with wirescale 2 on the same commit, beside the sign-off run's own model bench at wirescale 1 (model fed by schematic block figures). The table is printed by tools/wire_table.py from those run folders.
@@ -207,7 +209,7 @@ make test
 
 The sign-off tool `signoff` must be installed (it is not part of this repository). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stay open in signoff/pending the verdict is SIGNOFF OPEN.
 
-The tools needed are ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under PDK_ROOT, xschem, Icarus Verilog 13, Yosys with read_slang, GNU make and Python 3 with the packages in requirements.txt (cocotb 2.1.0 among them). .ci/run installs the packages.
+The tools needed are ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under PDK_ROOT, xschem, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (its asap7 platform), GNU make and Python 3 with the packages in requirements.txt (cocotb 2.1.0 among them). The layout plot needs the klayout Python module ($PYTHON_EXE). .ci/run installs the packages.
 
 Longer runs are make targets whose results are recorded, not sign-off figures.
 
@@ -222,6 +224,9 @@ Longer runs are make targets whose results are recorded, not sign-off figures.
 | make reset-test | the reset test of fujor_logic in Icarus |
 | make logic-test | synthesis check, reset test and the directed Icarus cases of the logic |
 | make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff |
+| make logic-flow | fujor_logic through the ORFS flow, with its slack, violations and power (flow/flow.py) |
+| make logic-layout | the flow, then doc/plots/logic_layout.png from its GDS (tools/plot_layout.py, run with $PYTHON_EXE) |
+| make datasheet RUN="..." | the tables of doc/datasheet.md from the sign-off report in build/signoff/fujor |
 | make crossings | the ring, divider, pump, bias and buffer benches at ss -40 °C and ff 125 °C, both at 0.665 V, with rscale and cscale at 0.8 and 1.2 (doc/runs/crossings.md) |
 
 ### 3.1 Benches
