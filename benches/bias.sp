@@ -3,9 +3,10 @@ FUJOR bias start-up bench
 * bias.sp    bias start-up on fast and slow supply ramps
 * ----------------------------------------------------------------------------
 
-* The currents are set by R1 of the bias, so the nominals follow rscale.
+* The currents are set by R1 and the supply trim of the bias, so the nominals
+* follow rscale. The ring sink is 14 fins a device, about 32 uA.
 .csparam inominal = {10u/rscale}
-.csparam iring    = {40u/rscale}
+.csparam iring    = {32u/rscale}
 .csparam tolerance = 0.2
 
 * Each ramp gets its own transient, and the other supply stays at 0 V meanwhile.

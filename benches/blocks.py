@@ -333,10 +333,12 @@ def pump_deck(header, netlist, title, vdd, analysis, reference=None, divider=Non
 
 def rest_deck(header, netlist, vdd):
     """Hold high and the PFD in reset, as at the start of a pulsed run. vcp is
-    held near vmid, because the hold buffer alone has no operating point that
-    Newton finds at zero load."""
-    return pump_deck(header, netlist, "operating point in hold", vdd, ["op", "print all > rest.op",
-                     "print v(vmid)"], hold="0", fixture=f"Vfix vcp 0 {0.47 * vdd:.4g}")
+    held at vmid, because the hold buffer alone has no operating point that
+    Newton finds at zero load. vmid no longer follows vdd, so a first
+    operating point finds it and the second one holds vcp there."""
+    return pump_deck(header, netlist, "operating point in hold", vdd,
+                     ["op", "let held = v(vmid)", "alter vfix dc = held", "op", "print all > rest.op",
+                      "print v(vmid)"], hold="0", fixture=f"Vfix vcp 0 {0.47 * vdd:.4g}")
 
 
 def latch_deck(header, netlist, vdd, vmid, asserted, data):

@@ -61,7 +61,7 @@ MCLK_RISE      = 50e-12
 
 # ring as the clock, band codes for about 3.6 GHz with vctrl at 0.325 V and
 # single wire loads; doubled loads slow them by about 5%
-RING_BANDS     = {"tt": 10, "ss": 3, "ff": 25}
+RING_BANDS     = {"tt": 14, "ss": 7, "ff": 29}
 RING_RELEASE   = 1e-9
 
 # The ring run is long enough at RING_LOW_GHZ, and a changing word is held

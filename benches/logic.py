@@ -232,7 +232,10 @@ def outside_case(name, L, K, beyond):
 # Supply step during the search, and a band step after lock
 # ----------------------------------------------------------------------------
 # The slow table gives way to the fast one after three trials of the first
-# search, so the search ends in an inner band that is far too fast.
+# search, so the search ends in an inner band that is far too fast. The ring
+# gains about 130%/V, so a band can reach the target below the window while
+# it cannot inside it, and both cases judge their setup at the window's low
+# end.
 
 TRIAL = 72
 
@@ -255,8 +258,8 @@ def supply_case():
         first = record.value_at("band", release)
         if first in (0, 31):
             problems.append(f"first search kept end band {first}")
-        if fast.frequency(first, 0.0) <= target:
-            problems.append(f"case setup: band {first} of the fast table reaches the target")
+        if fast.frequency(first, WINDOW[0]) <= target:
+            problems.append(f"case setup: band {first} of the fast table reaches the target inside the window")
         if record.ever("locked", 1, after=release, before=retry):
             problems.append("locked asserted in the wrong band")
         problems += lock_problems(record, retry, target, fast, 14, 128)
@@ -270,10 +273,11 @@ def band_step_case():
     typical = load_tuning("typical")
     target = target_hz(14, 128)
 
-    # The step makes the slowest band the search can end on 5% fast at 0 V,
-    # so no band it can lock in still reaches the target.
+    # The step makes the slowest band the search can end on 5% fast at the
+    # window's low end, so no band it can lock in reaches the target inside
+    # the window. The same step at 0 V would double every band.
     bands = searched_bands(typical, 14, 128, VMID)
-    stepped = typical.scaled(1.05 * target / typical.frequency(max(bands), 0.0))
+    stepped = typical.scaled(1.05 * target / typical.frequency(max(bands), WINDOW[0]))
     steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(SLIP_AFTER),
              {"op": "retune", "tuning": "stepped"}, mark("step"),
              until("locked", 0, 2000, "lost"), until("locked", 1, LOCK_LIMIT + 1000, "relock"), run(2000)]

@@ -238,7 +238,7 @@ def scan_bands(corner, step=None):
     """Ring frequency of every band code at SCAN_CONTROL, Hz, with the loop's loads."""
     step = step or corner.step
     stop = LEAD_IN + CODES * SCAN_DWELL
-    control = f"vcontrol control_source 0 {SCAN_CONTROL}\nrcontrol control_source vctrl {7.4e3 * corner.rscale:.6g}"
+    control = f"vcontrol control_source 0 {SCAN_CONTROL}\nrcontrol control_source vctrl {2.9e3 * corner.rscale:.6g}"
     bands = "\n".join(f"vband{bit} band{bit}_source 0 "
                       + pwl([corner.vdd * (code >> bit & 1) for code in range(CODES)], SCAN_DWELL, LEAD_IN)
                       + f"\nrband{bit} band{bit}_source band{bit} 1k" for bit in range(BITS))
@@ -258,7 +258,7 @@ def fit_control(corner, code, controls, step=None):
     step = step or corner.step
     stop = LEAD_IN + len(controls) * FIT_DWELL
     control = (f"vcontrol control_source 0 {pwl(list(controls), FIT_DWELL, LEAD_IN)}\n"
-               f"rcontrol control_source vctrl {7.4e3 * corner.rscale:.6g}")
+               f"rcontrol control_source vctrl {2.9e3 * corner.rscale:.6g}")
     name = f"fit{code}_{len(corner.logs)}"
     text = render("tuning.sp", name=name, header=corner.header, netlist=corner.netlist, divider=DIVIDER,
                   control=control, bands=band_ties(code), ties=modulus_ties(14), step=f"{step:.4g}",

@@ -10,12 +10,12 @@ import numpy as np
 from .events import VMID
 from .loop import FREF, Filter, checked
 
-ICP         = 42.6e-6
-R1          = 2.7e3
-C1          = 110e-12
-C2          = 2.8e-12
-R3          = 7.4e3
-C3          = 0.49e-12
+ICP         = 40.0e-6
+R1          = 1.1e3
+C1          = 270e-12
+C2          = 7.2e-12
+R3          = 2.9e3
+C3          = 1.3e-12
 CIN         = 20e-15
 RESET_DELAY = 50e-12
 VDD         = 0.70

@@ -207,7 +207,7 @@ def test_runts_without_two_edges_of_out_fail():
 
 
 def test_ring_band_of_each_corner():
-    assert [divider.ring_band(corner) for corner in ("tt", "ss", "ff")] == [10, 3, 25]
+    assert [divider.ring_band(corner) for corner in ("tt", "ss", "ff")] == [14, 7, 29]
     with pytest.raises(divider.BenchError):
         divider.ring_band("sf")
 

@@ -16,11 +16,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """\
 .subckt fujor_filter vcp vctrl vss
-R1 vcp vc1 {2.7k*rscale} m=1
-C1 vc1 vss {110p*cscale} m=1
-C2 vcp vss {2.8p*cscale} m=1
-R3 vcp vctrl {7.4k*rscale} m=1
-C3 vctrl vss {0.49p*cscale} m=1
+R1 vcp vc1 {1.1k*rscale} m=1
+C1 vc1 vss {270p*cscale} m=1
+C2 vcp vss {7.2p*cscale} m=1
+R3 vcp vctrl {2.9k*rscale} m=1
+C3 vctrl vss {1.3p*cscale} m=1
 * wire loads
 Cwire_0 vcp vss {0.15f*wirescale}
 Cwire_1 vc1 vss {0.15f*wirescale}
@@ -45,22 +45,22 @@ def network(figures, rscale=1.0, cscale=1.0):
 
 def test_filter_values_and_wire_loads():
     nominal, wire = filter_from_netlist(NETLIST, wirescale=2)
-    assert (nominal.r1, nominal.c1, nominal.r3, nominal.c3) == pytest.approx((2.7e3, 110e-12, 7.4e3, 0.49e-12), rel=1e-9, abs=0)
-    assert nominal.c2 == pytest.approx(2.8e-12 + 0.3e-15, rel=1e-9, abs=0)
+    assert (nominal.r1, nominal.c1, nominal.r3, nominal.c3) == pytest.approx((1.1e3, 270e-12, 2.9e3, 1.3e-12), rel=1e-9, abs=0)
+    assert nominal.c2 == pytest.approx(7.2e-12 + 0.3e-15, rel=1e-9, abs=0)
     assert wire == pytest.approx(0.3e-15, rel=1e-9, abs=0)
 
 
 def test_corner_scales_reach_every_part(typical):
     slow = network(typical, 1.2, 1.2)
-    assert (slow.r1, slow.c1, slow.r3) == pytest.approx((3.24e3, 132e-12, 8.88e3), rel=1e-9, abs=0)
+    assert (slow.r1, slow.c1, slow.r3) == pytest.approx((1.32e3, 324e-12, 3.48e3), rel=1e-9, abs=0)
     assert slow.cin == pytest.approx(typical.cin + 0.15e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", [
     "",
-    NETLIST.replace("R3 vcp vctrl {7.4k*rscale} m=1\n", ""),
-    NETLIST.replace("{2.7k*rscale}", "{2.7k*cscale}"),
-    NETLIST.replace("{110p*cscale}", "{110q*cscale}"),
+    NETLIST.replace("R3 vcp vctrl {2.9k*rscale} m=1\n", ""),
+    NETLIST.replace("{1.1k*rscale}", "{1.1k*cscale}"),
+    NETLIST.replace("{270p*cscale}", "{270q*cscale}"),
     NETLIST.replace("C2 vcp vss", "C2 vctrl vss"),
 ])
 def test_garbled_netlist_is_refused(text):
@@ -71,13 +71,13 @@ def test_garbled_netlist_is_refused(text):
 # ----------------------------------------------------------------------------
 # Linear figures at tt
 # ----------------------------------------------------------------------------
-# The case holds the ring bench's tuning at tt, in which band 10 reaches
-# 3.625 GHz near 0.32 V.
+# The case holds the ring bench's tuning at tt, in which band 14 reaches
+# 3.625 GHz near 0.33 V.
 
 def test_nominal_point_at_typical(typical):
     here = nominal_point(typical, network(typical))
-    assert here.band == 10
-    assert typical.tuning.frequency(10, here.vctrl) == pytest.approx(3.625e9)
+    assert here.band == 14
+    assert typical.tuning.frequency(14, here.vctrl) == pytest.approx(3.625e9)
     loop = Loop(network(typical), 42.6e-6, here.kvco, 14.5)
     assert here.fc == pytest.approx(crossover(loop), rel=1e-9)
     assert here.margin == pytest.approx(phase_margin(loop) - 360 * here.fc * 40e-12, abs=1e-6)
@@ -100,10 +100,10 @@ def flat_bands(gain_of):
 
 @pytest.mark.parametrize("weak", [3, 7])
 def test_worst_margin_finds_the_odd_band_in_either_place(typical, weak):
-    figures = replace(typical, tuning=flat_bands(lambda band: 1.6 if band == weak else 0.55))
+    figures = replace(typical, tuning=flat_bands(lambda band: 3.5 if band == weak else 1.3))
     worst = worst_phase_margin(figures, network(figures))
     assert worst.band == weak
-    uniform = worst_phase_margin(replace(figures, tuning=flat_bands(lambda band: 0.55)), network(figures))
+    uniform = worst_phase_margin(replace(figures, tuning=flat_bands(lambda band: 1.3)), network(figures))
     assert worst.margin < uniform.margin - 1
 
 

@@ -195,7 +195,7 @@ def test_control_voltage_clips_at_the_rail():
     plant.next_stop(2e-9)
     plant.set_controls(True, False, False, 9)
     highest = 0.0
-    for cycle in range(2, 800):
+    for cycle in range(2, 2000):
         plant.next_stop(cycle * TREF + 1e-12)
         highest = max(highest, *plant.nodes)
     assert highest == pytest.approx(0.7, abs=1e-12)

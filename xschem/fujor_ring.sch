@@ -8,7 +8,7 @@ T {--------------------------------------------------------
 fujor_ring.sch    starved three-stage ring with band bank
 --------------------------------------------------------} -700 -400 0 0 0.3 0.3 {}
 T {Bias mirror and control} -460 -200 0 0 0.3 0.3 {}
-T {48 slvt fins: diode for the 40 uA bias,
+T {48 slvt fins: diode for the 32 uA bias,
 wide so that its noise stays low} -300 -20 0 0 0.2 0.2 {}
 T {48 lvt fins: a higher threshold than the copies,
 so their current falls with temperature} -300 80 0 0 0.2 0.2 {}
@@ -16,15 +16,16 @@ T {64 slvt fins: low gate drive,
 so Rdegen sets the slope} -300 205 0 0 0.2 0.2 {}
 T {16 fins: cuts the control
 current while off} -300 310 0 0 0.2 0.2 {}
-T {15k: sets the gain
-near 2 GHz/V} -300 410 0 0 0.2 0.2 {}
+T {5k: about 4.7 GHz/V, so the window
+holds the supply and temperature drift} -300 410 0 0 0.2 0.2 {}
 T {Stage 1} 40 -200 0 0 0.3 0.3 {}
 T {32 slvt fins, two in series:
 about 60 uA, twice minimum
 length for flicker noise} 160 -25 0 0 0.2 0.2 {}
 T {24 fins: little drop under
 the starved source} 160 140 0 0 0.2 0.2 {}
-T {16 fins: fast falling edge} 160 235 0 0 0.2 0.2 {}
+T {32 fins: fast falling edge,
+less drift with temperature} 160 235 0 0 0.2 0.2 {}
 T {32 fins: series gate of the
 enable NAND, keeps stage 1
 as fast as the others} 160 310 0 0 0.2 0.2 {}
@@ -281,12 +282,12 @@ C {nfet.sym} -400 320 0 0 {name=Ncontrol_switch model=nmos_rvt nfin=16}
 C {lab_pin.sym} -380 320 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -380 270 0 0 {name=l6 sig_type=std_logic lab=control}
 C {lab_pin.sym} -440 320 0 0 {name=l7 sig_type=std_logic lab=en}
-C {res.sym} -380 420 0 0 {name=Rdegen value="\{15k*rscale\}"}
+C {res.sym} -380 420 0 0 {name=Rdegen value="\{5k*rscale\}"}
 C {lab_wire.sym} -380 370 0 0 {name=l8 sig_type=std_logic lab=degen}
 C {pfet.sym} 60 0 0 0 {name=Nstarve1_upper model=pmos_slvt nfin=32}
 C {pfet.sym} 60 80 0 0 {name=Nstarve1_lower model=pmos_slvt nfin=32}
 C {pfet.sym} 60 160 0 0 {name=Nstage1_p model=pmos_rvt nfin=24}
-C {nfet.sym} 60 240 0 0 {name=Nstage1_n model=nmos_rvt nfin=16}
+C {nfet.sym} 60 240 0 0 {name=Nstage1_n model=nmos_rvt nfin=32}
 C {lab_pin.sym} 80 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 80 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 160 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -324,7 +325,7 @@ C {lab_wire.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=stage1}
 C {pfet.sym} 1740 0 0 0 {name=Nstarve2_upper model=pmos_slvt nfin=32}
 C {pfet.sym} 1740 80 0 0 {name=Nstarve2_lower model=pmos_slvt nfin=32}
 C {pfet.sym} 1740 160 0 0 {name=Nstage2_p model=pmos_rvt nfin=24}
-C {nfet.sym} 1740 240 0 0 {name=Nstage2_n model=nmos_rvt nfin=16}
+C {nfet.sym} 1740 240 0 0 {name=Nstage2_n model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1760 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 80 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 160 0 1 {name=l32 sig_type=std_logic lab=vdd}
@@ -355,7 +356,7 @@ C {lab_wire.sym} 1860 200 0 0 {name=l45 sig_type=std_logic lab=stage2}
 C {pfet.sym} 3420 0 0 0 {name=Nstarve3_upper model=pmos_slvt nfin=32}
 C {pfet.sym} 3420 80 0 0 {name=Nstarve3_lower model=pmos_slvt nfin=32}
 C {pfet.sym} 3420 160 0 0 {name=Nstage3_p model=pmos_rvt nfin=24}
-C {nfet.sym} 3420 240 0 0 {name=Nstage3_n model=nmos_rvt nfin=16}
+C {nfet.sym} 3420 240 0 0 {name=Nstage3_n model=nmos_rvt nfin=32}
 C {lab_pin.sym} 3440 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 80 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 160 0 1 {name=l48 sig_type=std_logic lab=vdd}

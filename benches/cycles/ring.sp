@@ -22,7 +22,7 @@ xring   vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
 $bands
 * control voltage through the filter's R3
 vset    control_source 0 pwl($steps)
-r3      control_source vctrl {7.4k*rscale}
+r3      control_source vctrl {2.9k*rscale}
 
 * ----------------------------------------------------------------------------
 * Loads of ck as in fujor_pll

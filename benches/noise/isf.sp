@@ -29,8 +29,8 @@ Xenable  0 vdd enable_in en    INVx2_ASAP7_75t_R
 
 * control voltage through the loop filter's R3 and C3, band code by tie cells
 Vset     vset   0      $vctrl
-R3       vset   vctrl  {7.4k*rscale}
-C3       vctrl  0      {0.49p*cscale}
+R3       vset   vctrl  {2.9k*rscale}
+C3       vctrl  0      {1.3p*cscale}
 $bands
 
 * kicks

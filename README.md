@@ -93,7 +93,7 @@ The settling bench keeps bias, PFD, pump and filter on transistors and replaces 
 
 ### 2.2 Loop model
 
-The filter was designed with the loop model (`python3 -m model.design`) from the block figures measured at tt in the first loop's benches: Icp 42.6 µA (pump bench) and Kvco 1995 MHz/V (ring bench) give R1 2.7 kΩ, C1 110 pF, C2 2.8 pF, R3 7.4 kΩ and C3 0.49 pF, with fc 2.47 MHz and 65.0° at tt and a worst margin of 56.3° over the loop-gain and passive spread (model, linear loop). It was kept when the ring's fixed load and bias changed (sections 2.4 and 2.5), because the gain at 3.625 GHz moved by under 2% at tt.
+The filter was designed with the loop model (`python3 -m model.design --icp 40.08e-6 --kvco 5.364e9 --n 14.5 --cin 1.3e-15`) from the model bench's own block figures at tt for the ring of the wider band span (section 2.6): Icp 40.08 µA and Kvco 5364 MHz/V at its lock point give R1 1.1 kΩ, C1 270 pF, C2 7.2 pF, R3 2.9 kΩ and C3 1.3 pF. The time constants are those of the first filter (R1 2.7 kΩ, C1 110 pF for 1995 MHz/V), and every part moved by the gain ratio (doc/notes/loop-filter-wider-span.md). The filter holds 279 pF, and the pump's hold buffer sources about 290 µA at tt while C1 charges at power-up.
 
 The model bench measures, at its corner, the ring's tuning over every band, the pump's net charge per reference cycle against the ref-to-div lag from -0.6 to +0.6 ns (at least 20 cycles at each lag), the pump currents, the PFD reset pulse, the divider delay and the ring's control input. It then computes the phase margin over every band in use and the whole control window, the bandwidth at 3.625 GHz, the fractional spurs from event-driven runs of 524 µs with that charge curve and the bit-exact modulator, the window margin over targets swept through the band search, and the lock time from reset with the RTL in Icarus through cocotb. model/README.md gives the equations and the method of each figure.
 
@@ -182,7 +182,7 @@ The ring's bias line sets the figure. A first run with the bias at 10 µA gave 2
 
 A loop whose band search ran at one temperature and supply extreme must settle inside the control window at the other while the band is held. The tracking bench measures every band of the ring at five conditions of the corner's process (-40 and 125 °C at 0.665 and 0.735 V, and 25 °C at 0.665 V), runs the logic's band search with one condition's tuning and vmid over the whole ratio range, and solves the settled vctrl with every other condition's tuning. Its row asks for 20 mV from both ends of the 0.2 to 0.45 V window.
 
-The row is missed at every corner: -181.59 mV at tt, -215.89 mV at ss and -173.93 mV at ff (sign-off run). The ring moves about 10.4% at a fixed band and vctrl between -40 °C at 0.735 V and 25 or 125 °C at 0.665 V, against a window that spans about 12.5% of the frequency. The supply gives 5 to 7% of the move through the bias current, and temperature 3.4 to 5.3%. Three design attempts are recorded in doc/runs/tracking_attempts.md. A supply-independent vmid gained 12 mV, and a stacked bias with a supply trim cut the move to about 7% (-58.5 mV at tt). Only a band span about 2.5 times wider, with the ring's gain raised to match, met the row at all three corners (39.16, 37.25 and 38.62 mV on scratch netlists), and that gain needs a new loop filter before it can land. The row stays in signoff/pending with these figures.
+The first design missed the row at every corner (-181.59 mV at tt, -215.89 mV at ss and -173.93 mV at ff in the sign-off run of commit bcbed8a). The ring moved about 10.4% at a fixed band and vctrl between -40 °C at 0.735 V and 25 or 125 °C at 0.665 V, against a window that spanned about 12.5% of the frequency. Three design attempts are recorded in doc/runs/tracking_attempts.md. A supply-independent vmid gained 12 mV, and a stacked bias with a supply trim cut the move to about 7% (-58.5 mV at tt). The third, a band span about 2.5 times wider with the ring's gain raised to match, met the row and is now the design (doc/runs/tracking_landing.md). fujor_bias has a stacked core with a supply trim, vmid from a copy of the core current and stacked current sinks, and fujor_ring has Rdegen at 5 kΩ and 32-fin pull-down devices. The window of 0.25 V now spans 28 to 37% of the frequency, against a drift of about 9%, and the loop filter was designed again for the higher gain (section 2.2).
 
 ### 2.7 Crossings
 

@@ -30,7 +30,7 @@ The blocks are listed in the following table.
 |---|---|---|
 | fujor_pfd | xschem/fujor_pfd.sch | tristate PFD with its own flip-flops and a reset delay, held in reset by hold |
 | fujor_pump | xschem/fujor_pump.sch | current-steering pump whose idle node a unity-gain buffer holds at vcp, and which drives vcp to vmid under hold |
-| fujor_filter | xschem/fujor_filter.sch | R1 (2.7 kΩ) in series with C1 (110 pF), C2 (2.8 pF) at vcp, and R3 (7.4 kΩ) with C3 (0.49 pF) to vctrl |
+| fujor_filter | xschem/fujor_filter.sch | R1 (1.1 kΩ) in series with C1 (270 pF), C2 (7.2 pF) at vcp, and R3 (2.9 kΩ) with C3 (1.3 pF) to vctrl |
 | fujor_ring | xschem/fujor_ring.sch | three current-starved stages, a 5-bit bank on every stage and a level restorer to a full-swing ck |
 | fujor_div23 | xschem/fujor_div23.sch | TSPC 2/3 cell |
 | fujor_divider | spice/fujor_divider.sp | four 2/3 cells with range extension, moduli 8 to 31, logic clock mclk |

@@ -25,3 +25,5 @@ The bias bench gives the following currents and vmid from the schematic (pre-lay
 | tt (0.70 V, 25 °C) | 10.39 µA | 0.332 V |
 | ss (0.665 V, 125 °C, rscale 1.2) | 8.35 µA | 0.316 V |
 | ff (0.735 V, -40 °C, rscale 0.8) | 13.80 µA | 0.349 V |
+
+The core has since been made four times as wide and then stacked (Ncore_diode 24 fins, Ncore_degen two of 16 fins in series) with the wider band span (doc/runs/tracking_landing.md).

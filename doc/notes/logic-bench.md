@@ -14,9 +14,9 @@ The plant's default figures are given in this table. The model bench may pass it
 
 | Figure | Default | Key |
 |--------|---------|-----|
-| Pump current, up and down | 42.6 µA | icp_up, icp_down |
-| R1, C1, C2 | 2.7 kΩ, 110 pF, 2.8 pF | rscale, cscale |
-| R3, C3 | 7.4 kΩ, 0.49 pF | rscale, cscale |
+| Pump current, up and down | 40.0 µA | icp_up, icp_down |
+| R1, C1, C2 | 1.1 kΩ, 270 pF, 7.2 pF | rscale, cscale |
+| R3, C3 | 2.9 kΩ, 1.3 pF | rscale, cscale |
 | Ring control input | 20 fF | cin |
 | vmid | 0.33 V | vmid |
 | PFD reset delay | 50 ps | reset_delay |

@@ -19,3 +19,5 @@ The bias core of fujor_bias (Nmirror_copy, Nmirror_diode, Ncore_diode, Ncore_deg
 The model bench at tt with these schematics (`signoff sim` of the model bench on scratch copies of the netlists that match the committed schematics, schematic, pre-layout) gave jitter_ps = 15.24, an estimate, with 15.12 ps from the ring, 1.22 ps from the pump, 1.10 ps from the modulator and 0.96 ps from the filter. The model bench of the sign-off run on the committed schematics gave 15.15 ps. The bias core still gives about 11.6 ps of the ring's part (split by device in a scratch computation on the scratch run's figures). Scaling further, or a bias with less current noise per ampere, is the next step if margin is needed. The bias draws about 0.1 mA more than before, which is small against the power row.
 
 Note that the wider core also leaks more while off. With en low the ring output of the bias carried 3.36 µA at ss and 125 °C (bias bench at ss, schematic, pre-layout), 2.1 nA at ff and -40 °C. No row judges the off current, and no pull-down holds ngate while off.
+
+With the wider band span the ring's sink is a stacked pair (Ncopy_ring and Ncopy_ring_stack, 56 fins each) giving about 32 µA, and the core is stacked with a supply trim (doc/runs/tracking_landing.md).

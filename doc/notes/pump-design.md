@@ -38,15 +38,15 @@ A 25 µA load step with a 1 ns edge in the same run moves vcp by at most 3.1 mV 
 
 ## 4. Loop filter
 
-fujor_filter places R1-C1 in series from vcp to vss, C2 from vcp to vss, R3 from vcp to vctrl and C3 from vctrl to vss. The values were recomputed for the measured ring gain of about 2.0 GHz/V and Icp = 40 µA.
+fujor_filter places R1-C1 in series from vcp to vss, C2 from vcp to vss, R3 from vcp to vctrl and C3 from vctrl to vss. The values were designed for the ring gain of the wider band span, 5364 MHz/V at the model bench's lock point at tt, and Icp = 40.08 µA (doc/notes/loop-filter-wider-span.md).
 
 | Element | Value | Purpose |
 |---|---|---|
-| R1 | 2.7 kΩ | zero near fc/4 |
-| C1 | 110 pF | zero near fc/4 |
-| C2 | 2.8 pF | shunt pole above fc |
-| R3 | 7.4 kΩ | third pole at twice the shunt pole |
-| C3 | 0.49 pF | 0.51 pF with the ring control input |
+| R1 | 1.1 kΩ | zero near fc/4 |
+| C1 | 270 pF | zero near fc/4 |
+| C2 | 7.2 pF | shunt pole above fc |
+| R3 | 2.9 kΩ | third pole at twice the shunt pole |
+| C3 | 1.3 pF | under C2/5 with the ring control input |
 
 ## 5. Bench
 

@@ -23,3 +23,5 @@ The starving stacks copy the mirror diode with a nearly fixed ratio (5.94 at 0.6
 No fix has landed. A scratch copy of fujor_bias, at the sizes it had before its core was made four times as wide, was measured as the second design attempt in Tracking attempts, section 3. It stacks N1, N4, N5 and N6 (now Nmirror_copy, Ncore_degen, Ncopy_pump and Ncopy_ring) as two devices with one gate each, feeds a 120k resistor from vdd into the tail to cancel the core's remaining slope, and sets R1 (now Rcore) to 6k and the sinks to 17 fins a device to return ibias_ring to about 10 µA. The same operating points then gave ibias_ring rises of 1.9%, 1.5% and 1.3% from 0.665 to 0.735 V at -40, 25 and 125 °C, and the ring's step at -40 °C fell from -7.17% to -3.62% (band 11, vctrl 0.325 V, scratch tuning runs at tt with the ring unchanged).
 
 With the stacked core the start-up inverter's output (kick) rose to 0.19 V at 125 °C and 0.735 V, and ibias_ring stepped up by about 4% at that condition alone, which points to the start-up pull N9 (now Nstart_pull) conducting. N8 (now Nkick_n) was widened from 2 to 4 lvt fins in the same copy to hold kick lower. The bias bench has not been run on that copy, so its start-up is not yet shown.
+
+The stacked bias landed later with the wider band span, at Rcore 1.5k·rscale and Rtrim 30k·rscale for the four-times-wider core (doc/runs/tracking_landing.md).

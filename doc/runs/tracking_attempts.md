@@ -1,6 +1,6 @@
 # Tracking attempts
 
-Device names on this page are those of the schematics before the redraw in the Schematic redraw record, and the following table gives the present name of each.
+Device names on this page are those of the schematics before the redraw in the Schematic redraw record, and the following table gives the name each had after the redraw. Version 3e has since landed (Wider band span with its loop filter), which removed the vmid divider and added the stacked devices Nmirror_copy_stack, Ncore_degen_stack, Ncopy_pump_stack, Ncopy_ring_stack, Rtrim, Nvmid_copy, Nvmid_copy_stack and Rvmid.
 
 | Cell | Name on this page | Present name |
 |---|---|---|
@@ -11,7 +11,7 @@ Device names on this page are those of the schematics before the redraw in the S
 | fujor_bias | N8 | Nkick_n |
 | fujor_bias | N9, N10 | Nstart_pull, Nstart_enable |
 | fujor_bias | R2, R3, N12 of the vmid divider | Rvmid_top, Rvmid_bottom, Nvmid_switch |
-| fujor_bias | N12, N13, R2 of the vmid copy | none (attempts only) |
+| fujor_bias | N12, N13, R2 of the vmid copy | Nvmid_copy_stack, Nvmid_copy, Rvmid (landed with version 3e) |
 | fujor_ring | R1 | Rdegen |
 | fujor_ring | N8, N19, N28 | Nstage1_n, Nstage2_n, Nstage3_n |
 | fujor_ring | N9 | Nenable |
