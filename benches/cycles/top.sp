@@ -78,6 +78,10 @@ xbit4 0 vdd_bits pi4 p4 INVx2_ASAP7_75t_R
 
 $presets
 
+* At ff the transient operating point from the presets needed more than the
+* default 100 Newton iterations once the ring and bias were renetlisted.
+.option itl1=1000
+
 .control
 tran $step $stop 0 $step
 set wr_singlescale

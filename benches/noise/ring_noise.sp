@@ -10,10 +10,11 @@ noise bench: fujor_ring noise at held stage voltages, band $band
 * KLU gives wrong noise figures, so this deck runs on the sparse solver.
 .option sparse
 
-* The held points are solved at reltol 1e-4. At the default reltol, one point
-* at tt with stage 3 near the restorer's trip point ended on a singular
-* solution and gave a held current of 7e16 A.
-.option reltol=1e-4
+* The held points are solved at reltol 1e-5. At the default reltol, and
+* again at 1e-4 after a change of the filter, one point at tt with stage 3
+* near the restorer's trip point ended on a singular solution and gave a held
+* current of about 2e16 A. At 1e-5 the other points move by under 1e-7.
+.option reltol=1e-5
 
 Vdd      vdd    0  {vdd}
 Vring    vring  0  {vdd}

@@ -11,3 +11,7 @@ The held voltages come from the ring's unkicked run, so they moved by a few mV w
 ## 3. Fix
 
 The ring noise deck solves its operating points at reltol 1e-4. A copy of the whole deck with that option gave a sane held current at every point, and the currents of the other eleven points agreed with the earlier run to eight digits.
+
+## 4. Seen again
+
+The whole sign-off run of commit 7da41c6 (CI on a clean clone) printed jitter_ps = 892518.9 at tt, with i(vhold3) at 1.8e16 A at one held point, although the deck ran at reltol 1e-4. The held voltages had moved again, because the drawn schematics list their devices in another order. A copy of that run's deck at reltol 1e-5 gave a sane current at every point, and the other currents agreed with the 1e-4 run within 1e-8 of their value. The deck now runs at reltol 1e-5. The singular-matrix warnings stay in the log at that point, so the fix rests on the tighter tolerance and not on a cure of the restorer's trip point.
