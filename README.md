@@ -42,38 +42,45 @@ The table gives each row of the specification that has a bench, with its limit, 
 
 | Row | Limit | Worst value | Corner | Status | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 3.2 GHz | 2.887 GHz | ff | met | ring bench |
-| ring_high | at least 4.0 GHz | 4.549 GHz | ss | met | ring bench |
-| ring_overlap | at least 20% | 42.8% | ss | met | ring bench |
+| ring_low | at most 3.2 GHz | 2.818 GHz | ff | met | ring bench |
+| ring_high | at least 4.0 GHz | 5.631 GHz | ss | met | ring bench |
+| ring_overlap | at least 20% | 77.0% | ss | met | ring bench |
 | ring_start (own row) | 1 | 1 | every corner | met | ring bench, ck within 0.5 ns of the enable edge |
-| divider_margin | at least 0% | 137.6% | ff | met | divider bench |
+| divider_margin | at least 0% | 99.16% | ff | met | divider bench |
 | divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
 | bias_startup | 1 | 1 | every corner | met | bias bench |
-| pump_mismatch | at most 3% | 0.216% | ss | met | pump bench |
-| pump_mismatch_seeds | at most 3% | 1.342% | ff | met | pump bench, 16 fixed seeds |
-| hold_error | at most 5 mV | 0.340 mV | tt | met | pump bench |
+| pump_mismatch | at most 3% | 0.196% | ss | met | pump bench |
+| pump_mismatch_seeds | at most 3% | 1.502% | ff | met | pump bench, 16 fixed seeds |
+| hold_error | at most 5 mV | 2.795 mV | ss | met | pump bench |
 | lock_tt | 1 | 1 | tt | met | loop bench, whole loop on transistors |
-| agreement_tt | at most 20% | 9.33% | tt | met | loop bench against the model, 119 cycles (472 ns) |
+| agreement_tt | at most 20% | 11.80% | tt | met | loop bench against the model, 119 cycles (472 ns) |
 | lock | 1 | 1 | every corner | met | settle bench, behavioural ring and divider |
-| agreement | at most 20% | 5.53% | ss | met | settle bench against the model, 250 cycles (1 µs) |
+| agreement | at most 20% | 6.09% | ss | met | settle bench against the model, 250 cycles (1 µs) |
 | lock_count | 0 cycles | 0 | every corner | met | cycles bench, ten reference cycles on transistors |
 | lock_sign | 0 | 0 | every corner | met | cycles bench, divider 40 ps early and late |
-| ref_spur | at most -33 dBc | -66.54 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
-| power | at most 16 mW | 0.427 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
-| phase_margin | at least 50° | 62.17° | ff | met | model bench (model) |
-| bandwidth | 2.25 to 2.75 MHz | 2.515 MHz | tt | met | model bench (model) |
-| frac_spur | at most -35 dBc | -46.95 dBc | tt | met | model bench (model), K = 3 and 128, dithered |
-| lock_time | at most 8 µs | 3.64 µs | every corner | met | model bench (model and RTL through cocotb) |
-| window_margin | at least 20 mV | 50.46 mV | ss | met | model bench (model), targets over 12.8 to 16.0 |
-| jitter | at most 20 ps | 15.15 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise), L = 14, K = 3, dithered |
+| ref_spur | at most -33 dBc | -67.05 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
+| power | at most 16 mW | 0.437 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
+| phase_margin | at least 50° | 60.80° | ff | met | model bench (model) |
+| bandwidth | 2.25 to 2.75 MHz | 2.538 MHz | tt | met | model bench (model) |
+| frac_spur | at most -35 dBc | -47.14 dBc | ss | met | model bench (model), K = 3 and 128, dithered |
+| lock_time | at most 8 µs | 3.64 µs | ss | met | model bench (model and RTL through cocotb) |
+| window_margin | at least 20 mV | 75.09 mV | ff | met | model bench (model), targets over 12.8 to 16.0 |
+| jitter | at most 20 ps | 14.05 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise), L = 14, K = 3, dithered |
 | logic_bench | 0 failures | 0 | no corner | met | logic bench (RTL in Icarus around the model's plant) |
 | logic_reset | 0 outputs | 0 | no corner | met | reset bench (Icarus) |
-| frac_spur_stretch (stretch) | at most -42 dBc | -46.95 dBc | tt | met | model bench (model) |
+| flow_drc | 0 violations | 0 | no corner | met | flow bench, routed logic (ORFS) |
+| setup_slow | at least 0 ps | 161.3 ps | slow | met | flow bench, routed logic with its parasitics, 5% derate |
+| hold_slow | at least 0 ps | 49.85 ps | slow | met | flow bench, as above |
+| setup_fast | at least 0 ps | 354.3 ps | fast | met | flow bench, as above |
+| hold_fast | at least 0 ps | 22.29 ps | fast | met | flow bench, as above |
+| temperature_tracking (own row) | at least 20 mV | 37.25 mV | ss | met | tracking bench, band search at one supply and temperature condition and settled at another (model search on schematic tuning) |
+| total_power_mw (goal) | at most 16 mW | 0.966 mW | tt | met | power plus logic_power |
+| frac_spur_stretch (stretch) | at most -42 dBc | -47.14 dBc | ss | met | model bench (model) |
 | output_duty (stretch) | 45 to 55% | 48.99% | ss | met | buffer bench |
-| ring_high_wire2 (stretch) | at least 4.0 GHz | 4.163 GHz | ss | met | ring bench, wirescale = 2 |
-| temperature_tracking (own row) | at least 20 mV | -215.89 mV | ss | missed | tracking bench, band search at one supply and temperature condition and settled at another (model search on schematic tuning) |
+| ring_high_wire2 (stretch) | at least 4.0 GHz | 5.199 GHz | ss | met | ring bench, wirescale = 2 |
+| logic_power (stretch) | no limit | 0.529 mW | typical | measured | flow bench, div_clk at 250 MHz as in lock at 4.0 GHz, OpenSTA's default activity |
 
-The temperature tracking row is missed (section 2.6), and the logic's flow, its slack rows and the total power goal are not built yet. All of them stand in signoff/pending.
+Every row and goal is met in that run. The open items of signoff/pending are parts and findings of the project's own (section 2.8).
 
 ### 2.1 Loop on transistors
 
@@ -83,11 +90,11 @@ The benches are listed in this table with the CPU time of one run on one core, t
 
 | Bench | Blocks on transistors | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| loop | every block | 480 ns from 100 ps of phase error, 4 ps cap | 1526 s | | |
-| settle | bias, PFD, pump, filter | 1.2 µs from 100 ps of phase error, 2 ps cap | 1223 s | 1228 s | 1191 s |
-| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 571 s | 560 s | 597 s |
+| loop | every block | 480 ns from 100 ps of phase error, 4 ps cap | 1955 s | | |
+| settle | bias, PFD, pump, filter | 1.2 µs from 100 ps of phase error, 2 ps cap | 1528 s | 1548 s | 1558 s |
+| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 738 s | 724 s | 810 s |
 
-The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider, from about 100 ps of phase error for 480 ns. The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns, and a settled window of 60 reference cycles: the last 10-cycle mean error, with the modulator's own steps taken out, within 5 ps of the 10 before, and vctrl moving under 0.5 mV. At tt the run locked with a widest PFD pulse of 476 ps, all 117 divider cycles of the asked length, no slip, 2.6 ps between the last two 10-cycle means and 0.015 mV of vctrl drift, and no "XSPICE time is behind vtime" message. Its mean error over the last 60 cycles is -18.2 ps, 38 ps from the pump's static offset of about +20 ps that the settling runs show. The 4 ps step cap moves the tt phase-step response by 8.86% of the step against a 2 ps run (doc/runs/loop_step_cap.md), far above the 1% that must hold before the cap is relaxed, so both stand in signoff/pending. At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md). doc/plots/lock_tt.png shows the tt lock transient.
+The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider, from about 100 ps of phase error for 480 ns. The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns, and a settled window of 60 reference cycles: the last 10-cycle mean error, with the modulator's own steps taken out, within 5 ps of the 10 before, and vctrl moving under 0.5 mV. At tt the run locked with a widest PFD pulse of 476 ps, all 117 divider cycles of the asked length, no slip, 3.1 ps between the last two 10-cycle means and 0.023 mV of vctrl drift, and no "XSPICE time is behind vtime" message. Its mean error over the last 60 cycles is -17.2 ps, 37 ps from the pump's static offset of about +20 ps that the settling runs show. The 4 ps step cap moves the tt phase-step response by 8.86% of the step against a 2 ps run (doc/runs/loop_step_cap.md, on the design before the wider band span), far above the 1% that must hold before the cap is relaxed, so both stand in signoff/pending. At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md, on the design before the wider band span). doc/plots/lock_tt.png shows the tt lock transient.
 
 The settling bench keeps bias, PFD, pump and filter on transistors and replaces the ring and the divider with behavioural blocks fitted to the corner's own ring run, so that 1.2 µs can run at every corner. The ten-cycle bench runs ten reference cycles of the whole transistor loop started in lock at 3.999 GHz (L = 15, K = 255), and twice more with the divider 40 ps early and late to check the sign of the correction.
 
@@ -162,21 +169,21 @@ The top band falls by about 9% with the doubled loads and the first cell's top r
 
 ### 2.5 Phase noise and jitter
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from simulated sensitivities and device noise. At tt the model bench kicks each of the three ring stage nodes at 12 phases of the cycle with 0.125 fC in one transient and reads the phase shift of each kick from the later edges (a run with doubled kicks agreed within 4.67%). It then runs .noise of every device of the ring and the bias at those bias points, and of the pump and PFD in their on and off states. The loop model turns these into the output phase noise of each source and integrates it from 10 kHz to 100 MHz at L = 14, K = 3, dithered. model/README.md section 7 gives the method and its limits.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter is an estimate from simulated sensitivities and device noise. At tt the model bench kicks each of the three ring stage nodes at 12 phases of the cycle with 0.125 fC in one transient and reads the phase shift of each kick from the later edges (a run with doubled kicks agreed within 5.26%). It then runs .noise of every device of the ring and the bias at those bias points, and of the pump and PFD in their on and off states. The PFD's edges are held at the trip point of each stage from the inputs to up and dn and through the reset, and the noise there over the edge slope gives their timing noise. The loop model turns these into the output phase noise of each source and integrates it from 10 kHz to 100 MHz at L = 14, K = 3, dithered. model/README.md section 7 gives the method and its limits.
 
 The estimate from the sign-off run (model bench at tt, schematic, pre-layout) is given in this table.
 
 | Source | Jitter (ps rms) |
 |---|---|
-| ring, with its bias | 15.03 |
-| pump and its bias | 1.22 |
-| modulator quantization | 1.10 |
-| loop filter resistors | 0.96 |
+| ring, with its bias | 13.85 |
+| loop filter resistors | 1.63 |
+| pump and its bias | 1.25 |
+| modulator quantization | 1.12 |
+| PFD, static noise and edges | 0.10 |
 | reference inverter | 0.02 |
-| PFD | 0.003 |
-| total | 15.15 |
+| total | 14.05 |
 
-The ring's bias line sets the figure. A first run with the bias at 10 µA gave 27.50 ps. The bias core and the ring's mirror are now four times as wide at the same current densities, which halves their current noise relative to the current (doc/notes/noise-ring-bias-line.md). doc/plots/phase_noise_tt.png shows the phase noise by source from the sign-off run (tools/plot_phase_noise.py).
+The ring and its bias line set the figure. A first run with the bias at 10 µA gave 27.50 ps. The bias core and the ring's mirror are now four times as wide at the same current densities, which halves their current noise relative to the current (doc/notes/noise-ring-bias-line.md). doc/plots/phase_noise_tt.png shows the phase noise by source from the sign-off run (tools/plot_phase_noise.py).
 
 ### 2.6 Temperature tracking
 
@@ -186,7 +193,7 @@ The first design missed the row at every corner (-181.59 mV at tt, -215.89 mV at
 
 ### 2.7 Crossings
 
-The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). Every block worked at every point, and 18 of the 20 runs gave their figures. The divider bench stopped at the two points where the passives sit at the opposite end from the transistors, because it picks its ring band by the corner's name and that band then runs the ring outside the bench's 3.2 to 3.8 GHz. bias_startup reads 0 at ff, 125 °C with slow passives, where the bias starts but its current is 21.8% above the nominal over rscale, outside the bench's 20% window. ring_start reads 0 at ff, 125 °C with fast passives, where the ring's first edge comes 10 ps before en reaches half the supply. These three cases stand in signoff/pending. The record was written with `tools/crossings.py --reread` from the runs of `make crossings` and a second run of the divider bench at the four points after a fix to the bench's reader.
+The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). Every block worked at every point, and 18 of the 20 runs gave their figures. The divider bench stopped at the two points where the passives sit at the opposite end from the transistors, because it picks its ring band by the corner's name and that band then runs the ring outside the bench's 3.2 to 3.8 GHz. bias_startup reads 0 at ff, 125 °C with slow passives, where the bias starts but its current is 21.8% above the nominal over rscale, outside the bench's 20% window. ring_start reads 0 at ff, 125 °C with fast passives, where the ring's first edge comes 10 ps before en reaches half the supply. These three cases stand in signoff/pending. The record was written with `tools/crossings.py --reread` from the runs of `make crossings` and a second run of the divider bench at the four points after a fix to the bench's reader. These runs were made on the design before the wider band span of section 2.6, and `make crossings` has not been run on the present design.
 
 ### 2.8 Sign-off run
 
