@@ -127,43 +127,43 @@ The flow bench (flow/flow.py) takes fujor_logic through the kit's OpenROAD-flow-
 
 ### 2.4 Doubled wire loads
 
-Nothing analog is drawn on ASAP7, so the ring with its bank and the first divider cell were run with every local wire load doubled (wirescale = 2) instead of a parasitic extraction. The fixed load of each ring stage is 3.5 fF, lowered from 4 fF so that the top band at ss keeps its range with the doubled loads (doc/notes/ring-top-band-wire-load.md). The following table gives the figures that move, each at wirescale 1 and 2. The ring and divider figures come from the sign-off run of section 2.8, where both benches run at both wire loads. The phase margin and the bandwidth come from the model bench run through `signoff sim` at tt, ss and ff with wirescale 2 on the same commit, beside the sign-off run's own model bench at wirescale 1 (model fed by schematic block figures). The table is printed by tools/wire_table.py from those run folders.
+Nothing analog is drawn on ASAP7, so the ring with its bank and the first divider cell were run with every local wire load doubled (wirescale = 2) instead of a parasitic extraction. The fixed load of each ring stage is 3.5 fF, lowered from 4 fF so that the top band at ss keeps its range with the doubled loads (doc/notes/ring-top-band-wire-load.md). The following table gives the figures that move, each at wirescale 1 and 2. The ring and divider figures come from the sign-off run of section 2.8, where both benches run at both wire loads. The phase margin and the bandwidth at wirescale 1 come from that run's model bench, and at wirescale 2 from `signoff sim` of the model bench at tt, ss and ff on a scratch copy of the same circuit, whose netlists tools/schematic_compare.py found equal to the drawn ones (doc/runs/tracking_landing.md, model fed by schematic block figures). The table is printed by tools/wire_table.py from those run folders.
 
 | Figure | Corner | Wirescale 1 | Wirescale 2 | Move |
 |---|---|---|---|---|
-| Lowest frequency (GHz) | tt | 1.743 | 1.736 | -0.4% |
-| Lowest frequency (GHz) | ss | 1.164 | 1.160 | -0.4% |
-| Lowest frequency (GHz) | ff | 2.887 | 2.874 | -0.5% |
-| Highest frequency (GHz) | tt | 6.440 | 5.861 | -9.0% |
-| Highest frequency (GHz) | ss | 4.549 | 4.163 | -8.5% |
-| Highest frequency (GHz) | ff | 9.568 | 8.690 | -9.2% |
-| Least band overlap (%) | tt | 51.4 | 49.3 | -3.9% |
-| Least band overlap (%) | ss | 42.8 | 46.4 | +8.5% |
-| Least band overlap (%) | ff | 52.8 | 46.0 | -13.0% |
-| Gain at 3.625 GHz (MHz/V) | tt | 2032 | 2003 | -1.4% |
-| Gain at 3.625 GHz (MHz/V) | ss | 1642 | 1619 | -1.4% |
-| Gain at 3.625 GHz (MHz/V) | ff | 1905 | 1866 | -2.0% |
-| Least gain in 3.2 to 4.0 GHz (MHz/V) | tt | 1693 | 1624 | -4.1% |
-| Least gain in 3.2 to 4.0 GHz (MHz/V) | ss | 1466 | 1424 | -2.8% |
-| Least gain in 3.2 to 4.0 GHz (MHz/V) | ff | 1636 | 1623 | -0.8% |
-| Most gain in 3.2 to 4.0 GHz (MHz/V) | tt | 2290 | 2312 | +1.0% |
-| Most gain in 3.2 to 4.0 GHz (MHz/V) | ss | 2062 | 1979 | -4.0% |
-| Most gain in 3.2 to 4.0 GHz (MHz/V) | ff | 2194 | 2171 | -1.0% |
-| Ring power at 3.625 GHz (uW) | tt | 107.3 | 108.8 | +1.3% |
-| Ring power at 3.625 GHz (uW) | ss | 80.8 | 87.6 | +8.5% |
-| Ring power at 3.625 GHz (uW) | ff | 165.4 | 143.0 | -13.5% |
-| First cell top rate (GHz) | tt | 17.52 | 11.21 | -36.0% |
-| First cell top rate (GHz) | ss | 12.14 | 7.64 | -37.0% |
-| First cell top rate (GHz) | ff | 23.81 | 16.12 | -32.3% |
+| Lowest frequency (GHz) | tt | 1.819 | 1.813 | -0.3% |
+| Lowest frequency (GHz) | ss | 1.324 | 1.320 | -0.3% |
+| Lowest frequency (GHz) | ff | 2.818 | 2.809 | -0.3% |
+| Highest frequency (GHz) | tt | 7.640 | 7.026 | -8.0% |
+| Highest frequency (GHz) | ss | 5.631 | 5.199 | -7.7% |
+| Highest frequency (GHz) | ff | 10.831 | 9.965 | -8.0% |
+| Least band overlap (%) | tt | 81.5 | 79.0 | -3.1% |
+| Least band overlap (%) | ss | 77.0 | 76.1 | -1.1% |
+| Least band overlap (%) | ff | 83.2 | 79.7 | -4.3% |
+| Gain at 3.625 GHz (MHz/V) | tt | 4706 | 5177 | +10.0% |
+| Gain at 3.625 GHz (MHz/V) | ss | 4789 | 3690 | -22.9% |
+| Gain at 3.625 GHz (MHz/V) | ff | 5026 | 5332 | +6.1% |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | tt | 3660 | 3661 | +0.0% |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | ss | 3004 | 3008 | +0.2% |
+| Least gain in 3.2 to 4.0 GHz (MHz/V) | ff | 4825 | 4789 | -0.8% |
+| Most gain in 3.2 to 4.0 GHz (MHz/V) | tt | 6739 | 6680 | -0.9% |
+| Most gain in 3.2 to 4.0 GHz (MHz/V) | ss | 5670 | 5218 | -8.0% |
+| Most gain in 3.2 to 4.0 GHz (MHz/V) | ff | 6966 | 7019 | +0.8% |
+| Ring power at 3.625 GHz (uW) | tt | 148.5 | 126.5 | -14.8% |
+| Ring power at 3.625 GHz (uW) | ss | 114.6 | 115.9 | +1.2% |
+| Ring power at 3.625 GHz (uW) | ff | 169.2 | 171.2 | +1.2% |
+| First cell top rate (GHz) | tt | 17.37 | 11.22 | -35.4% |
+| First cell top rate (GHz) | ss | 12.36 | 7.70 | -37.7% |
+| First cell top rate (GHz) | ff | 23.82 | 16.00 | -32.8% |
 | Divider power at 4.0 GHz (uW) | tt | 6.00 | 8.26 | +37.8% |
 | Divider power at 4.0 GHz (uW) | ss | 5.35 | 7.44 | +39.0% |
 | Divider power at 4.0 GHz (uW) | ff | 7.10 | 9.59 | +35.0% |
-| Phase margin, worst band (deg) | tt | 64.85 | 64.87 | +0.0% |
-| Phase margin, worst band (deg) | ss | 63.84 | 63.96 | +0.2% |
-| Phase margin, worst band (deg) | ff | 62.17 | 62.13 | -0.1% |
-| Bandwidth at 3.625 GHz (MHz) | tt | 2.515 | 2.482 | -1.3% |
-| Bandwidth at 3.625 GHz (MHz) | ss | 2.009 | 2.322 | +15.6% |
-| Bandwidth at 3.625 GHz (MHz) | ff | 2.508 | 2.502 | -0.3% |
+| Phase margin, worst band (deg) | tt | 63.87 | 63.91 | +0.1% |
+| Phase margin, worst band (deg) | ss | 62.66 | 62.87 | +0.3% |
+| Phase margin, worst band (deg) | ff | 60.80 | 60.70 | -0.2% |
+| Bandwidth at 3.625 GHz (MHz) | tt | 2.538 | 2.520 | -0.7% |
+| Bandwidth at 3.625 GHz (MHz) | ss | 2.334 | 2.271 | -2.7% |
+| Bandwidth at 3.625 GHz (MHz) | ff | 2.624 | 2.583 | -1.5% |
 
 The top band falls by about 9% with the doubled loads and the first cell's top rate by about a third, while the bottom band and the phase margin barely move. The gain, the ring power and the bandwidth are taken at one frequency, in the band and on the plateau that reach it, so they step when the doubled loads move that band (the bandwidth at ss rises from 2.01 to 2.32 MHz, the ring power at ff falls by 13.5%). Every row holds with the doubled loads. The first cell's top rate stays at least 77% above the ring's fastest band (ff), and its lowest value is 7.64 GHz at ss.
 
@@ -197,13 +197,13 @@ The block benches were run once outside CI at the crossings of the specification
 
 ### 2.8 Sign-off run
 
-The figures above come from one run of .ci/run on a clean clone of this repository at commit bcbed8a, with an empty HOME, on 8 cores (schematic, pre-layout). pytest ran 684 tests with one listed miss, and the sign-off ended with this line:
+The figures above come from one run of .ci/run on a clean clone of this repository at commit 940c553, with an empty HOME, on 8 cores (schematic, pre-layout, and the routed logic). pytest reported "812 passed, 1 xfailed in 169.14s (0:02:49)", and the sign-off ended with this line:
 
 ```
-SIGNOFF OPEN fujor (not signed off): 1 passed; open: spec, goals; not applicable: lock, logic, liberty, arcs, reference, rebuilt
+SIGNOFF PASS fujor: 3 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt
 ```
 
-Every failing row was on the pending list: temperature_tracking, the five flow rows and the total power goal. The three planted faults (bank_msb, pump_mirror_ratio and dither_last_stage) were caught. The whole run took about 50 minutes of wall time, of which the benches took 37 and the faults 6, against the 30 minutes that CI aims at. Only text changed after that run: this README, signoff/pending, the notes, the records of runs and the phase-noise plot, which was drawn from that run. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there.
+Every row and goal passed, and the four planted faults (bank_msb, pump_mirror_ratio, dither_last_stage and sdc_period_units) were caught. The whole run took about 69 minutes of wall time, of which the benches took 48 and the faults 17, against the 30 minutes that CI aims at. Only text, plots and the datasheet's tables, which tools/datasheet.py wrote from that run's report, changed after that run. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there. The open items of signoff/pending are parts and findings of the project's own, and none of them is a row of the sign-off configuration.
 
 ## 3. Use
 
