@@ -11,7 +11,7 @@ SYMBOLS    := $(wildcard xschem/devices/*.sym)
 
 export FUJOR_XSCHEM := $(CURDIR)/xschem/devices
 
-.PHONY: all netlists signoff test clean staged-loop logic-tunings logic-flow logic-layout datasheet
+.PHONY: all netlists signoff test clean staged-loop logic-tunings hold-tables logic-flow logic-layout datasheet
 
 all: netlists
 
@@ -52,6 +52,9 @@ staged-loop: netlists cosim
 logic-tunings: netlists
 	$(PYTHON) benches/logic/make_tunings.py
 
+hold-tables: netlists
+	$(PYTHON) benches/logic/make_hold_tables.py
+
 # ----------------------------------------------------------------------------
 # Logic layout and datasheet
 # ----------------------------------------------------------------------------
@@ -62,7 +65,8 @@ LOGIC_GDS := $(BUILD)/flow/work/results/asap7/fujor_logic/base/6_final.gds
 logic-flow:
 	$(PYTHON) flow/flow.py
 
-logic-layout: logic-flow
+logic-layout:
+	$(PYTHON) flow/flow.py --layout
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LOGIC_GDS)
 
 datasheet:

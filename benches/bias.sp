@@ -3,11 +3,15 @@ FUJOR bias start-up bench
 * bias.sp    bias start-up on fast and slow supply ramps
 * ----------------------------------------------------------------------------
 
-* The currents are set by R1 and the supply trim of the bias, so the nominals
-* follow rscale. The ring sink is 14 fins a device, about 32 uA.
-.csparam inominal = {10u/rscale}
-.csparam iring    = {32u/rscale}
-.csparam tolerance = 0.2
+* A start counts when each ramp ends at the on state of a reference bias on a
+* steady supply. The reference must carry at least onratio times the shut-down
+* current, because a bias stuck in its zero state would match a stuck
+* reference. Its level is judged on its own against the nominals, which follow
+* rscale through R1 and the supply trim. The ring sink is 14 fins a device.
+.csparam tolerance = 0.01
+.csparam onratio   = 10
+.csparam inominal  = {10u/rscale}
+.csparam iring     = {32u/rscale}
 
 * Each ramp gets its own transient, and the other supply stays at 0 V meanwhile.
 .param fast_at = 10n
@@ -43,18 +47,24 @@ Nring_slow ring_load_slow ring_load_slow vdd_slow vdd_slow pmos_lvt l=20n nfin=1
 Xvmid_slow 0 vdd_slow vmid_slow vmid_out_slow  INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
+* Reference on a steady supply
+* ----------------------------------------------------------------------------
+
+Vref       vdd_ref  0  {vdd}
+Renr       vdd_ref  en_ref  1k
+
+Xref       en_ref cp_ref ring_ref vmid_ref vdd_ref 0  fujor_bias
+Vcp_ref    cp_load_ref    cp_ref    0
+Vring_ref  ring_load_ref  ring_ref  0
+Ncp_ref    cp_load_ref   cp_load_ref   vdd_ref vdd_ref pmos_lvt l=20n nfin=4
+Nring_ref  ring_load_ref ring_load_ref vdd_ref vdd_ref pmos_lvt l=20n nfin=16
+Xvmid_ref  0 vdd_ref vmid_ref vmid_out_ref  INVx2_ASAP7_75t_R
+
+* ----------------------------------------------------------------------------
 * Transients and figures
 * ----------------------------------------------------------------------------
 
 .control
-let low  = inominal * (1 - tolerance)
-let high = inominal * (1 + tolerance)
-let ring_low  = iring * (1 - tolerance)
-let ring_high = iring * (1 + tolerance)
-set low_value  = "$&low"
-set high_value = "$&high"
-set ring_low_value  = "$&ring_low"
-set ring_high_value = "$&ring_high"
 
 * fast ramp
 * A step cap of 20 ps is kept here because larger steps on this 10 ns ramp and on the
@@ -66,18 +76,27 @@ meas tran cp_fast_off     find i(vcp_fast)   at=0.59u
 meas tran ring_fast_off   find i(vring_fast) at=0.59u
 meas tran cp_fast_again   find i(vcp_fast)   at=0.89u
 meas tran ring_fast_again find i(vring_fast) at=0.89u
+meas tran cp_ref          find i(vcp_ref)    at=0.29u
+meas tran ring_ref        find i(vring_ref)  at=0.29u
 meas tran vmid_on         find v(vmid_fast)  at=0.29u
-let fast_ok  = (cp_fast_on gt low) * (cp_fast_on lt high) * (ring_fast_on gt ring_low) * (ring_fast_on lt ring_high)
-let again_ok = (cp_fast_again gt low) * (cp_fast_again lt high) * (ring_fast_again gt ring_low) * (ring_fast_again lt ring_high)
+let off      = max(abs(cp_fast_off), abs(ring_fast_off))
+let on_ok    = (abs(cp_ref) ge onratio * abs(cp_fast_off)) * (abs(ring_ref) ge onratio * abs(ring_fast_off))
+let fast_ok  = (abs(cp_fast_on / cp_ref - 1) le tolerance) * (abs(ring_fast_on / ring_ref - 1) le tolerance)
+let again_ok = (abs(cp_fast_again / cp_ref - 1) le tolerance) * (abs(ring_fast_again / ring_ref - 1) le tolerance)
 let cp_ua    = cp_fast_on * 1e6
 let ring_ua  = ring_fast_on * 1e6
-let off      = max(abs(cp_fast_off), abs(ring_fast_off)) * 1e9
-set fast_value  = "$&fast_ok"
-set again_value = "$&again_ok"
-set cp_value    = "$&cp_ua"
-set ring_value  = "$&ring_ua"
-set off_value   = "$&off"
-set vmid_value  = "$&vmid_on"
+let off_nano = off * 1e9
+let current_error = max(abs(cp_ref / inominal - 1), abs(ring_ref / iring - 1)) * 100
+set current_value  = "$&current_error"
+set cp_ref_value   = "$&cp_ref"
+set ring_ref_value = "$&ring_ref"
+set on_value       = "$&on_ok"
+set fast_value     = "$&fast_ok"
+set again_value    = "$&again_ok"
+set cp_value       = "$&cp_ua"
+set ring_value     = "$&ring_ua"
+set off_value      = "$&off_nano"
+set vmid_value     = "$&vmid_on"
 
 * slow ramp
 alterparam fast_at = 1
@@ -86,15 +105,18 @@ reset
 tran 10n 12u 0 10n
 meas tran cp_slow_on   find i(vcp_slow)   at=11.9u
 meas tran ring_slow_on find i(vring_slow) at=11.9u
-let slow_ok = (cp_slow_on gt $low_value) * (cp_slow_on lt $high_value) * (ring_slow_on gt $ring_low_value) * (ring_slow_on lt $ring_high_value)
+let slow_ok = (abs(cp_slow_on / $cp_ref_value - 1) le tolerance) * (abs(ring_slow_on / $ring_ref_value - 1) le tolerance)
 
-let started       = $fast_value * slow_ok
-let restarted     = $again_value
+let started       = $on_value * $fast_value * slow_ok
+let restarted     = $on_value * $again_value
 let ibias_cp_ua   = $cp_value
 let ibias_ring_ua = $ring_value
+let ref_cp_ua     = $cp_ref_value * 1e6
+let ref_ring_ua   = $ring_ref_value * 1e6
 let off_na        = $off_value
 let vmid_v        = $vmid_value
-print started restarted ibias_cp_ua ibias_ring_ua off_na vmid_v
+let current_error_pct = $current_value
+print started restarted ibias_cp_ua ibias_ring_ua ref_cp_ua ref_ring_ua current_error_pct off_na vmid_v
 .endc
 
 .end

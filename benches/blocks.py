@@ -67,7 +67,10 @@ DIVIDER_SKIP    = 2
 LEVELS          = (0.2, 0.325, 0.45)
 BITS            = 5
 TUNING_SPLIT    = (range(0, 19), range(19, 32))
+TUNING_RAMP     = 20e-12
 
+# Two decks at a time halve the bench's wall time when it runs alone, as in
+# the rerun of a planted fault.
 PARALLEL        = 2
 
 # largest time steps
@@ -399,24 +402,33 @@ def plateau(code):
     return 0.78e-9 + 41e-12 * code
 
 
-def tuning_deck(header, netlist, vdd, codes, data):
-    time, control = 1.5e-9, [(0, 0), (1.48e-9, 0)]
+def tuning_deck(header, netlist, vdd, codes, data, through=None):
+    """Sweep of the codes in order. With through the run stops after that
+    code's plateaus, where the ramps to the next code begin. The deck is
+    otherwise that of the whole sweep, so every plateau it keeps is the one
+    that the whole sweep gives, to the last digit."""
+    time, control, ends = 1.5e-9, [(0, 0), (1.48e-9, 0)], {}
     bits = [[(0, vdd * ((codes[0] >> bit) & 1))] for bit in range(BITS)]
     for code in codes:
         for bit in range(BITS):
             high = vdd * ((code >> bit) & 1)
             if bits[bit][-1][1] != high:
-                bits[bit] += [(time - 20e-12, bits[bit][-1][1]), (time, high)]
+                bits[bit] += [(time - TUNING_RAMP, bits[bit][-1][1]), (time, high)]
         for index, level in enumerate(LEVELS):
             if index or time > 1.5e-9:
-                control.append((time - 20e-12, control[-1][1]))
+                control.append((time - TUNING_RAMP, control[-1][1]))
             control.append((time, level))
             time += plateau(code)
+        ends[code] = time - TUNING_RAMP
     control.append((time, LEVELS[-1]))
+    ends[codes[-1]] = time
+    if through is not None and through not in ends:
+        raise BlockError(f"the sweep of codes {codes[0]} to {codes[-1]} cannot stop after code {through}")
+    last = codes[-1] if through is None else through
     bands = "\n".join(f"Vband{bit} code{bit} 0 {pwl(points)}\nRband{bit} code{bit} band{bit} 1k"
                       for bit, points in enumerate(bits))
-    return fill("tuning.sp", header=header, netlist=netlist, first=codes[0], last=codes[-1],
-                control=pwl(control), bands=bands, stop=f"{time:.6g}", step=f"{TUNING_STEP:.3g}", data=data)
+    return fill("tuning.sp", header=header, netlist=netlist, first=codes[0], last=last,
+                control=pwl(control), bands=bands, stop=f"{ends[last]:.6g}", step=f"{TUNING_STEP:.3g}", data=data)
 
 
 # ----------------------------------------------------------------------------
@@ -429,14 +441,23 @@ def simulate(folder, name, text):
     also check the end time of what it wrote."""
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
+    start = child_seconds()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
-    log.write_text(output)
+
+    # The CPU time of the run closes its log. With two decks at a time it also
+    # holds any other deck that ended meanwhile.
+    log.write_text(output + f"\n* cpu_s = {child_seconds() - start:.1f}\n")
     trouble = [line for line in output.splitlines()
                if re.search(r"^\s*Error|could not be simulated|aborted|Timestep too small", line, re.IGNORECASE)]
     if done.returncode or trouble:
         raise BlockError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
     return output
+
+
+def child_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def printed(output, name):
@@ -550,13 +571,15 @@ def divider_run(folder, header, netlist, vdd):
     return divider_delay(time, clock, out, vdd / 2)
 
 
-def tuning_run(folder, header, netlist, vdd, codes, name):
-    simulate(folder, name, tuning_deck(header, netlist, vdd, list(codes), f"{name}.dat"))
+def tuning_run(folder, header, netlist, vdd, codes, name, through=None):
+    """{code: rows} of the codes swept, up to and with through when it is given."""
+    codes = list(codes)
+    simulate(folder, name, tuning_deck(header, netlist, vdd, codes, f"{name}.dat", through))
     try:
         points = tuning.plateaus(*tuning.read_table(folder / f"{name}.dat"), vdd)
     except tuning.TuningError as error:
         raise BlockError(str(error)) from None
-    return tuning_table(points, codes)
+    return tuning_table(points, codes if through is None else codes[:codes.index(through) + 1])
 
 
 def check_corner(header, corner_params):

@@ -20,8 +20,12 @@ Xdrive2 0 vdd ck_mid ck     INVx2_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 
 Vsupply vdd 0 {vdd}
-Xbuffer ck out vdd 0  fujor_outbuf
+Xbuffer ck en out vdd 0  fujor_outbuf
 Cload   out 0  50f
+
+* enable high as after lock, from a kit inverter
+Ren     en_in 0  1k
+Xenable 0 vdd en_in en  INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
 * Transient and figures

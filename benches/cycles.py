@@ -177,6 +177,26 @@ def divider_cycles(clock_edges, divider_edges, words):
             for index, (start, stop) in enumerate(zip(divider_edges[:-1], divider_edges[1:]))]
 
 
+def loop_phase(errors, counts, ratio=L + K / 256, period=1 / REFERENCE_HZ):
+    """Phase errors at successive reference edges less the modulator's steps.
+    The k-th divider edge comes sum(counts[:k]) oscillator periods after the
+    first, where a loop at lock needs k * ratio."""
+    errors, counts = np.asarray(errors, dtype=float), np.asarray(counts, dtype=float)
+    if len(counts) != len(errors) - 1 or not np.all(np.isfinite(errors)):
+        raise BenchError(f"{len(errors)} finite errors need {len(errors) - 1} cycle counts, got {len(counts)}")
+    steps = np.concatenate(([0.0], np.cumsum(counts))) - np.arange(len(errors)) * ratio
+    return errors - steps * period / ratio
+
+
+def half_drift(values):
+    """Mean of the second half of the values less that of the first half."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or len(values) % 2 or not np.all(np.isfinite(values)):
+        raise BenchError(f"a drift needs an even count of finite values, got {values}")
+    half = len(values) // 2
+    return float(values[half:].mean() - values[:half].mean())
+
+
 def count_errors(cycles):
     """Cycles whose oscillator count differs from the word that applied."""
     return sum(1 for counted, word in cycles if counted != word)
@@ -482,13 +502,18 @@ class Bench:
         bits = [waves[f"v(p{bit})"] for bit in range(BITS)]
         counted = divider[first:first + CYCLES + 1]
         words = [word_at(time, bits, level, edge + SAMPLE_DELAY) for edge in counted[:-1]]
+        cycles = divider_cycles(clock, counted, words)
+        phase = loop_phase(counted - reference, [count for count, _ in cycles])
+        vctrl = [window_mean(time, waves["v(vctrl)"], begin, end) for begin, end in zip(reference[:-1], reference[1:])]
         start, stop = reference[0] - period / 2, reference[-1] - period / 2
         net = (pulse_widths(time, waves["v(xpll.up)"], level, start, stop).sum()
                - pulse_widths(time, waves["v(xpll.dn)"], level, start, stop).sum())
         return {
             "reference": reference, "clock": clock, "words": words,
-            "cycles": divider_cycles(clock, counted, words),
+            "cycles": cycles,
             "initial_error": divider[first] - reference[0],
+            "error_drift": half_drift(phase[:CYCLES]),
+            "vctrl_drift": half_drift(vctrl),
             "net_up": net,
             "vcp_end": window_mean(time, waves["v(vcp)"], reference[-2], reference[-1]),
         }
@@ -550,6 +575,8 @@ def main():
     print(f"ripple_uv = {amplitude * 1e6:.2f}")
     print(f"ring_error_mhz = {(ring_hz - TARGET_HZ) / 1e6:.3f}")
     print(f"tfirst_ns = {tfirst * 1e9:.4f}")
+    print(f"error_drift_ps = {locked['error_drift'] * 1e12:.2f}")
+    print(f"vctrl_drift_mv = {locked['vctrl_drift'] * 1e3:.4f}")
     for name in ("locked", "late", "early"):
         figures = runs[name][1]
         print(f"initial_error_{name}_ps = {figures['initial_error'] * 1e12:.2f}")

@@ -59,10 +59,18 @@ WINDOW_PERIODS = 2
 # a clean mclk edge goes from vdd/4 to 3*vdd/4 within this time
 MCLK_RISE      = 50e-12
 
-# ring as the clock, band codes for about 3.6 GHz with vctrl at 0.325 V and
-# single wire loads; doubled loads slow them by about 5%
-RING_BANDS     = {"tt": 14, "ss": 7, "ff": 29}
-RING_RELEASE   = 1e-9
+# ring as the clock, at the band that a scan of the ring itself puts nearest
+# RING_TARGET_GHZ with vctrl at RING_CONTROL, at the run's own conditions
+RING_TARGET_GHZ = 3.5
+RING_CONTROL    = 0.325
+RING_RELEASE    = 1e-9
+BANDS           = 32
+
+# A band of the scan is timed from the first to the last rising edge between
+# SCAN_SETTLE and SCAN_STOP. The choice needs about 1%, so no drift check.
+SCAN_SETTLE     = 1e-9
+SCAN_STOP       = 3e-9
+SCAN_EDGES      = 4
 
 # The ring run is long enough at RING_LOW_GHZ, and a changing word is held
 # to 4.0 GHz, so the ring must stay inside these bounds.
@@ -83,6 +91,14 @@ def cycle_lengths(clock_edges, out_edges):
     clock_edges = np.asarray(clock_edges)
     return [int(np.count_nonzero((clock_edges > start) & (clock_edges <= stop)))
             for start, stop in zip(out_edges[:-1], out_edges[1:])]
+
+
+def machine_release(out_edges, release):
+    """Time at which the word machine leaves reset: the first rising edge of
+    out after the release of its reset input, or never when out stays put."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    later = out_edges[out_edges > release]
+    return float(later[0]) if len(later) else math.inf
 
 
 def expected_lengths(out_edges, mclk_edges, words, release):
@@ -269,11 +285,44 @@ TIE_HIGH  = "TIEHIx1_ASAP7_75t_R"
 TIE_LOW   = "TIELOx1_ASAP7_75t_R"
 
 
-def ring_band(corner):
-    """Band code of the ring-clocked sequence at a corner."""
-    if corner not in RING_BANDS:
-        raise BenchError(f"no ring band code for corner {corner!r} (known: {', '.join(RING_BANDS)})")
-    return RING_BANDS[corner]
+def band_choice(measure, target=RING_TARGET_GHZ, bands=BANDS):
+    """Band code whose frequency is nearest target, and every frequency measured.
+
+    measure(code) gives the ring frequency in GHz. Code 0 is the fastest. A
+    binary search finds the slowest code at or above target, and the nearer
+    of it and the next slower code in ratio is taken. Beyond the ring's range
+    the end code is taken, and the caller judges its frequency."""
+    found = {}
+
+    def at(code):
+        if code not in found:
+            value = float(measure(code))
+            if not math.isfinite(value) or value <= 0:
+                raise BenchError(f"band code {code} gives a ring frequency of {value} GHz")
+            found[code] = value
+        return found[code]
+
+    low, high = 0, bands
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    if at(low) < target or high == bands:
+        return low, found
+    if abs(math.log(at(high) / target)) < abs(math.log(at(low) / target)):
+        return high, found
+    return low, found
+
+
+def scan_ghz(time, wave, level, start=SCAN_SETTLE, stop=SCAN_STOP, least=SCAN_EDGES):
+    """Mean frequency of the rising edges between start and stop, in GHz."""
+    edges = crossings(time, wave, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < least:
+        raise BenchError(f"only {len(edges)} rising edges between {start:.3g} and {stop:.3g} s, {least} needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
 
 
 def band_ties(code):
@@ -325,7 +374,16 @@ def power_deck(includes, name, ghz, stop):
 
 
 def ring_deck(includes, name, stop):
-    return run_deck(includes, name, "ring.sp", stop, FINE_STEP)
+    """The fastest band, band 0 with vctrl pulled to vdd through R3."""
+    lines = band_ties(0) + ["rcontrol vdd vctrl {2.9k*rscale}"]
+    return run_deck(includes, name, "ring.sp", stop, FINE_STEP, lines=lines)
+
+
+def scan_deck(includes, name, code, stop):
+    """One band with vctrl held at RING_CONTROL through R3."""
+    lines = band_ties(code) + [f"vcontrol control_source 0 {RING_CONTROL}",
+                               "rcontrol control_source vctrl {2.9k*rscale}"]
+    return run_deck(includes, name, "ring.sp", stop, FINE_STEP, lines=lines)
 
 
 def ring_words_deck(includes, folder, name, code, words, stop):
@@ -394,7 +452,7 @@ def main():
             (clock, out, mclk), _, seconds = run_words(folder, includes, vdd, name, ghz, TOP_WORDS,
                                                        EARLIEST_DELAY, EARLIEST_DELAY)
             cpu += seconds
-            return sequence_errors(clock, out, mclk, TOP_WORDS, RELEASE) == 0
+            return sequence_errors(clock, out, mclk, TOP_WORDS, machine_release(out, RELEASE)) == 0
 
         top_ghz, trials = top_rate(passes, TOP_START.get(corner, TOP_START_ANY) * ring_ghz)
 
@@ -416,13 +474,25 @@ def main():
         (clock, out, mclk), columns, seconds = run_words(folder, includes, vdd, "sequence", SEQUENCE_GHZ,
                                                          words, late, EARLIEST_DELAY)
         cpu += seconds
-        errors = sequence_errors(clock, out, mclk, words, RELEASE)
+        released = machine_release(out, RELEASE)
+        errors = sequence_errors(clock, out, mclk, words, released)
         runts = mclk_runts(columns[0], columns[3], vdd, out, RELEASE)
-        earliest, latest, slack = program_edges(columns[0], columns[4:], mclk, out, vdd / 2, RELEASE)
-        lead = mclk_lead(mclk, out, RELEASE)
+        earliest, latest, slack = program_edges(columns[0], columns[4:], mclk, out, vdd / 2, released)
+        lead = mclk_lead(mclk, out, released)
+
+        # band for the ring-clocked sequence
+        def band_ghz(code):
+            nonlocal cpu
+            name = f"band{code:02d}"
+            cpu += simulate(folder, name, scan_deck(includes, name, code, SCAN_STOP))
+            time, ck = read_columns(folder / f"{name}.txt", 2)
+            if time[-1] < SCAN_STOP * (1 - 1e-6):
+                raise BenchError(f"{name} ends at {time[-1]:.4g} s, before {SCAN_STOP:.4g} s")
+            return scan_ghz(time, ck, vdd / 2)
+
+        code, scanned = band_choice(band_ghz)
 
         # modulus sequence with the ring as the clock
-        code = ring_band(corner)
         words = (SEQUENCE_LEAD, *RING_WORDS)
         stop = float(f"{RING_RELEASE + (2 * words[0] + sum(words[1:]) + 4) / (RING_LOW_GHZ * 1e9):.5g}")
         cpu += simulate(folder, "ring_sequence", ring_words_deck(includes, folder, "ring_sequence", code, words, stop))
@@ -434,7 +504,7 @@ def main():
             raise BenchError(f"band code {code} runs the ring at {sequence_ghz:.3f} GHz, "
                              f"outside {RING_LOW_GHZ} to {RING_HIGH_GHZ} GHz")
         clock, out, mclk = (crossings(time, wave, vdd / 2) for wave in (clock_wave, out_wave, mclk_wave))
-        ring_errors = sequence_errors(clock, out, mclk, words, RING_RELEASE)
+        ring_errors = sequence_errors(clock, out, mclk, words, machine_release(out, RING_RELEASE))
         ring_runts = mclk_runts(time, mclk_wave, vdd, out, RING_RELEASE)
     except (BenchError, WaveError) as error:
         sys.exit(f"divider.py: {error}")
@@ -447,6 +517,9 @@ def main():
     print(f"mclk_runts = {runts + ring_runts}")
     print(f"ring_sequence_errors = {ring_errors}")
     print(f"ring_sequence_ghz = {sequence_ghz:.4f}")
+    print(f"ring_band = {code}")
+    print(f"ring_band_scan_ghz = {scanned[code]:.4f}")
+    print(f"band_trials = {len(scanned)}")
     print(f"p_earliest_ps = {earliest * 1e12:.1f}")
     print(f"p_latest_ps = {latest * 1e12:.1f}")
     print(f"p_slack_ps = {slack * 1e12:.1f}")

@@ -3,6 +3,7 @@
 # logic.py    self-checking logic bench around the loop plant
 # ----------------------------------------------------------------------------
 
+import argparse
 import sys
 import time
 from dataclasses import dataclass, field
@@ -14,10 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.events import VMID  # noqa: E402
 from model.window import searched_bands  # noqa: E402
-from model.logic_loop import (BAND_IN_USE, CONTROL, DITHER_EN, RATIO_INTEGER, STATUS, TREF,  # noqa: E402
-                              LogicLoopError, case, load_tuning, run_cases, write_ratio)
+from model.logic_loop import (BAND_IN_USE, CONTROL, DITHER_EN, FORCE_OFF, FORCE_ON, OUTPUT_CONTROL,  # noqa: E402
+                              RATIO_INTEGER, STATUS, TREF, LogicLoopError, case, load_hold, load_tuning,
+                              run_cases, write_ratio)
 
 FREF        = 250e6
 WINDOW      = (0.2, 0.45)
@@ -36,10 +37,11 @@ MEAN_SLACK  = 3
 # which MEAN_SLACK allows.
 
 # status register bits
-LOCKED, LOSS_OF_LOCK, CAL_FAIL, SEARCHING, RATIO_ERROR = (1 << bit for bit in range(5))
+LOCKED, LOSS_OF_LOCK, CAL_FAIL, SEARCHING, RATIO_ERROR, OUTPUT_EN = (1 << bit for bit in range(6))
 
 # Corner settings of the plant for each tuning table. The pump current stays
-# at its typical figure, because the bench has no pump run of its own.
+# at its typical figure, because the bench has no pump run of its own. Each
+# table brings the hold buffer's table of its corner.
 CORNER = {
     "slow":    {"vdd": 0.665, "rscale": 1.2, "cscale": 1.2},
     "typical": {"vdd": 0.70,  "rscale": 1.0, "cscale": 1.0},
@@ -59,9 +61,11 @@ class Case:
     check:   Callable
     corner:  str = "typical"
     tunings: dict = field(default_factory=dict)
+    holds:   dict = field(default_factory=dict)
+    forced:  bool = False
 
     def spec(self):
-        return case(self.name, self.tuning, self.steps, CORNER[self.corner], self.tunings)
+        return case(self.name, self.tuning, self.steps, CORNER[self.corner], self.tunings, self.corner, self.holds)
 
 
 def until(signal, value, cycles, label):
@@ -97,15 +101,28 @@ def started(record):
     return [f"unknown output at cycle {late[0][0]}: {late[0][1]}"] if late else []
 
 
-def band_problem(tuning, target, band):
+def output_problems(record, start=0, end=None):
+    """output_en must equal locked at every reference cycle in [start, end)
+    while it is not forced, so it never rises before lock."""
+    end = record.cycles + 1 if end is None else end
+    cycles = {when for when, _ in record.changes["output_en"]} | {when for when, _ in record.changes["locked"]}
+    for cycle in sorted(cycles | {start}):
+        if start <= cycle < end:
+            enabled, locked = record.value_at("output_en", cycle), record.value_at("locked", cycle)
+            if enabled != locked:
+                return [f"output_en {enabled} with locked {locked} at cycle {cycle}"]
+    return []
+
+
+def band_problem(tuning, target, band, vmid):
     """The kept band must reach the target inside the control window, and
     its frequency at vmid must lie within half a band step plus one count."""
     low, high = (tuning.frequency(band, v) for v in WINDOW)
     if not min(low, high) <= target <= max(low, high):
         return f"band {band} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz, not {target / 1e9:.4f}"
-    steps = [abs(tuning.frequency(neighbour, VMID) - tuning.frequency(band, VMID))
+    steps = [abs(tuning.frequency(neighbour, vmid) - tuning.frequency(band, vmid))
              for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 31]
-    residual = abs(tuning.frequency(band, VMID) - target)
+    residual = abs(tuning.frequency(band, vmid) - target)
     if residual > max(steps) / 2 + COUNT_HZ:
         return f"band {band} is {residual / 1e6:.0f} MHz from the target at vmid"
     return None
@@ -123,8 +140,9 @@ def lock_problems(record, start, target, tuning, L, K, end=None, label="lock"):
     if record.ever("cal_fail", 1, after=start, before=end):
         problems.append(f"{label}: cal_fail set")
 
+    # the search counts where the hold buffer in use holds vcp
     band = record.value_at("band", end - 1)
-    issue = band_problem(tuning, target, band)
+    issue = band_problem(tuning, target, band, record.hold_point)
     if issue:
         problems.append(f"{label}: {issue}")
     settled = float(np.mean(record.vctrl[end - SETTLED:end]))
@@ -177,11 +195,12 @@ def lock_case(name, tuning, corner, L, K, soak=SOAK):
 # ----------------------------------------------------------------------------
 # The typical table is scaled so that the target falls in an end band at a
 # given vctrl. At 0.25 V in band 0 or 0.42 V in band 31 the next band may be
-# nearer at vmid and is then the right choice; at vmid the end band must be
-# kept. Beyond the range, the target lies 200 MHz past the fastest or slowest
-# band with vctrl at a rail.
+# nearer at vmid and is then the right choice. At the hold buffer's hold
+# point, where the search counts, the end band must be kept. Beyond the range,
+# the target lies 200 MHz past the fastest or slowest band with vctrl at a
+# rail.
 
-def end_band_case(name, band, vctrl, L, K):
+def end_band_case(name, band, vctrl, L, K, held=False):
     typical = load_tuning("typical")
     table = typical.scaled(target_hz(L, K) / typical.frequency(band, vctrl))
     steps = write_ratio(L, K) + [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(2000)]
@@ -191,7 +210,7 @@ def end_band_case(name, band, vctrl, L, K):
         if not problems:
             problems = lock_problems(record, record.marks["reset_release"], target_hz(L, K), table, L, K)
         kept = record.value_at("band", record.cycles - 1)
-        if not problems and vctrl == VMID and kept != band:
+        if not problems and held and kept != band:
             problems.append(f"kept band {kept}, not {band}")
         return problems, summary(record)
 
@@ -218,6 +237,8 @@ def outside_case(name, L, K, beyond):
             problems.append("cal_fail not set")
         if record.ever("locked", 1, after=start):
             problems.append(f"locked asserted at cycle {record.rises('locked', 1, after=start)}")
+        if record.ever("output_en", 1, after=start):
+            problems.append(f"output_en set at cycle {record.rises('output_en', 1, after=start)}")
         kept = record.value_at("band", record.cycles - 1)
         if kept != band:
             problems.append(f"kept band {kept}, not the end band {band}")
@@ -244,7 +265,7 @@ def supply_case():
     slow, fast = load_tuning("slow"), load_tuning("fast")
     target = target_hz(14, 128)
     steps = [until("searching", 1, 200, "search"), run(3 * TRIAL + 4),
-             {"op": "retune", "tuning": "fast", "vdd": CORNER["fast"]["vdd"]}, mark("retuned"),
+             {"op": "retune", "tuning": "fast", "vdd": CORNER["fast"]["vdd"], "hold": "fast"}, mark("retuned"),
              until("hold", 0, 1000, "release"), until("searching", 1, 3000, "retry"),
              until("locked", 1, 3000, "lock"), run(2000)]
 
@@ -266,17 +287,17 @@ def supply_case():
         wait = (retry - release) * TREF * 1e6
         return problems, f"first band {first}, retry after {wait:.2f} us, {summary(record, retry)}"
 
-    return Case("supply_step", slow, steps, check, "slow", {"fast": fast})
+    return Case("supply_step", slow, steps, check, "slow", {"fast": fast}, {"fast": "fast"})
 
 
-def band_step_case():
+def band_step_case(vmid):
     typical = load_tuning("typical")
     target = target_hz(14, 128)
 
     # The step makes the slowest band the search can end on 5% fast at the
     # window's low end, so no band it can lock in reaches the target inside
     # the window. The same step at 0 V would double every band.
-    bands = searched_bands(typical, 14, 128, VMID)
+    bands = searched_bands(typical, 14, 128, vmid)
     stepped = typical.scaled(1.05 * target / typical.frequency(max(bands), WINDOW[0]))
     steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(SLIP_AFTER),
              {"op": "retune", "tuning": "stepped"}, mark("step"),
@@ -319,6 +340,8 @@ def slip_case():
         slip, lost = record.marks["slip"], record.marks["lost"]
         if lost is None:
             return ["locked not cleared by the slip"], "held"
+        if record.value_at("output_en", lost) != 0:
+            problems.append("output_en not cleared with locked")
         sticky = record.rises("loss_of_lock", 1, after=slip)
         if sticky is None:
             problems.append("loss_of_lock not set")
@@ -335,6 +358,177 @@ def slip_case():
         return problems, f"lost {lost - slip} cycles after the slip, {summary(record, lost)}"
 
     return Case("slip", table, steps, check)
+
+
+# ----------------------------------------------------------------------------
+# Relock from a railed control voltage
+# ----------------------------------------------------------------------------
+# In both cases vcp sits near the supply when hold is asserted again, so the
+# hold buffer must sink (vdd - vmid)/R1 to bring it back before the search
+# counts. RAILED is how close to the supply vctrl must be for the case to test
+# that.
+
+RAILED      = 0.05
+DRIFT_STEP  = 0.9975
+DRIFT_EVERY = 32
+DRIFT_LEFT  = 0.025
+
+
+def counted_problem(record, start, tuning, vmid, label):
+    """A search that counted with vcp at the hold point keeps one of these
+    bands. A buffer too weak to bring vcp back leaves it counting high, where
+    every band runs fast, and a slower band is kept."""
+    kept = record.value_at("band", record.rises("hold", 0, after=start) or record.cycles)
+    expected = searched_bands(tuning, 14, 128, vmid)
+    if kept not in expected:
+        return [f"{label}: kept band {kept}, while a search at the hold point {vmid:.4f} V ends on {expected}"]
+    return []
+
+
+def supply_drop_case(vmid):
+    """The supply step of supply_step the other way: the fast table gives way
+    to the slow one after three trials, so the search ends in a band too slow
+    to reach the target at any vctrl, and vcp rails during the attempt."""
+    fast, slow = load_tuning("fast"), load_tuning("slow")
+    vdd = CORNER["slow"]["vdd"]
+    target = target_hz(14, 128)
+    steps = [until("searching", 1, 200, "search"), run(3 * TRIAL + 4),
+             {"op": "retune", "tuning": "slow", "vdd": vdd, "hold": "slow"}, mark("retuned"),
+             until("hold", 0, 1000, "release"), until("searching", 1, 3000, "retry"),
+             until("locked", 1, LOCK_LIMIT + 200, "lock"), run(2000)]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        release, retry = record.marks["release"], record.marks["retry"]
+        if release is None or retry is None:
+            return [f"first search released at {release}, retried at {retry}"], "no retry"
+        first = record.value_at("band", release)
+        if first in (0, 31):
+            problems.append(f"first search kept end band {first}")
+        if slow.frequency(first, vdd) >= target:
+            problems.append(f"case setup: band {first} of the slow table reaches the target below the supply")
+        railed = float(record.vctrl[retry - 1])
+        if railed < vdd - RAILED:
+            problems.append(f"case setup: vctrl {railed:.3f} V at the retry, not within {RAILED} V of {vdd} V")
+        if record.ever("locked", 1, after=release, before=retry):
+            problems.append("locked asserted in the wrong band")
+        problems += counted_problem(record, retry, slow, vmid, "retry")
+        problems += lock_problems(record, retry, target, slow, 14, 128, label="retry")
+        return problems, f"first band {first}, vctrl {railed:.3f} V at the retry, {summary(record, retry)}"
+
+    return Case("supply_drop", fast, steps, check, "fast", {"slow": slow}, {"slow": "slow"})
+
+
+def drift_tables(table, band, target, vctrl):
+    """Tables scaled in steps of DRIFT_STEP until the band reaches the target
+    only at vctrl."""
+    end = target / table.frequency(band, vctrl)
+    tables, factor = {}, 1.0
+    while factor * DRIFT_STEP > end:
+        factor *= DRIFT_STEP
+        tables[f"drift_{len(tables)}"] = table.scaled(factor)
+    tables[f"drift_{len(tables)}"] = table.scaled(end)
+    return tables
+
+
+def slow_slip_case(name, corner, vmid):
+    """After lock the ring slows in small steps, as a drift of supply or
+    temperature would, until the band in use needs vctrl DRIFT_LEFT below the
+    supply. The loop follows and stays locked. A slip then clears lock with
+    vcp near the supply. The corner's table is scaled to put the target on one
+    band at the hold point, so that the search can end on that band alone."""
+    base = load_tuning(corner)
+    vdd = CORNER[corner]["vdd"]
+    target = target_hz(14, 128)
+    band = searched_bands(base, 14, 128, vmid)[0]
+    table = base.scaled(target / base.frequency(band, vmid))
+    bands = searched_bands(table, 14, 128, vmid)
+    if bands != [band]:
+        raise ValueError(f"{name}: the search can end on bands {bands}, and the drift needs one")
+    tables = drift_tables(table, band, target, vdd - DRIFT_LEFT)
+    steps = [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(SLIP_AFTER), mark("drift")]
+    for step in tables:
+        steps += [{"op": "retune", "tuning": step}, run(DRIFT_EVERY)]
+    steps += [run(SLIP_AFTER), {"op": "slip"}, mark("slip"), until("locked", 0, 200, "lost"),
+              until("locked", 1, LOCK_LIMIT + 200, "relock"), run(2000)]
+    final = tables[list(tables)[-1]]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        slip, lost = record.marks["slip"], record.marks["lost"]
+        if record.value_at("band", slip) != bands[0]:
+            problems.append(f"case setup: locked in band {record.value_at('band', slip)}, not {bands[0]}")
+        if record.ever("locked", 0, after=record.marks["lock"] + 1, before=slip):
+            problems.append("lock lost during the drift")
+        railed = float(record.vctrl[slip - 1])
+        if railed < vdd - RAILED:
+            problems.append(f"case setup: vctrl {railed:.3f} V at the slip, not within {RAILED} V of {vdd} V")
+        if lost is None:
+            return problems + ["locked not cleared by the slip"], "held"
+        problems += counted_problem(record, lost, final, vmid, "relock")
+        problems += lock_problems(record, slip, target, final, 14, 128, label="relock")
+        return problems, f"{len(tables)} steps, vctrl {railed:.3f} V at the slip, {summary(record, lost)}"
+
+    return Case(name, table, steps, check, corner, tunings=tables)
+
+
+# ----------------------------------------------------------------------------
+# Output enable forced on and off
+# ----------------------------------------------------------------------------
+# The forces act on the next reference edge and leave the loop alone. A
+# force-off wins over a force-on, and an apply with the force on keeps the
+# output running through the search.
+
+def output_force_case():
+    table = load_tuning("typical")
+    target = target_hz(15, 3)
+
+    def force(value, label):
+        return [mark(label), {"op": "write", "address": OUTPUT_CONTROL, "data": value}]
+
+    steps = [until("searching", 1, 200, "search"), run(20)]
+    steps += force(FORCE_ON, "on") + [run(4)] + force(FORCE_ON | FORCE_OFF, "both") + [run(4)]
+    steps += force(FORCE_OFF, "off") + [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(500)]
+    steps += force(0, "released") + [run(500)]
+    steps += force(FORCE_ON, "on_again") + write_ratio(15, 3) + [mark("applied"), until("searching", 1, 10, "research"),
+                                                                run(100)]
+    steps += force(0, "automatic") + [until("locked", 1, LOCK_LIMIT, "relock"), run(500), read(STATUS, "status")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        marks = record.marks
+
+        def level(cycle):
+            return record.value_at("output_en", cycle)
+
+        if level(marks["on"] + 2) != 1 or record.value_at("locked", marks["on"] + 2) != 0:
+            problems.append("force_on did not set output_en in the search")
+        if level(marks["both"] + 2) != 0:
+            problems.append("force_on won over force_off")
+        if record.ever("output_en", 1, after=marks["off"] + 2, before=marks["released"] + 1):
+            cycle = record.rises("output_en", 1, after=marks["off"] + 2)
+            problems.append(f"output_en set under force_off at cycle {cycle}")
+        if marks["lock"] is None:
+            return problems + ["no lock under force_off"], "no lock"
+        problems += output_problems(record, marks["released"] + 2, marks["on_again"] + 1)
+        if record.ever("output_en", 0, after=marks["on_again"] + 2, before=marks["automatic"] + 1):
+            problems.append("output_en cleared by the apply under force_on")
+        if marks["research"] is None or record.ever("locked", 1, after=marks["research"], before=marks["automatic"]):
+            problems.append("the apply did not start a search")
+        problems += output_problems(record, marks["automatic"] + 2)
+        problems += lock_problems(record, marks["applied"], target, table, 15, 3, end=record.read_cycle("status") - 1,
+                                  label="15 + 3/256")
+        if not record.read("status") & OUTPUT_EN:
+            problems.append("status does not show output_en after the relock")
+        return problems, summary(record, marks["applied"])
+
+    return Case("output_force", table, steps, check, forced=True)
 
 
 # ----------------------------------------------------------------------------
@@ -465,10 +659,10 @@ def integer_case():
 # Band override
 # ----------------------------------------------------------------------------
 
-def override_case():
+def override_case(vmid):
     table = load_tuning("typical")
     target = target_hz(14, 128)
-    band = min(range(32), key=lambda code: abs(table.frequency(code, VMID) - target))
+    band = min(range(32), key=lambda code: abs(table.frequency(code, vmid) - target))
     steps = write_ratio(14, 128, override=band) + [mark("applied"), until("locked", 1, LOCK_LIMIT + 200, "lock"),
                                                     run(1000), read(BAND_IN_USE, "band_in_use")]
 
@@ -534,8 +728,12 @@ def dither_case():
 # Bench
 # ----------------------------------------------------------------------------
 
-def case_factories():
-    """{name: function that builds the case}, so that a case reads its tables only when it runs."""
+def case_factories(holds=None):
+    """{name: function that builds the case}, so that a case reads its tables only when it runs.
+    Cases placed at the hold point take it from the typical hold table in holds."""
+    def held(corner="typical"):
+        return load_hold(corner, holds).hold_point()
+
     found = {}
     for name in ("slow", "typical", "fast"):
         for K in (128, 3, 0):
@@ -545,17 +743,21 @@ def case_factories():
         "range_high":    lambda: lock_case("range_high", "typical", "typical", 16, 0, soak=2000),
         "band_0_low":    lambda: end_band_case("band_0_low", 0, 0.25, 16, 0),
         "band_31_high":  lambda: end_band_case("band_31_high", 31, 0.42, 12, 205),
-        "band_0_mid":    lambda: end_band_case("band_0_mid", 0, VMID, 16, 0),
-        "band_31_mid":   lambda: end_band_case("band_31_mid", 31, VMID, 12, 205),
+        "band_0_mid":    lambda: end_band_case("band_0_mid", 0, held(), 16, 0, held=True),
+        "band_31_mid":   lambda: end_band_case("band_31_mid", 31, held(), 12, 205, held=True),
         "outside_high":  lambda: outside_case("outside_high", 16, 0, -200e6),
         "outside_low":   lambda: outside_case("outside_low", 12, 205, 200e6),
         "supply_step":   supply_case,
-        "band_step":     band_step_case,
+        "supply_drop":   lambda: supply_drop_case(held("slow")),
+        "slow_slip":     lambda: slow_slip_case("slow_slip", "typical", held()),
+        "slow_slip_ff":  lambda: slow_slip_case("slow_slip_ff", "fast", held("fast")),
+        "output_force":  output_force_case,
+        "band_step":     lambda: band_step_case(held()),
         "slip":          slip_case,
         "search_write":  search_write_case,
         "ratio_edges":   ratio_case,
         "integer_mode":  integer_case,
-        "override":      override_case,
+        "override":      lambda: override_case(held()),
         "dither_period": dither_case,
     })
     return found
@@ -568,6 +770,8 @@ def judge(cases, records):
         record = records[entry.name]
         try:
             problems, text = entry.check(record)
+            if not record.crashed and not entry.forced:
+                problems += output_problems(record)
         except (KeyError, TypeError, IndexError, ValueError) as error:
             problems, text = [f"check stopped: {type(error).__name__}: {error}"], "incomplete record"
             if record.crashed:
@@ -579,16 +783,21 @@ def judge(cases, records):
 
 
 def main(argv=None):
-    names = set(argv if argv is not None else sys.argv[1:])
+    parser = argparse.ArgumentParser(description="Logic bench around the loop plant.")
+    parser.add_argument("cases", nargs="*", help="cases to run (default: every case)")
+    parser.add_argument("--hold-tables", type=Path, help="folder of the hold buffer tables (default: tests/cases)")
+    parser.add_argument("--work", type=Path, help="work folder (default: the run folder, else build/logic)")
+    arguments = parser.parse_args(argv)
+    names = set(arguments.cases)
     start = time.process_time()
-    factories = case_factories()
+    factories = case_factories(arguments.hold_tables)
     chosen = [name for name in factories if not names or name in names]
     try:
         unknown = names - set(factories)
         if unknown:
             raise ValueError(f"unknown cases {sorted(unknown)}")
         cases = [factories[name]() for name in chosen]
-        records = run_cases([entry.spec() for entry in cases])
+        records = run_cases([entry.spec() for entry in cases], work=arguments.work, holds=arguments.hold_tables)
     except (LogicLoopError, ValueError, OSError) as error:
         print(f"logic.py: {error}")
         print(f"failures = {max(len(chosen), 1)}")

@@ -3,9 +3,11 @@
 # loop.py    whole transistor loop from the corner's own lock point
 # ----------------------------------------------------------------------------
 
+import argparse
 import fcntl
 import os
 import re
+import resource
 import string
 import subprocess
 import sys
@@ -21,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import settle  # noqa: E402
 import waves as wrdata  # noqa: E402
+from lockjudge import MIN_WINDOW as JUDGED, TAIL_LIMIT, fit_tail  # noqa: E402
 from waves import crossings  # noqa: E402
 
 ROOT            = Path(__file__).resolve().parents[1]
@@ -38,14 +41,33 @@ BITS            = 5
 CODES           = 2 ** BITS
 
 # transient
-STOP            = 480e-9
-PHASE_STEP      = 100e-12
+REFERENCE_S     = 1 / REFERENCE_HZ
+PHASE_STEP      = 40e-12
+
+# Run length. The model, started as the run is, gives the cycles after which
+# the judge's tail, its settling test and the remainder of the last block
+# pass with TAIL_SHARE and SETTLE_SHARE of their limits, and keep passing for
+# HOLD cycles more. The run starts PHASE_STEP from the divider's own edge,
+# while the loop settles where the PFD and pump balance, a few ps away at tt
+# (note "Loop static offset at the divider output"), so the model is started
+# OFFSET_MARGIN further out.
+TAIL_SHARE      = 0.5
+SETTLE_SHARE    = 0.5
+HOLD            = 10
+OFFSET_MARGIN   = 20e-12
+LONGEST         = 250
 
 # Step cap by corner. A step of the full cap must not cross a whole output
 # edge of the kit inverters that drive the modulus bits: at ff a 4 ps step
 # did, and no later step converged (doc/notes/loop-timestep.md).
 STEP            = 4e-12
 STEPS           = {"ff": 3e-12}
+
+# The cap's own error, printed beside the comparison with the model. The 4 ps
+# cap moved the tt response, taken from its settled value, by 2.48 ps (5.61%
+# of the 44.1 ps step) against a 2 ps run from its own lock point (record
+# "Loop step cap", schematic, pre-layout).
+CAP_ERRORS      = {("tt", 4e-12): (2.48e-12, 5.61)}
 
 # band scan and control fit
 SCAN_CONTROL    = 0.325
@@ -71,6 +93,10 @@ PROBE_STOP      = 6e-9
 PROBE_AFTER     = 2e-9
 
 ROLLBACK        = "XSPICE time is behind vtime"
+
+# judge's settling test
+BLOCK           = 10
+SETTLE_LIMIT    = 5e-12
 
 
 class BenchError(Exception):
@@ -128,6 +154,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    cscale: float = 1.0
     step: float = STEP
     cpu: float = 0.0
     logs: dict = field(default_factory=dict)
@@ -139,6 +166,7 @@ class Corner:
         try:
             corner = cls(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
                          rscale=float(os.environ.get("SIGNOFF_RSCALE", "1")),
+                         cscale=float(os.environ.get("SIGNOFF_CSCALE", "1")),
                          header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
                          folder=Path(os.environ["SIGNOFF_DIR"]))
             corner.step = STEPS.get(corner.name, STEP)
@@ -302,12 +330,27 @@ def lock_point(corner, target=TARGET_HZ, step=None):
 
 
 # ----------------------------------------------------------------------------
-# Operating point
+# Start
 # ----------------------------------------------------------------------------
+# The deck finds its operating point with these nodes held and releases them
+# at the start of the transient, so the bias and pump start at the preset vcp.
 
-# nodes of fujor_pll preset for the loop deck; ring stages start from the enable edge
-PRESET_BLOCKS = ("xbias.", "xpump.")
-PRESET_NODES  = ("vmid", "ibias_cp", "ibias_ring", "xring.diode", "xring.control", "xring.degen")
+# ring stages as an enable edge leaves them (stage1 pulled up while en is low)
+RING_KICK     = {"xpll.xring.stage1": "vdd", "xpll.xring.stage2": "0", "xpll.xring.stage3": "vdd",
+                 "xpll.xring.restore": "0", "xpll.ck": "vdd"}
+
+# PFD idle after a divider edge has been reset, with div still high
+PFD_IDLE      = {"xpll.upb": "vdd", "xpll.dnb": "vdd", "xpll.up": "0", "xpll.dn": "0",
+                 **{f"xpll.xpfd.{node}": "vdd" for node in ("rsb", "ra", "ux", "ua")},
+                 **{f"xpll.xpfd.{node}": "0" for node in ("rsi", "um", "uk", "rb", "dx", "da", "dm", "dk")}}
+
+# The divider has no DC operating point. It starts from 0 V with its output
+# high, so that its first rising edge ends a whole cycle.
+DIVIDER_START = {"div": "vdd", "mclk": "0",
+                 **{f"xpll.xdivider.{net}": "0" for net in ("mod1", "mod3", "clock1", "clock2", "clock3", "clock4")},
+                 **{f"xpll.xdivider.xcell{cell}.{node}": "0" for cell in range(4)
+                    for node in ("n1", "x1", "head", "ya", "n2a", "n2m", "headm", "ym", "za", "zm", "n2s",
+                                 "ys", "zs", "sw", "ws")}}
 
 
 def filter_r1(netlist):
@@ -320,51 +363,46 @@ def filter_r1(netlist):
     return float(value.group(1)) * (1e3 if value.group(2).lower() == "k" else 1)
 
 
-def read_operating(path, vlock, r1):
-    """Presets from the operating point record: ({node: volts}, offset amps).
-
-    vcp and vctrl sit at vlock. C1 sits below vcp by R1 times the current
-    that the idle pump drives into vcp, which is all that flows while no PFD
-    pulse is on. That current is the branch current of the source holding
-    vcp, positive when the pump drives current into vcp."""
-    values = {}
+def idle_current(path):
+    """Current that the idle pump drives into vcp, A, from the branch current
+    of the source that holds vcp in the operating point record."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    for line in lines:
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{path}: {line.strip()!r} is not a number") from None
-    if "i(vlock)" not in values:
+    match = re.search(r"(?im)^\s*i\(vlock\)\s*=\s*(\S+)\s*$", text)
+    if not match:
         raise BenchError(f"{path} holds no current of the vcp source")
-    offset = values["i(vlock)"]
-    presets = {node: value for node, value in values.items()
-               if "#" not in node and (node.startswith(PRESET_BLOCKS) or node in PRESET_NODES)}
-    missing = [node for node in PRESET_NODES if node not in presets]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    presets = {f"xpll.{node}": value for node, value in presets.items()}
-    presets["vcp"] = vlock
-    presets["vctrl"] = vlock
-    presets["xpll.xfilter.vc1"] = vlock - offset * r1
-    return presets, offset
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BenchError(f"{path}: {match.group(0).strip()!r} is not a number") from None
+
+
+def held_nodes(vlock, offset, r1):
+    """Nodes held while the loop deck finds its operating point. vcp and vctrl
+    sit at vlock, and C1 below vcp by R1 times the idle pump current, which is
+    all that flows while no PFD pulse is on."""
+    held = {"vcp": vlock, "vctrl": vlock, "xpll.xfilter.vc1": vlock - offset * r1}
+    for group in (RING_KICK, PFD_IDLE, DIVIDER_START):
+        held.update(group)
+    return held
 
 
 def operating_point(corner, band, vlock):
-    """.ic presets of fujor_pll at the lock point of this corner."""
+    """Held nodes of fujor_pll at the lock point of this corner, and the idle pump current."""
     bands = "\n".join(f"vband{bit} band{bit} 0 {corner.vdd if band >> bit & 1 else 0}" for bit in range(BITS))
     text = render("operating.sp", name="operating", header=corner.header, netlist=corner.netlist,
                   vlock=f"{vlock:.6f}", bands=bands)
     simulate(corner, "operating", text)
-    return read_operating(corner.folder / "operating.txt", vlock, filter_r1(corner.netlist) * corner.rscale)
+    offset = idle_current(corner.folder / "operating.txt")
+    return held_nodes(vlock, offset, filter_r1(corner.netlist) * corner.rscale), offset
 
 
 def ic_lines(presets):
-    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(presets.items()))
+    """.ic cards, volts for a number and a parameter expression for a name."""
+    return "\n".join(f".ic v({node})={value:.6f}" if isinstance(value, float) else f".ic v({node})={{{value}}}"
+                     for node, value in sorted(presets.items()))
 
 
 # ----------------------------------------------------------------------------
@@ -416,22 +454,82 @@ def first_divider_edge(corner, band, presets, step=None):
     return float(edges[0])
 
 
-def prepare(corner, target=TARGET_HZ, step=None):
+def prepare(corner, target=TARGET_HZ, step=None, phase_step=PHASE_STEP):
     """Lock point, presets and first reference edge of a loop run at this corner."""
     point = lock_point(corner, target, step)
     presets, offset = operating_point(corner, point["band"], point["vctrl"])
     divider = first_divider_edge(corner, point["band"], presets, step)
     return {**point, "presets": presets, "offset": offset, "first_divider": divider,
-            "tfirst": divider - PHASE_STEP - REFERENCE_DELAY}
+            "tfirst": divider - phase_step - REFERENCE_DELAY}
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Model at the lock point
+# ----------------------------------------------------------------------------
+# The pump is measured with vcp held at vlock and the control input on a band
+# run of the band in use, as the settling bench does, and the filter comes
+# from the corner's netlist.
+
+def block_figures(corner, band, vlock):
+    """Pump, PFD and control input figures and filter parts at the lock point."""
+    try:
+        figures = settle.measure_pump(corner.folder, corner.header, corner.netlist, corner.vdd, vlock)
+        time, clock, waves = settle.band_run(corner.folder, corner.header, corner.netlist, corner.vdd, band)
+        figures["cin"] = settle.input_capacitance(time, clock, waves)
+        parts = settle.filter_parts(corner.netlist, corner.rscale, corner.cscale)
+    except settle.SettleError as error:
+        raise BenchError(f"block figures at the lock point: {error}") from None
+    return figures, parts
+
+
+def run_length(phase, tau, window=JUDGED, hold=HOLD):
+    """Fewest reference cycles after which a run whose phase error, less the
+    modulator's steps, follows phase passes the judge's tail and settling
+    tests within their shares of the limits, and keeps passing them for hold
+    more cycles. The remainder, the last block's mean less the settled value,
+    must meet the tail's share too, because the fit alone can miss a tail that
+    still carries a faster mode. Returns the cycles and the fitted tail there."""
+    phase = np.asarray(phase, dtype=float)
+    settled = settle.settled_value(phase, tau, window)
+    passing, first = 0, None
+    for cycles in range(window + 1, len(phase) + 1):
+        judged = phase[cycles - window:cycles]
+        moments = np.arange(cycles - window, cycles) * REFERENCE_S
+        tail, _ = fit_tail(moments, judged, tau, (cycles + 0.5) * REFERENCE_S)
+        change = np.mean(judged[-BLOCK:]) - np.mean(judged[-2 * BLOCK:-BLOCK])
+        remainder = np.mean(judged[-BLOCK:]) - settled
+        met = (abs(tail) <= TAIL_SHARE * TAIL_LIMIT and abs(remainder) <= TAIL_SHARE * TAIL_LIMIT
+               and abs(change) <= SETTLE_SHARE * SETTLE_LIMIT)
+        passing = passing + 1 if met else 0
+        if passing == 1:
+            first = (cycles, tail)
+        if passing > hold:
+            return first
+    raise BenchError(f"the model from this start does not settle within {len(phase)} cycles")
+
+
+def plan(figures, parts, kvco, vlock, phase_step=PHASE_STEP):
+    """Slow-mode time constant, reference cycles to run and the model's
+    fitted tail at their end. A start that the model cannot settle within
+    LONGEST cycles still runs LONGEST, and the judge decides."""
+    try:
+        tau = settle.slow_mode(figures, parts, kvco)
+        start = abs(phase_step) + OFFSET_MARGIN
+        cycles = settle.MODEL_CYCLES
+        phase = settle.model_errors(figures, parts, kvco, vlock, start, cycles)[:cycles] - settle.word_steps(cycles)
+    except settle.SettleError as error:
+        raise BenchError(f"run length from the model: {error}") from None
+    needed, tail = run_length(phase, tau)
+    return tau, min(needed, LONGEST), tail
+
+
+# ----------------------------------------------------------------------------
+# Judgement and comparison
 # ----------------------------------------------------------------------------
 
-def judge(corner, data):
-    done = subprocess.run([sys.executable, str(JUDGE), str(data), "--vdd", f"{corner.vdd}"],
-                          capture_output=True, text=True)
+def judge(corner, data, tau):
+    done = subprocess.run([sys.executable, str(JUDGE), str(data), "--vdd", f"{corner.vdd}", "--ratio", repr(RATIO),
+                           "--tau", repr(tau)], capture_output=True, text=True)
     if done.returncode:
         raise BenchError(f"lock judge failed: {done.stderr.strip() or done.stdout.strip()}")
     figures = {}
@@ -446,25 +544,91 @@ def judge(corner, data):
     return figures
 
 
-def main():
+def pfd_delays(waves, vdd, cycles):
+    """Mean delays of the last cycles, s: ref to up, div to dn, and up to dn.
+    Each reference edge is paired with the divider edge nearest it, and each
+    input edge with the first rise of its PFD output after it. The pump
+    balances on the up-to-dn time, so the divider's own lag settles away from
+    the pump's static offset by the difference of the two input delays."""
+    time, level = waves["time"], vdd / 2
+    reference = crossings(time, waves["v(ref)"], level)
+    divider = crossings(time, waves["v(div)"], level)
+    up = crossings(time, waves["v(xpll.up)"], level)
+    dn = crossings(time, waves["v(xpll.dn)"], level)
+    if len(reference) < cycles + 1 or not len(divider):
+        raise BenchError(f"{len(reference)} reference edges, {cycles + 1} needed for the PFD delays")
+    period = float(np.median(np.diff(reference)))
+    rows = []
+    for edge in reference[-cycles - 1:-1]:
+        near = divider[np.abs(divider - edge) < period / 2]
+        if len(near) != 1:
+            raise BenchError(f"the reference edge at {edge * 1e9:.3f} ns has {len(near)} divider edges within "
+                             "half a period")
+        rise_up, rise_dn = up[up > edge], dn[dn > near[0]]
+        if not len(rise_up) or not len(rise_dn):
+            raise BenchError(f"no PFD pulse follows the edges at {edge * 1e9:.3f} ns")
+        rows.append((rise_up[0] - edge, rise_dn[0] - near[0], rise_dn[0] - rise_up[0]))
+    return tuple(float(value) for value in np.mean(rows, axis=0))
+
+
+def comparison(corner, data, figures, parts, band, kvco, vlock, tau):
+    """The run's step response against the model's, each from its settled value."""
+    try:
+        found = settle.agreement(settle.read_waves(data, ["ref", "div", "ck"]), corner.vdd, figures, parts, kvco,
+                                 vlock, startup=True, attempts=settle.LOOP_ATTEMPTS, tau=tau)
+        settle.save_responses(corner.folder / "responses.txt", found)
+    except settle.SettleError as error:
+        raise BenchError(f"comparison with the model: {error}") from None
+    return settle.comparison_figures(found, figures, parts, kvco, vlock)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def own_cpu():
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Whole transistor loop from a phase step at the lock point.")
+    parser.add_argument("--step", type=float, default=PHASE_STEP, help="phase step at the start, s")
+    parser.add_argument("--cap", type=float, default=None, help="largest time step, s (the corner's cap by default)")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="reference cycles to run, in place of the count that the model gives")
+    options = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        setup = prepare(corner)
-        seconds, rollbacks = run_loop(corner, "loop", setup["band"], setup["presets"], setup["tfirst"], STOP)
-        figures = judge(corner, corner.folder / "loop.dat")
-        waves = read_named(corner.folder / "loop.dat")
-        agreement = settle.loop_agreement(settle.environment(), corner.folder / "loop.dat", setup["band"],
-                                          setup["kvco"], setup["vctrl"])
-    except (BenchError, settle.SettleError) as error:
+        if options.cap:
+            corner.step = options.cap
+        setup = prepare(corner, phase_step=options.step)
+        figures, parts = block_figures(corner, setup["band"], setup["vctrl"])
+        tau, planned, model_tail = plan(figures, parts, setup["kvco"], setup["vctrl"], options.step)
+        cycles = options.cycles or planned
+        stop = setup["tfirst"] + (cycles + 0.5) * REFERENCE_S
+        seconds, rollbacks = run_loop(corner, "loop", setup["band"], setup["presets"], setup["tfirst"], stop)
+        data = corner.folder / "loop.dat"
+        judged = judge(corner, data, tau)
+        waves = read_named(data)
+        up_delay, dn_delay, pfd_lag = pfd_delays(waves, corner.vdd, int(judged["judged_cycles"]))
+        agreement = comparison(corner, data, figures, parts, setup["band"], setup["kvco"], setup["vctrl"], tau)
+    except BenchError as error:
         sys.exit(f"loop.py: {error}")
 
-    # control voltage over the last 160 ns against the preset
+    # control voltage over the judged window against the preset
     time = waves["time"]
-    last = time >= time[-1] - 160e-9
+    last = time >= time[-1] - judged["judged_cycles"] * REFERENCE_S
     settled = float(np.trapezoid(waves["v(vctrl)"][last], time[last]) / (time[last][-1] - time[last][0]))
 
-    for name, value in figures.items():
+    for name, value in judged.items():
         print(f"{name} = {value:.6g}")
+    print(f"run_cycles = {cycles}")
+    print(f"run_ns = {(stop - setup['tfirst']) * 1e9:.1f}")
+    print(f"model_tail_ps = {model_tail * 1e12:.3f}")
+    print(f"up_delay_ps = {up_delay * 1e12:.2f}")
+    print(f"dn_delay_ps = {dn_delay * 1e12:.2f}")
+    print(f"pfd_lag_ps = {pfd_lag * 1e12:.2f}")
     print(f"band = {setup['band']}")
     print(f"vlock_v = {setup['vctrl']:.5f}")
     print(f"vctrl_end_v = {settled:.5f}")
@@ -472,11 +636,16 @@ def main():
     print(f"kvco_mhz_per_v = {setup['kvco'] / 1e6:.1f}")
     print(f"offset_current_na = {setup['offset'] * 1e9:.4f}")
     print(f"tfirst_ns = {setup['tfirst'] * 1e9:.4f}")
+    print(f"step_cap_ps = {corner.step * 1e12:.3g}")
     print(f"rollbacks = {rollbacks}")
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}")
+    cap_error = CAP_ERRORS.get((corner.name, corner.step))
+    if cap_error:
+        print(f"step_cap_error_ps = {cap_error[0] * 1e12:.3g}")
+        print(f"step_cap_error_pct = {cap_error[1]:.3g}")
     print(f"loop_cpu_s = {seconds:.1f}")
-    print(f"cpu_s = {corner.cpu + agreement['agreement_cpu_s']:.1f}")
+    print(f"cpu_s = {own_cpu():.1f}")
 
 
 if __name__ == "__main__":

@@ -135,14 +135,16 @@ def show_jitter(result, isf, fraction, measured):
 # Lock time
 # ----------------------------------------------------------------------------
 
-def lock_times(figures, vdd, rscale, cscale, folder):
-    from model.logic_loop import lock_time_us
+def lock_times(figures, vdd, rscale, cscale, folder, corner):
+    from model.logic_loop import hold_file, lock_time_us
     plant = {key: getattr(figures, key) for key in PLANT_KEYS}
     plant.update(vdd=vdd, rscale=rscale, cscale=cscale)
     table = {band: list(rows) for band, rows in figures.tuning.points.items()}
+    hold = hold_file(corner)
     times = {}
     for L, K in LOCK_TARGETS:
-        times[(L, K)] = lock_time_us(table, L, K, 1, figures=plant, root=ROOT, work=folder.resolve() / "logic")
+        times[(L, K)] = lock_time_us(table, L, K, 1, figures=plant, root=ROOT, work=folder.resolve() / "logic",
+                                     hold=hold)
     return times
 
 
@@ -233,7 +235,7 @@ def main(argv=None):
     # as not measured. The exit stays 0 because a non-zero exit would void the
     # figures above, which do not depend on the logic.
     try:
-        times = lock_times(figures, vdd, rscale, cscale, folder)
+        times = lock_times(figures, vdd, rscale, cscale, folder, environment("CORNER", ""))
     except Exception as error:
         traceback.print_exc()
         print(f"model.py: lock time not measured: {error}", file=sys.stderr)

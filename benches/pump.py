@@ -3,6 +3,7 @@
 # pump.py    charge pump bench with mismatch seeds
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import random
@@ -22,6 +23,29 @@ SWEEP = (0.2, 0.45, 0.025)
 HOLD_SETTLE = 16e-9
 HOLD_WINDOW = 8e-9
 LEAST_CURRENT = 1e-6
+
+# Hold from either rail. The band search takes its first count SETTLE_CYCLES
+# (8) reference cycles after hold rises, and the window runs on to the end of
+# that count, 64 cycles later.
+RAIL_HOLD_AT = 2e-9
+RAIL_FIRST_COUNT = 32e-9
+RAIL_WINDOW = 256e-9
+RAIL_TOLERANCE = 5e-3
+
+# The rail runs are long, so their step may grow to RAIL_STEP. A time point
+# is forced every GRID_PFD while the PFD runs, up to GRID_RESET after the hold
+# edge, then every GRID_STEP up to GRID_HOLD after it, and in hold every
+# 2 GRID_STEP from GRID_BEFORE ahead of each clock edge to GRID_AFTER past it.
+# A longer step across any of these stops the run.
+RAIL_STEP = 100e-12
+GRID_PFD = 2e-12
+GRID_RESET = 1e-9
+GRID_STEP = 10e-12
+GRID_HOLD = 2e-9
+GRID_BEFORE = 20e-12
+GRID_AFTER = 120e-12
+EDGE = 20e-12
+HOLD_SWEEP_STEP = 1e-3
 
 
 class BenchError(Exception):
@@ -77,6 +101,60 @@ def hold_error_mv(rows, start, stop):
     if len(window) < 10:
         raise BenchError("the hold window holds too few points")
     return max(window) * 1e3
+
+
+def crossing_time(time, values, level):
+    """First upward crossing of level, interpolated between samples."""
+    time, values = np.asarray(time), np.asarray(values)
+    above = values >= level
+    if above[0]:
+        raise BenchError(f"the signal starts above {level:.3g} V, so its rise can't be timed")
+    rising = np.nonzero(above[1:] & ~above[:-1])[0]
+    if not len(rising):
+        raise BenchError(f"the signal never rises through {level:.3g} V")
+    index = rising[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rail_error(rows, vdd):
+    """Error and settling of one hold run started from a rail.
+
+    Rows are (time, vcp, vmid, hold). Returns the largest |v(vcp) - v(vmid)|
+    in mV over the first count and the time from hold to the last sample whose
+    error exceeds RAIL_TOLERANCE, in ns."""
+    time, vcp, vmid, hold = (np.asarray(column) for column in zip(*rows))
+    start = crossing_time(time, hold, vdd / 2)
+    first, last = start + RAIL_FIRST_COUNT, start + RAIL_FIRST_COUNT + RAIL_WINDOW
+    if time[-1] < last * (1 - 1e-6):
+        raise BenchError(f"the hold run ends at {time[-1]:.4g} s, before the end of the first count at {last:.4g} s")
+    error = np.abs(vcp - vmid)
+    window = (time >= first) & (time <= last)
+    if np.count_nonzero(window) < 10:
+        raise BenchError("the first count holds too few points")
+    outside = np.nonzero((error > RAIL_TOLERANCE) & (time >= start))[0]
+    settle = time[outside[-1]] - start if len(outside) else 0.0
+    return float(error[window].max() * 1e3), float(settle * 1e9)
+
+
+def worst_rail(runs):
+    """Largest error and longest settling over the runs from both rails."""
+    if len(runs) < 2:
+        raise BenchError(f"the hold from the rails needs a run from each rail, {len(runs)} given")
+    return max(error for error, _ in runs), max(settle for _, settle in runs)
+
+
+def hold_limits(rows, vdd):
+    """Current that the hold buffer sources into vcp at 0 V and sinks from it at vdd, in uA.
+
+    Rows are (vcp, current into the fixture, vmid, hold) from a sweep of vcp
+    in hold, so the fixture's current is what the buffer drives into vcp."""
+    for vcp, _, _, hold in rows:
+        if hold < 0.8 * vdd:
+            raise BenchError(f"hold is not asserted at vcp = {vcp:.3f} V (hold {hold:.3f} V)")
+    if abs(rows[0][0]) > 1e-6 or abs(rows[-1][0] - vdd) > 1e-6:
+        raise BenchError(f"the hold sweep runs from {rows[0][0]} to {rows[-1][0]} V, not from 0 to {vdd} V")
+    return rows[0][1] * 1e6, -rows[-1][1] * 1e6
 
 
 def seeded_netlist(text, cell, seed, vtsigma):
@@ -194,6 +272,66 @@ def hold_deck(header, netlist, data):
         ".endc", ".end", ""])
 
 
+def pwl(points):
+    pairs = [f"{time:.9g} {value:.6g}" for time, value in points]
+    lines = ["  ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "pwl(\n+ " + "\n+ ".join(lines) + "\n+ )"
+
+
+def clock(first, high, period, stop, vdd):
+    """Square wave from 0 with EDGE-long edges and time points forced around each edge."""
+    edges, rise = [], first
+    while rise < stop:
+        edges += [(rise, 0.0, vdd), (rise + high, vdd, 0.0)]
+        rise += period
+    points = [(0.0, 0.0)]
+    for edge, before, after in edges:
+        if edge >= stop:
+            break
+        step = 2 * GRID_STEP
+        points += [(time, before) for time in np.arange(edge - GRID_BEFORE, edge - step / 2, step)
+                   if time > points[-1][0]]
+        points += [(edge, before), (edge + EDGE, after)]
+        points += [(time, after) for time in np.arange(edge + EDGE + step, edge + GRID_AFTER, step)]
+    return pwl(points)
+
+
+def rail_deck(header, netlist, vdd, start, data):
+    """Filter nodes preset to a rail, bias running, hold asserted at RAIL_HOLD_AT.
+
+    With hold low the operating point leaves the PFD balanced between its
+    states, so the reset state is given as a nodeset."""
+    stop = RAIL_HOLD_AT + RAIL_FIRST_COUNT + RAIL_WINDOW + 2e-9
+    hold = [(time, vdd) for time in np.arange(0.0, RAIL_HOLD_AT - GRID_PFD / 2, GRID_PFD)]
+    hold += [(RAIL_HOLD_AT, vdd), (RAIL_HOLD_AT + EDGE, 0.0)]
+    hold += [(time, 0.0) for time in np.arange(RAIL_HOLD_AT + EDGE + GRID_PFD, RAIL_HOLD_AT + GRID_RESET, GRID_PFD)]
+    hold += [(time, 0.0) for time in np.arange(RAIL_HOLD_AT + GRID_RESET, RAIL_HOLD_AT + GRID_HOLD, GRID_STEP)]
+    return "\n".join([
+        f"* pump bench: hold from vcp at {start}",
+        f".include {header}", f".include {netlist}",
+        FIXTURE.format(ref=clock(1e-9, 2e-9, 4e-9, stop, vdd), div=clock(1.3e-9, 1e-9, 2e-9, stop, vdd), hold=pwl(hold)),
+        f".ic v(xfilter.vc1)={start} v(vcp)={start} v(vctrl)={start}",
+        f".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+        ".control",
+        f"tran 2p {stop * 1e9:g}n 0 {RAIL_STEP * 1e12:g}p",
+        "set wr_singlescale",
+        f"wrdata {data} v(vcp) v(vmid) v(hold)",
+        ".endc", ".end", ""])
+
+
+def hold_sweep_deck(header, netlist, vdd, data):
+    """DC sweep of vcp over the whole supply with hold asserted and the PFD in reset."""
+    return "\n".join([
+        "* pump bench: hold buffer current over vcp",
+        f".include {header}", f".include {netlist}",
+        FIXTURE.format(ref="0", div="0", hold="0"), "vfix vcp 0 0",
+        ".control",
+        f"dc vfix 0 {vdd + HOLD_SWEEP_STEP / 2:.6g} {HOLD_SWEEP_STEP:g}",
+        "set wr_singlescale",
+        f"wrdata {data} i(vfix) v(vmid) v(hold)",
+        ".endc", ".end", ""])
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -218,13 +356,31 @@ def sweep(folder, name, header, netlist, vdd, asserted, nodeset, nodes=None):
     return rows
 
 
-def main():
+def hold_sweep(folder, header, netlist, vdd):
+    simulate(folder, "hold_sweep", hold_sweep_deck(header, netlist, vdd, "hold_sweep.txt"))
+    rows = read_columns(folder / "hold_sweep.txt", 4)
+    return rows, hold_limits(rows, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Charge pump bench, run under signoff.")
+    parser.add_argument("--hold-sweep", action="store_true", help="run only the DC sweep of the hold buffer")
+    args = parser.parse_args(argv)
     try:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd, vtsigma = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VTSIGMA"])
     except (KeyError, ValueError) as error:
         sys.exit(f"pump.py: runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _VDD and _VTSIGMA ({error})")
+    if args.hold_sweep:
+        try:
+            rows, (source, sink) = hold_sweep(folder, header, netlist, vdd)
+        except BenchError as error:
+            sys.exit(f"pump.py: {error}")
+        print(f"hold_source_ua = {source:.3f}")
+        print(f"hold_sink_ua = {sink:.3f}")
+        print(f"vmid_v = {float(np.median([row[2] for row in rows])):.5f}")
+        return
     try:
         # nominal sweeps
         nominal = {}
@@ -246,6 +402,16 @@ def main():
         # hold
         simulate(folder, "hold", hold_deck(header, netlist, "hold.txt"))
         held = hold_error_mv(read_columns(folder / "hold.txt", 3), HOLD_SETTLE, HOLD_SETTLE + HOLD_WINDOW)
+
+        # hold from either rail
+        rail = {}
+        for name, start in (("low", 0.0), ("high", vdd)):
+            simulate(folder, f"rail_{name}", rail_deck(header, netlist, vdd, start, f"rail_{name}.txt"))
+            rail[name] = rail_error(read_columns(folder / f"rail_{name}.txt", 4), vdd)
+        rail_worst = worst_rail(list(rail.values()))
+
+        # hold buffer limits
+        _, (source, sink) = hold_sweep(folder, header, netlist, vdd)
     except BenchError as error:
         sys.exit(f"pump.py: {error}")
 
@@ -254,6 +420,13 @@ def main():
     print(f"mismatch_seeds_pct = {worst:.4f}")
     print(f"hold_error_mv = {held:.4f}")
     print(f"icp_ua = {(nominal['up'][middle][1] - nominal['dn'][middle][1]) / 2 * 1e6:.3f}")
+    print(f"hold_rail_error_mv = {rail_worst[0]:.4f}")
+    print(f"hold_rail_settle_ns = {rail_worst[1]:.3f}")
+    for name, (error, settle) in rail.items():
+        print(f"hold_rail_{name}_error_mv = {error:.4f}")
+        print(f"hold_rail_{name}_settle_ns = {settle:.3f}")
+    print(f"hold_source_ua = {source:.3f}")
+    print(f"hold_sink_ua = {sink:.3f}")
 
 
 if __name__ == "__main__":

@@ -16,11 +16,15 @@ Rpump    vdd ibias_cp  20k
 
 * loads
 * The divider cell is wired as cell 0 of the chain and divides by 3.
-Xbuffer  ck clk_out vdd 0                          fujor_outbuf
+Xbuffer  ck out_en clk_out vdd 0                   fujor_outbuf
 Xdivider ck vdd vdd modout divided vdd 0 vdd modout  fujor_div23
 Cout     clk_out  0  50f
 Cnext    divided  0  1f
 Croute   ck       0  {0.3f*wirescale}
+
+* output enable high as after lock, from a kit inverter
+Rout_en  out_en_in  0  1k
+Xout_en  0 vdd out_en_in out_en  INVx2_ASAP7_75t_R
 
 * enable through a kit inverter
 Ven      enable     0          PWL(0 {vdd} 0.1n {vdd} 0.12n 0)
@@ -30,7 +34,7 @@ Xenable  0 vdd enable_in en    INVx2_ASAP7_75t_R
 * control voltage through the loop filter's R3, band code through 1k a pin
 * The sources are set to their sweep by the loop in the .control section.
 Vset     vset   0  PWL(0 0 1n 0)
-R3       vset   vctrl  16k
+R3       vset   vctrl  {2.9k*rscale}
 Vband0   code0  0  PWL(0 0 1n 0)
 Rband0   code0  band0  1k
 Vband1   code1  0  PWL(0 0 1n 0)

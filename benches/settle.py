@@ -21,8 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # in for the model package when this file is imported from benches/.
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
+from lockjudge import TAIL_LIMIT, fit_tail  # noqa: E402
 from model.events import simulate  # noqa: E402
-from model.loop import Filter, Loop  # noqa: E402
+from model.loop import Filter, Loop, slowest_time_constant  # noqa: E402
 from model.mash import Mash  # noqa: E402
 from waves import crossings, node_name, read_named  # noqa: E402
 
@@ -35,9 +36,22 @@ TARGET     = RATIO * FREF
 FIRST_WORD = 14
 
 STEP       = 100e-12
-RUN        = 1.2e-6
 COMPARED   = 1.0e-6
 SETTLED    = 40
+
+# The run ends once the model, from the same start, has kept its fitted tail
+# and remainder under TAIL_SHARE of the judge's tail limit and its block change
+# under SETTLE_SHARE of the settling limit for HOLD cycles. The rest of the
+# tail limit is kept for the slow wander that the transistor pump adds and the
+# model lacks (up to 5 ps against the model at ss). A start that the model
+# cannot settle within LONGEST cycles still runs LONGEST, and the judge decides.
+MODEL_CYCLES = 600
+LONGEST      = 400
+TAIL_SHARE   = 0.3
+SETTLE_SHARE = 0.5
+HOLD         = 10
+BLOCK        = 10
+SETTLE_LIMIT = 5e-12
 
 # A 5 ps cap let single steps cross the kit inverter edges at the PFD inputs,
 # and the ff run then stopped on a collapsing time step.
@@ -229,31 +243,88 @@ def modulus_source():
     return next_word
 
 
+def corner_loop(figures, parts, kvco):
+    """Linear loop of the built filter with the corner's measured figures."""
+    return Loop(Filter(cin=figures["cin"], **parts), icp=(figures["icp_up"] + figures["icp_down"]) / 2,
+                kvco=kvco, n=RATIO, fref=FREF, reset_delay=figures["reset_delay"])
+
+
+def slow_mode(figures, parts, kvco):
+    """Time constant of the loop's slowest mode at the corner, for the judge."""
+    try:
+        return slowest_time_constant(corner_loop(figures, parts, kvco))
+    except ValueError as error:
+        raise SettleError(f"the loop model at the corner: {error}") from None
+
+
 def model_errors(figures, parts, kvco, vlock, step, cycles):
     """Per-cycle phase error of the model from the run's step."""
-    loop = Loop(Filter(cin=figures["cin"], **parts), icp=(figures["icp_up"] + figures["icp_down"]) / 2,
-                kvco=kvco, n=RATIO, fref=FREF, reset_delay=figures["reset_delay"])
-    run = simulate(loop, cycles, modulus_source(), phase_error=step, vctrl=vlock, v0=vlock, f0=TARGET,
-                   up_current=figures["icp_up"], down_current=figures["icp_down"])
+    run = simulate(corner_loop(figures, parts, kvco), cycles, modulus_source(), phase_error=step, vctrl=vlock,
+                   v0=vlock, f0=TARGET, up_current=figures["icp_up"], down_current=figures["icp_down"])
     return run.phase_error
 
 
-def model_step(figures, parts, kvco, vlock, step, steps, attempts=2):
+def word_steps(cycles):
+    source = modulus_source()
+    return modulator_steps([source() for _ in range(cycles)])
+
+
+def settled_value(phase, tau, window=JUDGED):
+    """Offset of the slow-mode fit over the last window of cycles, as the
+    lock judge takes it."""
+    moments = np.arange(len(phase) - window, len(phase)) * TREF
+    return fit_tail(moments, phase[-window:], tau, len(phase) * TREF)[1]
+
+
+def model_step(figures, parts, kvco, vlock, step, steps, attempts=2, tau=None):
     """Model response, less the modulator's steps, whose first cycle lies step
     from its settled value. The model's own static offset is not known before
     it has run, so the start is moved by it and the model run again.
 
-    A run much shorter than R1*C1 ends with its tail still moving, and the
-    end value then follows the start, so such runs need more attempts."""
+    With tau the model runs MODEL_CYCLES and takes its settled value from the
+    slow-mode fit at their end. Without it the settled value is the mean of
+    the last SETTLED cycles of a run as long as steps, and a run much shorter
+    than R1*C1 then ends with its tail still moving, so the end value follows
+    the start and such runs need more attempts."""
     cycles = len(steps)
+    length = cycles if tau is None else max(cycles, MODEL_CYCLES)
+    long_steps = steps if tau is None else word_steps(length)
     start = step
     for _ in range(attempts):
-        errors = model_errors(figures, parts, kvco, vlock, start, cycles)[:cycles] - steps
-        offset = float(errors[-SETTLED:].mean())
+        errors = model_errors(figures, parts, kvco, vlock, start, length)[:length] - long_steps
+        offset = float(errors[-SETTLED:].mean()) if tau is None else settled_value(errors, tau)
         if abs(start - offset - step) < 1e-3 * abs(step):
             break
         start = step + offset
-    return response(errors)
+    if tau is None:
+        return response(errors)
+    return errors[:cycles] - offset
+
+
+def run_length(phase, tau, window=JUDGED, hold=HOLD):
+    """Fewest reference cycles after which a run whose phase error, less the
+    modulator's steps, follows phase passes the judge's settling tests within
+    their shares of the limits, and keeps passing them for hold more cycles.
+    The remainder, the last block's mean less the settled value, must meet
+    the tail's share too, because the fit alone can miss a tail that still
+    carries a faster mode. Returns the cycles and the fitted tail at their end."""
+    phase = np.asarray(phase, dtype=float)
+    settled = settled_value(phase, tau)
+    passing, first = 0, None
+    for cycles in range(window + 1, len(phase) + 1):
+        judged = phase[cycles - window:cycles]
+        moments = np.arange(cycles - window, cycles) * TREF
+        tail, _ = fit_tail(moments, judged, tau, (cycles + 0.5) * TREF)
+        settle = np.mean(judged[-BLOCK:]) - np.mean(judged[-2 * BLOCK:-BLOCK])
+        remainder = np.mean(judged[-BLOCK:]) - settled
+        met = (abs(tail) <= TAIL_SHARE * TAIL_LIMIT and abs(remainder) <= TAIL_SHARE * TAIL_LIMIT
+               and abs(settle) <= SETTLE_SHARE * SETTLE_LIMIT)
+        passing = passing + 1 if met else 0
+        if passing == 1:
+            first = (cycles, tail)
+        if passing > hold:
+            return first
+    raise SettleError(f"the model from this start does not settle within {len(phase)} cycles")
 
 
 # ----------------------------------------------------------------------------
@@ -271,10 +342,15 @@ class Agreement:
     step_error_pct: float
 
 
-def agreement(waves, vdd, figures, parts, kvco, vlock, span=None, startup=False, attempts=2):
+def agreement(waves, vdd, figures, parts, kvco, vlock, span=None, startup=False, attempts=2, tau=None):
     """Step response of a loop run against the model's from the same step and
     the same modulator words, over the reference cycles that begin within
     span of the first one (every cycle of the run when span is None).
+
+    With tau each response is taken from its settled value, the offset of
+    the slow-mode fit over the run's last JUDGED cycles and over the end of a
+    model run of MODEL_CYCLES. Without it each is taken from the mean of its
+    own last SETTLED cycles, which hides a tail that both still carry.
 
     A whole-loop run leaves divider edges from its start-up before the first
     reference cycle. With startup set they are dropped, and the divider's own
@@ -302,9 +378,12 @@ def agreement(waves, vdd, figures, parts, kvco, vlock, span=None, startup=False,
     steps = modulator_steps(words[:len(errors)])
 
     # model from the same step
-    run_response = response(errors - steps)
+    if tau is None:
+        run_response = response(errors - steps)
+    else:
+        run_response = errors - steps - settled_value(errors - steps, tau)
     step = float(run_response[0])
-    model_response = model_step(figures, parts, kvco, vlock, step, steps, attempts)
+    model_response = model_step(figures, parts, kvco, vlock, step, steps, attempts, tau)
     starts = reference[:len(errors)] - reference[0]
     compared = len(errors) if span is None else int(np.count_nonzero(starts < span))
     return Agreement(reference, errors, run_response, model_response, step, compared,
@@ -367,7 +446,9 @@ vdd vdd 0 {{vdd}}
 xring vctrl band0 band1 band2 band3 band4 en ibias ck vdd 0 fujor_ring
 xbias en ibias_cp ibias vmid vdd 0 fujor_bias
 rpump vdd ibias_cp 20k
-xbuffer ck clk_out vdd 0 fujor_outbuf
+rout_en out_en_in 0 1k
+xout_en 0 vdd out_en_in out_en {inverter}
+xbuffer ck out_en clk_out vdd 0 fujor_outbuf
 cout clk_out 0 50f
 xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider
 xoutload 0 vdd out outload {inverter}
@@ -622,7 +703,7 @@ aprobe [clock] [ck] settle_probe
 tran 1p {stop:.10g} 0 {cap:.6g}
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ref) v(div) v(up) v(dn) v(ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl) v(vcp)
+wrdata settle.dat v(ref) v(div) v(up) v(dn) v(ck) v(p0) v(p1) v(p2) v(p3) v(p4) v(vctrl) v(vcp) v(xfilter.vc1)
 quit
 .endc
 .end
@@ -670,26 +751,9 @@ def save_responses(path, comparison):
                header="reference_edge_s run_response_s model_response_s", fmt="%.9e")
 
 
-def loop_agreement(place, data, band, kvco, vlock):
-    """A whole-loop run against the model, from block figures measured at
-    the corner, with the figures to print."""
-    folder, header, netlist, vdd = place["folder"], place["header"], place["netlist"], place["vdd"]
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise SettleError(f"{path} is missing")
-    start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-
-    # blocks at the loop's corner and lock point
-    figures = measure_pump(folder, header, netlist, vdd, vlock)
-    time, clock, waves = band_run(folder, header, netlist, vdd, band)
-    figures["cin"] = input_capacitance(time, clock, waves)
-    parts = filter_parts(netlist, place["rscale"], place["cscale"])
-
-    # run against model
-    comparison = agreement(read_waves(data, ["ref", "div", "ck"]), vdd, figures, parts, kvco, vlock,
-                           startup=True, attempts=LOOP_ATTEMPTS)
-    save_responses(Path(folder) / "responses.txt", comparison)
-    stop = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+def comparison_figures(comparison, figures, parts, kvco, vlock):
+    """Figures printed with a comparison against the model: the agreement
+    and the block figures and filter that the model ran with."""
     edges = comparison.reference
     return {
         "step_error_pct":       comparison.step_error_pct,
@@ -707,6 +771,32 @@ def loop_agreement(place, data, band, kvco, vlock):
         "model_c2_pf":          parts["c2"] * 1e12,
         "model_r3_kohm":        parts["r3"] / 1e3,
         "model_c3_pf":          parts["c3"] * 1e12,
+    }
+
+
+def loop_agreement(place, data, band, kvco, vlock, tau=None):
+    """A whole-loop run against the model, from block figures measured at
+    the corner, with the figures to print. With tau each response is taken
+    from its settled value (agreement)."""
+    folder, header, netlist, vdd = place["folder"], place["header"], place["netlist"], place["vdd"]
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SettleError(f"{path} is missing")
+    start = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+
+    # blocks at the loop's corner and lock point
+    figures = measure_pump(folder, header, netlist, vdd, vlock)
+    time, clock, waves = band_run(folder, header, netlist, vdd, band)
+    figures["cin"] = input_capacitance(time, clock, waves)
+    parts = filter_parts(netlist, place["rscale"], place["cscale"])
+
+    # run against model
+    comparison = agreement(read_waves(data, ["ref", "div", "ck"]), vdd, figures, parts, kvco, vlock,
+                           startup=True, attempts=LOOP_ATTEMPTS, tau=tau)
+    save_responses(Path(folder) / "responses.txt", comparison)
+    stop = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return {
+        **comparison_figures(comparison, figures, parts, kvco, vlock),
         "agreement_cpu_s":      sum(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
                                     for before, after in zip(start, stop)),
     }
@@ -739,9 +829,10 @@ def block_figures(place):
     return figures
 
 
-def judge(folder, vdd):
+def judge(folder, vdd, tau):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "lockjudge.py"), str(folder / "settle.dat"),
-                           "--vdd", str(vdd), "--window", str(JUDGED)], capture_output=True, text=True)
+                           "--vdd", str(vdd), "--window", str(JUDGED), "--ratio", str(RATIO), "--tau", repr(tau)],
+                          capture_output=True, text=True)
     if done.returncode:
         raise SettleError(f"lock judge: {(done.stdout + done.stderr).strip()}")
     figures = {}
@@ -755,9 +846,24 @@ def judge(folder, vdd):
     return figures
 
 
-def measure(place=None, cap=MAX_STEP, run=RUN):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def plan(figures, parts, kvco, vlock):
+    """Time constant of the slow mode and the cycles to run, from the model
+    started as the run will be."""
+    tau = slow_mode(figures, parts, kvco)
+    phase = model_errors(figures, parts, kvco, vlock, STEP, MODEL_CYCLES)[:MODEL_CYCLES] - word_steps(MODEL_CYCLES)
+    cycles, tail = run_length(phase, tau)
+    return tau, min(cycles, LONGEST), tail
+
+
+def measure(place=None, cap=MAX_STEP, cycles=None):
     """Run the settling run at the corner and return its figures. place
-    defaults to the corner and folder that signoff sets."""
+    defaults to the corner and folder that signoff sets, and cycles to the
+    count that the model needs to settle from the run's start."""
     place = place or environment()
     folder, vdd = place["folder"], place["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -767,35 +873,44 @@ def measure(place=None, cap=MAX_STEP, run=RUN):
     if not WINDOW[0] <= vlock <= WINDOW[-1]:
         raise SettleError(f"band {figures['band']} locks at {vlock:.4f} V, outside the control window")
     parts = filter_parts(place["netlist"], place["rscale"], place["cscale"])
+    kvco = gain(points, vlock)
+    tau, planned, model_tail = plan(figures, parts, kvco, vlock)
+    cycles = cycles or planned
 
-    # transistor run
+    # transistor run, ending half a cycle after its last judged reference edge
     first = first_reference(TARGET, figures["divider_delay"])
-    stop = first + run
+    stop = first + (cycles + 0.5) * TREF
     program = compile_divider(folder)
+    before = children_cpu()
     log = simulate_deck(folder, "settle", settle_deck(place["corner"], place["header"], place["netlist"], program,
                                                       points, figures, vlock, first, stop, cap))
-    waves = read_waves(folder / "settle.dat", ["ref", "div", "up", "dn", "ck", "vctrl"])
+    deck_cpu = children_cpu() - before
+    waves = read_waves(folder / "settle.dat", ["ref", "div", "up", "dn", "ck", "vctrl", "vc1"])
     time = waves["time"]
     check_end(time, stop, "the settling run")
-    kvco = gain(points, vlock)
-    comparison = agreement(waves, vdd, figures, parts, kvco, vlock, COMPARED)
+    comparison = agreement(waves, vdd, figures, parts, kvco, vlock, COMPARED, tau=tau)
     reference = comparison.reference
 
-    settled = (time >= reference[-SETTLED]) & (time <= reference[-1])
+    # filter nodes over the last block against the preset
+    last = (reference[-BLOCK - 1], reference[-1])
+    vc1 = window_mean(time, waves["vc1"], *last)
     result = {
         "band": figures["band"], "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6,
         "icp_up_ua": figures["icp_up"] * 1e6, "icp_down_ua": figures["icp_down"] * 1e6,
         "reset_delay_ps": figures["reset_delay"] * 1e12, "divider_delay_ps": figures["divider_delay"] * 1e12,
         "cin_ff": figures["cin"] * 1e15, "vmid_v": figures["vmid"],
+        "tau_ns": tau * 1e9, "run_cycles": cycles, "run_ns": (stop - first) * 1e9, "model_tail_ps": model_tail * 1e12,
         "step_ps": comparison.step * 1e12, "settled_error_ps": float(comparison.errors[-SETTLED:].mean() * 1e12),
-        "preset_error_mv": float((waves["vctrl"][settled].mean() - vlock) * 1e3),
+        "preset_error_mv": (window_mean(time, waves["vctrl"], reference[-SETTLED], reference[-1]) - vlock) * 1e3,
+        "vc1_error_mv": (vc1 - vlock) * 1e3,
         "step_error_pct": comparison.step_error_pct,
         "rollbacks": count_messages(log, ROLLBACK), "time_reversals": count_messages(log, REVERSAL),
+        "cpu_run_s": deck_cpu,
     }
     if abs(result["preset_error_mv"]) > PRESET_MV:
         raise SettleError(f"vctrl settled {result['preset_error_mv']:.2f} mV from its preset, "
                           f"more than {PRESET_MV} mV")
-    result.update(judge(folder, vdd))
+    result.update(judge(folder, vdd, tau))
     save_responses(folder / "responses.txt", comparison)
     return result
 
@@ -803,10 +918,11 @@ def measure(place=None, cap=MAX_STEP, run=RUN):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling run of the loop with a behavioural ring and divider.")
     parser.add_argument("--cap", type=float, default=MAX_STEP, help="largest time step, s")
-    parser.add_argument("--run", type=float, default=RUN, help="run length after the first reference edge, s")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="reference cycles to run, in place of the count that the model gives")
     options = parser.parse_args(argv)
     try:
-        figures = measure(environment(), options.cap, options.run)
+        figures = measure(environment(), options.cap, options.cycles)
     except SettleError as error:
         sys.exit(f"settle.py: {error}")
     figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in

@@ -8,7 +8,6 @@ import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from fractions import Fraction
 from itertools import permutations
@@ -31,11 +30,19 @@ EXTREMES = (("cold_high", -40, 0.735),
             ("hot_high",  125, 0.735),
             ("room_low",   25, 0.665))
 
-PARALLEL = 2
+# second deck of the band sweep, and the bands swept past the last one read
+SECOND = blocks.TUNING_SPLIT[1]
+SPARE  = 1
 
 
 class TrackingError(Exception):
     pass
+
+
+class MissingBand(TrackingError):
+    def __init__(self, name, band):
+        super().__init__(f"{name}: band {band} is read but was not swept")
+        self.name, self.band = name, band
 
 
 @dataclass(frozen=True)
@@ -73,7 +80,9 @@ def write_extreme(path, tuning, vmid, temperature, vdd):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_extreme(path, name="", temperature=math.nan, vdd=math.nan):
+def read_extreme(path, name="", temperature=math.nan, vdd=math.nan, complete=True):
+    """The extreme of a table file. With complete false the table may lack
+    bands, and reading one of them later raises MissingBand."""
     path = Path(path)
     if not path.is_file():
         raise TrackingError(f"tuning table {path} does not exist")
@@ -94,11 +103,41 @@ def read_extreme(path, name="", temperature=math.nan, vdd=math.nan):
                                 f"got '{line.strip()}'") from None
     if len(vmid) != 1 or not math.isfinite(vmid[0]) or not 0 < vmid[0] < 1:
         raise TrackingError(f"{path}: one vmid between 0 and 1 V is needed, found {vmid}")
+    name = name or path.stem
     try:
-        tuning = Tuning(table)
+        tuning = Tuning(table) if complete else SweptTuning(table, name)
     except ValueError as error:
         raise TrackingError(f"{path}: {error}") from None
-    return Extreme(name or path.stem, temperature, vdd, tuning, vmid[0])
+    return Extreme(name, temperature, vdd, tuning, vmid[0])
+
+
+class SweptTuning(Tuning):
+    """Tuning of the bands swept so far. Reading any other band raises
+    MissingBand, and every band read is noted in read."""
+
+    def __init__(self, table, name):
+        if not table:
+            raise ValueError("no band was swept")
+
+        # The missing bands borrow a swept band's rows so that Tuning checks
+        # the swept ones, and are then dropped.
+        borrowed = next(iter(table.values()))
+        checked = Tuning(dict(table) | {band: borrowed for band in range(BANDS) if band not in table})
+        self.points = {band: checked.points[band] for band in table}
+        self.name, self.read = name, set()
+
+    def lookup(self, band):
+        if band not in self.points:
+            raise MissingBand(self.name, band)
+        self.read.add(band)
+
+    def _segment(self, band, v, side=1):
+        self.lookup(band)
+        return super()._segment(band, v, side)
+
+    def vctrl_for(self, band, frequency):
+        self.lookup(band)
+        return super().vctrl_for(band, frequency)
 
 
 # ----------------------------------------------------------------------------
@@ -161,40 +200,107 @@ def extreme_header(text, temperature, vdd):
     return text
 
 
-def measure_extreme(pool, folder, header, netlist, name, temperature, vdd):
-    """Submit the rest point and the tuning runs of one extreme in its own folder."""
-    here = Path(folder) / name
-    here.mkdir(parents=True, exist_ok=True)
+class Sweep:
+    """Rest point and band sweep of one extreme, in its own folder."""
 
-    # Each extreme runs on a copy of the corner's header with .temp and vdd
-    # changed, written into its own folder, so process and passives stay the corner's.
-    local = here / "header.spice"
-    local.write_text(extreme_header(Path(header).read_text(), temperature, vdd))
+    def __init__(self, folder, header, netlist, name, temperature, vdd):
+        self.name, self.temperature, self.vdd, self.netlist = name, temperature, vdd, netlist
+        self.here = Path(folder) / name
+        self.here.mkdir(parents=True, exist_ok=True)
 
-    rest = pool.submit(blocks.simulate, here, "rest", blocks.rest_deck(local, netlist, vdd))
-    runs = [pool.submit(blocks.tuning_run, here, local, netlist, vdd, codes, f"tuning_{index}")
-            for index, codes in enumerate(blocks.TUNING_SPLIT, 1)]
-    return here, rest, runs
+        # Each extreme runs on a copy of the corner's header with .temp and
+        # vdd changed, so process and passives stay the corner's.
+        self.header = self.here / "header.spice"
+        self.header.write_text(extreme_header(Path(header).read_text(), temperature, vdd))
+        self.table, self.vmid, self.through = {}, None, None
+
+    def run(self, job, *arguments, **options):
+        try:
+            return job(*arguments, **options)
+        except blocks.BlockError as error:
+            raise TrackingError(f"{self.name}: {error}") from None
+
+    def begin(self):
+        output = self.run(blocks.simulate, self.here, "rest", blocks.rest_deck(self.header, self.netlist, self.vdd))
+        self.vmid = self.run(blocks.printed, output, "v(vmid)")
+        for index, codes in enumerate(blocks.TUNING_SPLIT[:-1], 1):
+            self.table.update(self.run(blocks.tuning_run, self.here, self.header, self.netlist, self.vdd, codes,
+                                       f"tuning_{index}"))
+
+    def extend(self, through, name=f"tuning_{len(blocks.TUNING_SPLIT)}"):
+        """Sweep the second deck up to and with band through, or skip it for None."""
+        if through is None:
+            return
+        self.table.update(self.run(blocks.tuning_run, self.here, self.header, self.netlist, self.vdd, SECOND, name,
+                                   through=through))
+        self.through = through
+
+    def extreme(self):
+        path = self.here / "tuning.txt"
+        write_extreme(path, self.table, self.vmid, self.temperature, self.vdd)
+        return read_extreme(path, self.name, self.temperature, self.vdd, complete=len(self.table) == BANDS)
 
 
-def collect_extreme(here, rest, runs, name, temperature, vdd):
+# ----------------------------------------------------------------------------
+# Bands read
+# ----------------------------------------------------------------------------
+# The figures read only the bands that a search tries or ends on, so the
+# second deck stops after the last band of it that they read, SPARE bands
+# later, and is skipped when they read none of it. Those bands are first
+# found with the second deck's bands estimated from the first deck's. A deck
+# cut short keeps its plateaus to the last digit, and a band that the
+# figures then read but that was not swept runs that extreme's second deck
+# in full.
+
+def estimates(table):
+    """Two estimates of the second deck's rows from the first deck's table.
+
+    Band 16 + k takes band 16's period plus the step in period from band 0
+    to band k. In the second estimate that step is scaled by the ratio that
+    bands 17 and 18 show against bands 1 and 2. In the tracking bench's
+    whole sweeps at tt and ss (schematic, pre-layout) the first estimate
+    lay above every band of the second deck by up to 5.2% and the second
+    below it by up to 7.5%."""
+    top = 1 << (blocks.BITS - 1)
+    period = {band: [1 / frequency for _, frequency in rows] for band, rows in table.items()}
+    found = ({}, {})
+    for level, (vctrl, _) in enumerate(table[0]):
+        step = [period[band][level] - period[0][level] for band in range(top)]
+        scale = ((period[top + 1][level] - period[top][level]) / step[1]
+                 + (period[top + 2][level] - period[top][level]) / step[2]) / 2
+        for band in SECOND:
+            lower = step[band - top]
+            for rows, value in zip(found, (period[top][level] + lower, period[top][level] + lower * scale)):
+                rows.setdefault(band, []).append((vctrl, 1 / value))
+    return found
+
+
+def second_deck_ends(sweeps, targets):
+    """{name: last band of the second deck to sweep, or None to skip it}."""
+    whole = {sweep.name: SECOND[-1] for sweep in sweeps}
+    read = {sweep.name: set() for sweep in sweeps}
     try:
-        vmid = blocks.printed(rest.result(), "v(vmid)")
-        table = {}
-        for job in runs:
-            table.update(job.result())
-    except blocks.BlockError as error:
-        raise TrackingError(f"{name}: {error}") from None
-    missing = [band for band in range(BANDS) if band not in table]
-    if missing:
-        raise TrackingError(f"{name}: no tuning for bands {missing}")
-    path = here / "tuning.txt"
-    write_extreme(path, table, vmid, temperature, vdd)
-    return read_extreme(path, name, temperature, vdd)
+        for index in range(2):
+            guessed = []
+            for sweep in sweeps:
+                tuning = SweptTuning(sweep.table | estimates(sweep.table)[index], sweep.name)
+                guessed.append(Extreme(sweep.name, sweep.temperature, sweep.vdd, tuning, sweep.vmid))
+            worst_drifts(guessed, targets)
+            for extreme in guessed:
+                read[extreme.name] |= extreme.tuning.read
+    except (ArithmeticError, KeyError, ValueError, TrackingError):
+        return whole
+    ends = {}
+    for name, bands in read.items():
+        last = max(bands & set(SECOND), default=None)
+        ends[name] = None if last is None else min(last + SPARE, SECOND[-1])
+    return ends
 
 
-def measure(folder, header, netlist, corner_params, extremes=EXTREMES):
+def measure(folder, header, netlist, corner_params, extremes=EXTREMES, targets=None):
+    """The extremes with their tunings, and the worst drift of every ordered pair."""
     folder, header, netlist = Path(folder), Path(header).resolve(), Path(netlist).resolve()
+    targets = list(ratios() if targets is None else targets)
     for path in (header, netlist):
         if not path.is_file():
             raise TrackingError(f"{path} is missing")
@@ -202,13 +308,24 @@ def measure(folder, header, netlist, corner_params, extremes=EXTREMES):
         blocks.check_corner(header, corner_params)
     except blocks.BlockError as error:
         raise TrackingError(str(error)) from None
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        started = [(measure_extreme(pool, folder, header, netlist, *extreme), extreme) for extreme in extremes]
+
+    sweeps = [Sweep(folder, header, netlist, *extreme) for extreme in extremes]
+    for sweep in sweeps:
+        sweep.begin()
+    ends = second_deck_ends(sweeps, targets)
+    for sweep in sweeps:
+        sweep.extend(ends[sweep.name])
+
+    while True:
+        found = [sweep.extreme() for sweep in sweeps]
         try:
-            return [collect_extreme(*jobs, *extreme) for jobs, extreme in started]
-        except TrackingError:
-            pool.shutdown(cancel_futures=True)
-            raise
+            return found, worst_drifts(found, targets)
+        except MissingBand as missing:
+            sweep = next(sweep for sweep in sweeps if sweep.name == missing.name)
+            if sweep.through == SECOND[-1]:
+                raise
+            print(f"# {missing}; its second deck is swept in full", file=sys.stderr)
+            sweep.extend(SECOND[-1], name=f"tuning_{len(blocks.TUNING_SPLIT)}_whole")
 
 
 # ----------------------------------------------------------------------------
@@ -248,11 +365,13 @@ def main():
         sys.exit(f"tracking.py: runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR, _RSCALE, "
                  f"_CSCALE and _WIRESCALE ({error} is missing)")
     try:
-        extremes = measure(folder, header, netlist, corner)
-        worst = worst_drifts(extremes, ratios())
+        extremes, worst = measure(folder, header, netlist, corner)
         lines = report(extremes, worst)
     except TrackingError as error:
         sys.exit(f"tracking.py: {error}")
+    for extreme in extremes:
+        print(f"# {extreme.name}: bands {min(extreme.tuning.points)} to {max(extreme.tuning.points)} swept",
+              file=sys.stderr)
     case = worst_of(worst)
     print(f"# worst: search at {case.search.name}, settle at {case.settle.name}", file=sys.stderr)
     print("\n".join(lines))

@@ -237,3 +237,115 @@ given with its failing case, the repair and the test or run that covers it.
        tt.
      - Rows ring_high_wire2, ring_low and ring_overlap at tt, ss and ff,
        wirescale 1 and 2 (ring bench); the model bench at wirescale 1 and 2.
+
+5. Findings on the signed-off design
+====================================
+
+The design that first reached SIGNOFF PASS was read again with short runs: the
+pump's hold buffer against a charged C1, DC sweeps of the pump current over
+vcp, a linear loop of the built filter from a preset error, the lock judge fed
+with made-up tails, the spur run against an independent phase-domain model on
+the same charge curves, and a whole CI run on a clean clone. Each finding is
+given with its failing case, the repair and the test, row or run that covers
+it, or the open item that waits for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run
+   * - 1
+     - The hold buffer's only pull-down was biased from the matching
+       amplifier, whose output collapses with vcp above about 0.55 V. With C1
+       near the supply, vcp was still 286 to 403 mV from vmid when the search
+       took its first count, so a retry after a railed vcp searched at the
+       wrong control voltage.
+     - serious
+     - In hold, a sink mirrored from the bias current (90 times a 10 uA copy)
+       pulls the idle node down, a wider output device sources beside the
+       buffer's own, and the replica node is tied to vbn so that vbn keeps
+       its value whatever vcp is. Every added device is off out of hold. The
+       logic bench's plant drives vcp with the buffer's measured current
+       against vcp.
+     - Row hold_rail (pump bench, hold from C1 at 0 V and at vdd, every
+       corner, and at the crossings); logic bench cases supply_drop,
+       slow_slip and slow_slip_ff with the tables of make hold-tables; with
+       the former buffer's tables supply_drop and slow_slip_ff fail
+       (doc/notes/logic-relock-railed-vcp.md).
+   * - 2
+     - The lock judge took a 10-cycle settling test and a vctrl drift for
+       settled, which the slow mode near R1*C1 passes: tails of 67 ps and
+       25 ps left at 480 ns, and a linear loop 37 ps from its end point,
+       were judged locked. The whole transistor run ended 37 ps from the
+       pump's static offset, unexplained.
+     - serious
+     - The judge fits a*exp(-t/tau) + b over its window with tau, the
+       slowest closed-loop time constant of the linear loop at the corner,
+       and requires the fitted tail at the end under 5 ps. The settling and
+       loop benches take their run length from the model from the same
+       start. The loop deck starts from an operating point instead of a uic
+       start. The offset came from the divider's slow output edge at the
+       PFD, which the model's charge curve, measured with kit-inverter edges,
+       did not carry.
+     - tests/test_lockjudge.py (both tails and the linear loop give 0, a
+       settled tt record gives 1); rows lock_tt, agreement_tt, lock and
+       agreement; doc/runs/loop_static_offset.md (make loop-offset);
+       doc/runs/loop_step_cap.md with pending row loop_step_cap.
+   * - 3
+     - clk_out followed the ring at every moment, up to about 9.6 GHz at ff
+       in the fastest band while the ring started and the search tried
+       bands, and with no loop after cal_fail.
+     - serious
+     - fujor_outbuf gates its third stage with an enable that passes two
+       flip-flops on ck and a latch open while ck is low. The logic drives
+       output_en from locked, with force bits at address 6, and the ring
+       starts in band 31, the slowest.
+     - Rows gate_pulse and gate_disabled_edges (gate bench, every corner,
+       and at the crossings); fault gate_sync_removed; logic bench checks of
+       output_en at every cycle and case output_force; reset test.
+   * - 4
+     - The temperature row is held by ring gain (3.6 to 7.0 GHz/V), which
+       sets the jitter estimate near 14 ps, a loop-gain spread near 4 times
+       and a 279 pF filter.
+     - serious
+     - Not repaired yet. Background tracking of the drift and a quieter ring
+       at lower gain are planned.
+     - Pending row ring_gain_noise.
+   * - 5
+     - The fractional spur is set by the pump's charge step at zero lag
+       (0.07 to 0.20 fC), which folds the shaped noise onto the fraction's
+       own tone, near the stretch limit at 0.2 fC.
+     - serious
+     - Not repaired yet. An offset current that keeps every pulse on one
+       side of zero lag is the design option, and it comes with the lower
+       gain.
+     - Rows frac_spur and frac_spur_stretch (model bench, every corner,
+       with the corner's measured charge curve).
+   * - 6
+     - The crossings, the start sweep, the step cap and the static offset
+       were measured on the design before the wider band span, and CI took
+       about 69 minutes against its aim of 30.
+     - minor
+     - Each was run again on the present design. The settling and loop
+       benches take only the cycles that their judgement needs, the
+       tracking bench sweeps only the bands that its figures read, and the
+       flow stops after routing and its own extraction.
+     - doc/runs/crossings.md (make crossings), doc/runs/loop_start_sweep.md
+       (make loop-sweep), doc/runs/loop_step_cap.md (make loop-step-cap);
+       pending rows crossing_bias_current and ci_wall_time.
+   * - 7
+     - The modulus bit p4 supplies the header devices of the last divider
+       cell, and no constraint of the flow says so.
+     - minor
+     - Not repaired yet.
+     - Pending row modulus_p4_supply.
+   * - 8
+     - The ring bench drove vctrl through the 16 kOhm R3 of the first filter.
+     - minor
+     - Every deck that drives vctrl through a resistor uses the present R3,
+       2.9 kOhm times rscale.
+     - Ring, divider and model benches.

@@ -43,3 +43,12 @@ export PLACE_DENSITY     = 0.45
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 export SKIP_LAST_GASP     = 1
+
+# ----------------------------------------------------------------------------
+# Routing
+# ----------------------------------------------------------------------------
+# Global routing has already found the pin access points and keeps them in the
+# database, so the detailed router reuses them instead of finding them again.
+# These are the flow's default arguments otherwise.
+
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

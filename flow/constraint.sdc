@@ -53,9 +53,10 @@ set_output_delay -clock ref_clk -min 0                         [get_ports {reg_d
 # ----------------------------------------------------------------------------
 # Enables, hold, band and status are levels that the analog blocks and the
 # host read long after they change. Half the reference period is given to
-# their wiring.
+# their wiring. output_en is one of them, because the output buffer takes it
+# into the ck domain itself.
 
-set level_outputs [get_ports {bias_en ring_en hold band[*] locked loss_of_lock cal_fail searching}]
+set level_outputs [get_ports {bias_en ring_en hold band[*] locked loss_of_lock cal_fail searching output_en}]
 
 set_output_delay -clock ref_clk -max [expr {$ref_period / 2}] $level_outputs
 set_output_delay -clock ref_clk -min 0                         $level_outputs

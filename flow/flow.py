@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 MEASURE = ROOT / "flow" / "measure.tcl"
+EXTRACT = ROOT / "flow" / "extract.tcl"
 
 PLATFORM = "asap7"
 DESIGN = "fujor_logic"
@@ -31,6 +32,12 @@ CORNER_LIBS = {
 
 # Metric of the detailed router in its step's JSON
 DRC_METRIC = "detailedroute__route__drc_errors"
+
+# The rows need the routed block and its parasitics alone. The flow's final
+# stage (density fill, reports, IR drop and the GDS) runs only for the layout
+# plot.
+ROUTED = "5_route.odb"
+SPEF   = "5_route.spef"
 
 
 class FlowError(Exception):
@@ -131,6 +138,10 @@ def make_args(flow_home, work):
             f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
 
 
+def openroad(script):
+    return ["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit", str(script)]
+
+
 def run_logged(command, log, env=None):
     with open(log, "w") as handle:
         result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env)
@@ -147,19 +158,34 @@ def platform_variable(flow_home, work, name):
     return found[0].split()
 
 
+def extract(flow_home, work, results):
+    """Wire parasitics of the routed block, as the flow's own final step would
+    write them, without its reports, IR drop analysis and GDS."""
+    rules = platform_variable(flow_home, work, "RCX_RULES")
+    env = dict(os.environ)
+    env.update({
+        "EXTRACT_ODB":   str(results / ROUTED),
+        "EXTRACT_RULES": rules[0],
+        "EXTRACT_SPEF":  str(results / SPEF),
+    })
+    log = work / "extract.log"
+    run_logged(openroad(EXTRACT), log, env)
+    if "extract end" not in log.read_text(errors="replace") or not (results / SPEF).is_file():
+        raise FlowError(f"extraction left no {SPEF}, log {log}")
+
+
 def measure(flow_home, work, results, corner):
     libraries = platform_variable(flow_home, work, CORNER_LIBS[corner])
     env = dict(os.environ)
     env.update({
         "MEASURE_CORNER": corner,
         "MEASURE_LIBS":   " ".join(libraries),
-        "MEASURE_ODB":    str(results / "6_final.odb"),
-        "MEASURE_SPEF":   str(results / "6_final.spef"),
+        "MEASURE_ODB":    str(results / ROUTED),
+        "MEASURE_SPEF":   str(results / SPEF),
         "MEASURE_SDC":    str(SDC),
     })
     report = work / f"measure_{corner}.txt"
-    run_logged(["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit", str(MEASURE)],
-               report, env)
+    run_logged(openroad(MEASURE), report, env)
     return parse_report(report.read_text(errors="replace"), corner)
 
 
@@ -167,6 +193,7 @@ def main():
     parser = argparse.ArgumentParser(description="Route fujor_logic with ORFS and print its slack, power and violations.")
     parser.add_argument("--work", type=Path, help="work folder (default: the run folder, else build/flow/work)")
     parser.add_argument("--measure-only", action="store_true", help="measure the routed block already in the work folder")
+    parser.add_argument("--layout", action="store_true", help="also run the flow's final stage, which writes the GDS")
     args = parser.parse_args()
 
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
@@ -193,22 +220,25 @@ def main():
                 shutil.rmtree(work)
             work.mkdir(parents=True)
             start = time.time()
-            run_logged(make_args(flow_home, work), work / "flow.log")
+            run_logged(make_args(flow_home, work) + ["route"] + (["finish"] if args.layout else []),
+                       work / "flow.log")
             used = os.times()
             print(f"flow: {time.time() - start:.0f} s wall, {used.children_user + used.children_system:.0f} s CPU",
                   file=sys.stderr)
 
         results = work / "results" / PLATFORM / DESIGN / "base"
         logs = work / "logs" / PLATFORM / DESIGN / "base"
-        for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
-            if not (results / name).is_file():
-                raise FlowError(f"flow left no {name}")
+        if not (results / ROUTED).is_file():
+            raise FlowError(f"flow left no {ROUTED}")
+        if args.layout and not (results / "6_final.gds").is_file():
+            raise FlowError("flow left no 6_final.gds")
         route_json = logs / "5_2_route.json"
         if not route_json.is_file():
             raise FlowError(f"flow left no {route_json.name}")
 
         # Figures
         violations = route_violations(json.loads(route_json.read_text()))
+        extract(flow_home, work, results)
         slow = measure(flow_home, work, results, "slow")
         fast = measure(flow_home, work, results, "fast")
         typical = measure(flow_home, work, results, "typical")

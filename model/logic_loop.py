@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .plant import IGNORED_KEYS, Plant, TuningError, tuning_of
+from .plant import IGNORED_KEYS, HoldTableError, Plant, TuningError, hold_of, tuning_of
 
 ROOT               = Path(__file__).resolve().parents[1]
 BENCH              = ROOT / "benches/logic"
@@ -25,8 +25,13 @@ TEST_MODULE        = "closed_loop"
 TREF               = 4e-9
 LOCK_BUDGET        = 5000
 
-RATIO_INTEGER, RATIO_FRACTION, CONTROL, BAND_OVERRIDE, STATUS, BAND_IN_USE = range(6)
+RATIO_INTEGER, RATIO_FRACTION, CONTROL, BAND_OVERRIDE, STATUS, BAND_IN_USE, OUTPUT_CONTROL = range(7)
 DITHER_EN, OVERRIDE_EN, APPLY = 0x01, 0x02, 0x80
+FORCE_ON, FORCE_OFF = 0x01, 0x02
+
+# hold buffer table of each corner, by the corner's process name or the name
+# of its ring table
+HOLD_CORNERS = {"slow": "ss", "typical": "tt", "fast": "ff", "ss": "ss", "tt": "tt", "ff": "ff"}
 
 
 class LogicLoopError(RuntimeError):
@@ -46,6 +51,19 @@ def load_tuning(value):
     if isinstance(value, str) and not value.endswith(".txt") and "/" not in value:
         value = tuning_file(value)
     return tuning_of(value)
+
+
+def hold_file(name, folder=None):
+    if name not in HOLD_CORNERS:
+        raise HoldTableError(f"no hold buffer table for corner {name!r}")
+    return Path(folder or CASES) / f"hold_buffer_{HOLD_CORNERS[name]}.txt"
+
+
+def load_hold(value, folder=None):
+    """A corner name (slow, typical, fast, ss, tt, ff), a file or a HoldBuffer."""
+    if isinstance(value, str) and value in HOLD_CORNERS:
+        value = hold_file(value, folder)
+    return hold_of(value)
 
 
 def _points(tuning):
@@ -79,6 +97,7 @@ class Record:
     unknown:        list = field(default_factory=list)
     cpu_s:          float = 0.0
     process_cpu_s:  float = 0.0
+    hold_point:     float | None = None
     moduli:         np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.uint8))
     modulus_cycles: np.ndarray = field(default_factory=lambda: np.zeros(0, dtype=np.int32))
     errors:         np.ndarray = field(default_factory=lambda: np.zeros(0))
@@ -142,7 +161,7 @@ def work_folder(root, work=None):
     """Where a run builds and keeps its cases. Under the sign-off tool each
     run has a folder of its own, so parallel corners do not share one."""
     if work:
-        return Path(work)
+        return Path(work).resolve()
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"]) / "logic"
     return Path(root) / "build/logic"
@@ -194,14 +213,22 @@ def build(root=ROOT, work=None):
     return folder
 
 
-def case(name, tuning, steps, figures=None, tunings=None):
-    """One case: the table that the plant starts with, the steps, and more
-    tables that a retune step can switch to by name."""
-    return {"name": name, "tuning": tuning, "steps": steps, "figures": figures or {}, "tunings": tunings or {}}
+def case(name, tuning, steps, figures=None, tunings=None, hold=None, holds=None):
+    """One case: the ring and hold buffer tables that the plant starts with,
+    the steps, and more tables that a retune step can switch to by name. A
+    ring table named by its corner brings that corner's hold table unless
+    another is given."""
+    if hold is None and isinstance(tuning, str) and tuning in HOLD_CORNERS:
+        hold = tuning
+    if hold is None:
+        raise HoldTableError(f"case {name}: no hold buffer table")
+    return {"name": name, "tuning": tuning, "steps": steps, "figures": figures or {}, "tunings": tunings or {},
+            "hold": hold, "holds": holds or {}}
 
 
-def run_cases(cases, root=ROOT, work=None):
-    """Run cases in one simulator process; returns {name: Record}.
+def run_cases(cases, root=ROOT, work=None, holds=None):
+    """Run cases in one simulator process; returns {name: Record}. Hold
+    tables named by corner are read from the folder holds (tests/cases).
 
     A compile error raises LogicLoopError. A case that stops with an error,
     or that a simulator crash leaves without a result, comes back as a Record
@@ -219,15 +246,19 @@ def run_cases(cases, root=ROOT, work=None):
         tables = {"start": load_tuning(entry["tuning"])}
         for key, value in entry.get("tunings", {}).items():
             tables[key] = load_tuning(value)
+        buffers = {"start": load_hold(entry["hold"], holds)}
+        for key, value in entry.get("holds", {}).items():
+            buffers[key] = load_hold(value, holds)
 
         # figures are checked here, so that a bad one stops the run before
         # the simulator starts
         figures = {key: value for key, value in (entry.get("figures") or {}).items()
                    if key != "tuning" and key not in IGNORED_KEYS}
-        Plant(tables["start"], figures)
+        Plant(tables["start"], figures, hold=buffers["start"])
         figures = {key: float(value) for key, value in figures.items()}
-        inputs.append({"name": entry["name"], "tuning": "start", "steps": entry["steps"], "figures": figures,
-                       "tunings": {key: _points(value) for key, value in tables.items()}})
+        inputs.append({"name": entry["name"], "tuning": "start", "hold": "start", "steps": entry["steps"],
+                       "figures": figures, "tunings": {key: _points(value) for key, value in tables.items()},
+                       "holds": {key: value.points() for key, value in buffers.items()}})
 
     results = work / "cases"
     if results.exists():
@@ -257,8 +288,8 @@ def run_cases(cases, root=ROOT, work=None):
     return records
 
 
-def run_case(name, tuning, steps, figures=None, tunings=None, root=ROOT, work=None):
-    return run_cases([case(name, tuning, steps, figures, tunings)], root, work)[name]
+def run_case(name, tuning, steps, figures=None, tunings=None, root=ROOT, work=None, hold=None):
+    return run_cases([case(name, tuning, steps, figures, tunings, hold)], root, work)[name]
 
 
 def read_record(name, folder, crash=None):
@@ -275,6 +306,7 @@ def read_record(name, folder, crash=None):
             record.marks = summary["marks"]
             record.unknown = summary["unknown"]
             record.cpu_s = summary["cpu_s"]
+            record.hold_point = summary["hold_point"]
             record.moduli = np.load(folder / "moduli.npy")
             record.modulus_cycles = np.load(folder / "modulus_cycles.npy")
             record.errors = np.load(folder / "errors.npy")
@@ -288,20 +320,27 @@ def read_record(name, folder, crash=None):
 # Lock time for the model bench
 # ----------------------------------------------------------------------------
 
-def lock_time_us(tuning, L, K, dither_en, figures=None, root=ROOT, work=None):
-    """Time from reset to the locked bit, in us, with the logic under root."""
+def lock_time_us(tuning, L, K, dither_en, figures=None, root=ROOT, work=None, hold=None):
+    """Time from reset to the locked bit, in us, with the logic under root.
+    hold is the hold buffer table, which a corner's ring table name implies."""
     for label, value, low, high in (("L", L, 12, 16), ("K", K, 0, 255)):
         if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
             raise ValueError(f"{label} must be a whole number from {low} to {high}, got {value!r}")
+    if hold is None and isinstance(tuning, str) and tuning in HOLD_CORNERS:
+        hold = tuning
     try:
         table = load_tuning(tuning)
-    except TuningError as error:
+        if hold is None:
+            raise HoldTableError("no hold buffer table")
+        buffer = load_hold(hold)
+    except (TuningError, HoldTableError) as error:
         raise ValueError(str(error)) from None
     steps = []
     if (L, K, bool(dither_en)) != (14, 128, True):
         steps += write_ratio(L, K, dither_en)
     steps.append({"op": "until", "signal": "locked", "value": 1, "cycles": LOCK_BUDGET, "label": "locked"})
-    record = run_case(f"lock_time_{L}_{K}_{int(bool(dither_en))}", table, steps, figures, root=root, work=work)
+    record = run_case(f"lock_time_{L}_{K}_{int(bool(dither_en))}", table, steps, figures, root=root, work=work,
+                      hold=buffer)
     if record.crashed:
         raise LogicLoopError(f"lock-time run crashed:\n{record.error}")
     lock = record.lock_us

@@ -234,6 +234,16 @@ def closed_loop_state_space(loop, delay=True):
     return a, b
 
 
+def slowest_time_constant(loop, delay=True):
+    """Time constant of the closed loop's slowest mode, s. Where that mode is a
+    complex pair, this is the time constant of its envelope."""
+    a, _ = closed_loop_state_space(loop, delay)
+    rates = -np.linalg.eigvals(a).real
+    if np.any(rates <= 0):
+        raise ValueError(f"the closed loop is not stable (a mode grows at {-rates.min():.3g} /s)")
+    return float(1.0 / rates.min())
+
+
 def step_response(loop, times, delay=True):
     """Divider phase after a unit reference phase step at t = 0."""
     times = np.asarray(times, dtype=float)

@@ -2,12 +2,13 @@
 # plant.py    analog loop as an event-driven plant for the logic
 # ----------------------------------------------------------------------------
 
+import bisect
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from .events import VMID
 from .loop import FREF, Filter, checked
 
 ICP         = 40.0e-6
@@ -28,14 +29,26 @@ MCLK_LEAD   = 2.8
 EDGE_TOLERANCE = 1e-16
 NEWTON_LIMIT   = 40
 
+# The hold buffer's current is taken from its table at the vcp of each grid
+# step, and the filter moves exactly between grid points. A table must reach
+# within HOLD_SPAN of 0 V and of its supply, and its supply must be the
+# plant's within the same.
+HOLD_STEP      = 0.5e-9
+HOLD_SPAN      = 1e-3
+
 # Figures the plant takes from the model bench. The charge curve and the
 # divider delay are read by the spur runs, not here: a constant divider delay
-# only moves the locked phase.
-FIGURE_KEYS = {"tuning", "icp_up", "icp_down", "reset_delay", "vmid", "cin", "vdd", "rscale", "cscale"}
-IGNORED_KEYS = {"charge_curve", "divider_delay"}
+# only moves the locked phase. vmid is not used, because vcp is held where the
+# hold buffer's own table crosses zero.
+FIGURE_KEYS = {"tuning", "icp_up", "icp_down", "reset_delay", "cin", "vdd", "rscale", "cscale"}
+IGNORED_KEYS = {"charge_curve", "divider_delay", "vmid"}
 
 
 class TuningError(ValueError):
+    pass
+
+
+class HoldTableError(ValueError):
     pass
 
 
@@ -121,10 +134,112 @@ def tuning_of(value):
 
 
 # ----------------------------------------------------------------------------
+# Hold buffer table
+# ----------------------------------------------------------------------------
+# DC current into vcp against vcp while hold is high, positive when the buffer
+# sources. The table must span 0 V to its supply, and is piecewise linear
+# between its rows.
+
+class HoldBuffer:
+    def __init__(self, rows, vmid, vdd, source="hold table"):
+        self.source = source
+        self.vmid = checked("vmid", vmid, positive=True)
+        self.vdd = checked("vdd", vdd, positive=True)
+        try:
+            rows = [(checked("vcp", v, signed=True), checked("current", i, signed=True)) for v, i in rows]
+        except (TypeError, ValueError) as error:
+            raise HoldTableError(f"{source}: {error}") from None
+        if len(rows) < 2:
+            raise HoldTableError(f"{source}: needs two or more rows, has {len(rows)}")
+        levels = [v for v, _ in rows]
+        if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+            raise HoldTableError(f"{source}: vcp must rise from row to row")
+        if levels[0] > HOLD_SPAN or levels[-1] < self.vdd - HOLD_SPAN:
+            raise HoldTableError(f"{source}: vcp spans {levels[0]:.4f} to {levels[-1]:.4f} V, "
+                                 f"not 0 to vdd = {self.vdd:.4f} V")
+        if not 0 < self.vmid < self.vdd:
+            raise HoldTableError(f"{source}: vmid {self.vmid} V lies outside 0 to vdd {self.vdd} V")
+        self.rows = rows
+        self.levels = levels
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise HoldTableError(f"{path} does not exist")
+        settings, rows = {}, []
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            text = line.strip()
+            if not text:
+                continue
+            if text.startswith("#"):
+                found = re.fullmatch(r"#\s*(vmid|vdd)\s*=\s*(\S+)\s*(?:V)?", text)
+                if found:
+                    if found[1] in settings:
+                        raise HoldTableError(f"{path}:{number}: second '{found[1]}' line")
+                    try:
+                        settings[found[1]] = float(found[2])
+                    except ValueError:
+                        raise HoldTableError(f"{path}:{number}: {found[1]} is not a number: {line!r}") from None
+                continue
+            fields = text.split()
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                vcp, current = float(fields[0]), float(fields[1])
+                if not (math.isfinite(vcp) and math.isfinite(current)):
+                    raise ValueError
+            except ValueError:
+                raise HoldTableError(f"{path}:{number}: expected 'vcp_v current_a', got {line!r}") from None
+            rows.append((vcp, current))
+        missing = [name for name in ("vmid", "vdd") if name not in settings]
+        if missing:
+            raise HoldTableError(f"{path}: no '# {missing[0]} = <V>' line")
+        return cls(rows, settings["vmid"], settings["vdd"], source=str(path))
+
+    def points(self):
+        return {"rows": [list(row) for row in self.rows], "vmid": self.vmid, "vdd": self.vdd, "source": self.source}
+
+    def segment(self, vcp):
+        """Index of the row segment that holds vcp; the end segments reach past the table."""
+        return min(max(bisect.bisect_right(self.levels, vcp) - 1, 0), len(self.rows) - 2)
+
+    def linear(self, index):
+        """(current at 0 V, conductance) of one segment, so I = current + conductance * vcp."""
+        (v0, i0), (v1, i1) = self.rows[index], self.rows[index + 1]
+        slope = (i1 - i0) / (v1 - v0)
+        return i0 - slope * v0, slope
+
+    def current(self, vcp):
+        offset, slope = self.linear(self.segment(vcp))
+        return offset + slope * vcp
+
+    def hold_point(self):
+        """vcp at which the buffer's current falls through zero, where it holds
+        the filter."""
+        for (v0, i0), (v1, i1) in zip(self.rows, self.rows[1:]):
+            if i0 > 0 >= i1:
+                return v0 + (v1 - v0) * i0 / (i0 - i1)
+        raise HoldTableError(f"{self.source}: the current never falls from sourcing to sinking")
+
+
+def hold_of(value):
+    if isinstance(value, HoldBuffer):
+        return value
+    if isinstance(value, (str, Path)):
+        return HoldBuffer.read(value)
+    if isinstance(value, dict) and {"rows", "vmid", "vdd"} <= set(value) <= {"rows", "vmid", "vdd", "source"}:
+        return HoldBuffer(value["rows"], value["vmid"], value["vdd"], source=value.get("source", "hold table"))
+    raise HoldTableError(f"expected a hold table file or a HoldBuffer, got {type(value).__name__}")
+
+
+# ----------------------------------------------------------------------------
 # Filter propagation
 # ----------------------------------------------------------------------------
 # States v_C1, vcp, vctrl. The network has no path to ground, so one mode has a
-# zero rate and the phi terms fall back to their series.
+# zero rate and the phi terms fall back to their series. In hold, each segment
+# of the buffer's table adds its conductance at vcp, which may be negative
+# where the buffer's sink collapses, so those modes may grow.
 
 def _phi(rate, h):
     x = rate * h
@@ -135,10 +250,11 @@ def _phi(rate, h):
 
 
 class _Network:
-    def __init__(self, network):
+    def __init__(self, network, conductance=0.0):
         a, b = network.state_space()
+        a = a + conductance * np.outer(b, [0.0, 1.0, 0.0])
         rates, vectors = np.linalg.eig(a)
-        if np.max(np.abs(rates.imag)) > 0 or np.max(rates.real) > 1e-3:
+        if np.max(np.abs(rates.imag)) > 0 or (conductance == 0 and np.max(rates.real) > 1e-3):
             raise ValueError("filter network has complex or growing modes")
         self.rates = [float(rate) for rate in rates.real]
         self.vectors = vectors.real
@@ -170,7 +286,7 @@ class _Network:
 # at k*tref for k >= 1.
 
 class Plant:
-    def __init__(self, tuning=None, figures=None, fref=FREF):
+    def __init__(self, tuning=None, figures=None, fref=FREF, hold=None):
         figures = dict(figures or {})
         unknown = set(figures) - FIGURE_KEYS - IGNORED_KEYS
         if unknown:
@@ -183,14 +299,14 @@ class Plant:
         self.icp_up = checked("icp_up", figures.get("icp_up", ICP), positive=True)
         self.icp_down = checked("icp_down", figures.get("icp_down", ICP), positive=True)
         self.reset_delay = checked("reset_delay", figures.get("reset_delay", RESET_DELAY))
-        self.vmid = checked("vmid", figures.get("vmid", VMID), positive=True)
         self.vdd = checked("vdd", figures.get("vdd", VDD), positive=True)
         cin = checked("cin", figures.get("cin", CIN))
         self.filter = Filter(R1, C1, C2, R3, C3, cin).scaled(figures.get("rscale", 1.0), figures.get("cscale", 1.0))
         self.network = _Network(self.filter)
-        self.hold_rates = (1 / (self.filter.r1 * self.filter.c1), 1 / (self.filter.r3 * self.filter.c3_total))
         self.tref = 1 / checked("fref", fref, positive=True)
-        self.retune(tuning)
+        if hold is None:
+            raise HoldTableError("the hold buffer's table is missing")
+        self.retune(tuning, hold=hold)
 
         # analog state, all nodes discharged at power-up
         self.now = 0.0
@@ -211,6 +327,7 @@ class Plant:
         self.swallow_pending = False
         self.up = self.down = False
         self.reset_at = math.inf
+        self.hold_segment = None
 
         self.out_times = []
         self.moduli = []
@@ -219,13 +336,19 @@ class Plant:
     # Inputs
     # ------------------------------------------------------------------------
 
-    def retune(self, tuning, vdd=None):
-        """New tuning table, and supply for the rails, from now on."""
-        if vdd is not None:
-            self.vdd = checked("vdd", vdd, positive=True)
+    def retune(self, tuning, vdd=None, hold=None):
+        """New tuning table, supply for the rails and hold buffer, from now on."""
+        vdd = self.vdd if vdd is None else checked("vdd", vdd, positive=True)
+        buffer = self.buffer if hold is None else hold_of(hold)
+        if abs(buffer.vdd - vdd) > HOLD_SPAN:
+            raise HoldTableError(f"{buffer.source}: made at vdd = {buffer.vdd} V, the plant runs at {vdd} V")
         tuning = tuning_of(tuning)
-        tuning.check_positive(self.vdd)
-        self.tuning = tuning
+        tuning.check_positive(vdd)
+        if getattr(self, "buffer", None) is not buffer:
+            self.buffer = buffer
+            self.hold_networks = {}
+            self.hold_segment = None
+        self.vdd, self.tuning = vdd, tuning
 
     def set_controls(self, bias_en, ring_en, hold, band):
         if not 0 <= band < BANDS:
@@ -239,11 +362,8 @@ class Plant:
         if self.hold or not self.bias_en:
             self.up = self.down = False
             self.reset_at = math.inf
-
-        # The hold buffer sets vcp at once, and C1 and vctrl follow it through
-        # R1 and R3 (about 300 ns and 4 ns). Without bias there is no buffer.
-        if self.hold and self.bias_en:
-            self.nodes[1] = self.vmid
+        if not self.holding:
+            self.hold_segment = None
 
     def swallow(self):
         """Drop the next divider cycle's mclk and output edges, as a slip would."""
@@ -252,6 +372,11 @@ class Plant:
     @property
     def running(self):
         return self.bias_en and self.ring_en
+
+    @property
+    def holding(self):
+        """The buffer drives vcp only while hold is high and the bias runs."""
+        return self.hold and self.bias_en
 
     @property
     def pfd_active(self):
@@ -271,20 +396,37 @@ class Plant:
     # The tuning segment is taken at the start of each interval. Intervals end
     # at every edge, so vctrl moves by a few mV at most inside one.
 
+    def _hold_network(self, index):
+        if index not in self.hold_networks:
+            offset, slope = self.buffer.linear(index)
+            self.hold_networks[index] = (_Network(self.filter, slope), offset)
+        return self.hold_networks[index]
+
     def _move(self, h):
-        """(nodes, vctrl integral) after h without any event."""
+        """(nodes, vctrl integral, hold segment) after h without any event."""
         nodes = self.nodes
-        if self.hold and self.bias_en:
-            moved, area = [self.vmid] * 3, self.vmid * h
-            for index, rate in zip((0, 2), self.hold_rates):
-                decay = math.exp(-rate * h)
-                offset = nodes[index] - self.vmid
-                moved[index] = self.vmid + offset * decay
-                if index == 2:
-                    area += offset * (1 - decay) / rate
-            return moved, area
-        current = (self.icp_up * self.up - self.icp_down * self.down) if self.bias_en else 0.0
-        return self.network.move(nodes, current, h)
+        if not self.holding:
+            current = (self.icp_up * self.up - self.icp_down * self.down) if self.bias_en else 0.0
+            return (*self.network.move(nodes, current, h), None)
+
+        # The segment is chosen at each grid point and kept to the next, so
+        # the result does not depend on how a span is split into calls.
+        now, end, area = self.now, self.now + h, 0.0
+        segment = self.hold_segment
+        if segment is None:
+            segment = self.buffer.segment(nodes[1])
+        while now < end:
+            boundary = (math.floor(now / HOLD_STEP) + 1) * HOLD_STEP
+            if boundary <= now:
+                boundary += HOLD_STEP
+            network, offset = self._hold_network(segment)
+            nodes, part = network.move(nodes, offset, min(boundary, end) - now)
+            area += part
+            if boundary > end:
+                break
+            now = boundary
+            segment = self.buffer.segment(nodes[1])
+        return nodes, area, segment
 
     def _clip(self, nodes):
         return [min(max(value, 0.0), self.vdd) for value in nodes]
@@ -293,7 +435,7 @@ class Plant:
         low, high = 0.0, span
         step = min(max((target - self.phase) / max(self.frequency, 1.0), 0.0), span)
         for _ in range(NEWTON_LIMIT):
-            nodes, area = self._move(step)
+            nodes, area, _ = self._move(step)
             error = self.phase + slope * area + intercept * step - target
             if error > 0:
                 high = step
@@ -309,9 +451,10 @@ class Plant:
         raise RuntimeError("divider edge time did not converge")
 
     def _advance(self, h, slope, intercept):
-        nodes, area = self._move(h)
+        nodes, area, segment = self._move(h)
         self.phase += slope * area + intercept * h
         self.nodes = self._clip(nodes)
+        self.hold_segment = segment
         self.now += h
 
     # ------------------------------------------------------------------------
@@ -333,7 +476,7 @@ class Plant:
             slope, intercept = self.tuning.segment(self.band, self.vctrl)
 
             # divider edges
-            nodes, area = self._move(h)
+            nodes, area, segment = self._move(h)
             if self.running:
                 target = self.modulus if self.mclk_done else self.modulus - MCLK_LEAD
                 if self.phase + slope * area + intercept * h >= target:
@@ -356,6 +499,7 @@ class Plant:
 
             self.phase += slope * area + intercept * h
             self.nodes = self._clip(nodes)
+            self.hold_segment = segment
             self.now = fixed
             if fixed == self.reset_at:
                 self.up = self.down = False

@@ -23,7 +23,8 @@ module fujor_logic (
     output logic       locked,
     output logic       loss_of_lock,
     output logic       cal_fail,
-    output logic       searching
+    output logic       searching,
+    output logic       output_en
 );
 
     localparam logic [4:0] RESET_L        = 5'd14;
@@ -45,6 +46,8 @@ module fujor_logic (
     logic                   lock_lost;
     logic                   open_loop;
     logic                   transfer_idle;
+    logic                   force_on;
+    logic                   force_off;
 
     logic [4:0]             div_L;
     logic [7:0]             div_K;
@@ -102,7 +105,10 @@ module fujor_logic (
         .cal_fail        (cal_fail),
         .searching       (searching),
         .band_in_use     (band),
-        .loss_of_lock    (loss_of_lock)
+        .output_en       (output_en),
+        .loss_of_lock    (loss_of_lock),
+        .force_on        (force_on),
+        .force_off       (force_off)
     );
 
     fujor_sequencer #(
@@ -117,6 +123,8 @@ module fujor_logic (
         .applied         (applied),
         .setting_written (setting_written),
         .transfer_idle   (transfer_idle),
+        .force_on        (force_on),
+        .force_off       (force_off),
         .edge_count      (edge_count),
         .toggle          (toggle_ref),
         .bias_en         (bias_en),
@@ -127,7 +135,8 @@ module fujor_logic (
         .locked          (locked),
         .lock_lost       (lock_lost),
         .cal_fail        (cal_fail),
-        .searching       (searching)
+        .searching       (searching),
+        .output_en       (output_en)
     );
 
     // ------------------------------------------------------------------------

@@ -30,7 +30,10 @@ module fujor_regs #(
     input  logic       cal_fail,
     input  logic       searching,
     input  logic [4:0] band_in_use,
-    output logic       loss_of_lock
+    input  logic       output_en,
+    output logic       loss_of_lock,
+    output logic       force_on,
+    output logic       force_off
 );
 
     // ------------------------------------------------------------------------
@@ -43,6 +46,7 @@ module fujor_regs #(
     localparam logic [2:0] BAND_OVERRIDE  = 3'd3;
     localparam logic [2:0] STATUS         = 3'd4;
     localparam logic [2:0] BAND_IN_USE    = 3'd5;
+    localparam logic [2:0] OUTPUT_CONTROL = 3'd6;
 
     localparam int APPLY_BIT     = 7;
     localparam int LOSS_BIT      = 1;
@@ -58,7 +62,7 @@ module fujor_regs #(
     logic [4:0]  staged_override_band;
     logic        ratio_error;
 
-    logic        write_integer, write_fraction, write_control, write_override, write_status;
+    logic        write_integer, write_fraction, write_control, write_override, write_status, write_output;
     logic        apply;
     logic [12:0] next_ratio;
     logic        ratio_ok;
@@ -72,6 +76,7 @@ module fujor_regs #(
     assign write_control  = reg_write && reg_address == CONTROL;
     assign write_override = reg_write && reg_address == BAND_OVERRIDE;
     assign write_status   = reg_write && reg_address == STATUS;
+    assign write_output   = reg_write && reg_address == OUTPUT_CONTROL;
 
     assign apply = write_control && reg_data_in[APPLY_BIT];
 
@@ -154,6 +159,22 @@ module fujor_regs #(
     end
 
     // ------------------------------------------------------------------------
+    // Output enable forces
+    // ------------------------------------------------------------------------
+    // These act at once and are not staged, so that the output can be forced
+    // without an apply and without restarting a search.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            force_on  <= 1'b0;
+            force_off <= 1'b0;
+        end else if (write_output) begin
+            force_on  <= reg_data_in[0];
+            force_off <= reg_data_in[1];
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Read mux
     // ------------------------------------------------------------------------
 
@@ -163,8 +184,9 @@ module fujor_regs #(
             RATIO_FRACTION: reg_data_out = staged_K;
             CONTROL:        reg_data_out = {6'd0, staged_override_en, staged_dither_en};
             BAND_OVERRIDE:  reg_data_out = {3'd0, staged_override_band};
-            STATUS:         reg_data_out = {3'd0, ratio_error, searching, cal_fail, loss_of_lock, locked};
+            STATUS:         reg_data_out = {2'd0, output_en, ratio_error, searching, cal_fail, loss_of_lock, locked};
             BAND_IN_USE:    reg_data_out = {3'd0, band_in_use};
+            OUTPUT_CONTROL: reg_data_out = {6'd0, force_off, force_on};
             default:        reg_data_out = 8'd0;
         endcase
     end

@@ -24,6 +24,8 @@ module fujor_sequencer #(
     input  logic                   applied,
     input  logic                   setting_written,
     input  logic                   transfer_idle,
+    input  logic                   force_on,
+    input  logic                   force_off,
 
     input  logic [COUNT_WIDTH-1:0] edge_count,
     input  logic                   toggle,
@@ -36,7 +38,8 @@ module fujor_sequencer #(
     output logic                   locked,
     output logic                   lock_lost,
     output logic                   cal_fail,
-    output logic                   searching
+    output logic                   searching,
+    output logic                   output_en
 );
 
     typedef enum logic [2:0] {
@@ -69,6 +72,7 @@ module fujor_sequencer #(
     localparam logic [COUNT_WIDTH-1:0]    COUNT_LOW     = WINDOW_CYCLES - 1;
     localparam logic [COUNT_WIDTH-1:0]    COUNT_HIGH    = WINDOW_CYCLES + 1;
 
+    localparam logic [4:0] SLOWEST_BAND   = 5'd31;
     localparam logic [4:0] FIRST_BAND     = 5'd16;
     localparam logic [2:0] LAST_BINARY    = 3'd4;
     localparam logic [2:0] FINAL_STEP     = 3'd5;
@@ -203,7 +207,9 @@ module fujor_sequencer #(
     // Every output that leaves the logic is a register, so no decode glitch
     // reaches the analog blocks. open_loop falls on entering PRESET and hold
     // on leaving it, so the divider is on the modulator before the PFD is
-    // released.
+    // released. output_en follows the lock state, so an apply, a loss of lock
+    // and FAILED all clear it on the edge that clears locked. A force-off wins
+    // over a force-on.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -215,6 +221,7 @@ module fujor_sequencer #(
             locked    <= 1'b0;
             cal_fail  <= 1'b0;
             searching <= 1'b0;
+            output_en <= 1'b0;
         end else begin
             state     <= state_next;
             bias_en   <= 1'b1;
@@ -224,6 +231,7 @@ module fujor_sequencer #(
             locked    <= state_next == LOCK;
             cal_fail  <= state_next == FAILED;
             searching <= state_next == SETTLE || state_next == COUNT;
+            output_en <= !force_off && (force_on || state_next == LOCK);
         end
     end
 
@@ -255,10 +263,12 @@ module fujor_sequencer #(
     // ------------------------------------------------------------------------
     // Band search
     // ------------------------------------------------------------------------
+    // The ring starts in its slowest band, so that no edge before the first
+    // trial runs above the range.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band        <= 5'd0;
+            band        <= SLOWEST_BAND;
             code        <= 5'd0;
             step        <= 3'd0;
             final_error <= '0;

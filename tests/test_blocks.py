@@ -242,6 +242,26 @@ def test_tuning_table_and_bands_in_use():
                                 2: [(0.2, 2.9e9), (0.45, 3.1e9)]}) == [1]
 
 
+def test_sweep_cut_short_keeps_the_whole_deck():
+    codes = list(range(19, 32))
+    whole = blocks.tuning_deck("header.spice", "cells.spice", VDD, codes, "tuning.dat")
+    cut = blocks.tuning_deck("header.spice", "cells.spice", VDD, codes, "tuning.dat", through=24)
+    differ = [(one, other) for one, other in zip(whole.splitlines(), cut.splitlines()) if one != other]
+    assert len(whole.splitlines()) == len(cut.splitlines())
+    assert [one.split()[:3] for one, _ in differ[1:]] == [["tran", "1p", "7.1895e-08"]]
+
+    # The run stops where the ramps to code 25 begin.
+    end = 1.5e-9 + sum(3 * blocks.plateau(code) for code in range(19, 25)) - blocks.TUNING_RAMP
+    assert float(differ[1][1].split()[2]) == pytest.approx(end, abs=1e-15)
+    assert "bands 19 to 24" in cut.splitlines()[0]
+    assert blocks.tuning_deck("header.spice", "cells.spice", VDD, codes, "tuning.dat", through=31) == whole
+
+
+def test_sweep_cut_after_a_code_it_lacks_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.tuning_deck("header.spice", "cells.spice", VDD, list(range(19, 32)), "tuning.dat", through=12)
+
+
 def test_tuning_table_with_a_missing_level_fails():
     points = [(0, level, 4.0, 80.0) for level in blocks.LEVELS[:2]]
     with pytest.raises(blocks.BlockError):

@@ -20,6 +20,11 @@ POINTS = {point.name: point for point in crossings.POINTS}
 ENTRIES = {entry["name"]: entry for entry in CONFIG["bench"]}
 
 
+# figures of the ring and pump recordings at fast hot low supply
+RING_HIGH_GHZ = 10.122
+PUMP_HOLD_RAIL_MV = 2.054
+
+
 def case(name):
     return (CASES / f"crossings_{name}").read_text()
 
@@ -84,17 +89,17 @@ def test_deck_bench_runs_at_the_point_corner():
     assert [words[index + 1] for index, word in enumerate(words) if word == "--at"] == ["wirescale=1"]
 
 
-def test_command_bench_runs_at_the_process_corner_with_settings():
+def test_command_bench_runs_at_the_point_corner():
     words = crossings.command("cfg.toml", ENTRIES["divider"], LIMITS, POINTS["fast_hot_slow_passives"], "out")
-    assert words[words.index("--corner") + 1] == "ff"
-    settings = [words[index + 1] for index, word in enumerate(words) if word == "--at"]
-    assert settings == ["temp=125", "vdd=0.665", "rscale=1.2", "cscale=1.2", "wirescale=1"]
+    assert words[words.index("--corner") + 1] == "fast_hot_slow_passives"
+    assert [words[index + 1] for index, word in enumerate(words) if word == "--at"] == ["wirescale=1"]
 
 
 def test_bench_without_swept_rows_is_not_pinned():
-    words = crossings.command("cfg.toml", ENTRIES["pump"], LIMITS, POINTS["slow_cold"], "out")
-    settings = [words[index + 1] for index, word in enumerate(words) if word == "--at"]
-    assert settings == ["temp=-40", "vdd=0.665", "rscale=1.2", "cscale=1.2"]
+    for bench in ("pump", "gate"):
+        words = crossings.command("cfg.toml", ENTRIES[bench], LIMITS, POINTS["slow_cold"], "out")
+        assert words[words.index("--corner") + 1] == "slow_cold"
+        assert "--at" not in words
 
 
 # ----------------------------------------------------------------------------
@@ -115,10 +120,10 @@ def test_figures_and_met_row():
 def test_missed_row_is_a_miss():
     run = run_from("bias_missed.txt", "bias", "fast_hot_slow_passives")
     misses = run.misses(LIMITS)
-    assert [verdict.name for verdict in misses] == ["bias_startup"]
-    assert misses[0].value == 0
-    assert run.output.figures["cp_slow_on"] == pytest.approx(1.0151e-5)
-    assert run.output.figures["off_na"] == pytest.approx(331.14)
+    assert [verdict.name for verdict in misses] == ["bias_current"]
+    assert misses[0].value == pytest.approx(22.2209)
+    assert run.output.figures["cp_slow_on"] == pytest.approx(9.8653e-6)
+    assert run.output.figures["off_na"] == pytest.approx(1291.6)
 
 
 def test_failed_bench_is_recorded():
@@ -238,7 +243,7 @@ def test_record_lists_failures_and_misses(tmp_path):
     assert text.startswith("# Crossings of the corners\n\nThis page is written by `make crossings`")
     assert "2 of 3 runs gave their figures. Beside the failed runs, 1 binding row and 0 stretch rows" in text
     assert "| fast hot, slow passives | divider | the command of bench divider exited with 1" in text
-    assert "| fast hot, slow passives | bias_startup | binding | at least 1 | 0 |" in text
+    assert "| fast hot, slow passives | bias_current | binding | at most 20 % | 22.221 % |" in text
     assert "| output_duty | at least 45, at most 55 % | 50.338 met (stretch) |" in text
     assert "| duty_pct | 50.338 | - |" in text
 
@@ -268,19 +273,123 @@ def test_rows_at_other_wire_loads_are_left_out():
     assert not {"ring_low_wire2", "ring_high_wire2", "ring_overlap_wire2"} & set(names)
 
 
-def test_row_without_a_value_is_a_miss_with_its_reason(tmp_path):
-    folder = tmp_path / "spec" / "pump" / "point"
+def fast_hot_folder(tmp_path, bench):
+    folder = tmp_path / "spec" / bench / "fast_hot_low_supply"
     folder.mkdir(parents=True)
     header = (case("header_slow_cold.spice").replace("7nm_SS", "7nm_FF").replace(".temp -40", ".temp 125")
               .replace("scale=1.2", "scale=0.8"))
     (folder / "header.spice").write_text(header)
-    run = run_from("pump_unit.txt", "pump", "fast_hot_low_supply", folder=tmp_path)
+    return tmp_path
+
+
+# The pump recording comes from the bench before its hold drive and before the
+# bench entry had as_printed, so it is judged by the rows of that configuration.
+EARLIER = crossings.judged(dict(CONFIG, spec=[row for row in CONFIG["spec"] if row["name"] != "hold_rail"]),
+                           crossings.read_toml(ROOT / crossings.LIMITS))
+
+
+def test_row_without_a_value_is_a_miss_with_its_reason(tmp_path):
+    run = crossings.Run(POINTS["fast_hot_low_supply"], "pump", exit=0, cpu_s=12.0)
+    crossings.settle(run, case("pump_unit.txt"), EARLIER, "ff", fast_hot_folder(tmp_path, "pump"))
     assert run.fault == ""
     assert run.output.figures["hold_error_mv"] == pytest.approx(0.1153)
-    assert [verdict.name for verdict in run.misses(LIMITS)] == ["hold_error"]
-    text = crossings.record_text([run], LIMITS)
+    assert [verdict.name for verdict in run.misses(EARLIER)] == ["hold_error"]
+    text = crossings.record_text([run], EARLIER)
     assert "| fast hot low supply | hold_error | binding | at most 5 mV | not measured: hold_error_mv is 0.1153" in text
+    assert crossings.status([run], EARLIER) == 1
+
+
+def test_recording_without_the_hold_rail_row_fails():
+    run = run_from("pump_unit.txt", "pump", "fast_hot_low_supply")
+    assert run.fault == "output not read: no verdict for row hold_rail"
     assert crossings.status([run], LIMITS) == 1
+
+
+def test_hold_rail_is_judged_at_the_point(tmp_path):
+    assert "hold_rail" in [row["name"] for row in crossings.judged_rows(LIMITS, "pump", POINTS["slow_cold"])]
+    run = run_from("pump.txt", "pump", "fast_hot_low_supply", folder=fast_hot_folder(tmp_path, "pump"))
+    assert run.fault == ""
+    verdict = run.output.verdicts["hold_rail"]
+    assert (verdict.status, verdict.unit) == ("met", "mV")
+    assert verdict.value == pytest.approx(PUMP_HOLD_RAIL_MV)
+    assert run.misses(LIMITS) == []
+    text = crossings.record_text([run], LIMITS)
+    assert f"| hold_rail (own row) | at most 5 mV | {PUMP_HOLD_RAIL_MV:.5g} met |" in text
+
+
+# ----------------------------------------------------------------------------
+# Gate bench at the ring's rate
+# ----------------------------------------------------------------------------
+
+def ring_run(tmp_path):
+    return run_from("ring.txt", "ring", "fast_hot_low_supply", folder=fast_hot_folder(tmp_path, "ring"))
+
+
+def test_gate_and_its_rows_are_judged():
+    assert "gate" in crossings.BENCHES
+    names = {row["name"] for row in crossings.judged_rows(LIMITS, "gate", POINTS["fast_hot_low_supply"])}
+    assert names == {"gate_pulse", "gate_disabled_edges"}
+    written = tomllib.loads(crossings.scratch_config(CONFIG, crossings.read_toml(ROOT / crossings.LIMITS)))
+    assert {"gate_pulse", "gate_disabled_edges", "hold_rail"} <= {row["name"] for row in written["spec"]}
+
+
+def test_gate_follows_the_ring_at_its_point(tmp_path):
+    ring = ring_run(tmp_path)
+    assert ring.fault == ""
+    entry = crossings.followed_entry(ENTRIES["gate"], ring)
+    assert entry["command"] == f"python3 benches/gate.py --ghz {RING_HIGH_GHZ:g}"
+    assert ENTRIES["gate"]["command"] == "python3 benches/gate.py"
+    assert {key: value for key, value in entry.items() if key != "command"} == \
+        {key: value for key, value in ENTRIES["gate"].items() if key != "command"}
+
+
+def test_gate_without_a_ring_rate_fails(tmp_path):
+    with pytest.raises(crossings.RecordError, match="it did not run"):
+        crossings.followed_entry(ENTRIES["gate"], None)
+    failed = run_from("divider_failed.txt", "divider", "fast_hot_slow_passives")
+    with pytest.raises(crossings.RecordError, match="band code 24 runs the ring"):
+        crossings.followed_entry(ENTRIES["gate"], failed)
+    ring = ring_run(tmp_path)
+    del ring.output.figures["f_high_ghz"]
+    with pytest.raises(crossings.RecordError, match="no positive f_high_ghz"):
+        crossings.followed_entry(ENTRIES["gate"], ring)
+
+
+def test_gate_run_without_a_ring_is_recorded(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "WORK", tmp_path)
+    monkeypatch.setattr(crossings, "execute", lambda *args: pytest.fail("the gate bench ran without a rate"))
+    run = crossings.run_one(tmp_path / "cfg.toml", ENTRIES["gate"], LIMITS, POINTS["fast_hot_low_supply"])
+    assert run.fault == "no f_high_ghz from the ring bench at this point: it did not run"
+    assert crossings.status([run], LIMITS) == 1
+    assert "| fast hot low supply | gate | no f_high_ghz from the ring bench" in crossings.record_text([run], LIMITS)
+
+
+def test_gate_run_at_its_point(tmp_path, monkeypatch):
+    ring = ring_run(tmp_path / "ring")
+    work = tmp_path / "work"
+    monkeypatch.setattr(crossings, "WORK", work)
+    called = []
+
+    def execute(words, log):
+        called.append(words)
+        out = Path(words[words.index("--out") + 1])
+        fast_hot_folder(out, "gate")
+        Path(log).write_text(case("gate.txt"))
+        return 0, 61.0
+
+    monkeypatch.setattr(crossings, "execute", execute)
+    run = crossings.run_one(tmp_path / "cfg.toml", ENTRIES["gate"], LIMITS, POINTS["fast_hot_low_supply"], ring)
+    assert run.fault == ""
+    assert run.output.figures["clock_ghz"] == pytest.approx(RING_HIGH_GHZ, rel=1e-3)
+    assert run.output.verdicts["gate_pulse"].status == "met"
+    assert run.output.verdicts["gate_disabled_edges"].status == "met"
+    words = called[0]
+    assert words[2] == str(work / "fast_hot_low_supply" / "gate.toml")
+    assert words[words.index("--corner") + 1] == "fast_hot_low_supply"
+    written = tomllib.loads((work / "fast_hot_low_supply" / "gate.toml").read_text())
+    assert [entry["command"] for entry in written["bench"]] == [f"python3 benches/gate.py --ghz {RING_HIGH_GHZ:g}"]
+    assert {row["name"] for row in written["spec"]} == {"gate_pulse", "gate_disabled_edges"}
+    assert "fast_hot_low_supply" in {corner["name"] for corner in written["corner"]}
 
 
 def test_limit_text():
@@ -308,3 +417,34 @@ def test_exit_code_without_a_miss_fails(tmp_path):
     missed.exit = 1
     crossings.check_exit(missed)
     assert missed.fault == ""
+
+
+def test_every_gate_run_waits_for_the_ring_at_its_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "WORK", tmp_path)
+    calls = []
+
+    def run_one(config_path, entry, limits, point, leader=None):
+        calls.append((entry["name"], point.name, leader))
+        return crossings.Run(point, entry["name"], exit=0, output=crossings.Output({}, "", {}))
+
+    monkeypatch.setattr(crossings, "run_one", run_one)
+    assert crossings.main(["--jobs", "2", "--benches", "ring,bias,gate", "--record", str(tmp_path / "record.md")]) == 0
+    names = [name for name, _, _ in calls]
+    assert names.count("gate") == names.count("ring") == len(crossings.POINTS)
+    assert max(index for index, name in enumerate(names) if name == "ring") < \
+        min(index for index, name in enumerate(names) if name == "gate")
+    for name, point, leader in calls:
+        if name == "gate":
+            assert (leader.bench, leader.point.name) == ("ring", point)
+        else:
+            assert leader is None
+
+
+def test_gate_alone_follows_the_kept_ring_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "WORK", tmp_path)
+    leaders = []
+    monkeypatch.setattr(crossings, "run_one", lambda config_path, entry, limits, point, leader=None:
+                        leaders.append(leader) or crossings.Run(point, entry["name"], fault="not run"))
+    code = crossings.main(["--points", "slow_cold", "--benches", "gate", "--record", str(tmp_path / "record.md")])
+    assert code == 1
+    assert [leader.fault.split(":")[0] for leader in leaders] == ["no earlier run"]

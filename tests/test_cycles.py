@@ -265,3 +265,54 @@ def test_roll_backs_counted():
     assert cycles.check_log(text, 0) == 2
     with pytest.raises(cycles.BenchError, match="exit code 1"):
         cycles.check_log(text, 1)
+
+
+# ----------------------------------------------------------------------------
+# Start at the lock point
+# ----------------------------------------------------------------------------
+# At L = 15, K = 255 a cycle of 16 oscillator periods moves the next divider
+# edge later by (16 - ratio) periods, and one of 15 earlier by (ratio - 15).
+
+RATIO = 15 + 255 / 256
+
+
+def modulated_errors(counts, loop):
+    """Divider-less-reference errors of edges that carry the modulator's steps on top of loop."""
+    steps = np.concatenate(([0.0], np.cumsum(np.array(counts) - RATIO))) * PERIOD / RATIO
+    return np.asarray(loop) + steps
+
+
+def test_loop_phase_takes_out_the_modulator_steps():
+    counts = [16, 15, 18, 16, 16, 16, 16, 16, 16, 16]
+    loop = np.full(11, 3e-12)
+    errors = modulated_errors(counts, loop)
+    assert np.ptp(errors) > 200e-12
+    assert cycles.loop_phase(errors, counts) == pytest.approx(loop, abs=1e-18)
+
+
+def test_loop_phase_with_a_count_off_by_one_moves_by_one_period():
+    counts = [16] * 10
+    errors = modulated_errors(counts, np.zeros(11))
+    wrong = cycles.loop_phase(errors, [16] * 4 + [17] + [16] * 5)
+    assert wrong[5:] == pytest.approx(-PERIOD / RATIO, rel=1e-9)
+    assert wrong[:5] == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("slope", [0.5e-12, -0.5e-12])
+def test_half_drift_of_a_ramp(slope):
+    # the halves of ten cycles lie five cycles apart
+    assert cycles.half_drift(slope * np.arange(10)) == pytest.approx(5 * slope, rel=1e-9)
+
+
+def test_half_drift_weighs_the_halves_in_order():
+    assert cycles.half_drift([0, 0, 0, 1, 1, 1]) == pytest.approx(1.0)
+    assert cycles.half_drift([1, 1, 1, 0, 0, 0]) == pytest.approx(-1.0)
+
+
+def test_drift_of_bad_input_fails():
+    with pytest.raises(cycles.BenchError):
+        cycles.half_drift([1.0, np.nan, 2.0, 3.0])
+    with pytest.raises(cycles.BenchError):
+        cycles.half_drift([1.0, 2.0, 3.0])
+    with pytest.raises(cycles.BenchError):
+        cycles.loop_phase(np.zeros(11), [16] * 9)

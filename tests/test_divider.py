@@ -68,6 +68,32 @@ def test_words_follow_mclk_loads():
     assert divider.sequence_errors(clock, out, mclk[1:], words, release=0.0) == 0
 
 
+def test_machine_leaves_reset_at_the_first_out_edge_after_release():
+    out = np.array([0.03e-9, 0.66e-9, 1.21e-9])
+    assert divider.machine_release(out, 0.5e-9) == pytest.approx(0.66e-9)
+    assert divider.machine_release(out, 0.7e-9) == pytest.approx(1.21e-9)
+    assert divider.machine_release(out, 1.3e-9) == np.inf
+    assert divider.machine_release([], 0.5e-9) == np.inf
+
+
+def test_a_divider_that_stops_before_the_release_counts_every_word():
+    clock, out, mclk = chain([8, 31, 8])
+    released = divider.machine_release(out[:1], out[0] + 1e-12)
+    assert divider.sequence_errors(clock, out[:1], mclk[:1], (8, 31, 8), released) == 2
+
+
+def test_an_mclk_edge_at_the_release_is_not_a_load():
+    # The first mclk edge comes just after the release ramp starts, as in a
+    # top-rate trial at 14.55 GHz at ff, 125 C. It does not step the machine,
+    # which leaves reset at the next edge of out.
+    clock, out, mclk = chain([8, 31, 8, 8])
+    release = mclk[0] - 0.1e-12
+    released = divider.machine_release(out, release)
+    assert released == out[0]
+    assert divider.sequence_errors(clock, out, mclk, (8, 31, 8), released) == 0
+    assert divider.sequence_errors(clock, out, mclk, (8, 31, 8), release) > 0
+
+
 def test_a_cycle_of_the_wrong_length_counts():
     words = (16, 15, 9, 20)
     clock, out, mclk = chain([16, 15, 10, 20])
@@ -206,10 +232,58 @@ def test_runts_without_two_edges_of_out_fail():
         divider.mclk_runts(time, wave, VDD, OUT[:1], start=0.5e-9)
 
 
-def test_ring_band_of_each_corner():
-    assert [divider.ring_band(corner) for corner in ("tt", "ss", "ff")] == [14, 7, 29]
+# ----------------------------------------------------------------------------
+# Band of the ring-clocked sequence
+# ----------------------------------------------------------------------------
+
+def ring_model(fastest=7.6, ratio=0.955):
+    return lambda code: fastest * ratio ** code
+
+
+@pytest.mark.parametrize("target", [3.5, 3.3, 3.62, 5.0, 2.4])
+def test_band_choice_is_the_nearest_band(target):
+    ring = ring_model()
+    code, found = divider.band_choice(ring, target)
+    assert code == min(range(32), key=lambda band: abs(np.log(ring(band) / target)))
+    assert len(found) <= 7
+
+
+def test_band_choice_takes_the_nearer_neighbour_either_way():
+    table = {code: 8.0 - 0.2 * code for code in range(32)}
+    assert divider.band_choice(table.get, 3.55)[0] == 22
+    assert divider.band_choice(table.get, 3.45)[0] == 23
+    assert divider.band_choice(table.get, 3.39)[0] == 23
+    assert divider.band_choice(table.get, 3.25)[0] == 24
+
+
+def test_band_choice_follows_the_ring_not_a_table():
+    slow, fast = ring_model(5.0), ring_model(10.0)
+    assert divider.band_choice(slow)[0] < divider.band_choice(fast)[0]
+    assert abs(np.log(slow(divider.band_choice(slow)[0]) / 3.5)) < np.log(1 / 0.955) / 2 + 1e-9
+
+
+def test_band_choice_beyond_the_range_takes_an_end():
+    assert divider.band_choice(lambda code: 3.0 - 0.01 * code)[0] == 0
+    assert divider.band_choice(lambda code: 9.0 - 0.01 * code)[0] == 31
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan")])
+def test_band_choice_of_a_bad_frequency_fails(value):
     with pytest.raises(divider.BenchError):
-        divider.ring_band("sf")
+        divider.band_choice(lambda code: value)
+
+
+def test_scan_frequency_of_a_known_wave():
+    time, wave = square(1 / 3.5e9, 3e-9, delay=5e-12)
+    assert divider.scan_ghz(time, wave, VDD / 2) == pytest.approx(3.5, rel=1e-3)
+    time, wave = square(1 / 1.75e9, 3e-9, delay=5e-12)
+    assert divider.scan_ghz(time, wave, VDD / 2) == pytest.approx(1.75, rel=1e-3)
+
+
+def test_scan_frequency_with_too_few_edges_fails():
+    time, wave = square(1 / 1.2e9, 3e-9)
+    with pytest.raises(divider.BenchError):
+        divider.scan_ghz(time, wave, VDD / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -336,11 +410,38 @@ def test_power_deck_ties_its_modulus():
     assert high == divider.POWER_MODULUS
 
 
+@pytest.mark.parametrize("kind", ["words", "ring_words"])
+def test_word_machine_leaves_reset_on_out(tmp_path, kind):
+    lines = deck_text(kind, tmp_path).splitlines()
+    assert "aprogram_in [mclk out 0 release_source] [mclk_d out_d zero_d release_d] program_in" in lines
+    assert "aprogram_sync release_d out_d null null reset_d null program_sync" in lines
+    machines = [line for line in lines if line.startswith(("aprogram_late", "aprogram_early"))]
+    assert len(machines) == 2 and all(line.split()[3] == "reset_d" for line in machines)
+    # XSPICE gates take 1 ns on their outputs unless told otherwise
+    model = next(line for line in lines if line.startswith(".model program_sync"))
+    assert "rise_delay=1p" in model and "fall_delay=1p" in model and "ic=1" in model
+
+
 def test_ring_words_deck_ties_the_band_code(tmp_path):
     lines = deck_text("ring_words", tmp_path).splitlines()
     code = sum(1 << bit for bit in range(5) if f"xband{bit} 0 vdd band{bit} TIEHIx1_ASAP7_75t_R" in lines)
     assert code == 9
     assert all(any(line.startswith(f"xband{bit} ") for line in lines) for bit in range(5))
+
+
+def test_ring_decks_drive_vctrl_through_r3():
+    fastest = expanded(divider.ring_deck("", "deck", 5e-9)).splitlines()
+    scan = expanded(divider.scan_deck("", "deck", 13, 3e-9)).splitlines()
+    words = expanded(divider.ring_words_deck("", Path("/tmp"), "deck", 9, (16, 15), 10e-9)).splitlines()
+    assert "rcontrol vdd vctrl {2.9k*rscale}" in fastest
+    assert f"vcontrol control_source 0 {divider.RING_CONTROL}" in scan
+    assert "rcontrol control_source vctrl {2.9k*rscale}" in scan
+    assert "rcontrol control_source vctrl {2.9k*rscale}" in words
+    for lines, code in ((fastest, 0), (scan, 13)):
+        high = sum(1 << bit for bit in range(5) if f"xband{bit} 0 vdd band{bit} TIEHIx1_ASAP7_75t_R" in lines)
+        assert high == code
+        assert sum(1 for line in lines if line.startswith("xband")) == 5
+        assert sum(1 for line in lines if line.startswith("rcontrol")) == 1
 
 
 def test_words_deck_values_and_word_table(tmp_path):

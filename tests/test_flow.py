@@ -92,3 +92,18 @@ def test_route_metric_missing_fails():
 def test_route_metric_not_a_count_fails():
     with pytest.raises(flow.FlowError, match="not a count"):
         flow.route_violations({flow.DRC_METRIC: "n/a"})
+
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+def test_measure_without_a_routed_block_fails(tmp_path):
+    import subprocess
+    work = tmp_path / "build" / "work"
+    (work / "results" / "asap7" / "fujor_logic" / "base").mkdir(parents=True)
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "flow.py"), "--work", str(work), "--measure-only"],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert "route_violations" not in done.stdout
+    assert "flow left no 5_route.odb" in done.stderr or "no ORFS flow" in done.stderr or "openroad" in done.stderr

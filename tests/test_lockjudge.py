@@ -11,8 +11,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 import lockjudge  # noqa: E402
+from scipy.linalg import expm  # noqa: E402
+
+from model.loop import Filter, Loop, closed_loop_state_space, slowest_time_constant  # noqa: E402
 
 VDD = 0.7
 TREF = 4e-9
@@ -24,6 +27,9 @@ CYCLES = 66
 FVCO = 3.5e9
 KVCO = 2e9
 VLOCK = 0.33
+
+# slow mode of the built filter, near R1*C1 at tt
+TAU = 300e-9
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +103,7 @@ def loop_run(cycles=CYCLES, modulus=14, lag_ps=100, error=None, vctrl=None, up_w
 
 
 def run(waves, **options):
-    settings = dict(vdd=VDD, pulse_limit=1e-9, settle_cycles=2, sample_delay=50e-12, lag=0, ratio=14) | options
+    settings = dict(vdd=VDD, pulse_limit=1e-9, settle_cycles=2, sample_delay=50e-12, lag=0, ratio=14, tau=TAU) | options
     return lockjudge.judge(waves, **settings)
 
 
@@ -173,11 +179,16 @@ def test_missing_divider_edge_is_a_slip():
 # A phase error rising by s a cycle moves the mean of a block of 10 by 10 s.
 # vctrl rising at r moves the block average by r times 50 cycles.
 
+# A ramp of 0.4 ps a cycle passes the block test, but the slow-mode fit reads
+# it as a tail of about 19 ps, so it is no longer judged locked.
+
 @pytest.mark.parametrize("slope_ps", [0.4, -0.4])
 def test_settle_figure_of_a_phase_ramp(slope_ps):
     figures = run(loop_run(error=lambda moment: 100e-12 + slope_ps * 1e-12 * moment / TREF))
     assert figures["settle_ps"] == pytest.approx(10 * slope_ps, abs=0.05)
-    assert figures["locked"] == 1
+    assert abs(figures["settle_ps"]) < 5
+    assert figures["tail_ps"] * slope_ps < 0 and abs(figures["tail_ps"]) > 15
+    assert figures["locked"] == 0
 
 
 @pytest.mark.parametrize("slope_ps", [0.6, -0.6])
@@ -291,6 +302,134 @@ def test_short_window_is_never_locked():
 
 
 # ----------------------------------------------------------------------------
+# Slow-mode tail
+# ----------------------------------------------------------------------------
+# Runs of 120 cycles end at 480 ns. vctrl stays flat, as it nearly does in the
+# slow mode, so the block test and the drift test alone would pass them.
+
+END = 480e-9
+TAIL_CYCLES = round(END / TREF)
+
+
+def tail(left_ps, tau, offset_ps=20.0):
+    """Error that settles on offset_ps with left_ps still to go at END."""
+    return lambda moment: (offset_ps + left_ps * np.exp(-(moment - END) / tau)) * 1e-12
+
+
+@pytest.mark.parametrize("left_ps, tau", [(-60, 600e-9), (60, 600e-9), (-25, 300e-9), (25, 300e-9)])
+def test_slow_tail_is_not_locked(left_ps, tau):
+    figures = run(loop_run(cycles=TAIL_CYCLES, error=tail(left_ps, tau)), tau=tau)
+    assert figures["tail_ps"] == pytest.approx(left_ps, abs=0.05)
+    assert figures["offset_ps"] == pytest.approx(20, abs=0.05)
+    assert abs(figures["settle_ps"]) < 5 and abs(figures["vctrl_drift_mv"]) < 0.5
+    assert figures["slips"] == 0 and figures["count_errors"] == 0
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("left_ps, tau, judged", [(-60, 600e-9, 300e-9), (-25, 300e-9, 600e-9)])
+def test_slow_tail_is_seen_with_tau_off_by_two(left_ps, tau, judged):
+    figures = run(loop_run(cycles=TAIL_CYCLES, error=tail(left_ps, tau)), tau=judged)
+    assert figures["tail_ps"] * left_ps > 0 and abs(figures["tail_ps"]) > 10
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("left_ps, locked", [(4, 1), (-4, 1), (6, 0), (-6, 0)])
+def test_tail_limit_is_five_ps(left_ps, locked):
+    figures = run(loop_run(cycles=TAIL_CYCLES, error=tail(left_ps, 300e-9)), tau=300e-9)
+    assert figures["tail_ps"] == pytest.approx(left_ps, abs=0.05)
+    assert figures["locked"] == locked
+    assert run(loop_run(cycles=TAIL_CYCLES, error=tail(left_ps, 300e-9)), tau=300e-9,
+               tail_limit=10e-12)["locked"] == 1
+
+
+def built_loop():
+    """The built filter at tt with the design point's current and gain."""
+    built = Filter(r1=1.1e3, c1=270e-12, c2=7.2e-12, r3=2.9e3, c3=1.3e-12)
+    return Loop(built, 40.08e-6, 5.364e9, 14.5)
+
+
+def c1_offset_run(volts, cycles=TAIL_CYCLES):
+    """Linear loop of the built filter started in lock with C1 alone off by
+    volts. The error and vctrl of each cycle are joined by straight lines."""
+    loop = built_loop()
+    a, _ = closed_loop_state_space(loop)
+    state = np.zeros(len(a))
+    state[0] = volts
+    move, states = expm(a * TREF), [state]
+    for _ in range(cycles):
+        states.append(move @ states[-1])
+    states = np.array(states)
+    edges = np.arange(cycles + 1) * TREF
+
+    # a high vc1 runs the ring fast, so the divider edge comes early
+    errors, vctrl = -states[:, 3], states[:, 2]
+    waves = loop_run(cycles=cycles, error=lambda moment: np.interp(moment, edges, errors),
+                     vctrl=lambda moment: VLOCK + np.interp(moment, edges, vctrl))
+    return waves, errors, slowest_time_constant(loop)
+
+
+def test_c1_one_millivolt_off_is_not_locked_at_480_ns():
+    waves, errors, tau = c1_offset_run(1e-3)
+    figures = run(waves, tau=tau)
+    assert figures["final_error_ps"] == pytest.approx(np.mean(errors[-62:-2]) * 1e12, abs=0.1)
+    assert figures["final_error_ps"] == pytest.approx(-37.1, abs=0.5)
+    assert abs(figures["settle_ps"]) < 5 and abs(figures["vctrl_drift_mv"]) < 0.5
+    assert figures["tail_ps"] < -10
+    assert figures["locked"] == 0
+
+
+def test_settled_run_with_scatter_is_locked():
+    # modulator steps with up to 3 ps of scatter on each divider edge
+    pattern = [14, 16, 13, 15]
+    sequence = pattern * (TAIL_CYCLES // len(pattern) + 1)
+    scatter = np.random.default_rng(7).uniform(-3e-12, 3e-12, TAIL_CYCLES - 1)
+    steps = TREF / 14.5 * np.cumsum([0.0, *(np.array(sequence) - 14.5)])[:TAIL_CYCLES - 1]
+    figures = run(loop_run(cycles=TAIL_CYCLES, sequence=sequence, steps=steps + scatter), ratio=14.5)
+    assert abs(figures["tail_ps"]) < 2.5
+    assert figures["locked"] == 1
+
+    # the offset is the settled plain error, the steps of the judged cycles included
+    judged = 100e-12 + (steps + scatter)[-61:-1]
+    assert figures["offset_ps"] == pytest.approx(np.mean(judged) * 1e12, abs=1.0)
+    assert figures["final_error_ps"] == pytest.approx(np.mean(judged) * 1e12, abs=0.05)
+
+
+def test_fitted_tail_of_known_points():
+    moments = np.arange(60) * TREF
+    phase = 7e-12 * np.exp(-moments / 250e-9) - 3e-12
+    tail, offset = lockjudge.fit_tail(moments, phase, 250e-9, 300e-9)
+    assert tail == pytest.approx(7e-12 * np.exp(-300e-9 / 250e-9), rel=1e-9)
+    assert offset == pytest.approx(-3e-12, rel=1e-9)
+    with pytest.raises(lockjudge.JudgeError):
+        lockjudge.fit_tail(moments, np.where(moments > 100e-9, np.nan, phase), 250e-9, 300e-9)
+
+
+def test_missing_tau_fails():
+    with pytest.raises(lockjudge.JudgeError, match="tau"):
+        lockjudge.judge(loop_run(), VDD, ratio=14)
+    for bad in (0.0, -300e-9, float("nan"), float("inf"), "soon"):
+        with pytest.raises(lockjudge.JudgeError, match="tau"):
+            run(loop_run(), tau=bad)
+
+
+def test_command_without_tau_fails(loop_file):
+    done = command(loop_file, "--vdd", VDD)
+    assert done.returncode == 2
+    assert "--tau" in done.stderr
+    assert done.stdout == ""
+
+
+def test_command_tail_limit(tmp_path):
+    write(tmp_path / "tail.dat", loop_run(cycles=TAIL_CYCLES, error=tail(-25, 300e-9)))
+    for limit, locked in (("5e-12", "0"), ("30e-12", "1")):
+        done = command(tmp_path / "tail.dat", "--vdd", VDD, "--tau", 300e-9, "--ratio", 14, "--tail-limit", limit)
+        assert done.returncode == 0, done.stderr
+        printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+        assert float(printed["tail_ps"]) == pytest.approx(-25, abs=1.0)
+        assert printed["locked"] == locked
+
+
+# ----------------------------------------------------------------------------
 # Real loop run cut inside its settling
 # ----------------------------------------------------------------------------
 # tests/cases/loop_tt_180ns.dat holds the loop bench at tt stopped at 180 ns,
@@ -308,8 +447,36 @@ def test_real_cut_run_is_not_locked():
     assert abs(figures["vctrl_drift_mv"]) > 0.5
 
 
+# tests/cases/lockjudge_settled_tt.dat holds the last 66 cycles of the settling
+# bench at tt, whose slow mode the loop model puts at 214.43 ns.
+
+SETTLED = CASES / "lockjudge_settled_tt.dat"
+SETTLED_TAU = 214.43e-9
+
+
+def test_real_settled_run_is_locked():
+    figures = lockjudge.judge(lockjudge.read_waveforms(SETTLED), VDD, ratio=14.5, tau=SETTLED_TAU)
+    assert figures["locked"] == 1
+    assert figures["slips"] == 0 and figures["count_errors"] == 0
+    assert figures["tail_ps"] == pytest.approx(-1.56, abs=0.01)
+    assert figures["offset_ps"] == pytest.approx(18.75, abs=0.01)
+    assert abs(figures["settle_ps"]) < 5 and abs(figures["vctrl_drift_mv"]) < 0.5
+
+
+def test_real_settled_run_from_the_command(tmp_path):
+    done = command(SETTLED, "--vdd", VDD, "--ratio", 14.5, "--tau", SETTLED_TAU)
+    assert done.returncode == 0, done.stderr
+    assert "locked = 1" in done.stdout.splitlines()
+    assert command(SETTLED, "--vdd", VDD, "--ratio", 14.5).returncode == 2
+
+    lines = SETTLED.read_text().split("\n")
+    lines[1000] = lines[1000].replace(lines[1000].split()[5], "0.3x5", 1)
+    (tmp_path / "garbled.dat").write_text("\n".join(lines))
+    fails(tmp_path / "garbled.dat", "not a number")
+
+
 def test_real_cut_run_is_too_short_for_the_default_window():
-    done = command(REAL, "--vdd", VDD)
+    done = command(REAL, "--vdd", VDD, "--tau", TAU)
     assert done.returncode == 2
     assert "too short" in done.stderr
 
@@ -338,21 +505,22 @@ def loop_file(tmp_path_factory):
 
 
 def fails(path, message):
-    done = command(path, "--vdd", VDD)
+    done = command(path, "--vdd", VDD, "--tau", TAU)
     assert done.returncode == 2
     assert message in done.stderr
     assert done.stdout == ""
 
 
 def test_command_prints_figures(loop_file):
-    done = command(loop_file, "--vdd", VDD)
+    done = command(loop_file, "--vdd", VDD, "--tau", TAU)
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert printed["locked"] == "1"
     assert printed["judged_cycles"] == "60"
     for name in ("max_pulse_ps", "count_errors", "divider_cycles", "slips", "initial_error_ps",
-                 "final_error_ps", "judged_cycles", "settle_ps", "vctrl_drift_mv"):
+                 "final_error_ps", "judged_cycles", "settle_ps", "vctrl_drift_mv", "tail_ps", "offset_ps"):
         assert name in printed
+    assert float(printed["tau_ns"]) == pytest.approx(TAU * 1e9)
 
 
 def test_missing_file_fails(tmp_path):

@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,8 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.logic_loop import LogicLoopError, Record, case, lock_time_us, read_record, run_cases
-from model.plant import Tuning
+from model.logic_loop import (LogicLoopError, Record, case, hold_file, load_hold, lock_time_us, read_record,
+                              run_cases)
+from model.plant import HoldTableError, Tuning
 
 ROOT  = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests/faults/dither_last_stage.patch"
@@ -89,16 +91,65 @@ def flat_tuning():
 
 def test_band_problem_known_answer():
     table = flat_tuning()
-    assert bench.band_problem(table, 3.6e9, 9) is None
-    assert bench.band_problem(table, 3.6e9, 12) is not None
-    assert bench.band_problem(table, 3.62e9, 8) is not None
-    assert bench.band_problem(table, 3.58e9, 10) is not None
-    assert bench.band_problem(table, 3.6e9 * 1.05, 9) is not None
-    assert bench.band_problem(table, 3.6e9 * 0.95, 9) is not None
+    assert bench.band_problem(table, 3.6e9, 9, 0.33) is None
+    assert bench.band_problem(table, 3.6e9, 12, 0.33) is not None
+    assert bench.band_problem(table, 3.62e9, 8, 0.33) is not None
+    assert bench.band_problem(table, 3.58e9, 10, 0.33) is not None
+    assert bench.band_problem(table, 3.6e9 * 1.05, 9, 0.33) is not None
+    assert bench.band_problem(table, 3.6e9 * 0.95, 9, 0.33) is not None
+
+    # the residual is taken where the search counted, 320 MHz above at 0.49 V
+    assert bench.band_problem(table, 3.6e9, 9, 0.49) is not None
+
+
+@pytest.mark.parametrize("enabled, problem", [
+    ([[1, 0], [50, 1], [80, 0]], None),
+    ([[1, 0], [49, 1], [80, 0]], "cycle 49"),
+    ([[1, 0], [51, 1], [80, 0]], "cycle 50"),
+    ([[1, 0], [50, 1], [81, 0]], "cycle 80"),
+    ([[1, 1], [50, 1], [80, 0]], "cycle 1"),
+])
+def test_output_problems_known_answer(enabled, problem):
+    record = Record("known", None, cycles=200, changes={"locked": [[1, 0], [50, 1], [80, 0]], "output_en": enabled})
+    found = bench.output_problems(record)
+    assert (found == []) if problem is None else (len(found) == 1 and problem in found[0])
+
+
+def test_output_problems_window():
+    record = Record("known", None, cycles=200, changes={"locked": [[1, 0], [50, 1], [80, 0]],
+                                                        "output_en": [[1, 1], [50, 1], [80, 0]]})
+    assert bench.output_problems(record, start=50) == []
+    assert bench.output_problems(record, start=2) != []
+    assert bench.output_problems(record, start=0, end=1) == []
+    assert bench.output_problems(record, start=1, end=2) != []
+
+
+def test_counted_problem_known_answer():
+    table = flat_tuning()
+    target_band = bench.searched_bands(table, 14, 128, 0.33)
+    changes = {"hold": [[1, 1], [600, 0]], "band": [[1, 31], [100, 16], [590, target_band[0]]]}
+    record = Record("known", None, cycles=700, changes=changes)
+    assert bench.counted_problem(record, 50, table, 0.33, "retry") == []
+    record.changes["band"][-1] = [590, target_band[0] + 1]
+    found = bench.counted_problem(record, 50, table, 0.33, "retry")
+    assert len(found) == 1 and f"kept band {target_band[0] + 1}" in found[0]
+    record.changes["band"][-1] = [590, target_band[0] - 1]
+    assert bench.counted_problem(record, 50, table, 0.33, "retry") != []
+
+
+def test_drift_tables_end_at_the_asked_vctrl():
+    table = flat_tuning()
+    tables = bench.drift_tables(table, 9, 3.6e9, 0.45)
+    factors = [entry.frequency(9, 0.45) / table.frequency(9, 0.45) for entry in tables.values()]
+    assert list(tables)[0] == "drift_0"
+    assert factors[-1] == pytest.approx(3.6e9 / 3.84e9, rel=1e-12)
+    assert all(later < earlier for earlier, later in zip(factors, factors[1:]))
+    assert max(earlier / later for earlier, later in zip(factors, factors[1:])) <= 1 / bench.DRIFT_STEP + 1e-12
+    assert len(tables) == math.ceil(math.log(3.6 / 3.84) / math.log(bench.DRIFT_STEP))
 
 
 def test_bench_fails_when_the_logic_cannot_run(monkeypatch, capsys):
-    def broken(cases, root=None, work=None):
+    def broken(cases, root=None, work=None, holds=None):
         raise LogicLoopError("the logic did not compile")
     monkeypatch.setattr(bench, "run_cases", broken)
     assert bench.main(["slip", "override"]) == 1
@@ -106,7 +157,7 @@ def test_bench_fails_when_the_logic_cannot_run(monkeypatch, capsys):
 
 
 def test_bench_counts_a_crashed_case(monkeypatch, capsys):
-    def crashed(cases, root=None, work=None):
+    def crashed(cases, root=None, work=None, holds=None):
         return {entry["name"]: Record(entry["name"], "Traceback\nRuntimeError: plant stopped") for entry in cases}
     monkeypatch.setattr(bench, "run_cases", crashed)
     assert bench.main(["slip"]) == 1
@@ -131,6 +182,26 @@ def test_lock_time_typical(tmp_path):
 def test_lock_time_bad_input(tmp_path, tuning, L, K):
     with pytest.raises(ValueError):
         lock_time_us(tuning, L, K, True, work=tmp_path)
+
+
+def test_hold_tables_by_corner(tmp_path):
+    assert hold_file("slow").name == "hold_buffer_ss.txt"
+    assert hold_file("tt").name == "hold_buffer_tt.txt"
+    assert hold_file("fast", tmp_path) == tmp_path / "hold_buffer_ff.txt"
+    with pytest.raises(HoldTableError):
+        hold_file("nokit")
+    with pytest.raises(HoldTableError, match="does not exist"):
+        load_hold("typical", tmp_path)
+
+
+def test_missing_hold_table_stops_the_run(tmp_path):
+    with pytest.raises(HoldTableError, match="does not exist"):
+        run_cases([case("any", "typical", [])], work=tmp_path, holds=tmp_path / "empty")
+    assert not (tmp_path / "cases").exists()
+    with pytest.raises(HoldTableError, match="no hold buffer table"):
+        case("any", flat_tuning(), [])
+    with pytest.raises(ValueError, match="does not exist"):
+        lock_time_us("typical", 14, 128, True, work=tmp_path, hold=tmp_path / "gone.txt")
 
 
 def test_unknown_figure_stops_the_run(tmp_path):

@@ -133,7 +133,8 @@ def test_registers(regs):
     found, failed, _ = simulate(regs, top="tb_fujor_regs")
     assert not failed, failed
     assert {"accept_12_205", "refuse_12_204", "accept_16_0", "refuse_16_1", "refused_keeps_enables",
-            "apply_together", "write_one_clears", "set_wins"} <= set(found)
+            "apply_together", "write_one_clears", "set_wins", "reset_forces", "force_on", "force_both",
+            "force_off", "force_no_restart", "status_output"} <= set(found)
 
 
 # ----------------------------------------------------------------------------
@@ -164,7 +165,8 @@ def test_search(logic, tmp_path, L, K, code, above, kept, windows):
     found, failed, _ = simulate(logic, case="search", ring=ring, l=L, k=K, expect_band=kept,
                                 expect_windows=windows)
     assert not failed, failed
-    assert set(found) == {"startup", "search_band", "search_time", "search_modulus", "no_unknown"}
+    assert set(found) == {"startup", "search_band", "search_time", "search_modulus", "no_unknown",
+                          "output_follows_lock"}
 
 
 def test_search_default_table(logic):
@@ -202,13 +204,14 @@ def test_break_before_lock_ignored(logic):
 def test_loss_of_lock(logic, glitch):
     found, failed, _ = simulate(logic, case="missing_edge", glitch=glitch, expect_band=18)
     assert not failed, failed
-    assert {"loss_detected", "research", "relock_sticky", "sticky_cleared"} <= set(found)
+    assert {"loss_detected", "loss_output_cleared", "research", "relock_sticky", "sticky_cleared",
+            "output_follows_lock"} <= set(found)
 
 
 def test_apply_and_refused_apply(logic):
     found, failed, _ = simulate(logic, case="apply", expect_band=18)
     assert not failed, failed
-    assert {"refused_kept", "apply_research", "apply_transfer", "relock_declared"} <= set(found)
+    assert {"refused_kept", "apply_research", "apply_transfer", "relock_declared", "output_follows_lock"} <= set(found)
 
 
 def test_apply_during_transfer(logic):
@@ -221,6 +224,20 @@ def test_apply_during_transfer(logic):
 def test_band_override(logic):
     found, failed, _ = simulate(logic, case="override")
     assert not failed, failed
+
+
+# ----------------------------------------------------------------------------
+# Output enable
+# ----------------------------------------------------------------------------
+# Every case checks that output_en equals locked at each reference cycle while
+# it is not forced. This one forces it both ways through a search, a lock and
+# an apply.
+
+def test_output_force(logic):
+    found, failed, _ = simulate(logic, case="output_force", expect_band=18)
+    assert not failed, failed
+    assert {"force_on_search", "force_off_wins", "force_off_locked", "force_released", "force_on_apply",
+            "status_output", "output_follows_lock"} <= set(found)
 
 
 # ----------------------------------------------------------------------------
@@ -242,7 +259,7 @@ def test_cal_fail(logic, tmp_path, code, above, step, kept):
     ring = write_ring(tmp_path / "ring.txt", placed_table(ratio_hz(14, 128), code, above, step))
     found, failed, _ = simulate(logic, case="cal_fail", ring=ring, divider="ring", expect_band=kept)
     assert not failed, failed
-    assert {"cal_fail", "cal_fail_band", "safe_state", "apply_leaves_fail"} <= set(found)
+    assert {"cal_fail", "cal_fail_band", "safe_state", "apply_leaves_fail", "output_follows_lock"} <= set(found)
 
 
 # ----------------------------------------------------------------------------
@@ -302,7 +319,7 @@ def test_reset_compile_error(tmp_path):
     assert "unknown_outputs" not in done.stdout
 
 
-def closing(unknown, named, bits=25, samples=5000, lock=1):
+def closing(unknown, named, bits=26, samples=5000, lock=1):
     lines = [f"unknown output {name}, first at 100 ps" for name in named]
     return "\n".join(lines + [f"tb_reset: {bits} output bits, {samples} samples, lock {lock}, {unknown} unknown"])
 
@@ -312,7 +329,7 @@ def test_unknown_outputs_known_answer():
     assert reset_bench.unknown_outputs(closing(2, ["band[0]", "hold"])) == 2
 
 
-@pytest.mark.parametrize("text", ["", closing(1, []), closing(0, ["hold"]), closing(0, [], bits=24),
+@pytest.mark.parametrize("text", ["", closing(1, []), closing(0, ["hold"]), closing(0, [], bits=25),
                                   closing(0, [], samples=10), closing(0, [], lock=0),
                                   closing(0, []) + "\n" + closing(0, [])])
 def test_unknown_outputs_garbled(text):

@@ -52,12 +52,12 @@ def waves_of(reference, divider, clock):
     return waves
 
 
-def known_run(step=100e-12, kvco=KVCO, extra=None, early=False):
-    errors = settle.model_errors(FIGURES, PARTS, kvco, VLOCK, step, CYCLES)[:CYCLES]
-    reference = FIRST + np.arange(CYCLES + 1) * settle.TREF
-    divider = reference[:CYCLES] + errors
+def known_run(step=100e-12, kvco=KVCO, extra=None, early=False, cycles=CYCLES):
+    errors = settle.model_errors(FIGURES, PARTS, kvco, VLOCK, step, cycles)[:cycles]
+    reference = FIRST + np.arange(cycles + 1) * settle.TREF
+    divider = reference[:cycles] + errors
     source = settle.modulus_source()
-    words = [source() for _ in range(CYCLES)]
+    words = [source() for _ in range(cycles)]
     clock = []
     for number, (start, end) in enumerate(zip(divider, divider[1:])):
         count = words[number + 1] + (number == extra)
@@ -114,6 +114,27 @@ def test_a_model_at_twice_the_gain_gives_the_known_error():
     assert expected > 20
     found = settle.agreement(known_run(), VDD, FIGURES, PARTS, 2 * KVCO, VLOCK, attempts=ATTEMPTS)
     assert found.step_error_pct == pytest.approx(expected, rel=0.01)
+
+
+# The loop bench takes each response from its settled value, the offset of
+# the judge's slow-mode fit, so a tail that the run still carries at its end
+# is counted instead of being hidden in the mean of its last cycles.
+
+def test_a_settled_run_agrees_from_its_settled_value():
+    tau = settle.slow_mode(FIGURES, PARTS, KVCO)
+    found = settle.agreement(known_run(cycles=250), VDD, FIGURES, PARTS, KVCO, VLOCK, attempts=ATTEMPTS, tau=tau)
+    assert found.compared == 250
+    assert found.step_error_pct < 0.5
+    assert found.step == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_a_run_cut_in_its_tail_shows_the_tail_only_from_its_settled_value():
+    tau = settle.slow_mode(FIGURES, PARTS, KVCO)
+    waves = known_run(cycles=120)
+    hidden = settle.agreement(waves, VDD, FIGURES, PARTS, KVCO, VLOCK, attempts=ATTEMPTS)
+    counted = settle.agreement(waves, VDD, FIGURES, PARTS, KVCO, VLOCK, attempts=ATTEMPTS, tau=tau)
+    assert hidden.step_error_pct < 0.2
+    assert 2 < counted.step_error_pct < 6
 
 
 def test_the_span_limits_the_compared_cycles():

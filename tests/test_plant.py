@@ -6,10 +6,46 @@ import math
 
 import pytest
 
-from model.plant import C1, C2, C3, CIN, ICP, R1, R3, MCLK_LEAD, Plant, Tuning, TuningError
+from model.plant import (C1, C2, C3, CIN, ICP, R1, R3, MCLK_LEAD, HoldBuffer, HoldTableError, Plant, Tuning,
+                         TuningError)
 
 TREF = 4e-9
 VMID = 0.33
+VDD  = 0.70
+
+
+def buffer_rows(current, levels=141):
+    """Rows of a hold table from current(vcp), 0 V to VDD in 5 mV steps."""
+    return [(VDD * index / (levels - 1), current(VDD * index / (levels - 1))) for index in range(levels)]
+
+
+def strong_buffer(conductance=1000.0, zero=VMID):
+    """A buffer that holds vcp within microvolts of zero."""
+    return HoldBuffer(buffer_rows(lambda v: conductance * (zero - v)), VMID, VDD)
+
+
+def collapsing_buffer():
+    """Shape of a buffer whose sink fails near the supply: 300 uA of source
+    below 0.30 V, 40 uA of sink from 0.36 V, 20 uA at 0.65 V and 2 uA at
+    0.70 V."""
+    points = [(0.0, 300e-6), (0.30, 300e-6), (0.33, 0.0), (0.36, -40e-6), (0.55, -40e-6), (0.65, -20e-6),
+              (0.70, -2e-6)]
+    return HoldBuffer(points, VMID, VDD)
+
+
+def plant_of(tuning=None, figures=None, hold=None):
+    return Plant(flat_tuning() if tuning is None else tuning, figures, hold=strong_buffer() if hold is None else hold)
+
+
+def write_table(path, rows, vmid="0.33", vdd="0.7", extra=""):
+    lines = ["# hold buffer current against vcp, made by hand for the plant tests"]
+    if vmid is not None:
+        lines.append(f"# vmid = {vmid}")
+    if vdd is not None:
+        lines.append(f"# vdd = {vdd}")
+    lines += [f"{v:.6f} {i:.6e}" for v, i in rows]
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
 
 
 def flat_tuning(hz=3.6e9, gain=2.0e9, step=0.06):
@@ -91,32 +127,148 @@ def test_tuning_must_stay_positive_at_the_rails():
     points = flat_tuning()
     points[31] = [(0.2, 1e8), (0.45, 3e9)]
     with pytest.raises(TuningError):
-        Plant(points)
+        plant_of(points)
 
 
 def test_unknown_figure_refused():
     with pytest.raises(ValueError):
-        Plant(flat_tuning(), {"icp_upp": 40e-6})
+        plant_of(None, {"icp_upp": 40e-6})
 
 
 # ----------------------------------------------------------------------------
 # Hold and open loop
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Hold buffer
+# ----------------------------------------------------------------------------
+
 def test_hold_settles_through_r1_and_r3():
-    plant = Plant(flat_tuning())
+    plant = plant_of()
     plant.set_controls(True, False, True, 9)
     tau_c3, tau_c1 = R3 * (C3 + CIN), R1 * C1
     plant.next_stop(tau_c3)
-    assert plant.nodes[1] == VMID
-    assert plant.vctrl == pytest.approx(VMID * (1 - math.exp(-1)), rel=1e-9)
+    assert plant.nodes[1] == pytest.approx(VMID, abs=1e-4)
+    assert plant.vctrl == pytest.approx(VMID * (1 - math.exp(-1)), rel=2e-3)
     plant.next_stop(tau_c1)
-    assert plant.nodes[0] == pytest.approx(VMID * (1 - math.exp(-1)), rel=1e-9)
+    assert plant.nodes[0] == pytest.approx(VMID * (1 - math.exp(-1)), rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [120e-6, -120e-6, 35e-6])
+def test_hold_current_moves_the_charge(current):
+    plant = plant_of(hold=HoldBuffer(buffer_rows(lambda v: current), VMID, VDD))
+    plant.nodes = [VDD / 2] * 3
+    before = charge(plant)
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(300e-9)
+    assert charge(plant) - before == pytest.approx(current * 300e-9, rel=1e-6)
+
+
+def test_hold_point_is_the_table_zero():
+    plant = plant_of(hold=strong_buffer(conductance=0.05, zero=0.31))
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(5e-6)
+    assert plant.nodes == pytest.approx([0.31] * 3, abs=1e-4)
+
+
+def test_collapsed_sink_leaves_vcp_high():
+    plant = plant_of(hold=collapsing_buffer())
+    plant.nodes = [VDD] * 3
+    before = charge(plant)
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(1e-6)
+    removed = before - charge(plant)
+    assert 2e-6 * 1e-6 < removed < 20e-6 * 1e-6
+    assert plant.nodes[1] > 0.6
+
+    # a strong sink from the same start is back at vmid in 2 us
+    plant = plant_of()
+    plant.nodes = [VDD] * 3
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(2e-6)
+    assert plant.nodes[1] == pytest.approx(VMID, abs=5e-3)
+
+
+def test_hold_source_limit_slows_power_up():
+    plant = plant_of(hold=collapsing_buffer())
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(200e-9)
+    limited = plant.nodes[0]
+    plant = plant_of()
+    plant.set_controls(True, False, True, 9)
+    plant.next_stop(200e-9)
+    assert limited < plant.nodes[0]
+    assert C1 * limited + C2 * plant.nodes[1] <= 300e-6 * 200e-9 * 1.001
+
+
+def test_hold_result_does_not_depend_on_the_split():
+    whole, split = plant_of(hold=collapsing_buffer()), plant_of(hold=collapsing_buffer())
+    for plant in (whole, split):
+        plant.nodes = [0.68, 0.66, 0.65]
+        plant.set_controls(True, False, True, 9)
+    whole.next_stop(97.3e-9)
+    now = 0.0
+    while now < 97.3e-9:
+        now = min(now + 0.37e-9, 97.3e-9)
+        split.next_stop(now)
+    assert split.nodes == pytest.approx(whole.nodes, abs=1e-9)
+
+
+def test_no_buffer_without_bias():
+    plant = plant_of()
+    plant.set_controls(False, False, True, 9)
+    plant.next_stop(100e-9)
+    assert plant.nodes == [0.0, 0.0, 0.0]
+
+
+def test_hold_table_reads_its_file(tmp_path):
+    path = write_table(tmp_path / "hold.txt", [(0.0, 2e-4), (0.33, 0.0), (0.7, -1e-4)])
+    table = HoldBuffer.read(path)
+    assert (table.vmid, table.vdd) == (0.33, 0.7)
+    assert table.current(0.165) == pytest.approx(1e-4, rel=1e-9)
+    assert table.current(0.515) == pytest.approx(-0.5e-4, rel=1e-9)
+    assert table.current(0.33) == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("rows, vmid, vdd, extra", [
+    ([(0.0, 2e-4), (0.7, -1e-4)], None, "0.7", ""),
+    ([(0.0, 2e-4), (0.7, -1e-4)], "0.33", None, ""),
+    ([(0.0, 2e-4), (0.7, -1e-4)], "half", "0.7", ""),
+    ([(0.0, 2e-4), (0.7, -1e-4)], "0.33", "0.7", "0.8 1e-4 3\n"),
+    ([(0.0, 2e-4), (0.7, -1e-4)], "0.33", "0.7", "0.8 sink\n"),
+    ([(0.0, 2e-4), (0.7, -1e-4)], "0.33", "0.7", "# vdd = 0.7\n"),
+    ([(0.0, 2e-4), (0.4, 0.0), (0.3, -1e-4), (0.7, -1e-4)], "0.33", "0.7", ""),
+    ([(0.0, 2e-4)], "0.33", "0.7", ""),
+    ([(0.1, 2e-4), (0.7, -1e-4)], "0.33", "0.7", ""),
+    ([(0.0, 2e-4), (0.6, -1e-4)], "0.33", "0.7", ""),
+    ([(0.0, 2e-4), (0.7, -1e-4)], "0.9", "0.7", ""),
+])
+def test_hold_table_garbled(tmp_path, rows, vmid, vdd, extra):
+    path = write_table(tmp_path / "hold.txt", rows, vmid, vdd, extra)
+    with pytest.raises(HoldTableError):
+        HoldBuffer.read(path)
+
+
+def test_hold_table_missing(tmp_path):
+    with pytest.raises(HoldTableError, match="does not exist"):
+        HoldBuffer.read(tmp_path / "gone.txt")
+    with pytest.raises(HoldTableError, match="missing"):
+        Plant(flat_tuning())
+
+
+def test_hold_table_of_another_supply_refused():
+    with pytest.raises(HoldTableError, match="vdd"):
+        plant_of(None, {"vdd": 0.735})
+    plant = plant_of()
+    with pytest.raises(HoldTableError, match="vdd"):
+        plant.retune(flat_tuning(), vdd=0.665)
+    plant.retune(flat_tuning(), vdd=0.665, hold=HoldBuffer([(0.0, 1e-4), (0.665, -1e-4)], 0.3, 0.665))
+    assert plant.vdd == 0.665
 
 
 @pytest.mark.parametrize("word", [8, 13])
 def test_open_loop_divider_period(word):
-    plant = Plant(flat_tuning())
+    plant = plant_of()
     plant.set_controls(True, False, True, 9)
     plant.next_stop(200e-9)
     plant.word = word
@@ -125,14 +277,14 @@ def test_open_loop_divider_period(word):
     outs = [when for kind, when in edges if kind == "out"]
     mclks = [when for kind, when in edges if kind == "mclk"]
     period = word / plant.frequency
-    assert plant.frequency == pytest.approx(3.6e9, rel=1e-9)
+    assert plant.frequency == pytest.approx(3.6e9, rel=1e-7)
     assert outs[-1] - outs[-2] == pytest.approx(period, rel=1e-9)
     assert (outs[-1] - outs[0]) / (len(outs) - 1) == pytest.approx(period, rel=1e-9)
     assert outs[-1] - mclks[-1] == pytest.approx(MCLK_LEAD / plant.frequency, rel=1e-9)
 
 
 def test_no_edges_without_bias_or_ring():
-    plant = Plant(flat_tuning())
+    plant = plant_of()
     plant.set_controls(False, True, True, 9)
     assert stops(plant, 20) == []
     plant.set_controls(True, False, True, 9)
@@ -140,7 +292,7 @@ def test_no_edges_without_bias_or_ring():
 
 
 def test_swallow_drops_one_cycle():
-    plant = Plant(flat_tuning())
+    plant = plant_of()
     plant.set_controls(True, False, True, 9)
     plant.next_stop(200e-9)
     plant.word = 8
@@ -164,7 +316,7 @@ def test_swallow_drops_one_cycle():
 @pytest.mark.parametrize("lag, icp_up, icp_down", [(100e-12, ICP, ICP), (-100e-12, ICP, ICP),
                                                    (300e-12, ICP, ICP), (100e-12, 2 * ICP, ICP)])
 def test_pfd_charge_per_cycle(lag, icp_up, icp_down):
-    plant = Plant(flat_tuning(), {"icp_up": icp_up, "icp_down": icp_down, "reset_delay": 50e-12})
+    plant = plant_of(None, {"icp_up": icp_up, "icp_down": icp_down, "reset_delay": 50e-12})
     plant.set_controls(True, False, True, 9)
     plant.next_stop(2e-9)
     plant.set_controls(True, False, False, 9)
@@ -180,17 +332,17 @@ def test_pfd_charge_per_cycle(lag, icp_up, icp_down):
 
 
 def test_pfd_quiet_while_held():
-    plant = Plant(flat_tuning())
+    plant = plant_of()
     plant.set_controls(True, False, True, 9)
     plant.next_stop(TREF + 1e-10)
     plant.out_edge(8)
     plant.next_stop(3 * TREF)
     assert not plant.up and not plant.down
-    assert plant.nodes[1] == VMID
+    assert plant.nodes[1] == pytest.approx(VMID, abs=1e-4)
 
 
 def test_control_voltage_clips_at_the_rail():
-    plant = Plant(flat_tuning(), {"vdd": 0.7})
+    plant = plant_of(None, {"vdd": 0.7})
     plant.set_controls(True, False, True, 9)
     plant.next_stop(2e-9)
     plant.set_controls(True, False, False, 9)
@@ -210,7 +362,7 @@ def test_control_voltage_clips_at_the_rail():
 
 @pytest.mark.parametrize("word, band", [(14, 9), (15, 8)])
 def test_loop_locks_to_n_times_fref(word, band):
-    plant = Plant(flat_tuning())
+    plant = plant_of()
     plant.set_controls(True, False, True, band)
     plant.next_stop(400e-9)
     plant.word = word

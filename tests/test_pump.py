@@ -146,3 +146,123 @@ def test_seeds_repeat_and_differ():
 def test_seed_without_the_cell_fails():
     with pytest.raises(pump.BenchError):
         pump.seeded_netlist(NETLIST, "fujor_ring", 1, 0.015)
+
+
+# ----------------------------------------------------------------------------
+# Hold from either rail
+# ----------------------------------------------------------------------------
+# hold crosses half the supply at 10.1 ns. The error exceeds 5 mV for the
+# last time 12 ns later, peaks at -4.2 mV inside the first count, and is
+# larger just before the count and just after it.
+
+HOLD_CROSSING = 10.1e-9
+
+
+def rail_rows(stop=400e-9, vmid=0.318, vdd=0.7, rising=True):
+    marks = {12e-9: 6e-3, 25e-9: 4.9e-3, 150e-9: -4.2e-3, 290e-9: 4.6e-3}
+    out = []
+    for index in range(int(round(stop / 0.1e-9)) + 1):
+        time = index * 0.1e-9
+        level = min(max((time - 10e-9) / 0.2e-9, 0.0), 1.0) * vdd
+        hold = level if rising else vdd - level
+        after = time - HOLD_CROSSING
+        if after < 0:
+            error = vdd - vmid
+        elif after < 12e-9 - 1e-13:
+            error = 0.2 * (1 - after / 12e-9) + 6e-3
+        else:
+            error = next((value for mark, value in marks.items() if abs(after - mark) < 1e-13), 1e-3)
+        out.append([time, vmid + error, vmid, hold])
+    return out
+
+
+def test_rail_error_in_the_first_count():
+    error, settle = pump.rail_error(rail_rows(), 0.7)
+    assert error == pytest.approx(4.2, abs=1e-6)
+    assert settle == pytest.approx(12.0, abs=1e-3)
+
+
+def test_rail_error_follows_vmid():
+    rows = rail_rows()
+    for row in rows:
+        row[1] += 0.01
+        row[2] += 0.01
+    assert pump.rail_error(rows, 0.7)[0] == pytest.approx(4.2, abs=1e-6)
+
+
+def test_hold_edge_is_timed_between_samples():
+    time = [0.0, 1e-9, 2e-9]
+    assert pump.crossing_time(time, [0.0, 0.2, 0.7], 0.35) == pytest.approx(1.3e-9, rel=1e-9)
+
+
+def test_falling_hold_fails():
+    with pytest.raises(pump.BenchError):
+        pump.rail_error(rail_rows(rising=False), 0.7)
+
+
+def test_hold_that_never_rises_fails():
+    rows = rail_rows()
+    for row in rows:
+        row[3] = 0.0
+    with pytest.raises(pump.BenchError):
+        pump.rail_error(rows, 0.7)
+
+
+def test_rail_run_short_of_the_first_count_fails():
+    with pytest.raises(pump.BenchError):
+        pump.rail_error(rail_rows(stop=250e-9), 0.7)
+
+
+def test_worst_rail_in_either_order():
+    low, high = (1.5, 9.0), (2.5, 4.0)
+    assert pump.worst_rail([low, high]) == pump.worst_rail([high, low]) == (2.5, 9.0)
+
+
+def test_worst_rail_needs_both_rails():
+    with pytest.raises(pump.BenchError):
+        pump.worst_rail([(1.5, 9.0)])
+
+
+def test_rail_file_with_a_short_row_fails():
+    with pytest.raises(pump.BenchError):
+        pump.read_columns(CASES / "pump_rail_short_row.txt", 4)
+
+
+def test_clock_times_rise_and_keep_their_edges():
+    text = pump.clock(1e-9, 1e-9, 2e-9, 10e-9, 0.7)
+    numbers = [float(word) for word in text.replace("pwl(", " ").replace("+", " ").replace(")", " ").split()]
+    times, values = numbers[0::2], numbers[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    level = dict(zip(times, values))
+    assert level[1e-9] == 0.0 and level[1e-9 + pump.EDGE] == 0.7
+    assert level[2e-9] == 0.7 and level[2e-9 + pump.EDGE] == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Hold buffer limits
+# ----------------------------------------------------------------------------
+
+def test_hold_limits_of_a_known_sweep():
+    rows = pump.read_columns(CASES / "pump_hold_sweep.txt", 4)
+    source, sink = pump.hold_limits(rows, 0.7)
+    assert source == pytest.approx(9950.0, abs=1e-6)
+    assert sink == pytest.approx(1005.8, abs=1e-6)
+
+
+def test_hold_sweep_with_hold_released_fails():
+    rows = pump.read_columns(CASES / "pump_hold_sweep_released.txt", 4)
+    with pytest.raises(pump.BenchError):
+        pump.hold_limits(rows, 0.7)
+
+
+def test_hold_sweep_short_of_the_supply_fails():
+    rows = pump.read_columns(CASES / "pump_hold_sweep.txt", 4)
+    with pytest.raises(pump.BenchError):
+        pump.hold_limits(rows[:-1], 0.7)
+    with pytest.raises(pump.BenchError):
+        pump.hold_limits(rows, 0.735)
+
+
+def test_missing_hold_sweep_fails(tmp_path):
+    with pytest.raises(pump.BenchError):
+        pump.read_columns(tmp_path / "hold_sweep.txt", 4)

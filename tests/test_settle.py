@@ -246,3 +246,125 @@ def test_input_capacitance_of_a_known_load():
     clock = np.arange(period / 4, time[-1], period)
     found = settle.input_capacitance(time, clock, {"i(vset)": current, "vctrl": vctrl})
     assert found == pytest.approx(20e-15, rel=0.02, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Run length
+# ----------------------------------------------------------------------------
+# A phase of A*exp(-k*Tref/tau) + c has, after n cycles, a last block whose
+# mean lies above c by the mean of A*exp(-k*Tref/tau) over k = n-10 .. n-1.
+# That remainder is the largest of the three tested figures, so it sets n.
+
+TAU = 200e-9
+
+
+def exponential(amplitude, cycles=600, offset=20e-12):
+    return offset + amplitude * np.exp(-np.arange(cycles) * settle.TREF / TAU)
+
+
+def first_with_remainder_under(amplitude, limit):
+    for cycles in range(settle.JUDGED + 1, 600):
+        block = np.arange(cycles - settle.BLOCK, cycles)
+        if amplitude * np.mean(np.exp(-block * settle.TREF / TAU)) <= limit:
+            return cycles
+    raise AssertionError("no count found")
+
+
+@pytest.mark.parametrize("amplitude", [80e-12, -80e-12, 160e-12])
+def test_run_length_of_an_exponential(amplitude):
+    cycles, tail = settle.run_length(exponential(amplitude), TAU)
+    assert cycles == first_with_remainder_under(abs(amplitude), settle.TAIL_SHARE * 5e-12)
+    assert tail == pytest.approx(amplitude * np.exp(-(cycles + 0.5) * settle.TREF / TAU), rel=1e-6)
+
+
+def test_twice_the_step_runs_tau_ln2_longer():
+    short, _ = settle.run_length(exponential(80e-12), TAU)
+    long, _ = settle.run_length(exponential(160e-12), TAU)
+    assert (long - short) * settle.TREF == pytest.approx(TAU * np.log(2), abs=1.5 * settle.TREF)
+
+
+def test_a_passing_stretch_shorter_than_the_hold_is_skipped():
+    # flat from the start, so cycles 61 to 70 pass, then a bump fails them again
+    phase = np.full(600, 20e-12)
+    phase[70:80] += 30e-12
+    found, _ = settle.run_length(phase, TAU)
+    assert found > 80
+    phase[70:80] = 20e-12
+    assert settle.run_length(phase, TAU)[0] == settle.JUDGED + 1
+
+
+def test_a_phase_that_never_settles_fails():
+    ramp = np.arange(600) * 0.2e-12
+    with pytest.raises(settle.SettleError, match="does not settle"):
+        settle.run_length(ramp, TAU)
+
+
+def test_settled_value_is_the_fitted_offset():
+    assert settle.settled_value(exponential(80e-12, cycles=150), TAU) == pytest.approx(20e-12, rel=1e-6)
+    assert settle.settled_value(exponential(-80e-12, cycles=150, offset=-7e-12), TAU) == pytest.approx(-7e-12,
+                                                                                                     rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Slow mode and agreement from the settled value
+# ----------------------------------------------------------------------------
+
+FIGURES = {"icp_up": 40.1e-6, "icp_down": 40.3e-6, "reset_delay": 45e-12, "cin": 20e-15}
+PARTS   = {"r1": 1.1e3, "c1": 270e-12, "c2": 7.2e-12, "r3": 2.9e3, "c3": 1.3e-12}
+KVCO    = 5.0e9
+VLOCK   = 0.33
+FIRST   = 4.05e-9
+
+
+def test_slow_mode_of_the_built_filter():
+    tau = settle.slow_mode(FIGURES, PARTS, KVCO)
+    assert 0.6 * 1.1e3 * 270e-12 < tau < 1.1e3 * 270e-12
+    with pytest.raises(settle.SettleError, match="not stable"):
+        settle.slow_mode(FIGURES, PARTS, 1e13)
+
+
+def edge_waves(errors, cycles):
+    """ref, div and ck of a run whose divider edges follow errors, each
+    divider cycle holding its modulator word of evenly spaced ck edges."""
+    reference = FIRST + np.arange(cycles + 1) * settle.TREF
+    divider = reference[:cycles] + errors[:cycles]
+    source = settle.modulus_source()
+    words = [source() for _ in range(cycles)]
+    clock = np.concatenate([start + (np.arange(words[number + 1]) + 0.5) * (end - start) / words[number + 1]
+                            for number, (start, end) in enumerate(zip(divider, divider[1:]))])
+    waves = {}
+    for name, edges in (("ref", reference), ("div", divider), ("ck", clock)):
+        times = np.concatenate([edges - 2e-12, edges + 2e-12, edges + 40e-12, edges + 44e-12])
+        levels = np.concatenate([np.zeros_like(edges), np.full_like(edges, 0.7), np.full_like(edges, 0.7),
+                                 np.zeros_like(edges)])
+        order = np.argsort(times)
+        waves[name] = (times[order], levels[order])
+    grid = np.unique(np.concatenate([[0.0]] + [times for times, _ in waves.values()]))
+    found = {name: np.interp(grid, times, levels) for name, (times, levels) in waves.items()}
+    found["time"] = grid
+    return found
+
+
+@pytest.mark.parametrize("shift", [0.0, 7e-12])
+def test_a_settled_run_agrees_from_its_fitted_offset(shift):
+    cycles = 200
+    errors = settle.model_errors(FIGURES, PARTS, KVCO, VLOCK, 100e-12, cycles)[:cycles] + shift
+    tau = settle.slow_mode(FIGURES, PARTS, KVCO)
+    found = settle.agreement(edge_waves(errors, cycles), 0.7, FIGURES, PARTS, KVCO, VLOCK, tau=tau)
+    assert found.compared == cycles
+    assert found.step_error_pct < 0.3
+    assert found.step == pytest.approx(found.run[0])
+    assert 70e-12 < found.step < 105e-12
+
+
+def test_a_tail_that_the_model_lacks_is_caught():
+    # 10 ps of extra slow tail is kept by the fitted offset and hidden by the last 40 cycles
+    cycles = 200
+    tau = settle.slow_mode(FIGURES, PARTS, KVCO)
+    errors = settle.model_errors(FIGURES, PARTS, KVCO, VLOCK, 100e-12, cycles)[:cycles]
+    errors = errors + 10e-12 * np.exp(-(np.arange(cycles) - cycles) * settle.TREF / tau)
+    fitted = settle.agreement(edge_waves(errors, cycles), 0.7, FIGURES, PARTS, KVCO, VLOCK, tau=tau)
+    plain = settle.agreement(edge_waves(errors, cycles), 0.7, FIGURES, PARTS, KVCO, VLOCK)
+    assert fitted.run[-1] == pytest.approx(10e-12, abs=1.5e-12)
+    assert abs(plain.run[-1]) < 5e-12
+    assert fitted.step_error_pct > 8

@@ -14,6 +14,7 @@ spec = importlib.util.spec_from_file_location("tracking_bench", ROOT / "benches"
 tracking = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tracking)
 
+from model.tuning import Tuning  # noqa: E402
 from model.window import ratios  # noqa: E402
 
 FREF = 250e6
@@ -147,3 +148,144 @@ def test_twice_named_extreme_fails():
 def test_no_targets_fails():
     with pytest.raises(tracking.TrackingError):
         tracking.worst_drifts([extreme("cold", "flat_base"), extreme("hot", "flat_fast")], [])
+
+
+# ----------------------------------------------------------------------------
+# Bands swept
+# ----------------------------------------------------------------------------
+# Made-up ring whose period grows by the same step from band to band, so that
+# both estimates of the second deck are exact.
+
+LEVELS = (0.2, 0.325, 0.45)
+FIRST = range(19)
+
+
+def linear_ring(speed=1.0, second=1.0):
+    table = {}
+    for band in range(32):
+        frequency = speed / (143e-12 + 13.3e-12 * band) * (second if band >= 19 else 1.0)
+        table[band] = [(v, frequency * (1 + 1.2 * (v - 0.325))) for v in LEVELS]
+    return table
+
+
+class FirstDeck:
+    def __init__(self, name, table):
+        self.name, self.temperature, self.vdd, self.vmid = name, 25, 0.7, 0.325
+        self.table = {band: rows for band, rows in table.items() if band in FIRST}
+
+
+def read_bands(tables):
+    extremes = [tracking.Extreme(name, 25, 0.7, tracking.SweptTuning(table, name), 0.325)
+                for name, table in tables.items()]
+    tracking.worst_drifts(extremes, ratios())
+    return {extreme.name: extreme.tuning.read for extreme in extremes}
+
+
+def test_estimates_of_a_linear_ring_are_exact():
+    table = linear_ring()
+    for estimate in tracking.estimates({band: table[band] for band in FIRST}):
+        assert sorted(estimate) == list(tracking.SECOND)
+        for band, rows in estimate.items():
+            assert [v for v, _ in rows] == list(LEVELS)
+            assert [f for _, f in rows] == pytest.approx([f for _, f in table[band]], rel=1e-9)
+
+
+def test_estimate_follows_the_top_bit_scaling_the_lower_bits():
+    # Bit 4 scales the lower bits' periods by 0.8 here, which only the second estimate assumes.
+    table = linear_ring()
+    period = {band: 1 / rows[1][1] for band, rows in table.items()}
+    for band in range(16, 32):
+        scaled = period[16] + 0.8 * (period[band - 16] - period[0])
+        table[band] = [(v, f * period[band] / scaled) for v, f in table[band]]
+    additive, scaled = tracking.estimates({band: table[band] for band in FIRST})
+    assert scaled[27][1][1] == pytest.approx(table[27][1][1], rel=1e-9)
+    assert additive[27][1][1] < 0.97 * table[27][1][1]
+
+
+def test_slow_ring_skips_the_second_deck():
+    # Band 16 is slower than every target, so the search never keeps it.
+    ends = tracking.second_deck_ends([FirstDeck("cold", linear_ring()), FirstDeck("hot", linear_ring(1.02))],
+                                     ratios())
+    assert ends == {"cold": None, "hot": None}
+
+
+def test_second_deck_stops_one_band_after_the_last_read():
+    tables = {"fast": linear_ring(1.4), "slow": linear_ring()}
+    read = read_bands(tables)
+    assert max(read["fast"]) == 24 and max(read["slow"]) == 22
+    for order in (["fast", "slow"], ["slow", "fast"]):
+        ends = tracking.second_deck_ends([FirstDeck(name, tables[name]) for name in order], ratios())
+        assert ends == {"fast": 25, "slow": 23}
+
+
+def test_fast_ring_sweeps_the_whole_second_deck():
+    ends = tracking.second_deck_ends([FirstDeck("cold", linear_ring(1.8)), FirstDeck("hot", linear_ring(1.9))],
+                                     ratios())
+    assert ends == {"cold": 31, "hot": 31}
+
+
+def test_first_deck_without_its_top_bands_sweeps_the_whole_second_deck():
+    deck = FirstDeck("cold", linear_ring())
+    del deck.table[18]
+    assert tracking.second_deck_ends([deck, FirstDeck("hot", linear_ring())], ratios()) == {"cold": 31, "hot": 31}
+
+
+def test_partial_table_gives_the_full_figures():
+    full = {"fast": linear_ring(1.4), "slow": linear_ring()}
+    cut = {name: {band: rows for band, rows in table.items() if band <= 25} for name, table in full.items()}
+    lines = []
+    for extremes in ([tracking.Extreme(name, 25, 0.7, Tuning(table), 0.325) for name, table in full.items()],
+                     [tracking.Extreme(name, 25, 0.7, tracking.SweptTuning(table, name), 0.325)
+                      for name, table in cut.items()]):
+        lines.append(tracking.report(extremes, tracking.worst_drifts(extremes, ratios())))
+    assert lines[0] == lines[1]
+
+
+def test_reading_a_band_not_swept_fails():
+    table = {band: rows for band, rows in linear_ring(1.4).items() if band != 24}
+    with pytest.raises(tracking.MissingBand) as raised:
+        read_bands({"fast": table, "slow": linear_ring()})
+    assert (raised.value.name, raised.value.band) == ("fast", 24)
+
+
+def test_partial_table_file_reads_with_complete_false():
+    cold = tracking.read_extreme(CASES / "tracking_missing_band.txt", "cold", complete=False)
+    assert 17 not in cold.tuning.points and len(cold.tuning.points) == 31
+    with pytest.raises(tracking.MissingBand):
+        cold.tuning.frequency(17, 0.3)
+    with pytest.raises(tracking.TrackingError):
+        tracking.read_extreme(CASES / "tracking_garbled.txt", "cold", complete=False)
+
+
+# ----------------------------------------------------------------------------
+# Sweep order
+# ----------------------------------------------------------------------------
+# The simulator is replaced by the made-up ring, whose second deck runs 30%
+# faster than the first deck's estimate says, so the search reads band 28
+# after a second deck that stopped at 25.
+
+HEADER_TEXT = "* tt\n.include /models.pm\n.temp 25\n.param vdd=0.7\n"
+
+
+def test_band_read_beyond_the_stop_sweeps_the_whole_second_deck(tmp_path, monkeypatch):
+    truth = {"cold": linear_ring(1.4, second=1.3), "hot": linear_ring(1.4, second=1.3)}
+    runs = []
+
+    def tuning_run(folder, header, netlist, vdd, codes, name, through=None):
+        codes = list(codes) if through is None else list(codes)[:list(codes).index(through) + 1]
+        runs.append((Path(folder).name, name, codes[-1]))
+        return {band: truth[Path(folder).name][band] for band in codes}
+
+    monkeypatch.setattr(tracking.blocks, "simulate", lambda folder, name, text: "v(vmid) = 0.325\n")
+    monkeypatch.setattr(tracking.blocks, "tuning_run", tuning_run)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(HEADER_TEXT)
+    netlist.write_text("* cells\n")
+    extremes, worst = tracking.measure(tmp_path, header, netlist, {}, (("cold", 25, 0.7), ("hot", 25, 0.7)))
+
+    assert runs == [("cold", "tuning_1", 18), ("hot", "tuning_1", 18), ("cold", "tuning_2", 25),
+                    ("hot", "tuning_2", 25), ("cold", "tuning_2_whole", 31), ("hot", "tuning_2_whole", 31)]
+    expected = tracking.worst_drifts([tracking.Extreme(name, 25, 0.7, Tuning(table), 0.325)
+                                      for name, table in truth.items()], ratios())
+    assert {key: case.margin_mv for key, case in worst.items()} == \
+        pytest.approx({key: case.margin_mv for key, case in expected.items()}, abs=0.01)

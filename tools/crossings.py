@@ -20,9 +20,13 @@ CONFIG    = Path("signoff/fujor.toml")
 LIMITS    = Path("signoff/fujor.limits.toml")
 WORK      = Path("build/crossings")
 RECORD    = Path("doc/runs/crossings.md")
-BENCHES   = ("ring", "divider", "pump", "bias", "buffer")
+BENCHES   = ("ring", "divider", "pump", "bias", "buffer", "gate")
 COMMAND   = "make crossings"
 TOLERANCE = 1e-9
+
+# The gate bench keys its clock rate to the names of the standard corners, so
+# at a point it is given the fastest rate that the ring bench found there.
+FOLLOWS   = {"gate": ("ring", "f_high_ghz", "--ghz")}
 
 
 class RecordError(Exception):
@@ -99,10 +103,11 @@ def point_corner(limits, point):
     return {"name": point.name, "process": base["process"], "vdd": point.vdd, "temp": point.temp, "params": params}
 
 
-def scratch_config(config, limits, benches=BENCHES):
+def scratch_config(config, limits, benches=BENCHES, replaced=None):
     """Text of the scratch configuration: the sign-off library, options and
-    bench entries as they stand, and a corner for each point."""
-    entries = {entry.get("name"): entry for entry in config.get("bench", [])}
+    bench entries as they stand, or as replaced gives them, and a corner for
+    each point."""
+    entries = {entry.get("name"): entry for entry in config.get("bench", [])} | (replaced or {})
     if missing := [name for name in benches if name not in entries]:
         raise RecordError(f"{CONFIG} has no bench {', '.join(missing)}")
     lines = ["# written by tools/crossings.py from signoff/fujor.toml", "",
@@ -159,20 +164,27 @@ def pinned(limits, bench, point):
 
 
 def command(config_path, entry, limits, point, out):
-    """signoff sim at one point. A deck bench runs at the point's own corner,
-    because signoff refuses --at for a parameter that only its cells use. A
-    command bench runs at the process corner with --at, because the divider
-    bench keys its band code to the corner's name."""
-    words = ["signoff", "sim", str(config_path), entry["name"], "-j", "1", "--out", str(out)]
-    settings = pinned(limits, entry["name"], point)
-    if "command" in entry:
-        words += ["--corner", point.base]
-        settings = point.settings | settings
-    else:
-        words += ["--corner", point.name]
-    for name, value in settings.items():
+    """signoff sim at the point's own corner of the scratch configuration.
+    Only the conditions that rows of the bench sweep are given by --at,
+    because signoff refuses --at for a parameter that only a deck's cells use."""
+    words = ["signoff", "sim", str(config_path), entry["name"], "-j", "1", "--out", str(out),
+             "--corner", point.name]
+    for name, value in pinned(limits, entry["name"], point).items():
         words += ["--at", f"{name}={value:g}"]
     return words
+
+
+def followed_entry(entry, leader):
+    """The bench entry with the figure of the leading run at the same point
+    added to its command."""
+    bench, figure, option = FOLLOWS[entry["name"]]
+    if leader is None or leader.fault or leader.output is None:
+        reason = leader.fault if leader is not None else "it did not run"
+        raise RecordError(f"no {figure} from the {bench} bench at this point: {reason}")
+    value = leader.output.figures.get(figure)
+    if value is None or value <= 0:
+        raise RecordError(f"the {bench} bench printed no positive {figure} at this point")
+    return dict(entry, command=f"{entry['command']} {option} {value:.6g}")
 
 
 # ----------------------------------------------------------------------------
@@ -377,12 +389,25 @@ def execute(words, log):
     return child.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_one(config_path, entry, limits, point):
+def run_one(config_path, entry, limits, point, leader=None):
+    """One bench at one point. A bench of FOLLOWS runs under a configuration of
+    its own, written from config_path's sources with the leading run's figure."""
     out = WORK / point.name / entry["name"]
     out.mkdir(parents=True, exist_ok=True)
     log = WORK / point.name / f"{entry['name']}.out"
-    words = command(config_path, entry, limits, point, out)
     run = Run(point, entry["name"])
+    if entry["name"] in FOLLOWS:
+        try:
+            followed = followed_entry(entry, leader)
+            config, plain = read_toml(CONFIG), read_toml(LIMITS)
+            config_path = WORK / point.name / f"{entry['name']}.toml"
+            (ROOT / config_path).write_text(scratch_config(config, plain, [entry["name"]],
+                                                           {entry["name"]: followed}))
+        except RecordError as error:
+            run.fault = str(error)
+            print(f"{point.name} {entry['name']}: {run.fault}", flush=True)
+            return run
+    words = command(config_path, entry, limits, point, out)
     try:
         run.exit, run.cpu_s = execute(words, ROOT / log)
     except OSError as error:
@@ -482,12 +507,12 @@ def record_text(runs, limits):
                    [[point.title, corner_of(limits, point.base)["process"], f"{point.temp:g}", f"{point.vdd:g}",
                      f"{point.passive:g}"] for point in points])
     lines += ["",
-              "The deck benches (ring, bias, buffer) ran at a corner of the scratch configuration for each point. "
-              "The command benches (divider, pump) ran at the standard corner of their process (ss or ff) with the "
-              "point's temperature, supply, rscale and cscale given by --at, because the divider bench chooses its "
-              "band code by the corner's name. Rows that sweep the wire loads were held at wirescale = 1, so each "
-              "bench ran once a point. The header of every run was read back, and a run whose models, "
-              "temperature or parameters differ from its point counts as failed.", "",
+              "Every bench ran at a corner of the scratch configuration for each point. The gate bench takes its "
+              "clock rate from a table of the standard corners, so at each point it ran at the fastest rate that "
+              "the ring bench gave there (f_high_ghz, printed again by the gate bench as clock_ghz). Rows that "
+              "sweep the wire loads were held at wirescale = 1, so each bench ran once a point. The header of "
+              "every run was read back, and a run whose models, temperature or parameters differ from its point "
+              "counts as failed.", "",
               "## 2. Summary", ""]
     lines += [f"{len(runs) - len(failed)} of {len(runs)} runs gave their figures. Beside the failed runs, "
               f"{count_text(len(misses), 'binding row')} and {count_text(len(stretch_misses), 'stretch row')} "
@@ -598,14 +623,28 @@ def main(argv=None):
         sys.exit(f"crossings.py: {error}")
     entries = {entry["name"]: entry for entry in config["bench"]}
 
-    # longest benches first, so the two slots end together
+    # Longest benches first, so the two slots end together. A following bench
+    # is queued after every run that it follows, so its wait cannot hold a
+    # slot that the leading run needs.
     order = sorted(((point, bench) for point in points for bench in benches),
-                   key=lambda pair: (BENCHES.index(pair[1]) > 1, BENCHES.index(pair[1]), POINTS.index(pair[0])))
+                   key=lambda pair: (pair[1] in FOLLOWS, BENCHES.index(pair[1]) > 1, BENCHES.index(pair[1]),
+                                     POINTS.index(pair[0])))
     if args.reread:
         runs = [reread(limits, point, bench) for point, bench in order]
     else:
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            runs = list(pool.map(lambda pair: run_one(config_path, entries[pair[1]], limits, pair[0]), order))
+            jobs = {}
+            for point, bench in order:
+                leading = FOLLOWS.get(bench, (None,))[0]
+                if leading and leading not in benches:
+                    leader = pool.submit(reread, limits, point, leading)
+                else:
+                    leader = jobs.get((point.name, leading))
+                jobs[point.name, bench] = pool.submit(
+                    lambda point, bench, leader: run_one(config_path, entries[bench], limits, point,
+                                                         leader.result() if leader else None),
+                    point, bench, leader)
+            runs = [job.result() for job in jobs.values()]
     runs.sort(key=lambda run: (POINTS.index(run.point), BENCHES.index(run.bench)))
 
     Path(args.record).parent.mkdir(parents=True, exist_ok=True)

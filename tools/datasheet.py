@@ -32,6 +32,7 @@ BENCHES = {
     "pump":     "schematic",
     "bias":     "schematic",
     "buffer":   "schematic",
+    "gate":     "schematic",
     "tracking": "model search on schematic tuning",
     "loop":     "schematic",
     "settle":   "schematic, behavioural ring and divider",

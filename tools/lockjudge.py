@@ -23,6 +23,9 @@ MIN_WINDOW = 60
 # register reset values, L = 14 and K = 128
 RATIO = 14 + 128 / 256
 
+# largest slow-mode tail left at the end of the run
+TAIL_LIMIT = 5e-12
+
 
 class JudgeError(Exception):
     pass
@@ -99,6 +102,22 @@ def settling(phase, block):
     return float(np.mean(phase[-block:]) - np.mean(phase[-2 * block:-block]))
 
 
+# The filter's slowest mode decays near R1*C1, and in it the rise of vc1 and
+# the fall of R1 times the pump current cancel at vctrl. Its tail can pass the
+# block and drift tests, so it is fitted with the model's time constant.
+
+def fit_tail(moments, phase, tau, end):
+    """(tail, offset) of phase = a * exp(-(t - t0) / tau) + b, fitted by least
+    squares with tau fixed and t0 the first moment. tail is the fitted
+    exponential at end, a * exp(-(end - t0) / tau)."""
+    moments, phase = np.asarray(moments, dtype=float), np.asarray(phase, dtype=float)
+    if len(moments) != len(phase) or len(phase) < 3 or not np.all(np.isfinite(phase)):
+        raise JudgeError(f"the slow mode needs three or more finite cycles, got {len(phase)}")
+    decay = np.exp(-(moments - moments[0]) / tau)
+    (amplitude, offset), *_ = np.linalg.lstsq(np.column_stack([decay, np.ones_like(decay)]), phase, rcond=None)
+    return float(amplitude * np.exp(-(end - moments[0]) / tau)), float(offset)
+
+
 def drift(time, vctrl, edges, block):
     """vctrl averaged over the last block of whole reference cycles less
     vctrl averaged over the first block. edges are the reference edges that
@@ -112,8 +131,23 @@ def drift(time, vctrl, edges, block):
 # Judgement
 # ----------------------------------------------------------------------------
 
+def checked_tau(tau):
+    if tau is None:
+        raise JudgeError("no tau: the slow mode's time constant at the corner must be given")
+    try:
+        tau = float(tau)
+    except (TypeError, ValueError):
+        raise JudgeError(f"tau must be a number of seconds, got {tau!r}") from None
+    if not np.isfinite(tau) or tau <= 0:
+        raise JudgeError(f"tau must be a finite time above zero, got {tau}")
+    return tau
+
+
 def judge(waves, vdd, window=MIN_WINDOW, pulse_limit=1.0e-9, settle_cycles=2, sample_delay=50e-12, lag=0,
-          block=10, settle_limit=5e-12, drift_limit=0.5e-3, ratio=RATIO):
+          block=10, settle_limit=5e-12, drift_limit=0.5e-3, ratio=RATIO, *, tau=None, tail_limit=TAIL_LIMIT):
+    tau = checked_tau(tau)
+    if not tail_limit > 0:
+        raise JudgeError(f"the tail limit must be above zero, got {tail_limit}")
     if block < 1 or window < 2 * block:
         raise JudgeError(f"a window of {window} cycles cannot hold two blocks of {block}")
     time, level = waves["time"], vdd / 2
@@ -150,13 +184,18 @@ def judge(waves, vdd, window=MIN_WINDOW, pulse_limit=1.0e-9, settle_cycles=2, sa
     # settling over the judged window
     judged = phase[-window:]
     complete = not np.isnan(judged).any()
+    settle = tail = offset = float("nan")
     if complete:
-        settle = settling(loop_phase(judged, partner[-window:], divider, clock, ratio, period), block)
-    else:
-        settle = float("nan")
+        steady = loop_phase(judged, partner[-window:], divider, clock, ratio, period)
+
+        # steps taken about their mean, so the fitted offset is the settled plain error
+        steady = steady + np.mean(judged - steady)
+        settle = settling(steady, block)
+        tail, offset = fit_tail(reference[-window - 1:-1], steady, tau, time[-1])
     moved = drift(time, waves["vctrl"], reference[-window - 1:], block)
 
-    settled = complete and abs(settle) <= settle_limit and abs(moved) < drift_limit
+    settled = (complete and abs(settle) <= settle_limit and abs(moved) < drift_limit
+               and abs(tail) < tail_limit)
     locked = (window >= MIN_WINDOW and slips == 0 and count_errors == 0 and widest < pulse_limit
               and settled)
     return {
@@ -170,6 +209,9 @@ def judge(waves, vdd, window=MIN_WINDOW, pulse_limit=1.0e-9, settle_cycles=2, sa
         "judged_cycles": window,
         "settle_ps": settle * 1e12,
         "vctrl_drift_mv": moved * 1e3,
+        "tail_ps": tail * 1e12,
+        "offset_ps": offset * 1e12,
+        "tau_ns": tau * 1e9,
     }
 
 
@@ -189,11 +231,16 @@ def main(argv=None):
     parser.add_argument("--drift-limit", type=float, default=0.5e-3,
                         help="vctrl drift over the window must stay under this, V")
     parser.add_argument("--ratio", type=float, default=RATIO, help="L + K/256 of the run")
+    parser.add_argument("--tau", type=float, required=True,
+                        help="time constant of the loop's slowest mode at the corner, from the loop model, s")
+    parser.add_argument("--tail-limit", type=float, default=TAIL_LIMIT,
+                        help="the fitted slow-mode tail at the end of the run must stay under this, s")
     options = parser.parse_args(argv)
     try:
         figures = judge(read_waveforms(options.data), options.vdd, options.window, options.pulse_limit,
                         options.settle_cycles, options.sample_delay, options.lag,
-                        options.block, options.settle_limit, options.drift_limit, options.ratio)
+                        options.block, options.settle_limit, options.drift_limit, options.ratio,
+                        tau=options.tau, tail_limit=options.tail_limit)
     except JudgeError as error:
         print(f"lockjudge: {error}", file=sys.stderr)
         return 2

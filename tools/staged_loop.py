@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+import settle  # noqa: E402
 
 # Stand-ins in the order in which their blocks are swapped for transistors.
 # The divider has no stand-in: Icarus's runtime loads once in an ngspice
@@ -72,6 +73,22 @@ def corner(stage, folder, options, v_centre):
     return loop.Corner(name="tt", vdd=0.7, rscale=1.0, header=header, netlist=netlist, folder=folder)
 
 
+def held(stage, presets):
+    """Held nodes of the loop deck that the stage's blocks still have. A
+    stand-in has none of the internal nodes of the block it replaces."""
+    gone = tuple(f"xpll.{instance}." for cell, instance in (("fujor_pfd", "xpfd"), ("fujor_ring", "xring"))
+                 if cell in [swapped for swapped, _ in SWAPS[stage:]])
+    return {node: value for node, value in presets.items() if not node.startswith(gone)}
+
+
+def slow_mode(options):
+    """Time constant of the slowest mode with the stand-ins' pump current and gain, for the judge."""
+    parts = settle.filter_parts(ROOT / "build" / "netlist" / "fujor_filter.spice", 1.0, 1.0)
+    current = settle.spice_number(options.icp)
+    figures = {"icp_up": current, "icp_down": current, "reset_delay": 50e-12, "cin": 0.0}
+    return settle.slow_mode(figures, parts, float(options.kvco))
+
+
 def run_stage(stage, options):
     folder = ROOT / "build" / "staged" / f"stage{stage}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,13 +100,17 @@ def run_stage(stage, options):
         place = corner(stage, folder, options, setup["vctrl"])
         deck = loop.render("loop.sp", name="loop", header=place.header, netlist=place.netlist,
                            pll=staged_top(stage, folder), modulator=loop.cosim_model(place),
-                           bands=loop.band_ties(setup["band"]), presets=loop.ic_lines(setup["presets"]),
+                           bands=loop.band_ties(setup["band"]), presets=loop.ic_lines(held(stage, setup["presets"])),
                            tfirst=f"{setup['tfirst']:.6g}", tstop=options.tstop, step="4p")
         cpu = loop.simulate(place, "loop", deck, float(options.tstop.rstrip("n")) * 1e-9, data="loop.dat")
     except loop.BenchError as error:
         raise SystemExit(f"staged_loop: stage {stage}: {error}") from None
-    judged = subprocess.run([sys.executable, str(ROOT / "tools" / "lockjudge.py"), str(folder / "loop.dat"), "--vdd", "0.7"],
-                            capture_output=True, text=True)
+    try:
+        tau = slow_mode(options)
+    except settle.SettleError as error:
+        raise SystemExit(f"staged_loop: stage {stage}: {error}") from None
+    judged = subprocess.run([sys.executable, str(ROOT / "tools" / "lockjudge.py"), str(folder / "loop.dat"), "--vdd", "0.7",
+                             "--tau", repr(tau)], capture_output=True, text=True)
     if judged.returncode != 0:
         raise SystemExit(f"staged_loop: stage {stage}: {judged.stderr.strip()}")
     figures = dict(line.split(" = ") for line in judged.stdout.strip().split("\n"))

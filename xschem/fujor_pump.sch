@@ -287,3 +287,76 @@ C {lab_pin.sym} 660 720 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 720 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 580 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 720 0 1 {name=l71 sig_type=std_logic lab=vss}
+T {hold drive} 1300 480 0 0 0.4 0.4 {}
+C {res.sym} 1360 560 0 0 {name=Rhold_bias value="\{7k*rscale\}"}
+T {as Rmirror} 1460 554 0 0 0.2 0.2 {}
+C {pfet.sym} 1340 640 0 0 {name=Nhold_bias_source model=pmos_rvt l=20n nfin=300}
+T {300 fins: copy of Nmirror_diode, 10 uA} 1410 634 0 0 0.2 0.2 {}
+C {pfet.sym} 1340 740 0 0 {name=Nhold_bias_enable model=pmos_slvt l=20n nfin=4}
+T {4 fins: bias only in hold} 1410 734 0 0 0.2 0.2 {}
+C {nfet.sym} 1540 840 0 0 {name=Nhold_bias_diode model=nmos_lvt l=20n nfin=2}
+T {2 fins: 5 uA a fin, as Nhold_sink} 1610 834 0 0 0.2 0.2 {}
+C {res.sym} 1560 930 0 0 {name=Rhold_diode value="\{5k*rscale\}"}
+T {50 mV at 10 uA} 1660 924 0 0 0.2 0.2 {}
+C {nfet.sym} 1840 840 0 0 {name=Nhold_bias_off model=nmos_rvt l=20n nfin=2}
+T {2 fins: sink off out of hold} 1910 834 0 0 0.2 0.2 {}
+C {nfet.sym} 2140 840 0 0 {name=Nhold_sink model=nmos_lvt l=20n nfin=180}
+T {180 fins: 90 diodes, 2.7 times (vdd - vmid)/R1 at ff} 2210 834 0 0 0.2 0.2 {}
+C {res.sym} 2160 930 0 0 {name=Rhold_sink value="\{55.6*rscale\}"}
+T {Rhold_diode over 90} 2260 924 0 0 0.2 0.2 {}
+C {pfet.sym} 1840 640 0 0 {name=Nhold_output model=pmos_rvt l=20n nfin=1280}
+T {1280 fins: sources the sink and C1, error under 2.5 mV} 1910 634 0 0 0.2 0.2 {}
+C {nfet.sym} 2440 640 0 0 {name=Nhold_gate_n model=nmos_slvt l=20n nfin=4}
+T {4 fins: ob to Nhold_output in hold} 2510 634 0 0 0.2 0.2 {}
+C {pfet.sym} 2440 740 0 0 {name=Nhold_gate_p model=pmos_slvt l=20n nfin=4}
+T {4 fins: as Nhold_gate_n} 2510 734 0 0 0.2 0.2 {}
+C {pfet.sym} 2440 540 0 0 {name=Nhold_gate_off model=pmos_slvt l=20n nfin=2}
+T {2 fins: Nhold_output off out of hold} 2510 534 0 0 0.2 0.2 {}
+C {nfet.sym} 2440 840 0 0 {name=Nhold_replica model=nmos_lvt l=20n nfin=2}
+T {2 fins: replica as a diode, vbn kept in hold} 2510 834 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1360 530 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 590 0 1 {name=l73 sig_type=std_logic lab=shb}
+C {lab_pin.sym} 1360 610 0 1 {name=l74 sig_type=std_logic lab=shb}
+C {lab_pin.sym} 1320 640 0 0 {name=l75 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1360 640 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 670 0 1 {name=l77 sig_type=std_logic lab=hbd}
+C {lab_pin.sym} 1360 710 0 1 {name=l78 sig_type=std_logic lab=hbd}
+C {lab_pin.sym} 1320 740 0 0 {name=l79 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1360 740 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 770 0 1 {name=l81 sig_type=std_logic lab=vbh}
+C {lab_pin.sym} 1560 810 0 1 {name=l82 sig_type=std_logic lab=vbh}
+C {lab_pin.sym} 1520 840 0 0 {name=l83 sig_type=std_logic lab=vbh}
+C {lab_pin.sym} 1560 840 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1560 870 0 1 {name=l85 sig_type=std_logic lab=shd}
+C {lab_pin.sym} 1560 900 0 1 {name=l86 sig_type=std_logic lab=shd}
+C {lab_pin.sym} 1560 960 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 810 0 1 {name=l88 sig_type=std_logic lab=vbh}
+C {lab_pin.sym} 1820 840 0 0 {name=l89 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 1860 840 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 870 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 810 0 1 {name=l92 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 2120 840 0 0 {name=l93 sig_type=std_logic lab=vbh}
+C {lab_pin.sym} 2160 840 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 870 0 1 {name=l95 sig_type=std_logic lab=shs}
+C {lab_pin.sym} 2160 900 0 1 {name=l96 sig_type=std_logic lab=shs}
+C {lab_pin.sym} 2160 960 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1860 610 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 640 0 0 {name=l99 sig_type=std_logic lab=og}
+C {lab_pin.sym} 1860 640 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1860 670 0 1 {name=l101 sig_type=std_logic lab=idle}
+C {lab_pin.sym} 2460 610 0 1 {name=l102 sig_type=std_logic lab=og}
+C {lab_pin.sym} 2420 640 0 0 {name=l103 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2460 640 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2460 670 0 1 {name=l105 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 2460 710 0 1 {name=l106 sig_type=std_logic lab=og}
+C {lab_pin.sym} 2420 740 0 0 {name=l107 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 2460 740 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2460 770 0 1 {name=l109 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 2460 510 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 540 0 0 {name=l111 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2460 540 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2460 570 0 1 {name=l113 sig_type=std_logic lab=og}
+C {lab_pin.sym} 2460 810 0 1 {name=l114 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2420 840 0 0 {name=l115 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2460 840 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2460 870 0 1 {name=l117 sig_type=std_logic lab=vbn}

@@ -28,7 +28,7 @@ r3      control_source vctrl {2.9k*rscale}
 * Loads of ck as in fujor_pll
 * ----------------------------------------------------------------------------
 
-xoutbuf  ck clk_out vdd 0 fujor_outbuf
+xoutbuf  ck out_en clk_out vdd 0 fujor_outbuf
 cout     clk_out 0 50f
 xdivider ck p0 p1 p2 p3 p4 div mclk vdd 0 fujor_divider
 
@@ -43,6 +43,10 @@ xp1      0 vdd p1_in p1 INVx2_ASAP7_75t_R
 xp2      0 vdd p2_in p2 INVx2_ASAP7_75t_R
 xp3      0 vdd p3_in p3 INVx2_ASAP7_75t_R
 xp4      0 vdd p4_in p4 INVx2_ASAP7_75t_R
+
+* output enable high as after lock, from a kit inverter
+rout_en  out_en_in 0 1k
+xout_en  0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 
 xdivnext 0 vdd div div_next INVx2_ASAP7_75t_R
 cdivwire div 0 {0.5f*wirescale}

@@ -29,9 +29,13 @@ $replica
 * static logic levels through a source resistance
 ren   vdd en 1k
 rhold hold 0 1k
+
+* output enable high as after lock, from a kit inverter
+rout_en out_en_in 0 1k
+xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 $bands
 xpll ref hold en en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
-+ div mclk clk_out vcp vctrl vdd_pll 0 fujor_pll
++ div mclk out_en clk_out vcp vctrl vdd_pll 0 fujor_pll
 cout clk_out 0 50f
 
 * div clocks the lock detector, mclk the root of the logic clock tree (20 fF)

@@ -6,16 +6,21 @@
 * about tenfold.
 
 * reset of the word machine, released at release
+* The machine leaves reset at the first rising edge of out after release. An
+* mclk edge inside the release ramp may or may not step it, while out rises at
+* least 2.8 input periods away from every mclk edge.
 vrelease release_source 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
 
 * one state a word in words.states, p0 to p3 late_delay and p4 early_delay after mclk
 .model program_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model program_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
+.model program_sync d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)
 .model program_late d_state(clk_delay={late_delay} reset_delay=1p state_file="words.states" reset_state=0)
 .model program_early d_state(clk_delay={early_delay} reset_delay=1p state_file="words.states" reset_state=0)
-aprogram_in [mclk 0 release_source] [mclk_d zero_d release_d] program_in
-aprogram_late [zero_d] mclk_d release_d [late0 late1 late2 late3 late4] program_late
-aprogram_early [zero_d] mclk_d release_d [early0 early1 early2 early3 early4] program_early
+aprogram_in [mclk out 0 release_source] [mclk_d out_d zero_d release_d] program_in
+aprogram_sync release_d out_d null null reset_d null program_sync
+aprogram_late [zero_d] mclk_d reset_d [late0 late1 late2 late3 late4] program_late
+aprogram_early [zero_d] mclk_d reset_d [early0 early1 early2 early3 early4] program_early
 aprogram_out [~late0 ~late1 ~late2 ~late3 ~early4] [pb0 pb1 pb2 pb3 pb4] program_out
 
 * bit drivers

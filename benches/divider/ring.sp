@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
-* ring.sp    fastest fujor_ring band, loaded as in fujor_pll
+* ring.sp    fujor_ring with its loads as in fujor_pll
 * ----------------------------------------------------------------------------
+* The run's deck ties the band pins (band0 to band4) and drives vctrl through
+* R3 ahead of this deck.
 
 vdd vdd 0 {vdd}
 
@@ -9,17 +11,13 @@ venable enable_source 0 pwl(0 0 0.1n 0 0.12n {vdd})
 renable enable_source en 1k
 xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
 rpump vdd ibias_cp 20k
-
-* band 0, vctrl pulled to vdd through R3
-rcontrol vdd vctrl 16k
-xband0 0 vdd band0 TIELOx1_ASAP7_75t_R
-xband1 0 vdd band1 TIELOx1_ASAP7_75t_R
-xband2 0 vdd band2 TIELOx1_ASAP7_75t_R
-xband3 0 vdd band3 TIELOx1_ASAP7_75t_R
-xband4 0 vdd band4 TIELOx1_ASAP7_75t_R
 xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
-xbuffer ck clk_out vdd 0 fujor_outbuf
+xbuffer ck out_en clk_out vdd 0 fujor_outbuf
 cclk_out clk_out 0 50f
+
+* output enable high as after lock, from a kit inverter
+rout_en out_en_in 0 1k
+xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 
 * divider at modulus 31
 xdivider ck vdd vdd vdd vdd vdd out mclk vdd 0 fujor_divider

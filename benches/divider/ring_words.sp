@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * ring_words.sp    moving modulus word clocked by fujor_ring
 * ----------------------------------------------------------------------------
-* The run's deck ties the band pins (band0 to band4) to the corner's code
+* The run's deck ties the band pins (band0 to band4) to the chosen code
 * ahead of this deck.
 
 vdd vdd 0 {vdd}
@@ -14,10 +14,14 @@ rpump vdd ibias_cp 20k
 
 * vctrl held through R3
 vcontrol control_source 0 0.325
-rcontrol control_source vctrl 16k
+rcontrol control_source vctrl {2.9k*rscale}
 xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
-xbuffer ck clk_out vdd 0 fujor_outbuf
+xbuffer ck out_en clk_out vdd 0 fujor_outbuf
 cclk_out clk_out 0 50f
+
+* output enable high as after lock, from a kit inverter
+rout_en out_en_in 0 1k
+xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 
 * divider
 xdivider ck p0 p1 p2 p3 p4 out mclk vdd 0 fujor_divider

@@ -12,17 +12,18 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Timer
 
-from model.plant import Plant, Tuning
+from model.plant import HoldTableError, Plant, Tuning, hold_of
 
 TREF         = 4e-9
 PS           = 1e-12
 RESET_CYCLES = 4
 
 # bit positions in the bench's packed output
-STATUS  = {"bias_en": 0, "ring_en": 1, "hold": 2, "locked": 3, "loss_of_lock": 4, "cal_fail": 5, "searching": 6}
+STATUS  = {"bias_en": 0, "ring_en": 1, "hold": 2, "locked": 3, "loss_of_lock": 4, "cal_fail": 5, "searching": 6,
+           "output_en": 17}
 BAND    = 7
 MODULUS = 12
-TRACKED = ("bias_en", "ring_en", "hold", "band", "locked", "loss_of_lock", "cal_fail", "searching")
+TRACKED = ("bias_en", "ring_en", "hold", "band", "locked", "loss_of_lock", "cal_fail", "searching", "output_en")
 
 
 def decode(word):
@@ -41,7 +42,8 @@ class CaseRun:
         self.dut = dut
         self.tunings = {name: Tuning({int(band): rows for band, rows in points.items()}, source=name)
                         for name, points in case["tunings"].items()}
-        self.plant = Plant(self.tunings[case["tuning"]], case.get("figures"))
+        self.holds = {name: hold_of(points) for name, points in case["holds"].items()}
+        self.plant = Plant(self.tunings[case["tuning"]], case.get("figures"), hold=self.holds[case["hold"]])
         self.steps = case["steps"]
         self.offset_ps = offset_ps
         self.now_ps = offset_ps
@@ -158,7 +160,8 @@ class CaseRun:
             elif op == "slip":
                 self.plant.swallow()
             elif op == "retune":
-                self.plant.retune(self.tunings[step["tuning"]], step.get("vdd"))
+                hold = self.holds[step["hold"]] if "hold" in step else None
+                self.plant.retune(self.tunings[step["tuning"]], step.get("vdd"), hold)
             elif op == "mark":
                 self.marks[step["label"]] = self.cycle
             else:
@@ -170,8 +173,12 @@ class CaseRun:
         np.save(folder / "modulus_cycles.npy", np.array(self.modulus_cycles, dtype=np.int32))
         np.save(folder / "errors.npy", np.array(self.errors, dtype=float))
         np.save(folder / "vctrl.npy", np.array(self.vctrl, dtype=float))
+        try:
+            hold_point = self.plant.buffer.hold_point()
+        except HoldTableError:
+            hold_point = None
         summary = {"cycles": self.cycle, "changes": self.changes, "reads": self.reads, "marks": self.marks,
-                   "unknown": self.unknown, "error": error, "cpu_s": cpu}
+                   "unknown": self.unknown, "error": error, "cpu_s": cpu, "hold_point": hold_point}
         (folder / "result.json").write_text(json.dumps(summary))
 
 

@@ -11,7 +11,7 @@ module fujor_logic_bench (
     input  logic [2:0]  reg_address,
     input  logic [7:0]  reg_data_in,
     output logic [7:0]  reg_data_out,
-    output logic [16:0] outputs
+    output logic [17:0] outputs
 );
 
     localparam int HALF_PERIOD = 2000;
@@ -19,7 +19,7 @@ module fujor_logic_bench (
     logic       ref_clk;
     logic       bias_en, ring_en, hold;
     logic [4:0] band, modulus;
-    logic       locked, loss_of_lock, cal_fail, searching;
+    logic       locked, loss_of_lock, cal_fail, searching, output_en;
 
     // The reference rises at every multiple of 4 ns, which is where the
     // plant places its reference edges.
@@ -42,10 +42,11 @@ module fujor_logic_bench (
         .locked       (locked),
         .loss_of_lock (loss_of_lock),
         .cal_fail     (cal_fail),
-        .searching    (searching)
+        .searching    (searching),
+        .output_en    (output_en)
     );
 
     // one read a stop for the plant
-    assign outputs = {modulus, band, searching, cal_fail, loss_of_lock, locked, hold, ring_en, bias_en};
+    assign outputs = {output_en, modulus, band, searching, cal_fail, loss_of_lock, locked, hold, ring_en, bias_en};
 
 endmodule

@@ -13,14 +13,17 @@ vdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * Reference, enable and reset
 * ----------------------------------------------------------------------------
-* The ring starts from a real enable edge at 0.1 ns, and the modulator leaves
-* reset at 0.5 ns, after the spurious mclk edge of the divider's uic start.
+* en is high from the start, since it enables the bias as well as the ring,
+* and the pump must sit at its operating point when the loop starts. The ring
+* starts from the stage levels held during the operating point. The modulator
+* leaves reset at 0.5 ns, after the spurious mclk edge of the divider's start
+* from 0 V.
 
 vreference reference_source 0 pulse({vdd} 0 $tfirst 20p 20p {2n-20p} 4n)
 rreference reference_source reference_in 100
 xreference 0 vdd reference_in ref INVx2_ASAP7_75t_R
 
-venable enable_source 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)
+venable enable_source 0 0
 renable enable_source enable_in 1k
 xenable 0 vdd enable_in en INVx2_ASAP7_75t_R
 
@@ -28,6 +31,10 @@ vreset reset_source 0 pwl(0 0 0.5n 0 0.52n {vdd})
 rreset reset_source rstn 100
 
 xhold 0 vdd hold TIELOx1_ASAP7_75t_R
+
+* output enable high as after lock, from a kit inverter
+rout_en out_en_in 0 1k
+xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 $bands
 
 * ----------------------------------------------------------------------------
@@ -37,7 +44,7 @@ $bands
 * and lock detector inputs beside the PFD.
 
 xpll ref hold en en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
-+ div mclk clk_out vcp vctrl vdd 0 fujor_pll
++ div mclk out_en clk_out vcp vctrl vdd 0 fujor_pll
 cout clk_out 0 50f
 
 cmclkwire mclk 0 {1f*wirescale}
@@ -51,15 +58,22 @@ xdetector 0 vdd div detector_clock INVx2_ASAP7_75t_R
 xmodulator logic_clock rstn p0 p1 p2 p3 p4 vdd 0 modulator
 
 * ----------------------------------------------------------------------------
-* Presets at the lock point of this corner
+* Lock point of this corner
 * ----------------------------------------------------------------------------
+* These nodes are held while the operating point is found and released at the
+* start of the transient. Everything else, the transistors' internal nodes
+* included, is solved at that vcp. Under uic the pump's internal nodes took
+* charge from vcp, which fell by about 1 mV in the first nanoseconds (note
+* "Loop presets lost at the first time point under uic").
 
 $presets
+
+.option itl1=1000
 
 * Time is written to 15 digits. At 10 digits two time points closer than the
 * last digit print the same time, which the lock judge refuses.
 .control
-tran $step $tstop 0 $step uic
+tran $step $tstop 0 $step
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -1,10 +1,10 @@
-loop bench: $name, operating point of bias, pump and ring
+loop bench: $name, idle pump current at the lock point
 * ----------------------------------------------------------------------------
-* operating.sp    DC presets for the loop deck at the lock point
+* operating.sp    idle pump current into vcp at the lock point
 * ----------------------------------------------------------------------------
-* The pump sits idle (PFD outputs at rest) with vcp held at the lock point,
-* so the nodes found here are where the loop deck must start. Instance and
-* net names follow fujor_pll.
+* The pump sits idle (PFD outputs at rest) with vcp held at the lock point.
+* The current it then drives into vcp flows through R1 alone, so C1 must
+* start below vcp by R1 times that current. Net names follow fujor_pll.
 
 .include $header
 .include $netlist
@@ -26,7 +26,6 @@ xring    vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
 
 .control
 op
-print all > $name.txt
-print i(vlock) >> $name.txt
+print i(vlock) > $name.txt
 .endc
 .end

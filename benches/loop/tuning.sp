@@ -18,6 +18,10 @@ renable enable_tie en 1k
 xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
 rpump vdd ibias_cp 20k
 
+* output enable high as after lock, from a kit inverter
+rout_en out_en_in 0 1k
+xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
+
 * ----------------------------------------------------------------------------
 * Ring and its loads in the loop
 * ----------------------------------------------------------------------------
@@ -27,7 +31,7 @@ rpump vdd ibias_cp 20k
 $control
 $bands
 xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
-xbuffer ck clk_out vdd 0 fujor_outbuf
+xbuffer ck out_en clk_out vdd 0 fujor_outbuf
 cout clk_out 0 50f
 $ties
 xdivider ck p0 p1 p2 p3 p4 div mclk vdd 0 fujor_divider

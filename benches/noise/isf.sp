@@ -16,11 +16,15 @@ Xbias    en ibias_cp ibias vmid vdd 0                                           
 Rpump    vdd ibias_cp  20k
 
 * loads
-Xbuffer  ck clk_out vdd 0                                         fujor_outbuf
+Xbuffer  ck out_en clk_out vdd 0                                  fujor_outbuf
 Xdivider ck vdd vdd modout divided vdd 0 vdd modout               fujor_div23
 Cout     clk_out  0  50f
 Cnext    divided  0  1f
 Croute   ck       0  {0.3f*wirescale}
+
+* output enable high as after lock, from a kit inverter
+Rout_en  out_en_in  0  1k
+Xout_en  0 vdd out_en_in out_en  INVx2_ASAP7_75t_R
 
 * enable through a kit inverter
 Ven      enable     0          pwl(0 {vdd} 0.1n {vdd} 0.12n 0)

@@ -7,7 +7,7 @@
 module tb_reset;
 
     localparam int  REF_PERIOD   = 4000;
-    localparam int  OUTPUT_BITS  = 25;
+    localparam int  OUTPUT_BITS  = 26;
     localparam int  LENGTH_NS    = 7000;
     localparam real RING_FAST_HZ = 4.4e9;
     localparam real RING_STEP_HZ = 45.0e6;
@@ -22,7 +22,7 @@ module tb_reset;
     logic [7:0] reg_data_out;
     logic       bias_en, ring_en, hold;
     logic [4:0] band, modulus;
-    logic       locked, loss_of_lock, cal_fail, searching;
+    logic       locked, loss_of_lock, cal_fail, searching, output_en;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] seen_unknown = '0;
@@ -38,7 +38,7 @@ module tb_reset;
     fujor_logic dut (.*);
 
     assign outputs = {reg_data_out, bias_en, ring_en, hold, band, modulus,
-                      locked, loss_of_lock, cal_fail, searching};
+                      locked, loss_of_lock, cal_fail, searching, output_en};
 
     // ------------------------------------------------------------------------
     // Clocks
@@ -98,16 +98,17 @@ module tb_reset;
     // ------------------------------------------------------------------------
 
     initial begin
-        for (int i = 0; i < 8; i++) names[17 + i] = $sformatf("reg_data_out[%0d]", i);
-        names[16] = "bias_en";
-        names[15] = "ring_en";
-        names[14] = "hold";
-        for (int i = 0; i < 5; i++) names[9 + i] = $sformatf("band[%0d]", i);
-        for (int i = 0; i < 5; i++) names[4 + i] = $sformatf("modulus[%0d]", i);
-        names[3] = "locked";
-        names[2] = "loss_of_lock";
-        names[1] = "cal_fail";
-        names[0] = "searching";
+        for (int i = 0; i < 8; i++) names[18 + i] = $sformatf("reg_data_out[%0d]", i);
+        names[17] = "bias_en";
+        names[16] = "ring_en";
+        names[15] = "hold";
+        for (int i = 0; i < 5; i++) names[10 + i] = $sformatf("band[%0d]", i);
+        for (int i = 0; i < 5; i++) names[5 + i] = $sformatf("modulus[%0d]", i);
+        names[4] = "locked";
+        names[3] = "loss_of_lock";
+        names[2] = "cal_fail";
+        names[1] = "searching";
+        names[0] = "output_en";
 
         // every input unknown
         {ref_clk, div_clk, rst_n, reg_write} = 'x;

@@ -8,7 +8,7 @@ then interpolates to the same time as in the full file, and the oscillator's
 edges leave a row every 70 ps or so for vctrl. The judge is run on both files
 and the two sets of figures are printed.
 
-    python3 tests/cases/make_loop_cut.py RUN/loop.dat tests/cases/loop_tt_180ns.dat --vdd 0.7
+    python3 tests/cases/make_loop_cut.py RUN/loop.dat tests/cases/loop_tt_180ns.dat --vdd 0.7 --tau 3e-7
 """
 
 import argparse
@@ -42,6 +42,7 @@ def main():
     parser.add_argument("source", help="wrdata file of the loop bench")
     parser.add_argument("target")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--tau", type=float, required=True, help="slow-mode time constant for the judge, s")
     parser.add_argument("--about", default="loop bench at tt (benches/loop.sp of commit 2251e9d) stopped at 180 ns")
     options = parser.parse_args()
 
@@ -58,8 +59,8 @@ def main():
             values.append(f"{waves['vctrl'][row]:.5f}")
             stream.write(" ".join(values) + "\n")
 
-    full = lockjudge.judge(waves, options.vdd, window=WINDOW)
-    cut = lockjudge.judge(lockjudge.read_waveforms(options.target), options.vdd, window=WINDOW)
+    full = lockjudge.judge(waves, options.vdd, window=WINDOW, tau=options.tau)
+    cut = lockjudge.judge(lockjudge.read_waveforms(options.target), options.vdd, window=WINDOW, tau=options.tau)
     print(f"{'figure':18s} {'full':>12s} {'cut':>12s}")
     for name in full:
         print(f"{name:18s} {full[name]:12.5g} {cut[name]:12.5g}")

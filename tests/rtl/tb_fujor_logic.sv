@@ -35,7 +35,7 @@ module tb_fujor_logic;
     logic [7:0] reg_data_out;
     logic       bias_en, ring_en, hold;
     logic [4:0] band, modulus;
-    logic       locked, loss_of_lock, cal_fail, searching;
+    logic       locked, loss_of_lock, cal_fail, searching, output_en;
 
     real        ring_hz [32];
     string      test_case = "search";
@@ -61,15 +61,21 @@ module tb_fujor_logic;
     int         search_modulus_errors = 0;
     int         searching_cycles = 0;
     int         search_starts = 0;
+    int         startup_bands = 0;
     int         lock_count = 0;
     longint     bias_time = -1, ring_time = -1, search_time = -1;
     longint     release_time = -1;
 
-    logic [24:0] outputs;
+    bit         forced = 1'b0;
+    int         output_errors = 0;
+    longint     output_error_time = -1;
+
+    logic [25:0] outputs;
 
     fujor_logic dut (.*);
 
-    assign outputs = {reg_data_out, bias_en, ring_en, hold, band, modulus, locked, loss_of_lock, cal_fail, searching};
+    assign outputs = {reg_data_out, bias_en, ring_en, hold, band, modulus, locked, loss_of_lock, cal_fail, searching,
+                      output_en};
 
     always #(REF_PERIOD / 2) ref_clk = !ref_clk;
 
@@ -164,9 +170,24 @@ module tb_fujor_logic;
         if (rst_n === 1'b1 && (^outputs) === 1'bx)
             unknown_samples++;
 
+        // before the first search the ring must sit in its slowest band
+        if (search_starts == 0 && searching !== 1'b1 && band !== 5'd31 && test_case != "override")
+            startup_bands++;
+
         searching_cycles = searching === 1'b1 ? searching_cycles + 1 : 0;
         if (searching_cycles > 4 && (modulus !== 5'd8 || hold !== 1'b1))
             search_modulus_errors++;
+    end
+
+    // Unforced, output_en must equal locked at every reference cycle from
+    // reset, so it never rises before lock and falls with it.
+    always @(posedge ref_clk) begin
+        #1;
+        if (!forced && output_en !== locked) begin
+            output_errors++;
+            if (output_error_time < 0)
+                output_error_time = $time;
+        end
     end
 
     always @(posedge bias_en)   if (bias_time < 0) bias_time = $time;
@@ -309,9 +330,9 @@ module tb_fujor_logic;
         if (test_case == "search") begin
             `WAIT_FOR(searching, 1'b1, 200, at)
             report("startup", bias_time > 0 && ring_time - bias_time == 200000
-                              && search_time - bias_time == 300000,
-                   $sformatf("ring %0d ns and search %0d ns after bias", (ring_time - bias_time) / 1000,
-                             (search_time - bias_time) / 1000));
+                              && search_time - bias_time == 300000 && startup_bands == 0,
+                   $sformatf("ring %0d ns and search %0d ns after bias, %0d start-up cycles outside band 31",
+                             (ring_time - bias_time) / 1000, (search_time - bias_time) / 1000, startup_bands));
             check_search("search", at);
             report("search_modulus", search_modulus_errors == 0,
                    $sformatf("%0d search cycles without modulus 8 and hold", search_modulus_errors));
@@ -367,6 +388,8 @@ module tb_fujor_logic;
             report("loss_detected", at > 0 && at - lost <= 4 * REF_PERIOD && loss_of_lock && hold,
                    $sformatf("locked fell %0d ns after the %s edge, loss_of_lock %0d, hold %0d",
                              at > 0 ? (at - lost) / 1000 : -1, glitch, loss_of_lock, hold));
+            report("loss_output_cleared", at > 0 && !output_en,
+                   $sformatf("output_en %0d in the cycle that locked fell", output_en));
             `WAIT_FOR(searching, 1'b1, 8, at)
             report("research", at > 0 && search_starts == 2, $sformatf("search %0d started",
                                                                        search_starts));
@@ -387,10 +410,10 @@ module tb_fujor_logic;
             report("cal_fail_band", band == expect_band, $sformatf("band %0d kept, %0d expected", band,
                                                                     expect_band));
             wait_cycles(1000);
-            report("safe_state", cal_fail && hold && !searching && !locked && bias_en && ring_en
+            report("safe_state", cal_fail && hold && !searching && !locked && bias_en && ring_en && !output_en
                                  && modulus == 5'd8 && band == expect_band && search_starts == 3,
-                   $sformatf("cal_fail %0d hold %0d searching %0d locked %0d modulus %0d band %0d",
-                             cal_fail, hold, searching, locked, modulus, band));
+                   $sformatf("cal_fail %0d hold %0d searching %0d locked %0d output_en %0d modulus %0d band %0d",
+                             cal_fail, hold, searching, locked, output_en, modulus, band));
             apply_ratio(L, K, dither);
             `WAIT_FOR(searching, 1'b1, 4, at)
             report("apply_leaves_fail", at > 0 && !cal_fail, $sformatf("search restarted, cal_fail %0d",
@@ -456,8 +479,8 @@ module tb_fujor_logic;
             ratio_applied.push_back({5'd15, 8'd3, 1'b0});
             apply_ratio(15, 3, 0);
             `WAIT_FOR(searching, 1'b1, 4, at)
-            report("apply_research", at > 0 && !locked && hold, $sformatf("locked %0d hold %0d",
-                                                                          locked, hold));
+            report("apply_research", at > 0 && !locked && hold && !output_en,
+                   $sformatf("locked %0d hold %0d output_en %0d", locked, hold, output_en));
             L = 15;
             K = 3;
             dither = 0;
@@ -471,12 +494,57 @@ module tb_fujor_logic;
             `WAIT_FOR(hold, 1'b0, 20, at)
             lock_count = 0;
             check_lock("relock", 4);
+        end else if (test_case == "output_force") begin
+            `WAIT_FOR(searching, 1'b1, 200, at)
+            wait_cycles(20);
+
+            // forced on in the search, then both bits, where off wins
+            forced = 1'b1;
+            write(3'd6, 8'h01);
+            @(posedge ref_clk) #1;
+            report("force_on_search", output_en && searching && !locked,
+                   $sformatf("output_en %0d searching %0d locked %0d with force_on", output_en, searching, locked));
+            write(3'd6, 8'h03);
+            @(posedge ref_clk) #1;
+            report("force_off_wins", !output_en, $sformatf("output_en %0d with both forces", output_en));
+
+            // forced off through lock, then released to follow it
+            write(3'd6, 8'h02);
+            `WAIT_FOR(locked, 1'b1, LOCK_BUDGET / REF_PERIOD + 8 * TRIAL_CYCLES, at)
+            wait_cycles(2 * WINDOW_CYCLES);
+            report("force_off_locked", at > 0 && locked && !output_en,
+                   $sformatf("locked %0d output_en %0d with force_off", locked, output_en));
+            write(3'd6, 8'h00);
+            @(posedge ref_clk) #1;
+            read(3'd6, value);
+            report("force_released", locked && output_en && value == 8'h00,
+                   $sformatf("locked %0d output_en %0d, output control reads %02h", locked, output_en, value));
+            wait_cycles(2);
+            forced = 1'b0;
+
+            // an apply with force_on keeps the output up through the search
+            forced = 1'b1;
+            write(3'd6, 8'h01);
+            apply_ratio(15, 3, 0);
+            `WAIT_FOR(searching, 1'b1, 4, at)
+            report("force_on_apply", at > 0 && !locked && output_en,
+                   $sformatf("locked %0d output_en %0d in the search after an apply", locked, output_en));
+            write(3'd6, 8'h00);
+            wait_cycles(2);
+            forced = 1'b0;
+            `WAIT_FOR(locked, 1'b1, LOCK_BUDGET / REF_PERIOD + 8 * TRIAL_CYCLES, at)
+            read(3'd4, value);
+            report("status_output", at > 0 && output_en && value[5] && value[0],
+                   $sformatf("output_en %0d, status %02h after the relock", output_en, value));
         end else begin
             $fatal(1, "unknown case %s", test_case);
         end
 
         report("no_unknown", unknown_samples == 0, $sformatf("%0d reference cycles with an unknown output",
                                                               unknown_samples));
+        report("output_follows_lock", output_errors == 0,
+               $sformatf("%0d unforced reference cycles with output_en unlike locked, first at %0d ns",
+                         output_errors, output_error_time / 1000));
         $display("tb_fujor_logic: %0d checks, %0d failures", checks, failures);
         $finish;
     end

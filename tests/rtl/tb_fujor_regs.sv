@@ -26,7 +26,9 @@ module tb_fujor_regs;
     logic       cal_fail = 1'b0;
     logic       searching = 1'b0;
     logic [4:0] band_in_use = 5'd0;
+    logic       output_en = 1'b0;
     logic       loss_of_lock;
+    logic       force_on, force_off;
 
     int         checks = 0;
     int         failures = 0;
@@ -115,6 +117,8 @@ module tb_fujor_regs;
                $sformatf("reads %02h %02h %02h %02h %02h %02h %02h %02h, L %0d K %0d dither %0d override %0d",
                          values[0], values[1], values[2], values[3], values[4], values[5], values[6], values[7],
                          L, K, dither_en, override_en));
+        report("reset_forces", force_on === 1'b0 && force_off === 1'b0,
+               $sformatf("force_on %b force_off %b after reset", force_on, force_off));
 
         // ----------------------------------------------------------------
         // Ratio limits
@@ -201,6 +205,38 @@ module tb_fujor_regs;
         lock_lost = 1'b0;
         read(3'd4, value);
         report("set_wins", value[1] == 1'b1, $sformatf("status %02h after a loss during the clear", value));
+
+        // ----------------------------------------------------------------
+        // Output enable forces
+        // ----------------------------------------------------------------
+
+        written_pulses = 0;
+        applied_pulses = 0;
+        write(3'd6, 8'h01);
+        read(3'd6, value);
+        report("force_on", force_on && !force_off && value == 8'h01,
+               $sformatf("force_on %b force_off %b, reads %02h after writing 01", force_on, force_off, value));
+        write(3'd6, 8'hff);
+        read(3'd6, value);
+        report("force_both", force_on && force_off && value == 8'h03,
+               $sformatf("force_on %b force_off %b, reads %02h after writing ff", force_on, force_off, value));
+        write(3'd6, 8'h02);
+        read(3'd6, value);
+        report("force_off", !force_on && force_off && value == 8'h02,
+               $sformatf("force_on %b force_off %b, reads %02h after writing 02", force_on, force_off, value));
+        write(3'd6, 8'h00);
+        report("force_no_restart", !force_on && !force_off && written_pulses == 0 && applied_pulses == 0,
+               $sformatf("force_on %b force_off %b, %0d restart strobes, %0d apply pulses",
+                         force_on, force_off, written_pulses, applied_pulses));
+
+        @(negedge clk);
+        output_en = 1'b1;
+        read(3'd4, value);
+        @(negedge clk);
+        output_en = 1'b0;
+        read(3'd4, values[6]);
+        report("status_output", value[5] == 1'b1 && values[6][5] == 1'b0,
+               $sformatf("status %02h with output_en high, %02h with it low", value, values[6]));
 
         $display("tb_fujor_regs: %0d checks, %0d failures", checks, failures);
         $finish;

@@ -25,12 +25,12 @@ The leaf blocks are listed in this table.
 | Block | Source | Function |
 |---|---|---|
 | fujor_pfd | xschem/fujor_pfd.sch | tristate PFD of its own flip-flops, held in reset by hold |
-| fujor_pump | xschem/fujor_pump.sch | current-steering pump, idle node held by a buffer, hold drives vcp to vmid |
+| fujor_pump | xschem/fujor_pump.sch | current-steering pump, idle node held by a buffer, hold drives vcp to vmid from either rail |
 | fujor_filter | xschem/fujor_filter.sch | R1-C1 with C2 at vcp, R3-C3 to vctrl |
 | fujor_ring | xschem/fujor_ring.sch | three current-starved stages with a 5-bit bank and a level restorer |
 | fujor_div23 | xschem/fujor_div23.sch | TSPC 2/3 cell |
 | fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, pump and ring currents, vmid |
-| fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF |
+| fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF, glitch-free enable synchronised to ck |
 | fujor_divider | spice/fujor_divider.sp | four 2/3 cells, moduli 8 to 31, logic clock mclk |
 | fujor_pll | spice/fujor_pll.sp | analog top |
 | fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, clock-domain crossings |
@@ -108,7 +108,7 @@ The worst fractional spur at every corner is the fraction's own tone at K = 3 (2
 
 ### 2.3 Logic
 
-The logic bench runs fujor_logic in Icarus through cocotb with its loop closed by the model's plant and ring tables measured at ss, tt and ff (tests/cases/). It locks at L = 14 with K = 128, 3 and 0 on each table, at both ends of the ratio range, after a band step and after a forced slip, restarts on a write during every search trial, refuses the four ratio edges, sets cal_fail for a target beyond the ring's range, retries after a supply step that leaves the first search in the wrong band, and finds no period of up to half a record of 65,536 closed-loop moduli at K = 128. The modulator's whole state repeats after 65,280 cycles, which stands as a listed miss in signoff/pending (mash_period_65536). Every synchroniser of the logic is compiled as a bench model that takes an input moving within 100 ps of its sampling edge at random as its old or its new value (doc/notes/logic-sampling-aperture.md). The reset test drives every input unknown and counts output bits that are unknown after reset.
+The logic bench runs fujor_logic in Icarus through cocotb with its loop closed by the model's plant, with ring tables measured at ss, tt and ff and the hold buffer's DC current against vcp measured at the same corners (tests/cases/). While hold is asserted the plant drives vcp with the buffer's measured current, so a buffer that cannot sink leaves vcp high. The bench locks at L = 14 with K = 128, 3 and 0 on each table, at both ends of the ratio range, after a band step and after a forced slip, restarts on a write during every search trial, refuses the four ratio edges, sets cal_fail for a target beyond the ring's range, retries after a supply step that leaves the first search in a band too fast or too slow, relocks within 8 µs after a slip taken with vctrl 25 mV below the supply at tt and ff, and finds no period of up to half a record of 65,536 closed-loop moduli at K = 128. In every case output_en equals locked at each reference cycle unless it is forced, and one case forces it on and off through a search, a lock and an apply. The modulator's whole state repeats after 65,280 cycles, which stands as a listed miss in signoff/pending (mash_period_65536). Every synchroniser of the logic is compiled as a bench model that takes an input moving within 100 ps of its sampling edge at random as its old or its new value (doc/notes/logic-sampling-aperture.md). The reset test drives every input unknown and counts output bits that are unknown after reset.
 
 The register map of fujor_logic is given in the following table. doc/notes/logic-control.md describes its ports, sequence and clock-domain crossings.
 
@@ -118,12 +118,15 @@ The register map of fujor_logic is given in the following table. doc/notes/logic
 | 1 | ratio_fraction | [7:0] K | rw | 128 |
 | 2 | control | [0] dither_en, [1] band_override_en, [7] apply (reads 0) | rw | 0x01 |
 | 3 | band_override | [4:0] band used when band_override_en is set | rw | 0 |
-| 4 | status | [0] locked, [1] loss_of_lock (write 1 to clear), [2] cal_fail, [3] searching, [4] ratio_error | r, w1c bit 1 | 0 |
-| 5 | band_in_use | [4:0] | r | 0 |
+| 4 | status | [0] locked, [1] loss_of_lock (write 1 to clear), [2] cal_fail, [3] searching, [4] ratio_error, [5] output_en | r, w1c bit 1 | 0 |
+| 5 | band_in_use | [4:0] | r | 31 |
+| 6 | output_control | [0] force_on, [1] force_off | rw | 0 |
 
-Values written to addresses 0 to 3 are staged, and an apply puts them in force together. An apply of a ratio outside 12.8 to 16.0 (256·L + K outside 3277 to 4096) sets ratio_error and keeps the old values. K = 0 gives integer mode.
+Values written to addresses 0 to 3 are staged, and an apply puts them in force together. An apply of a ratio outside 12.8 to 16.0 (256·L + K outside 3277 to 4096) sets ratio_error and keeps the old values. K = 0 gives integer mode. Writes to address 6 act on the next reference edge and are not staged.
 
-The flow bench (flow/flow.py) takes fujor_logic through the kit's OpenROAD-flow-scripts flow for ASAP7 with flow/config.mk and flow/constraint.sdc, from synthesis to a routed block, and then times the routed block with its extracted wire parasitics at the slow and the fast corner of the kit's Liberty, one corner at a time, with a 5% derate. ref_clk is constrained at 250 MHz and div_clk at 836 ps, the divider output at modulus 8 from the fastest band at ff (9.568 GHz in the ring bench). The modulator's accumulators get two div periods, because its word is used only after the search, when a divider cycle is at least 9 ring periods (doc/notes/flow-modulator-setup.md). Every clock-domain crossing is bounded to one div period, or two for the held ratio, with no hold check. Power is taken at the typical corner with div_clk at 250 MHz, as in lock at 4.0 GHz, from OpenSTA's default activity. doc/plots/logic_layout.png shows the routed block (tools/plot_layout.py, drawn from the GDS of a run of the flow bench).
+The output enable output_en is a flip-flop output of fujor_logic, which the analog top takes as out_en. With both force bits clear it follows locked: it is asserted in the cycle in which lock is declared and cleared in the cycle in which locked falls, on a loss of lock or on an accepted apply, and it is never asserted after cal_fail. force_on holds it asserted and force_off holds it cleared, and force_off wins when both are set. The ring starts in band 31, the slowest, and stays there until the first trial.
+
+The flow bench (flow/flow.py) takes fujor_logic through the kit's OpenROAD-flow-scripts flow for ASAP7 with flow/config.mk and flow/constraint.sdc, from synthesis to a routed block, extracts its wire parasitics with the platform's RCX rules (flow/extract.tcl), and then times the routed block with them at the slow and the fast corner of the kit's Liberty, one corner at a time, with a 5% derate. The flow's final stage, which writes the GDS, runs only for the layout plot (doc/notes/flow-run-time.md). ref_clk is constrained at 250 MHz and div_clk at 836 ps, the divider output at modulus 8 from the fastest band at ff (9.568 GHz in the ring bench). The modulator's accumulators get two div periods, because its word is used only after the search, when a divider cycle is at least 9 ring periods (doc/notes/flow-modulator-setup.md). Every clock-domain crossing is bounded to one div period, or two for the held ratio, with no hold check. output_en is timed as a level output like bias_en, because the output buffer takes it into the ck domain. Power is taken at the typical corner with div_clk at 250 MHz, as in lock at 4.0 GHz, from OpenSTA's default activity. doc/plots/logic_layout.png shows the routed block (tools/plot_layout.py, drawn from the GDS of a run of the flow bench).
 
 ### 2.4 Doubled wire loads
 
@@ -187,13 +190,15 @@ The ring and its bias line set the figure. A first run with the bias at 10 µA g
 
 ### 2.6 Temperature tracking
 
-A loop whose band search ran at one temperature and supply extreme must settle inside the control window at the other while the band is held. The tracking bench measures every band of the ring at five conditions of the corner's process (-40 and 125 °C at 0.665 and 0.735 V, and 25 °C at 0.665 V), runs the logic's band search with one condition's tuning and vmid over the whole ratio range, and solves the settled vctrl with every other condition's tuning. Its row asks for 20 mV from both ends of the 0.2 to 0.45 V window.
+A loop whose band search ran at one temperature and supply extreme must settle inside the control window at the other while the band is held. The tracking bench measures the ring's bands at five conditions of the corner's process (-40 and 125 °C at 0.665 and 0.735 V, and 25 °C at 0.665 V), every band that a search at any condition can try or end on, runs the logic's band search with one condition's tuning and vmid over the whole ratio range, and solves the settled vctrl with every other condition's tuning. Its row asks for 20 mV from both ends of the 0.2 to 0.45 V window.
 
 The first design missed the row at every corner (-181.59 mV at tt, -215.89 mV at ss and -173.93 mV at ff in the sign-off run of commit bcbed8a). The ring moved about 10.4% at a fixed band and vctrl between -40 °C at 0.735 V and 25 or 125 °C at 0.665 V, against a window that spanned about 12.5% of the frequency. Three design attempts are recorded in doc/runs/tracking_attempts.md. A supply-independent vmid gained 12 mV, and a stacked bias with a supply trim cut the move to about 7% (-58.5 mV at tt). The third, a band span about 2.5 times wider with the ring's gain raised to match, met the row and is now the design (doc/runs/tracking_landing.md). fujor_bias has a stacked core with a supply trim, vmid from a copy of the core current and stacked current sinks, and fujor_ring has Rdegen at 5 kΩ and 32-fin pull-down devices. The window of 0.25 V now spans 28 to 37% of the frequency, against a drift of about 9%, and the loop filter was designed again for the higher gain (section 2.2).
 
 ### 2.7 Crossings
 
-The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). Every block worked at every point, and 18 of the 20 runs gave their figures. The divider bench stopped at the two points where the passives sit at the opposite end from the transistors, because it picks its ring band by the corner's name and that band then runs the ring outside the bench's 3.2 to 3.8 GHz. bias_startup reads 0 at ff, 125 °C with slow passives, where the bias starts but its current is 21.8% above the nominal over rscale, outside the bench's 20% window. ring_start reads 0 at ff, 125 °C with fast passives, where the ring's first edge comes 10 ps before en reaches half the supply. These three cases stand in signoff/pending. The record was written with `tools/crossings.py --reread` from the runs of `make crossings` and a second run of the divider bench at the four points after a fix to the bench's reader. These runs were made on the design before the wider band span of section 2.6, and `make crossings` has not been run on the present design.
+The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). The ring, divider, pump, bias, buffer and gate benches ran at each point's own corner, and the gate bench at the fastest rate that the ring bench gave there (5.705 to 10.12 GHz). All 24 runs gave their figures, and every row was met at every point, hold_rail among them, except bias_current at ff, 125 °C with passives at 1.2 (22.2% against 20%), which stands in signoff/pending. gate_pulse came closest to its limit among the rows met, at 40.92% against 40% (ss, -40 °C, passives 0.8).
+
+Three faults of the benches were mended on the way, and none of the circuits was changed. The divider bench picked the band of its ring-clocked sequence by the corner's name and stopped where the passives sit at the opposite end from the transistors, so it now takes the band nearest 3.5 GHz from a scan of the ring at the run's own conditions. Its word machine now leaves reset at an edge of out, because an mclk edge inside the release ramp had failed a trial and lowered the top rate at ff, 125 °C with passives at 0.8 from 18.06 to 14.27 GHz. The bias bench counted a start only within 20% of 10 µA/rscale, so at ff, 125 °C with passives at 1.2, where the present bias gives the ring 22.2% above that level while every block that draws the current meets its rows, a bias that had started read as one that had not. It now judges start-up against a copy of the bias on a steady supply, and the level is held to its 20% by a row of its own, bias_current, which is met at tt, ss and ff and missed at that crossing. ring_start, which had read 0 at ff, 125 °C with passives at 0.8 on the design before the wider band span, is met at every point, with the first edge 58.7 to 176 ps after en.
 
 ### 2.8 Sign-off run
 
@@ -231,10 +236,11 @@ Longer runs are make targets whose results are recorded, not sign-off figures.
 | make reset-test | the reset test of fujor_logic in Icarus |
 | make logic-test | synthesis check, reset test and the directed Icarus cases of the logic |
 | make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff |
+| make hold-tables | the logic bench's hold-buffer tables, the pump's current into vcp against vcp in hold at ss, tt and ff |
 | make logic-flow | fujor_logic through the ORFS flow, with its slack, violations and power (flow/flow.py) |
 | make logic-layout | the flow, then doc/plots/logic_layout.png from its GDS (tools/plot_layout.py, run with $PYTHON_EXE) |
 | make datasheet RUN="..." | the tables of doc/datasheet.md from the sign-off report in build/signoff/fujor |
-| make crossings | the ring, divider, pump, bias and buffer benches at ss -40 °C and ff 125 °C, both at 0.665 V, with rscale and cscale at 0.8 and 1.2 (doc/runs/crossings.md) |
+| make crossings | the ring, divider, pump, bias, buffer and gate benches at ss -40 °C and ff 125 °C, both at 0.665 V, with rscale and cscale at 0.8 and 1.2 (doc/runs/crossings.md) |
 
 ### 3.1 Benches
 
@@ -243,11 +249,12 @@ The benches of signoff/fujor.toml are listed in this table with the figures that
 | Bench | Deck or script | Prints | Rows |
 |---|---|---|---|
 | ring | benches/ring.sp, post tools/tuning.py | f_low_ghz f_high_ghz overlap_pct kvco_mhz_per_v kvco_least_mhz_per_v kvco_most_mhz_per_v power_uw power_3625_uw started start_ps | ring_low ring_high ring_overlap ring_start, and at wirescale 2 ring_low_wire2 ring_high_wire2 ring_overlap_wire2 ring_gain ring_power |
-| divider | benches/divider.py | top_ghz ring_ghz margin_pct power_uw sequence_errors mclk_runts ring_sequence_errors ring_sequence_ghz p_earliest_ps p_latest_ps p_slack_ps mclk_lead_ps top_trials cpu_s | divider_margin divider_sequence divider_top_wire2 divider_power |
-| pump | benches/pump.py | mismatch_pct mismatch_seeds_pct hold_error_mv icp_ua | pump_mismatch pump_mismatch_seeds hold_error |
-| bias | benches/bias.sp | started restarted ibias_cp_ua ibias_ring_ua off_na vmid_v | bias_startup |
+| divider | benches/divider.py | top_ghz ring_ghz margin_pct power_uw sequence_errors mclk_runts ring_sequence_errors ring_sequence_ghz ring_band ring_band_scan_ghz band_trials p_earliest_ps p_latest_ps p_slack_ps mclk_lead_ps top_trials cpu_s | divider_margin divider_sequence divider_top_wire2 divider_power |
+| pump | benches/pump.py | mismatch_pct mismatch_seeds_pct hold_error_mv icp_ua hold_rail_error_mv hold_rail_low_error_mv hold_rail_high_error_mv hold_rail_settle_ns hold_source_ua hold_sink_ua | pump_mismatch pump_mismatch_seeds hold_error hold_rail |
+| bias | benches/bias.sp | started restarted ibias_cp_ua ibias_ring_ua ref_cp_ua ref_ring_ua current_error_pct off_na vmid_v | bias_startup bias_current |
 | tracking | benches/tracking.py | margin_mv, the margin and move of each pair of conditions, the worst case's ratio, band, conditions and voltages, cpu_s | temperature_tracking |
 | buffer | benches/buffer.sp | duty_pct ck_duty_pct | output_duty |
+| gate | benches/gate.py | pulse_min_pct disabled_edges, runts, the enable and disable latencies, the phases used, cpu_s | gate_pulse gate_disabled_edges |
 | reset | benches/reset.py | unknown_outputs | logic_reset |
 | logic | benches/logic.py | failures lock_us | logic_bench |
 | flow | flow/flow.py, flow/config.mk, flow/constraint.sdc, flow/measure.tcl | route_violations setup_slack_slow_ps hold_slack_slow_ps setup_slack_fast_ps hold_slack_fast_ps power_mw | flow_drc setup_slow hold_slow setup_fast hold_fast logic_power, and the goal total_power_mw |

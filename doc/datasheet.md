@@ -29,13 +29,13 @@ The blocks are listed in the following table.
 | Block | Source | Function |
 |---|---|---|
 | fujor_pfd | xschem/fujor_pfd.sch | tristate PFD with its own flip-flops and a reset delay, held in reset by hold |
-| fujor_pump | xschem/fujor_pump.sch | current-steering pump whose idle node a unity-gain buffer holds at vcp, and which drives vcp to vmid under hold |
+| fujor_pump | xschem/fujor_pump.sch | current-steering pump whose idle node a unity-gain buffer holds at vcp, and which drives vcp to vmid from either rail under hold |
 | fujor_filter | xschem/fujor_filter.sch | R1 (1.1 kΩ) in series with C1 (270 pF), C2 (7.2 pF) at vcp, and R3 (2.9 kΩ) with C3 (1.3 pF) to vctrl |
 | fujor_ring | xschem/fujor_ring.sch | three current-starved stages, a 5-bit bank on every stage and a level restorer to a full-swing ck |
 | fujor_div23 | xschem/fujor_div23.sch | TSPC 2/3 cell |
 | fujor_divider | spice/fujor_divider.sp | four 2/3 cells with range extension, moduli 8 to 31, logic clock mclk |
 | fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, giving the pump and ring currents and vmid |
-| fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF |
+| fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF with a glitch-free enable synchronised to ck |
 | fujor_pll | spice/fujor_pll.sp | analog top |
 | fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, modulator and clock-domain crossings |
 
@@ -57,13 +57,14 @@ The pins of fujor_pll are given in this table, in the order of its subcircuit li
 | p0 to p4 | in | logic | divider modulus, 8 to 31, p0 the LSB |
 | div | out | logic | divider output, high for one ring period a cycle, also fed to the PFD |
 | mclk | out | logic | logic clock of the modulator, once a divider cycle about 2.8 ring periods before div rises |
-| clk_out | out | logic | output clock, 3.2 to 4.0 GHz into 50 fF |
+| out_en | in | logic | output enable, asynchronous to ck, high to pass the clock to clk_out |
+| clk_out | out | logic | output clock, 3.2 to 4.0 GHz into 50 fF, low while disabled |
 | vcp | analog | 0.2 to 0.45 V in lock | pump output at R1 and C2, brought out for probing and left unloaded |
 | vctrl | analog | 0.2 to 0.45 V in lock | ring control voltage at C3, brought out for probing and left unloaded |
 | vdd | supply | 0.70 V ±5% | supply |
 | vss | supply | 0 V | ground |
 
-The modulus word must follow the divider's timing. p0 to p4 may change from the rising edge of mclk until two ring periods later (500 ps at 4.0 GHz) and must then hold until the next rising edge of mclk. A word loaded after an mclk edge sets the length of the cycle that begins at the next rising edge of div. mclk may be loaded by one kit buffer input at most. p4 supplies the header devices of the last divider cell, so it must come from a driven logic output and never from a tie through a resistor.
+The modulus word must follow the divider's timing. p0 to p4 may change from the rising edge of mclk until two ring periods later (500 ps at 4.0 GHz) and must then hold until the next rising edge of mclk. A word loaded after an mclk edge sets the length of the cycle that begins at the next rising edge of div. mclk may be loaded by one kit buffer input at most. p4 supplies the header devices of the last divider cell, so it must come from a driven logic output and never from a tie through a resistor. out_en passes two flip-flops and a latch clocked by ck inside fujor_outbuf, so it may change at any time, and clk_out starts or stops on a whole ck pulse within five ck periods (section 5.4).
 
 ### 2.2 Logic
 
@@ -87,12 +88,13 @@ The ports of fujor_logic are given in the following table.
 | loss_of_lock | out | 1 | ref | sticky loss of lock |
 | cal_fail | out | 1 | ref | calibration failed |
 | searching | out | 1 | ref | band search running |
+| output_en | out | 1 | ref | output enable, drives out_en |
 
 Every output except reg_data_out and modulus comes straight from a flip-flop. modulus is a multiplexer between the search word and the modulator register, with its select and both inputs in the div domain.
 
 ### 2.3 Connection
 
-div_clk is taken from mclk and not from div, because the modulus window opens at the mclk edge. modulus drives p0 to p4 and band drives band0 to band4. In the transistor benches the modulus bits reach the divider through 1 kΩ and kit inverters, and the reference comes through 1 kΩ and a kit inverter.
+div_clk is taken from mclk and not from div, because the modulus window opens at the mclk edge. modulus drives p0 to p4, band drives band0 to band4 and output_en drives out_en. In the transistor benches the modulus bits reach the divider through 1 kΩ and kit inverters, and the reference comes through 1 kΩ and a kit inverter.
 
 bias_en and ring_en of fujor_logic drive the pins of the same names, so the ring starts 200 ns after the bias. The transistor benches start near lock with both enables tied to one source, and run the modulator alone in co-simulation. fujor_logic has run only around the model's plant, so the logic and the transistor top have not been simulated together.
 
@@ -106,13 +108,14 @@ The registers of fujor_logic are listed in this table. They are written and read
 | 1 | ratio_fraction | [7:0] K | rw | 128 |
 | 2 | control | [0] dither_en, [1] band_override_en, [7] apply (reads 0) | rw | 0x01 |
 | 3 | band_override | [4:0] band used when band_override_en is in force | rw | 0 |
-| 4 | status | [0] locked, [1] loss_of_lock, [2] cal_fail, [3] searching, [4] ratio_error | r, bit 1 write 1 to clear | 0 |
-| 5 | band_in_use | [4:0] band code driven to the ring | r | 0 |
-| 6, 7 | | | r | 0 |
+| 4 | status | [0] locked, [1] loss_of_lock, [2] cal_fail, [3] searching, [4] ratio_error, [5] output_en | r, bit 1 write 1 to clear | 0 |
+| 5 | band_in_use | [4:0] band code driven to the ring | r | 31 |
+| 6 | output_control | [0] force_on, [1] force_off | rw | 0 |
+| 7 | | | r | 0 |
 
 Writes to addresses 0 to 3 are staged and read back at once, and only an apply puts them in force. An apply is a write to the control register with bit 7 set. It checks the staged 256·L + K against 3277 to 4096, which is the ratio range of 12.8 to 16.0 rounded inwards (12 + 205/256 is accepted and 12 + 204/256 refused). An accepted apply puts L, K, dither_en, band_override_en and the override band in force in one cycle and clears ratio_error. dither_en and band_override_en are taken from the data of the apply write itself, so one write of 0x83 applies both. A refused apply sets ratio_error and changes nothing else.
 
-loss_of_lock is cleared by writing 1 to status bit 1. A loss of lock in the same cycle as that write leaves the bit set. The registers leave reset just after the second reference edge after rst_n rises, so a write sampled on either of those edges is lost.
+Writes to address 6 are not staged and act on the next reference edge, without an apply and without a new search. loss_of_lock is cleared by writing 1 to status bit 1. A loss of lock in the same cycle as that write leaves the bit set. The registers leave reset just after the second reference edge after rst_n rises, so a write sampled on either of those edges is lost.
 
 ## 4. Operating modes
 
@@ -139,13 +142,13 @@ The sequencer runs on the reference clock, because the divider has no clock unti
 | Step | Duration | hold | modulus | Action |
 |---|---|---|---|---|
 | bias start | 50 cycles (200 ns) | 1 | 8 | bias_en rises on the first reference edge after reset is released |
-| ring start | 25 cycles (100 ns) | 1 | 8 | ring_en rises, ring starts in band 0 |
+| ring start | 25 cycles (100 ns) | 1 | 8 | ring_en rises, ring starts in band 31, the slowest |
 | band search | 7 trials of 72 cycles (2.016 µs) | 1 | 8 | binary search from band 16 by counting divider edges |
 | release | at least 8 cycles (32 ns) | 1 | modulator | modulus returns to the modulator, ratio transfer completes |
 | acquisition | windows of 64 cycles | 0 | modulator | PFD released, lock windows counted |
 | lock | | 0 | modulator | locked set |
 
-Each search trial sets a band, waits 8 cycles and counts divider edges over a window of 64 reference cycles at modulus 8, with vcp held at vmid. A trial compares the count times 32 with 256·L + K. A count above the target means the band is too fast, so its bit is kept set. Five binary steps from code 16 give a code. The sixth trial counts that code again and the seventh counts its neighbour on the target's side, and the band with the smaller error is kept (the first code on a tie). When the code is 0 and counts slow, or 31 and counts fast, there is no neighbour and the search ends after six trials (432 cycles, 1.728 µs). One count is 31.25 MHz at the output, so the kept band lies within half a band step and one count of the target.
+Each search trial sets a band, waits 8 cycles and counts divider edges over a window of 64 reference cycles at modulus 8, with vcp held at vmid. The pump's hold buffer brings vcp to within 5 mV of vmid before the first count from either rail, so a search that follows a railed control voltage counts at vmid (row hold_rail). A trial compares the count times 32 with 256·L + K. A count above the target means the band is too fast, so its bit is kept set. Five binary steps from code 16 give a code. The sixth trial counts that code again and the seventh counts its neighbour on the target's side, and the band with the smaller error is kept (the first code on a tie). When the code is 0 and counts slow, or 31 and counts fast, there is no neighbour and the search ends after six trials (432 cycles, 1.728 µs). One count is 31.25 MHz at the output, so the kept band lies within half a band step and one count of the target.
 
 The edge counter in the divider domain runs freely. The reference domain reads its Gray-coded copy at the start and the end of a window and takes the difference, so a window reads within one count of the true rate.
 
@@ -176,6 +179,22 @@ The time from reset to the locked bit, band search included, is given in µs in 
 <!-- end generated -->
 
 The lock-time budget of the design is 0.3 µs for bias and ring start, 2.0 µs for the search and 2.5 µs for acquisition and detection, 4.8 µs in all against the 8 µs of the specification.
+
+### 5.4 Output enable
+
+clk_out is passed only while out_en is high, because outside lock the ring runs far from the asked frequency: a search trial in band 0 at ff runs the ring near 10 GHz. With both force bits of output_control clear, output_en follows locked, and its behaviour at each event is given in this table.
+
+| Event | output_en | Reason |
+|---|---|---|
+| reset and start-up | low | the ring starts in band 31 and then tries bands outside the range |
+| lock declared | rises in the same reference cycle | the frequency is the asked one within the lock windows |
+| loss of lock | falls in the same reference cycle | the sequencer returns to hold and a new search |
+| accepted apply | falls in the same reference cycle, rises at the next lock | the new ratio needs a new search |
+| cal_fail | stays low | the ring runs with no loop, so its frequency is not held |
+| force_on set | high | bring-up and test, at any frequency the ring runs |
+| force_off set | low, whatever force_on holds | the output is stopped by software |
+
+Inside fujor_outbuf the enable passes two flip-flops on the rising edge of ck and a latch that is open while ck is low, and gates the third stage of the buffer. clk_out therefore starts and stops on whole ck pulses, and sits low while disabled. The first pulse follows a rising out_en by two to four ck periods, and the last pulse ends at most 3.5 ck periods and the buffer's delay after a falling out_en. While the ring is stopped the gate keeps its last state, so after a reset with the output enabled a few pulses of band 31, the slowest band, can pass before the gate sees the low enable. At power-up the gate's flip-flops take any state for up to three ck periods. The gate bench holds the shortest pulse on clk_out to at least 40% of the period and counts no edge while disabled (rows gate_pulse and gate_disabled_edges, section 6.2).
 
 ## 6. Characteristics
 
@@ -411,9 +430,9 @@ The specification sets the power at tt at 4.0 GHz. The analog figure is the supp
 
 ### 6.10 Crossings
 
-The block benches were run once outside the sign-off run at the crossings of the specification's ranges. These are slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, schematic). The record is doc/runs/crossings.md.
+The block benches were run once outside the sign-off run at the crossings of the specification's ranges. These are slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings` on the present design, schematic). The record is doc/runs/crossings.md.
 
-18 of the 20 runs gave their figures, and every row that they judge was met except two. The divider bench stopped at the two points where the passives sit at the opposite end from the transistors, because it picks its ring band by the corner's name and that band then runs the ring outside the bench's 3.2 to 3.8 GHz. bias_startup read 0 at ff, 125 °C with slow passives, where the bias starts but its current is 21.8% above the nominal over rscale, outside the bench's 20% window. ring_start read 0 at ff, 125 °C with fast passives, where the ring's first edge comes 10 ps before en reaches half the supply although the ring then runs steadily. All three cases are open items.
+The ring, divider, pump, bias, buffer and gate benches ran at each point, 24 runs in all, and every run gave its figures. Every row that they judge was met at every point except bias_current at ff, 125 °C with the passives at 1.2, where the ring's bias current is 22.2% above its nominal over rscale against 20%. The bias starts there and every block that draws the current meets its rows, and the case is an open item.
 
 ### 6.11 Planted faults
 

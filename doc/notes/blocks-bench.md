@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-benches/blocks.py measures on transistors the block figures that the loop model takes at a corner. `measure(folder, header, netlist, vdd, corner_params)` runs its decks in folder through the header and netlist that signoff supplies, two ngspice runs at a time, and returns a dict. Resistors, capacitors and wire loads scale through the header's rscale, cscale and wirescale, which measure() checks against corner_params where these are given. Run as a command bench, the script prints every figure as `name = number` and exits non-zero on any failed run, missing file or value that is not finite. The deck templates are in benches/blocks/.
+benches/blocks.py measures on transistors the block figures that the loop model takes at a corner. `measure(folder, header, netlist, vdd, corner_params)` runs its decks in folder through the header and netlist that signoff supplies, one ngspice run at a time, and returns a dict. signoff gives a command bench one core while it runs the corners side by side, so a second run inside the bench would only share that core. Resistors, capacitors and wire loads scale through the header's rscale, cscale and wirescale, which measure() checks against corner_params where these are given. Run as a command bench, the script prints every figure as `name = number` and exits non-zero on any failed run, missing file or value that is not finite. The deck templates are in benches/blocks/.
 
 The figures are listed in this table.
 
@@ -23,7 +23,7 @@ charge_scatter is not one of the model's inputs. It is there to judge the curve.
 
 The fixture holds fujor_pfd, fujor_pump, fujor_filter and fujor_bias as they are joined in fujor_pll. Reference, divider and hold each come from a source with 20 ps edges through 1 kΩ and a kit inverter (INVx2_ASAP7_75t_R), at 250 MHz. A capacitor of the measured cin stands in for the ring input at vctrl, and 35 kΩ to vdd for the ring's bias diode at ibias_ring, as in the pump bench. A 0 V source between the pump output and the filter gives the current into vcp.
 
-The run starts from its operating point in hold, with the PFD in reset and vcp at vmid. Hold is released at 2 ns and the first reference edge comes at 4 ns. The divider edge is placed at lags of 0, ±50, ±100, ±150, ±200, ±400 and ±600 ps from the reference edge, in two decks that run side by side. Each lag is followed by its negative, so vcp stays within a few mV of vmid. Every lag gets 1 settling cycle and 20 measured cycles, after 4 cycles of lead-in at the first lag of the deck.
+The run starts from its operating point in hold, with the PFD in reset and vcp at vmid. Hold is released at 2 ns and the first reference edge comes at 4 ns. The divider edge is placed at lags of 0, ±50, ±100, ±150, ±200, ±400 and ±600 ps from the reference edge, in two decks. Each lag is followed by its negative, so vcp stays within a few mV of vmid. Every lag gets 1 settling cycle and 20 measured cycles, after 4 cycles of lead-in at the first lag of the deck.
 
 The charge of a cycle is the integral of the pump current over one reference period centred on the reference edge at the PFD input. The lag of a cycle is the divider edge less the reference edge, both at the PFD inputs at vdd/2. Each point of the curve is the mean lag and mean charge of its 20 cycles. The script stops unless the latest lag gives net up charge and the earliest net down charge.
 
@@ -37,7 +37,7 @@ The divider delay is taken from fujor_divider at modulus 14, set by tie cells, c
 
 The control input capacitance comes from fujor_ring at band 16 with its bias, the output buffer into 50 fF and a divider cell as load, as in the ring bench. A source drives vctrl from 0.25 V to 0.40 V and back, each step in 0.5 ns, while the ring runs. The running charge from the source on the flat stretch before and after each step is fitted with a line, which averages out the ripple of the ring and takes out the leakage, and the two lines are compared at the step. cin is the mean of the two steps, which gave 0.374 and 0.375 fF in a first run at tt. The figure includes the ring's own wire load on vctrl (0.15 fF times wirescale), and the gate of Ncontrol_input is the only device there. It is far below the 20 fF that the filter design counted in C3 (0.51 pF with the ring control input).
 
-The tuning table comes from the stimulus of the ring bench, every code held at each control level for 0.78 ns plus 41 ps per code, in two decks (codes 0 to 18 and 19 to 31) with a 5 ps step cap. The ring is enabled through a kit inverter, as in the ring bench. The plateaus are read by the ring bench's own tools/tuning.py. Against the ring bench's run with a 2 ps cap at tt, the frequencies differ by at most 0.19% over all codes and 0.1% in the bands in use, and the span of a band in use over the control window by at most 0.35%.
+The tuning table comes from the stimulus of the ring bench, every code held at each control level for 0.78 ns plus 41 ps per code, in two decks (codes 0 to 18 and 19 to 31) with a 5 ps step cap, now 3 ps (note "Tuning sweep of the model bench stops on its time step at ff"). tuning_deck can stop a deck after any of its codes with the deck otherwise unchanged, which keeps every plateau before the stop to the last digit, and the tracking bench stops its second deck this way. The ring is enabled through a kit inverter, as in the ring bench. The plateaus are read by the ring bench's own tools/tuning.py. Against the ring bench's run with a 2 ps cap at tt, the frequencies differ by at most 0.19% over all codes and 0.1% in the bands in use, and the span of a band in use over the control window by at most 0.35%.
 
 ## 4. Results
 

@@ -2,7 +2,7 @@
 
 ## 1. Seen
 
-At two of the four crossings the divider bench stopped before it printed a figure, because the ring-clocked sequence ran the ring outside 3.2 to 3.8 GHz (make crossings, schematic, pre-layout). The top-rate search, the power run and the kit-clock sequence had already run. The stops are listed in the following table.
+At two of the four crossings the divider bench stopped before it printed a figure, because the ring-clocked sequence ran the ring outside 3.2 to 3.8 GHz (make crossings on the design before the wider band span, schematic, pre-layout). The top-rate search, the power run and the kit-clock sequence had already run. The stops are listed in the following table.
 
 | Point | Band code | Ring frequency |
 |---|---|---|
@@ -17,10 +17,15 @@ The bench takes the band code of the ring-clocked sequence from a table keyed by
 
 ## 3. Fix
 
-Not made in the bench yet. The band code should come from the ring's own tuning at the run's conditions, for example the band nearest 3.5 GHz at vctrl = 0.325 V in a short ring scan, as the loop benches do for their lock point. A scratch copy of the bench with the band taken from the ring bench at each point gave the following results (schematic, pre-layout).
+The bench now scans the ring itself before the ring-clocked sequence. Each scan run holds one band code from tie cells with vctrl at 0.325 V through R3, with the same ring, bias, buffer and divider as the sequence run, and times the ring from 1 ns to 3 ns. A binary search over the codes finds the slowest code that reaches 3.5 GHz, and the nearer of it and the next slower code is taken, in five runs of about 7 s of CPU each. The bench prints the code (ring_band), its scan frequency (ring_band_scan_ghz) and the number of scan runs (band_trials), and still stops when the sequence run leaves 3.2 to 3.8 GHz. No table of codes by corner remains.
 
-| Point | Band code | ring_sequence_ghz | top_ghz | margin_pct | sequence_errors |
-|---|---|---|---|---|---|
-| ss, -40 °C, 0.665 V, 1.2 | 4 | 3.509 | 13.715 | 177.5 | 0 |
-| ss, -40 °C, 0.665 V, 0.8 | 14 | 3.438 | 13.694 | 94.97 | 0 |
-| ff, 125 °C, 0.665 V, 1.2 | 9 | 3.487 | 17.859 | 194.8 | 0 |
+The results in `make crossings` on the present design are given in the following table (schematic, pre-layout). The divider was run at each point's own corner of the scratch configuration.
+
+| Point | Band code | ring_band_scan_ghz | ring_sequence_ghz | top_ghz | margin_pct | sequence_errors |
+|---|---|---|---|---|---|---|
+| ss, -40 °C, 0.665 V, 1.2 | 6 | 3.5548 | 3.5545 | 13.639 | 126.65 | 0 |
+| ss, -40 °C, 0.665 V, 0.8 | 18 | 3.4659 | 3.4655 | 13.599 | 62.40 | 0 |
+| ff, 125 °C, 0.665 V, 0.8 | 31 | 3.5045 | 3.5042 | 18.056 | 72.24 | 0 |
+| ff, 125 °C, 0.665 V, 1.2 | 14 | 3.4615 | 3.4612 | 17.824 | 135.72 | 0 |
+
+At the standard corners the scan chose 15 at tt, 7 at ss and 30 at ff, with the sequence run at 3.4721, 3.5431 and 3.5222 GHz and no sequence error (divider bench through `signoff sim` at wirescale 1). Doubled wire loads were not run. At ff, 125 °C with passives at 0.8 the slowest band is the one chosen, so a design whose ring runs faster there would leave the sequence run above 3.5 GHz and, past 3.8 GHz, stop the bench.

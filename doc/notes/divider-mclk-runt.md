@@ -39,6 +39,6 @@ A high mclk now floats above vdd. The rising edge of the cell 2 clock couples th
 
 ## 5. Check
 
-The divider bench now also runs a modulus sequence clocked by fujor_ring, with the band code set for about 3.6 GHz at the corner, vctrl at 0.325 V and the word changed about 17 ps after each rising edge of mclk through 1 kohm and one kit inverter a bit. mclk carries the root buffer of the div_clk tree (divider-bench-loads.md). In both sequence runs every excursion of mclk above vdd/4 must reach 3·vdd/4 within 50 ps, and each divider cycle must hold exactly one such edge. Runts and missing or extra edges are printed as mclk_runts and are also counted in sequence_errors, which the project's row divider_sequence holds at 0. With the first cell design in a scratch copy of the ring run at tt the check found 14 runts and one wrong cycle. With the current cell both figures were 0 at tt, ss and ff, with single and doubled wire loads and the earlier bench loads, and they are 0 at tt, ss and ff with the present loads at single wire loads (divider bench, schematic, pre-layout). With the buffer on mclk the highest level of mclk in both runs is 0.741 V at tt, 0.691 V at ss and 0.794 V at ff.
+The divider bench now also runs a modulus sequence clocked by fujor_ring, at the band nearest 3.5 GHz in a scan of the ring at the run's conditions, vctrl at 0.325 V and the word changed about 17 ps after each rising edge of mclk through 1 kohm and one kit inverter a bit. mclk carries the root buffer of the div_clk tree (divider-bench-loads.md). In both sequence runs every excursion of mclk above vdd/4 must reach 3·vdd/4 within 50 ps, and each divider cycle must hold exactly one such edge. Runts and missing or extra edges are printed as mclk_runts and are also counted in sequence_errors, which the project's row divider_sequence holds at 0. With the first cell design in a scratch copy of the ring run at tt the check found 14 runts and one wrong cycle. With the current cell both figures were 0 at tt, ss and ff, with single and doubled wire loads and the earlier bench loads, and they are 0 at tt, ss and ff with the present loads at single wire loads (divider bench, schematic, pre-layout). With the buffer on mclk the highest level of mclk in both runs is 0.741 V at tt, 0.691 V at ss and 0.794 V at ff.
 
 The 20 fF of the tree must not hang on mclk itself. In a scratch copy of the ring-clocked run at tt with the 20 fF on mclk and no buffer, every word still got its own cycle, but mclk rose in about 430 ps from 10% to 90% of vdd, every edge counted as a runt (24), and mclk led out by 592 ps instead of 773 ps.

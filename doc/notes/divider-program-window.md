@@ -43,7 +43,7 @@ The window ends about 0.8 input periods before out rises, where the read begins.
 
 The divider bench runs the sequence 16 15 16 14 16 13 16 12 12 12 12 17 11 18 9 20 at 3.6 GHz after two cycles of 16. The word comes from a d_state machine stepped by mclk and reaches each p pin through 1 kohm and a kit inverter, and out and mclk carry the PFD and the root buffer of the div_clk tree (divider-bench-loads.md). p0 to p3 are moved to the late end of the window and p4 to the early end, which are the two hazards above, and the bench prints the wrong cycles with the measured timing of the p edges.
 
-A second run clocks the divider by fujor_ring, with fujor_bias and fujor_outbuf into 50 fF, at the band code that gives about 3.6 GHz at the corner (9 at tt, 2 at ss, 24 at ff) with vctrl at 0.325 V. It runs the words 14 16 14 16 9 20 13 after the same lead-in. Every bit changes about 17 ps after mclk rises, through the same path as in the first run. Both runs count runts on mclk (divider-mclk-runt.md). sequence_errors holds the wrong cycles and the runts of both runs, and mclk_runts the runts alone.
+A second run clocks the divider by fujor_ring, with fujor_bias and fujor_outbuf into 50 fF, at the band that a short scan of the same ring puts nearest 3.5 GHz with vctrl at 0.325 V at the run's own conditions (note "Divider bench: ring band out of range at the crossings"). It runs the words 14 16 14 16 9 20 13 after the same lead-in. Every bit changes about 17 ps after mclk rises, through the same path as in the first run. Both runs count runts on mclk (divider-mclk-runt.md). sequence_errors holds the wrong cycles and the runts of both runs, and mclk_runts the runts alone.
 
 The results of the divider bench at wirescale = 1 are given in the following table (signoff sim of the divider bench under a scratch configuration, schematic, pre-layout). Doubled wire loads have not been rerun with these loads.
 

@@ -23,3 +23,5 @@ Both new figures are signed. settle_ps is positive when the divider edge is stil
 The 180 ns run, judged over its last 40 cycles, now gives locked = 0 with settle_ps = -7.8 and vctrl_drift_mv = -8.0. It cannot be judged over 60 cycles, because it holds only 45 reference edges. A cut of its waveforms is kept as tests/cases/loop_tt_180ns.dat, written by tests/cases/make_loop_cut.py, which keeps every row that brackets a crossing of vdd/2 and gives the same figures as the full file within 0.01 ps and 0.01 mV. The made-up decay and the oscillation at eight starting phases give locked = 0 in tests/test_lockjudge.py.
 
 The loop bench as it stands (tt, 320 ns, 13.0 CPU-minutes) is also judged unlocked now. Over its last 60 cycles it gives settle_ps = 25.7 and vctrl_drift_mv = -3.4, with no slip, no wrong cycle and a widest PFD pulse of 634 ps. Over its last 160 ns the oscillator ran at 14.490 to 14.494 times the reference against a mean modulus of 14.5, so the divider edge was still moving later by about 2.5 ps a cycle.
+
+These tests still miss a tail of the loop's slow mode, in which vctrl hardly moves. The judge now also fits that tail (lockjudge-tail.md).
