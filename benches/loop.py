@@ -274,10 +274,26 @@ def scan_bands(corner, step=None):
                   control=control, bands=bands, ties=modulus_ties(14), step=f"{step:.4g}", stop=f"{stop:.6g}")
     simulate(corner, "scan", text, stop)
     time, clock, _ = read_columns(corner.folder / "scan.txt", 3)
-    result = {}
+    return scan_frequencies(time, clock, corner.vdd / 2)
+
+
+def scan_frequencies(time, clock, level):
+    """Frequency of each band's dwell, Hz. A dwell that holds one rising edge
+    has a period over half the measured span, so it gives that bound, marked
+    negative (band 31 at ss runs at 1.58 GHz, one or two edges in 1.2 ns). A
+    dwell with no edge means a stopped ring."""
+    result, span = {}, SCAN_DWELL - SCAN_SETTLE
     for code in range(CODES):
         start = LEAD_IN + code * SCAN_DWELL
-        result[code] = frequency(time, clock, corner.vdd / 2, start + SCAN_SETTLE, start + SCAN_DWELL, least=2)
+        edges = crossings(time, clock, level)
+        inside = edges[(edges >= start + SCAN_SETTLE) & (edges <= start + SCAN_DWELL)]
+        if len(inside) >= 2:
+            result[code] = frequency(time, clock, level, start + SCAN_SETTLE, start + SCAN_DWELL, least=2)
+        elif len(inside) == 1:
+            result[code] = -2 / span
+        else:
+            raise BenchError(f"{len(inside)} rising edges between {(start + SCAN_SETTLE) * 1e9:.3f} and "
+                             f"{(start + SCAN_DWELL) * 1e9:.3f} ns")
     return result
 
 
@@ -307,6 +323,20 @@ def solve_control(controls, frequencies, target):
     return min(roots, key=lambda root: abs(root - middle))
 
 
+def nearest_band(scanned, target):
+    """Band code whose scanned frequency lies nearest target. A band given
+    only as a bound (negative) must lie farther from target than the band
+    chosen, whatever its frequency under the bound."""
+    measured = {code: value for code, value in scanned.items() if value > 0}
+    if not measured:
+        raise BenchError("no band of the scan was measured")
+    code = min(measured, key=lambda key: abs(measured[key] - target))
+    bounds = [-value for value in scanned.values() if value < 0]
+    if bounds and abs(measured[code] - target) > target - max(bounds):
+        raise BenchError(f"a band too slow for the scan may lie nearer {target / 1e9:.4f} GHz than band {code:05b}")
+    return code
+
+
 def lock_point(corner, target=TARGET_HZ, step=None):
     """Band code and control voltage that run the loaded ring at target.
 
@@ -314,7 +344,7 @@ def lock_point(corner, target=TARGET_HZ, step=None):
     window. The control voltage comes from a quadratic through three points of
     that band, refitted around the answer when it lies outside them."""
     scanned = scan_bands(corner, step)
-    code = min(scanned, key=lambda key: abs(scanned[key] - target))
+    code = nearest_band(scanned, target)
     controls = list(FIT_CONTROLS)
     measured = fit_control(corner, code, controls, step)
     control = solve_control(controls, measured, target)

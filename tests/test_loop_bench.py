@@ -39,6 +39,59 @@ def test_frequency_needs_edges():
         loop.frequency(time, wave, VDD / 2, 1.1e-9, 1.9e-9)
 
 
+# ----------------------------------------------------------------------------
+# Band scan
+# ----------------------------------------------------------------------------
+
+def scan_wave(frequencies, step=1e-12):
+    """A clock whose frequency steps through one value per scan dwell."""
+    stop = loop.LEAD_IN + len(frequencies) * loop.SCAN_DWELL + 1e-9
+    time = np.arange(0, stop, step)
+    dwell = np.clip(((time - loop.LEAD_IN) // loop.SCAN_DWELL).astype(int), 0, len(frequencies) - 1)
+    rates = np.array(frequencies)[dwell]
+    phase = np.cumsum(rates) * step
+    return time, VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+
+def test_scan_frequencies_of_known_bands(monkeypatch):
+    monkeypatch.setattr(loop, "CODES", 3)
+    time, wave = scan_wave([4.0e9, 3.0e9, 2.2e9])
+    found = loop.scan_frequencies(time, wave, VDD / 2)
+    assert found[0] == pytest.approx(4.0e9, rel=2e-2)
+    assert found[1] == pytest.approx(3.0e9, rel=2e-2)
+    assert found[2] == pytest.approx(2.2e9, rel=2e-2)
+
+
+def test_scan_gives_a_bound_for_a_single_edge(monkeypatch):
+    monkeypatch.setattr(loop, "CODES", 2)
+    time, wave = scan_wave([3.6e9, 0.9e9])
+    found = loop.scan_frequencies(time, wave, VDD / 2)
+    assert found[0] == pytest.approx(3.6e9, rel=2e-2)
+    assert found[1] == pytest.approx(-2 / (loop.SCAN_DWELL - loop.SCAN_SETTLE))
+
+
+def test_scan_refuses_a_stopped_ring(monkeypatch):
+    monkeypatch.setattr(loop, "CODES", 2)
+    time, wave = scan_wave([3.6e9, 3.6e9])
+    wave[time > loop.LEAD_IN + loop.SCAN_DWELL + loop.SCAN_SETTLE / 2] = 0.0
+    with pytest.raises(loop.BenchError, match="rising edges"):
+        loop.scan_frequencies(time, wave, VDD / 2)
+
+
+def test_nearest_band_in_both_orders():
+    assert loop.nearest_band({0: 3.9e9, 1: 3.6e9, 2: 3.2e9}, 3.625e9) == 1
+    assert loop.nearest_band({0: 3.2e9, 1: 3.6e9, 2: 3.9e9}, 3.625e9) == 1
+    assert loop.nearest_band({0: 3.7e9, 1: -1.67e9}, 3.625e9) == 0
+    assert loop.nearest_band({0: -1.67e9, 1: 3.7e9}, 3.625e9) == 1
+
+
+def test_nearest_band_refuses_a_bound_that_may_be_nearer():
+    with pytest.raises(loop.BenchError, match="too slow"):
+        loop.nearest_band({0: 6.0e9, 1: -3.0e9}, 3.625e9)
+    with pytest.raises(loop.BenchError, match="no band"):
+        loop.nearest_band({0: -1.67e9}, 3.625e9)
+
+
 def test_control_on_a_known_curve():
     controls = [0.30, 0.325, 0.35]
     curve = [3.5e9 + 2e9 * (v - 0.3) + 4e9 * (v - 0.3) ** 2 for v in controls]

@@ -13,12 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 
-STOP    = 150e-9
-FIRST   = 3.80e-9
-LAST    = 4.00e-9
-SPACING = 20e-12
-CORNERS = ("tt", "ss", "ff")
-COLUMNS = ("corner", "tfirst_ns", "end_ns", "reached", "rollbacks", "initial_error_ps", "cpu_s", "stop")
+STOP       = 150e-9
+FIRST      = 3.80e-9
+LAST       = 4.00e-9
+SPACING    = 20e-12
+PAIRING    = 2e-9
+UNPREPARED = "no lock point"
+CORNERS    = ("tt", "ss", "ff")
+COLUMNS    = ("corner", "tfirst_ns", "end_ns", "reached", "rollbacks", "initial_error_ps", "cpu_s", "stop")
 
 
 def starts():
@@ -36,10 +38,10 @@ def initial_error(corner, name):
     reference = loop.crossings(waves["time"], waves["v(ref)"], corner.vdd / 2)
     divider = loop.crossings(waves["time"], waves["v(div)"], corner.vdd / 2)
     for edge in reference:
-        near = divider[abs(divider - edge) < 2e-9]
+        near = divider[abs(divider - edge) < PAIRING]
         if len(near):
             return (near[0] - edge) * 1e12
-    return float("nan")
+    raise loop.BenchError(f"{name}: no divider edge within {PAIRING * 1e9:g} ns of a reference edge")
 
 
 def run_one(corner, setup, tfirst):
@@ -74,8 +76,14 @@ def run(record, workers):
     corner = loop.Corner.from_environment()
     if corner.gate is loop.nullcontext:
         corner.gate = loop.slot_gate(Path(record).parent / "slots", workers)
-    setup = loop.prepare(corner)
     record = Path(record)
+
+    # A corner without a lock point keeps its reason in the record, and none of its starts runs.
+    try:
+        setup = loop.prepare(corner)
+    except loop.BenchError as error:
+        record.write_text(f"# {corner.name}: {UNPREPARED}, {error}\n")
+        raise
     record.write_text(f"# {corner.name}: band {setup['band']:05b}, vctrl {setup['vctrl']:.4f} V, "
                       f"first divider edge {setup['first_divider'] * 1e9:.3f} ns, "
                       f"step cap {corner.step * 1e12:.0f} ps\n")
@@ -110,6 +118,8 @@ def table(folder, output):
             missing.append(f"{corner} (every start)")
             continue
         lines = path.read_text().splitlines()
+        if not lines:
+            sys.exit(f"loop_sweep.py: {path} is empty")
         headers.append(lines[0].lstrip("# "))
         found = []
         for line in lines[1:]:
@@ -117,11 +127,15 @@ def table(folder, output):
             if len(fields) != len(COLUMNS):
                 sys.exit(f"loop_sweep.py: {path}: {line!r} does not hold {len(COLUMNS)} fields")
             found.append(dict(zip(COLUMNS, fields)))
+        if not found and headers[-1].startswith(f"{corner}: {UNPREPARED}"):
+            missing.append(f"{corner} (every start, {UNPREPARED})")
+            continue
         found.sort(key=lambda row: float(row["tfirst_ns"]))
         rows += found
         ran = {row["tfirst_ns"] for row in found}
         missing += [f"{corner} at {tfirst * 1e9:.2f} ns" for tfirst in starts() if f"{tfirst * 1e9:.2f}" not in ran]
     clean = [row for row in rows if row["reached"] == "yes" and row["rollbacks"] == "0"]
+    unrun = len(CORNERS) * len(starts()) - len(rows)
     text = [
         "# Loop start sweep",
         "",
@@ -132,17 +146,22 @@ def table(folder, output):
         f"Each run is the loop deck of benches/loop.py (schematic, pre-layout, at the bench's step cap) for "
         f"{STOP * 1e9:.0f} ns, started at the corner's own lock point with the first reference edge "
         f"(tfirst) at {FIRST * 1e9:.2f} to {LAST * 1e9:.2f} ns in {SPACING * 1e12:.0f} ps steps. "
+        "The deck starts from an operating point found with the filter nodes, the idle PFD, the ring "
+        "stages and the divider held. "
         "A run passes when its data reach the end time and its log holds no "
         f"\"{loop.ROLLBACK}\" message.",
         "",
-        "The lock points came from the bench's own ring runs at each corner.",
+        "The lock points came from the bench's own ring runs at each corner. The initial error is the "
+        "first divider edge less the reference edge it is paired with.",
         "",
     ]
     text += [f"- {line}" for line in headers] + [""]
     text += [
         f"## 2. Results",
         "",
-        f"{len(clean)} of {len(rows)} runs passed. The table gives every run that was made.",
+        f"{len(clean)} of {len(rows)} runs passed"
+        + (f", and {unrun} of the {len(CORNERS) * len(starts())} starts were not run" if unrun else "")
+        + ". The table gives every run that was made.",
         "",
         "| Corner | tfirst (ns) | End (ns) | Reached end | Roll-backs | Initial error (ps) | CPU (s) | Stop |",
         "|---|---|---|---|---|---|---|---|",
