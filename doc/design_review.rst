@@ -197,6 +197,7 @@ given with its failing case, the repair and the test or run that covers it.
        the roll-backs. The device state that blocks the later steps was not
        traced.
      - make loop-sweep: 33 of 33 runs reached 150 ns with no roll-back
+       on the design of that review, and again on the present design
        (doc/runs/loop_start_sweep.md).
    * - 4
      - mclk drove only an ideal bridge, div carried 0.5 fF, the modulus
@@ -330,7 +331,9 @@ it, or the open item that waits for it.
        were measured on the design before the wider band span, and CI took
        about 69 minutes against its aim of 30.
      - minor
-     - Each was run again on the present design. The settling and loop
+     - Each was run again on the present design; the sweep's band scan
+       now takes a band with one edge in its window as a bound, which the
+       ss corner needed (doc/notes/loop-sweep-ss-band-scan.md). The settling and loop
        benches take only the cycles that their judgement needs, the
        tracking bench sweeps only the bands that its figures read, and the
        flow stops after routing and its own extraction.

@@ -16,6 +16,6 @@ The scan's other codes put the band nearest 3.625 GHz at 00111 (3.543 GHz at 0.3
 
 The second way was taken, in the band scan of benches/loop.py (scan_frequencies and nearest_band). A dwell with one rising edge in its window now gives a bound instead of a frequency: its period is over half the window, so the band runs under 2/1.2 ns = 1.67 GHz, and it is recorded as that bound. The nearest band is chosen among the measured bands, and the choice stands only when every bounded band lies farther from the target than the chosen one; a dwell with no edge at all still stops the scan as a stopped ring. The window was left at 1.2 ns, so the scan's length and the lock points at tt and ff are unchanged. tests/test_loop_bench.py holds the cases (known bands, a single edge, a stopped ring, both orders of the bank, a bound that may lie nearer).
 
-With the fix the ss corner found its lock point (band 00111, vctrl 0.3441 V) and its starts were run again; the record "Loop start sweep" gives the results.
+With the fix the ss corner found its lock point (band 00111, vctrl 0.3441 V), and its eleven starts were run again with the sweep's own bench command (`signoff sim` of loop_sweep at ss into its own folder, 5623 CPU-seconds): all eleven reached 150 ns with no roll-back. The tt and ff records were kept from the first sweep, whose scans held at least two edges in every dwell and so chose the same bands as the fixed scan would. The record "Loop start sweep" gives all 33 runs.
 
 The sweep (tools/loop_sweep.py) now writes the reason into the record of a corner that finds no lock point, and the page lists it. `make loop-sweep` now gives each corner its own output folder, because signoff empties a bench's folder before each run, and in this sweep the logs of tt and ss were lost when the next corner started.
