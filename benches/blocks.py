@@ -76,10 +76,13 @@ PARALLEL        = 2
 # largest time steps
 # The tuning sweep at ff stopped on its time step at a band change with a 5 ps
 # cap (blocks-tuning-timestep.md); 3 ps leaves room beyond the 4 ps that ran.
+# The input run at ff stopped on its time step with a 4 ps cap once the gated
+# output buffer loaded ck; at 3 ps its capacitance lies within 0.2% of a 2 ps
+# run at tt and ff (doc/notes/model-input-step-ff.md).
 PULSED_STEP     = 100e-12
 TUNING_STEP     = 3e-12
 DIVIDER_STEP    = 4e-12
-INPUT_STEP      = 4e-12
+INPUT_STEP      = 3e-12
 
 
 class BlockError(Exception):
