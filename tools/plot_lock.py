@@ -27,11 +27,26 @@ def phase_errors(waves, vdd):
     return reference[kept], errors[kept]
 
 
+def read_responses(path):
+    """Reference edge, run response and model response, s, from the loop
+    bench's responses.txt (the responses less the modulator's steps, taken
+    from their settled values)."""
+    try:
+        table = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, ValueError) as error:
+        sys.exit(f"plot_lock: {path}: {error}")
+    if table.shape[1] != 3 or len(table) < 4:
+        sys.exit(f"plot_lock: {path} does not hold three columns over four or more cycles")
+    return table
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the lock transient of a loop run.")
     parser.add_argument("data", help="loop.dat written by benches/loop.py")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--responses", help="responses.txt of the same run: its step response and the model's")
+    parser.add_argument("--run", required=True, help="the run that wrote the data, named on the plot")
     parser.add_argument("--title", default="fujor_pll lock transient, tt, L = 14, K = 128, dithered")
     options = parser.parse_args(argv)
     try:
@@ -41,9 +56,12 @@ def main(argv=None):
     moments, errors = phase_errors(waves, options.vdd)
     if len(errors) < 4:
         sys.exit("plot_lock: fewer than four reference cycles with one divider edge")
+    responses = read_responses(options.responses) if options.responses else None
 
-    # phase error and control voltage
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=90)
+    # phase error, step responses of the run and the model, and control voltage
+    rows = 3 if responses is not None else 2
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(6.4, 2.2 * rows + 0.6), dpi=90)
+    upper, lower = axes[0], axes[-1]
     upper.plot(moments * 1e9, errors * 1e12, ".", markersize=3, label="each cycle")
     span = 8
     if len(errors) > span:
@@ -52,12 +70,20 @@ def main(argv=None):
     upper.set_ylabel("divider - reference (ps)")
     upper.legend(loc="upper right", fontsize=8)
     upper.grid(alpha=0.3)
+    if responses is not None:
+        middle = axes[1]
+        middle.plot(responses[:, 0] * 1e9, responses[:, 1] * 1e12, ".", markersize=3, label="transistors")
+        middle.plot(responses[:, 0] * 1e9, responses[:, 2] * 1e12, "-", linewidth=1, label="model")
+        middle.set_ylabel("step response (ps)")
+        middle.legend(loc="upper right", fontsize=8)
+        middle.grid(alpha=0.3)
     lower.plot(waves["time"] * 1e9, waves["vctrl"], linewidth=0.8)
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
     upper.set_title(options.title, fontsize=10)
-    figure.text(0.01, 0.01, "Made by tools/plot_lock.py from the loop bench (schematic, pre-layout)", fontsize=7, color="gray")
+    figure.text(0.01, 0.01, f"Made by tools/plot_lock.py from the loop bench of {options.run} (schematic, pre-layout)",
+                fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(options.output)
 

@@ -42,69 +42,77 @@ The table gives each row of the specification that has a bench, with its limit, 
 
 | Row | Limit | Worst value | Corner | Status | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 3.2 GHz | 2.818 GHz | ff | met | ring bench |
+| ring_low | at most 3.2 GHz | 2.817 GHz | ff | met | ring bench |
 | ring_high | at least 4.0 GHz | 5.631 GHz | ss | met | ring bench |
-| ring_overlap | at least 20% | 77.0% | ss | met | ring bench |
+| ring_overlap | at least 20% | 76.9% | ss | met | ring bench |
 | ring_start (own row) | 1 | 1 | every corner | met | ring bench, ck within 0.5 ns of the enable edge |
 | divider_margin | at least 0% | 99.16% | ff | met | divider bench |
 | divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
 | bias_startup | 1 | 1 | every corner | met | bias bench |
-| pump_mismatch | at most 3% | 0.196% | ss | met | pump bench |
-| pump_mismatch_seeds | at most 3% | 1.502% | ff | met | pump bench, 16 fixed seeds |
-| hold_error | at most 5 mV | 2.795 mV | ss | met | pump bench |
+| pump_mismatch | at most 3% | 0.187% | ss | met | pump bench |
+| pump_mismatch_seeds | at most 3% | 1.501% | ff | met | pump bench, 16 fixed seeds |
+| hold_error | at most 5 mV | 1.987 mV | ss | met | pump bench |
+| hold_rail (own row) | at most 5 mV | 2.001 mV | ss | met | pump bench, hold from C1 at 0 V and at vdd, error at the search's first count |
+| bias_current (own row) | at most 20% | 3.195% | ss | met | bias bench, pump and ring bias currents against their nominals over rscale |
 | lock_tt | 1 | 1 | tt | met | loop bench, whole loop on transistors |
-| agreement_tt | at most 20% | 11.80% | tt | met | loop bench against the model, 119 cycles (472 ns) |
+| agreement_tt | at most 20% | 10.18% | tt | met | loop bench against the model, 140 cycles (562 ns); the 4 ps cap's own error is 5.61% (section 2.1) |
 | lock | 1 | 1 | every corner | met | settle bench, behavioural ring and divider |
-| agreement | at most 20% | 6.09% | ss | met | settle bench against the model, 250 cycles (1 µs) |
+| agreement | at most 20% | 7.59% | ss | met | settle bench against the model, 250 cycles (1 µs) at ss |
 | lock_count | 0 cycles | 0 | every corner | met | cycles bench, ten reference cycles on transistors |
 | lock_sign | 0 | 0 | every corner | met | cycles bench, divider 40 ps early and late |
-| ref_spur | at most -33 dBc | -67.05 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
-| power | at most 16 mW | 0.437 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
+| ref_spur | at most -33 dBc | -67.08 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
+| power | at most 16 mW | 0.444 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
 | phase_margin | at least 50° | 60.80° | ff | met | model bench (model) |
-| bandwidth | 2.25 to 2.75 MHz | 2.538 MHz | tt | met | model bench (model) |
-| frac_spur | at most -35 dBc | -47.14 dBc | ss | met | model bench (model), K = 3 and 128, dithered |
-| lock_time | at most 8 µs | 3.64 µs | ss | met | model bench (model and RTL through cocotb) |
+| bandwidth | 2.25 to 2.75 MHz | 2.539 MHz | tt | met | model bench (model) |
+| frac_spur | at most -35 dBc | -48.55 dBc | tt | met | model bench (model), K = 3 and 128, dithered |
+| lock_time | at most 8 µs | 3.896 µs | ss | met | model bench (model and RTL through cocotb) |
 | window_margin | at least 20 mV | 75.09 mV | ff | met | model bench (model), targets over 12.8 to 16.0 |
-| jitter | at most 20 ps | 14.05 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise), L = 14, K = 3, dithered |
+| jitter | at most 20 ps | 14.04 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise), L = 14, K = 3, dithered |
 | logic_bench | 0 failures | 0 | no corner | met | logic bench (RTL in Icarus around the model's plant) |
 | logic_reset | 0 outputs | 0 | no corner | met | reset bench (Icarus) |
 | flow_drc | 0 violations | 0 | no corner | met | flow bench, routed logic (ORFS) |
-| setup_slow | at least 0 ps | 161.3 ps | slow | met | flow bench, routed logic with its parasitics, 5% derate |
-| hold_slow | at least 0 ps | 49.85 ps | slow | met | flow bench, as above |
-| setup_fast | at least 0 ps | 354.3 ps | fast | met | flow bench, as above |
-| hold_fast | at least 0 ps | 22.29 ps | fast | met | flow bench, as above |
-| temperature_tracking (own row) | at least 20 mV | 37.25 mV | ss | met | tracking bench, band search at one supply and temperature condition and settled at another (model search on schematic tuning) |
-| total_power_mw (goal) | at most 16 mW | 0.966 mW | tt | met | power plus logic_power |
-| frac_spur_stretch (stretch) | at most -42 dBc | -47.14 dBc | ss | met | model bench (model) |
-| output_duty (stretch) | 45 to 55% | 48.99% | ss | met | buffer bench |
+| setup_slow | at least 0 ps | 135.3 ps | slow | met | flow bench, routed logic with its parasitics, 5% derate |
+| hold_slow | at least 0 ps | 49.05 ps | slow | met | flow bench, as above |
+| setup_fast | at least 0 ps | 356.0 ps | fast | met | flow bench, as above |
+| hold_fast | at least 0 ps | 21.14 ps | fast | met | flow bench, as above |
+| temperature_tracking (own row) | at least 20 mV | 37.12 mV | ss | met | tracking bench, band search at one supply and temperature condition and settled at another (model search on schematic tuning) |
+| total_power_mw (goal) | at most 16 mW | 0.960 mW | tt | met | power plus logic_power |
+| frac_spur_stretch (stretch) | at most -42 dBc | -48.55 dBc | tt | met | model bench (model) |
+| gate_pulse (own row) | at least 40% | 44.03% | ff | met | gate bench, output enable toggled at 24 seeded phases of ck, ck at the ring's fastest rate |
+| gate_disabled_edges (own row) | 0 | 0 | every corner | met | gate bench, clk_out edges while the enable is off |
+| output_duty (stretch) | 45 to 55% | 51.61% | ff | met | buffer bench |
 | ring_high_wire2 (stretch) | at least 4.0 GHz | 5.199 GHz | ss | met | ring bench, wirescale = 2 |
-| logic_power (stretch) | no limit | 0.529 mW | typical | measured | flow bench, div_clk at 250 MHz as in lock at 4.0 GHz, OpenSTA's default activity |
+| logic_power (stretch) | no limit | 0.516 mW | typical | measured | flow bench, div_clk at 250 MHz as in lock at 4.0 GHz, OpenSTA's default activity |
 
 Every row and goal is met in that run. The open items of signoff/pending are parts and findings of the project's own (section 2.8).
 
 ### 2.1 Loop on transistors
 
-Three benches close the loop on transistors. Each one finds its own start at its corner: a ring run with the loop's loads picks the band nearest the target and fits the control voltage that gives it, an operating point with vcp held there gives the bias and pump nodes, and vcp, vctrl and the C1 node start at that lock point. None of them takes a preset from another corner or another bench.
+Three benches close the loop on transistors. Each one finds its own start at its corner: a ring run with the loop's loads picks the band nearest the target and fits the control voltage that gives it, an operating point with vcp held there gives the bias and pump nodes, and vcp, vctrl and the C1 node start at that lock point. None of them takes a preset from another corner or another bench. The loop bench's deck starts from an operating point with the filter nodes, the idle PFD, the ring stages and the divider held, not from a uic start.
+
+The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns and a settled window of 60 reference cycles. In that window the last 10-cycle mean error, with the modulator's own steps taken out, lies within 5 ps of the 10 before, vctrl moves under 0.5 mV, and a fit of a·exp(-t/τ) + b leaves a tail under 5 ps at the end, with τ the slowest closed-loop time constant of the linear loop model at the corner. This fit sees the loop's slow R1·C1 mode, which the 10-cycle test alone passes: made-up tails of 60 ps at τ = 600 ns and 25 ps at τ = 300 ns that end at 480 ns are judged unlocked (tests/test_lockjudge.py). Each bench runs the length that the model, started as the run is, needs to pass the judge's tests within half their limits and keep passing them for 10 cycles more.
 
 The benches are listed in this table with the CPU time of one run on one core, taken from the sign-off run of section 2.8.
 
 | Bench | Blocks on transistors | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| loop | every block | 480 ns from 100 ps of phase error, 4 ps cap | 1955 s | | |
-| settle | bias, PFD, pump, filter | 1.2 µs from 100 ps of phase error, 2 ps cap | 1528 s | 1548 s | 1558 s |
-| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 738 s | 724 s | 810 s |
+| loop | every block | 140 cycles (562 ns) from 40 ps of phase error, 4 ps cap | 1265 s | | |
+| settle | bias, PFD, pump, filter | 192, 250 and 160 cycles from about 96 ps of phase error, 2 ps cap | 562 s | 756 s | 485 s |
+| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 467 s | 453 s | 488 s |
 
-The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider, from about 100 ps of phase error for 480 ns. The lock judge (tools/lockjudge.py) requires no slip, every divider cycle of the asked length, every PFD pulse under 1 ns, and a settled window of 60 reference cycles: the last 10-cycle mean error, with the modulator's own steps taken out, within 5 ps of the 10 before, and vctrl moving under 0.5 mV. At tt the run locked with a widest PFD pulse of 476 ps, all 117 divider cycles of the asked length, no slip, 3.1 ps between the last two 10-cycle means and 0.023 mV of vctrl drift, and no "XSPICE time is behind vtime" message. Its mean error over the last 60 cycles is -17.2 ps, 37 ps from the pump's static offset of about +20 ps that the settling runs show. The 4 ps step cap moves the tt phase-step response by 8.86% of the step against a 2 ps run (doc/runs/loop_step_cap.md, on the design before the wider band span), far above the 1% that must hold before the cap is relaxed, so both stand in signoff/pending. At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md, on the design before the wider band span). doc/plots/lock_tt.png shows the tt lock transient.
+The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider. At tt the run locked with a widest PFD pulse of 488 ps, all 138 divider cycles of the asked length, no slip, 0.22 ps between the last two 10-cycle means, 0.0096 mV of vctrl drift, a fitted tail of -1.00 ps at τ = 208 ns, and no "XSPICE time is behind vtime" message. Its phase-step response agreed with the model's within 10.18% over 140 cycles. The fit's settled value is -1.60 ps. The model gives -4.43 ps in lock at K = 128 once its charge curve carries the divider's own output edge, which reaches dn 34.7 ps later than the kit inverter edge of the model bench and moves the pump's zero from +20.29 to -4.08 ps (`make loop-offset`, doc/runs/loop_static_offset.md, doc/notes/loop-static-offset.md).
 
-The settling bench keeps bias, PFD, pump and filter on transistors and replaces the ring and the divider with behavioural blocks fitted to the corner's own ring run, so that 1.2 µs can run at every corner. The ten-cycle bench runs ten reference cycles of the whole transistor loop started in lock at 3.999 GHz (L = 15, K = 255), and twice more with the divider 40 ps early and late to check the sign of the correction.
+The 4 ps step cap moves the tt phase-step response by 2.48 ps, 5.61% of the step, against a 2 ps run from its own lock point (`make loop-step-cap`, doc/runs/loop_step_cap.md, present design). That is above the 1% that must hold before the cap is relaxed, so the loop bench prints the cap's error beside agreement_tt and loop_step_cap stands in signoff/pending. A 2 ps loop run takes about twice the CPU (2507 against 1206 s in that record). At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff on the present design, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md). The ss corner needed a fix of the band scan first, which read band 31 at 1.58 GHz with one edge in its window as a failure (doc/notes/loop-sweep-ss-band-scan.md). doc/plots/lock_tt.png shows the tt lock transient of the sign-off run with the model's response to the same step (tools/plot_lock.py).
+
+The settling bench keeps bias, PFD, pump and filter on transistors and replaces the ring and the divider with behavioural blocks fitted to the corner's own ring run, so that it can run the whole slow tail at every corner: its fitted tails were -1.56, -1.93 and -0.94 ps at tt, ss and ff. The ten-cycle bench runs ten reference cycles of the whole transistor loop started in lock at 3.999 GHz (L = 15, K = 255), and twice more with the divider 40 ps early and late to check the sign of the correction. It prints the drift of the phase error and of vctrl over its ten cycles (at most 3.18 ps and 0.18 mV), which shows that it starts at its lock point.
 
 ### 2.2 Loop model
 
-The filter was designed with the loop model (`python3 -m model.design --icp 40.08e-6 --kvco 5.364e9 --n 14.5 --cin 1.3e-15`) from the model bench's own block figures at tt for the ring of the wider band span (section 2.6): Icp 40.08 µA and Kvco 5364 MHz/V at its lock point give R1 1.1 kΩ, C1 270 pF, C2 7.2 pF, R3 2.9 kΩ and C3 1.3 pF. The time constants are those of the first filter (R1 2.7 kΩ, C1 110 pF for 1995 MHz/V), and every part moved by the gain ratio (doc/notes/loop-filter-wider-span.md). The filter holds 279 pF, and the pump's hold buffer sources about 290 µA at tt while C1 charges at power-up.
+The filter was designed with the loop model (`python3 -m model.design --icp 40.08e-6 --kvco 5.364e9 --n 14.5 --cin 1.3e-15`) from the model bench's own block figures at tt for the ring of the wider band span (section 2.6): Icp 40.08 µA and Kvco 5364 MHz/V at its lock point give R1 1.1 kΩ, C1 270 pF, C2 7.2 pF, R3 2.9 kΩ and C3 1.3 pF. The time constants are those of the first filter (R1 2.7 kΩ, C1 110 pF for 1995 MHz/V), and every part moved by the gain ratio (doc/notes/loop-filter-wider-span.md). The filter holds 279 pF. In hold the pump's buffer pulls vcp to vmid from either rail: with vcp at vdd it sinks 0.88 to 1.24 mA over the corners, at least 2.7 times (vdd - vmid)/R1, and vcp lies within 2.0 mV of vmid at the search's first count (row hold_rail, pump bench, doc/notes/pump-hold-drive.md).
 
 The model bench measures, at its corner, the ring's tuning over every band, the pump's net charge per reference cycle against the ref-to-div lag from -0.6 to +0.6 ns (at least 20 cycles at each lag), the pump currents, the PFD reset pulse, the divider delay and the ring's control input. It then computes the phase margin over every band in use and the whole control window, the bandwidth at 3.625 GHz, the fractional spurs from event-driven runs of 524 µs with that charge curve and the bit-exact modulator, the window margin over targets swept through the band search, and the lock time from reset with the RTL in Icarus through cocotb. model/README.md gives the equations and the method of each figure.
 
-The worst fractional spur at every corner is the fraction's own tone at K = 3 (2.93 MHz), at -46.95 dBc at tt. In the block measurement of the model bench (`signoff sim` of the same code at tt, ss and ff) the pump's charge curve has a step of 0.07 to 0.20 fC at zero lag, and its up and down slopes differ by 0.5 to 0.9%. These fold that tone into the output although the dither breaks the modulator's period.
+The worst fractional spur at every corner is the fraction's own tone at K = 3 (2.93 MHz), at -48.55, -48.66 and -48.57 dBc at tt, ss and ff. In the block measurement of the model bench (`signoff sim` of benches/blocks.py as a command bench of its own at tt, ss and ff, on the schematics of commit e0021f3) the pump's charge curve has a step of 0.06 to 0.20 fC at zero lag (0.117, 0.196 and 0.062 fC at tt, ss and ff), and its up and down slopes differ by 0.02 to 0.23%. These fold that tone into the output although the dither breaks the modulator's period.
 
 ### 2.3 Logic
 
@@ -181,10 +189,10 @@ The estimate from the sign-off run (model bench at tt, schematic, pre-layout) is
 | ring, with its bias | 13.85 |
 | loop filter resistors | 1.63 |
 | pump and its bias | 1.25 |
-| modulator quantization | 1.12 |
+| modulator quantization | 1.11 |
 | PFD, static noise and edges | 0.10 |
 | reference inverter | 0.02 |
-| total | 14.05 |
+| total | 14.04 |
 
 The ring and its bias line set the figure. A first run with the bias at 10 µA gave 27.50 ps. The bias core and the ring's mirror are now four times as wide at the same current densities, which halves their current noise relative to the current (doc/notes/noise-ring-bias-line.md). doc/plots/phase_noise_tt.png shows the phase noise by source from the sign-off run (tools/plot_phase_noise.py).
 
@@ -202,13 +210,13 @@ Three faults of the benches were mended on the way, and none of the circuits was
 
 ### 2.8 Sign-off run
 
-The figures above come from one run of .ci/run on a clean clone of this repository at commit 940c553, with an empty HOME, on 8 cores (schematic, pre-layout, and the routed logic). pytest reported "812 passed, 1 xfailed in 169.14s (0:02:49)", and the sign-off ended with this line:
+The figures above come from one run of .ci/run on a clean clone of this repository at commit e0021f3, with an empty HOME, on 8 cores (schematic, pre-layout, and the routed logic). pytest reported "1023 passed, 1 xfailed in 101.01s (0:01:41)", and the sign-off ended with this line:
 
 ```
 SIGNOFF PASS fujor: 3 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt
 ```
 
-Every row and goal passed, and the four planted faults (bank_msb, pump_mirror_ratio, dither_last_stage and sdc_period_units) were caught. The whole run took about 69 minutes of wall time, of which the benches took 48 and the faults 17, against the 30 minutes that CI aims at. Only text, plots and the datasheet's tables, which tools/datasheet.py wrote from that run's report, changed after that run. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there. The open items of signoff/pending are parts and findings of the project's own, and none of them is a row of the sign-off configuration.
+Every row and goal passed, and the five planted faults (bank_msb, dither_last_stage, gate_sync_removed, pump_mirror_ratio and sdc_period_units) were caught. The whole run took 45.8 minutes of wall time, of which the benches took 32.6 and the faults 11.1, against the 30 minutes that CI aims at (ci_wall_time in signoff/pending). The run before it, at commit 5df5779, ended in SIGNOFF FAIL with the model bench stopped at ff on its time step (doc/notes/model-input-step-ff.md); commit e0021f3 changed only that run's step cap. Only text, plots, the lock plot's generator (tools/plot_lock.py, which CI does not run) and the datasheet's tables, which tools/datasheet.py wrote from that run's report, changed after that run. The plots were drawn from that run's folders. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there. The open items of signoff/pending are parts and findings of the project's own, and none of them is a row of the sign-off configuration.
 
 ## 3. Use
 
