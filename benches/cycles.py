@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
 
 from model.mash import sequence  # noqa: E402
+from bands import nearest_code  # noqa: E402
 from waves import crossings, read_named  # noqa: E402
 
 DECKS   = ROOT / "benches" / "cycles"
@@ -288,18 +289,10 @@ def band_search(measure, target=TARGET_HZ):
             found[code] = measure(code)
         return found[code]
 
-    low, high = 0, 2 ** BITS
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) >= target:
-            low = middle
-        else:
-            high = middle
-    if at(low) < target:
-        raise BenchError(f"the fastest band reaches {at(low) / 1e9:.4f} GHz, below {target / 1e9:.4f} GHz")
-    if high < 2 ** BITS and abs(math.log(at(high) / target)) < abs(math.log(at(low) / target)):
-        return high, found
-    return low, found
+    code = nearest_code(at, 2 ** BITS, target)
+    if code == 0 and at(0) < target:
+        raise BenchError(f"the fastest band reaches {at(0) / 1e9:.4f} GHz, below {target / 1e9:.4f} GHz")
+    return code, found
 
 
 def solve_control(controls, frequencies, target=TARGET_HZ):

@@ -5,9 +5,6 @@
 
 import math
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+from bands import nearest_code  # noqa: E402
+from ngspice import run_batch  # noqa: E402
 from waves import WaveError, crossings, read_columns  # noqa: E402
 
 # modulus sequence, power and top rate. Cell 3 parks for four cycles at 12,
@@ -302,18 +301,7 @@ def band_choice(measure, target=RING_TARGET_GHZ, bands=BANDS):
             found[code] = value
         return found[code]
 
-    low, high = 0, bands
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) >= target:
-            low = middle
-        else:
-            high = middle
-    if at(low) < target or high == bands:
-        return low, found
-    if abs(math.log(at(high) / target)) < abs(math.log(at(low) / target)):
-        return high, found
-    return low, found
+    return nearest_code(at, bands, target), found
 
 
 def scan_ghz(time, wave, level, start=SCAN_SETTLE, stop=SCAN_STOP, least=SCAN_EDGES):
@@ -397,18 +385,8 @@ def ring_words_deck(includes, folder, name, code, words, stop):
 # ----------------------------------------------------------------------------
 
 def simulate(folder, name, text):
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    trouble = [line for line in output.splitlines()
-               if re.search(r"^\s*Error|could not be simulated|aborted|Timestep too small", line)]
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    """Run one deck and add its CPU seconds to cpu.txt; returns them."""
+    seconds = run_batch(folder, name, text, BenchError)[1]
     with open(folder / "cpu.txt", "a") as stream:
         stream.write(f"{name:24s} {seconds:8.1f}\n")
     return seconds

@@ -6,9 +6,6 @@
 import argparse
 import os
 import random
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+from ngspice import run_batch  # noqa: E402
 from waves import WaveError, crossings, node_name, read_named  # noqa: E402
 
 # The ring's fastest rate at each corner, f_high_ghz of the ring bench in the
@@ -342,18 +340,8 @@ def read_run(path):
 
 
 def simulate(folder, text):
-    path = folder / "gate.sp"
-    path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "gate.log").write_text(output)
-    trouble = [line for line in output.splitlines()
-               if re.search(r"^\s*Error|could not be simulated|aborted|Timestep too small", line)]
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice failed on {path}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    """Run the gate deck; returns its CPU seconds."""
+    return run_batch(folder, "gate", text, BenchError)[1]
 
 
 def main(argv=None):

@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import settle  # noqa: E402
 import waves as wrdata  # noqa: E402
-from lockjudge import MIN_WINDOW as JUDGED, TAIL_LIMIT, fit_tail  # noqa: E402
+from lockjudge import MIN_WINDOW as JUDGED  # noqa: E402
 from waves import crossings  # noqa: E402
 
 ROOT            = Path(__file__).resolve().parents[1]
@@ -45,14 +45,13 @@ REFERENCE_S     = 1 / REFERENCE_HZ
 PHASE_STEP      = 40e-12
 
 # Run length. The model, started as the run is, gives the cycles after which
-# the judge's tail, its settling test and the remainder of the last block
-# pass with TAIL_SHARE and SETTLE_SHARE of their limits, and keep passing for
-# HOLD cycles more. The run starts PHASE_STEP from the divider's own edge,
+# the judge's tail and the remainder of the last block pass with TAIL_SHARE
+# of the tail limit, and its settling test with the settling bench's share of
+# its limit, and keep passing for HOLD cycles more. The run starts PHASE_STEP from the divider's own edge,
 # while the loop settles where the PFD and pump balance, a few ps away at tt
 # (note "Loop static offset at the divider output"), so the model is started
 # OFFSET_MARGIN further out.
 TAIL_SHARE      = 0.5
-SETTLE_SHARE    = 0.5
 HOLD            = 10
 OFFSET_MARGIN   = 20e-12
 LONGEST         = 250
@@ -93,10 +92,6 @@ PROBE_STOP      = 6e-9
 PROBE_AFTER     = 2e-9
 
 ROLLBACK        = "XSPICE time is behind vtime"
-
-# judge's settling test
-BLOCK           = 10
-SETTLE_LIMIT    = 5e-12
 
 
 class BenchError(Exception):
@@ -283,12 +278,12 @@ def scan_frequencies(time, clock, level):
     negative (band 31 at ss runs at 1.58 GHz, one or two edges in 1.2 ns). A
     dwell with no edge means a stopped ring."""
     result, span = {}, SCAN_DWELL - SCAN_SETTLE
+    edges = crossings(time, clock, level)
     for code in range(CODES):
         start = LEAD_IN + code * SCAN_DWELL
-        edges = crossings(time, clock, level)
         inside = edges[(edges >= start + SCAN_SETTLE) & (edges <= start + SCAN_DWELL)]
         if len(inside) >= 2:
-            result[code] = frequency(time, clock, level, start + SCAN_SETTLE, start + SCAN_DWELL, least=2)
+            result[code] = (len(inside) - 1) / (inside[-1] - inside[0])
         elif len(inside) == 1:
             result[code] = -2 / span
         else:
@@ -516,26 +511,12 @@ def run_length(phase, tau, window=JUDGED, hold=HOLD):
     """Fewest reference cycles after which a run whose phase error, less the
     modulator's steps, follows phase passes the judge's tail and settling
     tests within their shares of the limits, and keeps passing them for hold
-    more cycles. The remainder, the last block's mean less the settled value,
-    must meet the tail's share too, because the fit alone can miss a tail that
-    still carries a faster mode. Returns the cycles and the fitted tail there."""
-    phase = np.asarray(phase, dtype=float)
-    settled = settle.settled_value(phase, tau, window)
-    passing, first = 0, None
-    for cycles in range(window + 1, len(phase) + 1):
-        judged = phase[cycles - window:cycles]
-        moments = np.arange(cycles - window, cycles) * REFERENCE_S
-        tail, _ = fit_tail(moments, judged, tau, (cycles + 0.5) * REFERENCE_S)
-        change = np.mean(judged[-BLOCK:]) - np.mean(judged[-2 * BLOCK:-BLOCK])
-        remainder = np.mean(judged[-BLOCK:]) - settled
-        met = (abs(tail) <= TAIL_SHARE * TAIL_LIMIT and abs(remainder) <= TAIL_SHARE * TAIL_LIMIT
-               and abs(change) <= SETTLE_SHARE * SETTLE_LIMIT)
-        passing = passing + 1 if met else 0
-        if passing == 1:
-            first = (cycles, tail)
-        if passing > hold:
-            return first
-    raise BenchError(f"the model from this start does not settle within {len(phase)} cycles")
+    more cycles (settle.run_length, at this bench's TAIL_SHARE). Returns the
+    cycles and the fitted tail there."""
+    try:
+        return settle.run_length(phase, tau, window, hold, tail_share=TAIL_SHARE)
+    except settle.SettleError as error:
+        raise BenchError(str(error)) from None
 
 
 def plan(figures, parts, kvco, vlock, phase_step=PHASE_STEP):

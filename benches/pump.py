@@ -8,7 +8,6 @@ import math
 import os
 import random
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import waves  # noqa: E402
+from ngspice import run_batch  # noqa: E402
 
 SEEDS = range(1, 17)
 SWEEP = (0.2, 0.45, 0.025)
@@ -104,17 +104,13 @@ def hold_error_mv(rows, start, stop):
 
 
 def crossing_time(time, values, level):
-    """First upward crossing of level, interpolated between samples."""
-    time, values = np.asarray(time), np.asarray(values)
-    above = values >= level
-    if above[0]:
+    """First upward crossing of level, from the shared edge finder."""
+    if np.asarray(values)[0] >= level:
         raise BenchError(f"the signal starts above {level:.3g} V, so its rise can't be timed")
-    rising = np.nonzero(above[1:] & ~above[:-1])[0]
+    rising = waves.crossings(time, values, level)
     if not len(rising):
         raise BenchError(f"the signal never rises through {level:.3g} V")
-    index = rising[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return float(rising[0])
 
 
 def rail_error(rows, vdd):
@@ -337,14 +333,7 @@ def hold_sweep_deck(header, netlist, vdd, data):
 # ----------------------------------------------------------------------------
 
 def simulate(folder, name, text):
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    trouble = [line for line in (done.stdout + done.stderr).splitlines()
-               if re.search(r"^\s*Error|could not be simulated|aborted|Timestep too small", line)]
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice failed on {deck}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+    run_batch(folder, name, text, BenchError)
 
 
 def sweep(folder, name, header, netlist, vdd, asserted, nodeset, nodes=None):

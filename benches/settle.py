@@ -301,7 +301,7 @@ def model_step(figures, parts, kvco, vlock, step, steps, attempts=2, tau=None):
     return errors[:cycles] - offset
 
 
-def run_length(phase, tau, window=JUDGED, hold=HOLD):
+def run_length(phase, tau, window=JUDGED, hold=HOLD, tail_share=TAIL_SHARE):
     """Fewest reference cycles after which a run whose phase error, less the
     modulator's steps, follows phase passes the judge's settling tests within
     their shares of the limits, and keeps passing them for hold more cycles.
@@ -309,7 +309,7 @@ def run_length(phase, tau, window=JUDGED, hold=HOLD):
     the tail's share too, because the fit alone can miss a tail that still
     carries a faster mode. Returns the cycles and the fitted tail at their end."""
     phase = np.asarray(phase, dtype=float)
-    settled = settled_value(phase, tau)
+    settled = settled_value(phase, tau, window)
     passing, first = 0, None
     for cycles in range(window + 1, len(phase) + 1):
         judged = phase[cycles - window:cycles]
@@ -317,7 +317,7 @@ def run_length(phase, tau, window=JUDGED, hold=HOLD):
         tail, _ = fit_tail(moments, judged, tau, (cycles + 0.5) * TREF)
         settle = np.mean(judged[-BLOCK:]) - np.mean(judged[-2 * BLOCK:-BLOCK])
         remainder = np.mean(judged[-BLOCK:]) - settled
-        met = (abs(tail) <= TAIL_SHARE * TAIL_LIMIT and abs(remainder) <= TAIL_SHARE * TAIL_LIMIT
+        met = (abs(tail) <= tail_share * TAIL_LIMIT and abs(remainder) <= tail_share * TAIL_LIMIT
                and abs(settle) <= SETTLE_SHARE * SETTLE_LIMIT)
         passing = passing + 1 if met else 0
         if passing == 1:

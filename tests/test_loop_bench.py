@@ -251,7 +251,7 @@ def exponential(amplitude, cycles=600, offset=-6e-12):
 
 def first_with_remainder_under(amplitude, limit):
     for cycles in range(loop.JUDGED + 1, 600):
-        block = np.arange(cycles - loop.BLOCK, cycles)
+        block = np.arange(cycles - loop.settle.BLOCK, cycles)
         if abs(amplitude) * np.mean(np.exp(-block * loop.REFERENCE_S / TAU)) <= limit:
             return cycles
     raise AssertionError("no count found")

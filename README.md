@@ -273,7 +273,7 @@ The benches of signoff/fujor.toml are listed in this table with the figures that
 
 ### 3.2 Adding a block or bench
 
-A new leaf block is drawn as an xschem schematic in xschem/, with the reason for each size beside the device. The Makefile's pattern rule netlists every xschem/*.sch into build/netlist/ with the estimated wire loads, so no rule is added. The cell goes into `cells` of [library] in signoff/fujor.toml, and a level above the leaves (like fujor_divider or fujor_pll) stays hand-written SPICE in spice/ that the decks include. A new bench is a plain ngspice deck or one Python command that reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints `name = value` lines. It gets a [[bench]] entry with its deck, or its command and the cells it simulates in `cell`, a `post` where a deck needs one, and `minutes`. Its rows go into signoff/fujor.toml as [[spec]] entries with figure, limit, unit and about, and each row stands in signoff/pending with its reason until the run meets it. The tests of a new measurement go in tests/, with their inputs in tests/cases/. Every design failure met on the way gets a short note in doc/notes/, and the bench's source must be added to BENCHES in tools/datasheet.py before the datasheet can be regenerated.
+A new leaf block is drawn as an xschem schematic in xschem/, with the reason for each size beside the device. The Makefile's pattern rule netlists every xschem/*.sch into build/netlist/ with the estimated wire loads, so no rule is added. The cell goes into `cells` of [library] in signoff/fujor.toml, and a level above the leaves (like fujor_divider or fujor_pll) stays hand-written SPICE in spice/ that the decks include. A new bench is a plain ngspice deck or one Python command that reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and prints `name = value` lines. A Python bench runs its decks with tools/ngspice.py, reads their wrdata output and finds edges with tools/waves.py, and fills deck templates with tools/decks.py. It gets a [[bench]] entry with its deck, or its command and the cells it simulates in `cell`, a `post` where a deck needs one, and `minutes`. Its rows go into signoff/fujor.toml as [[spec]] entries with figure, limit, unit and about, and each row stands in signoff/pending with its reason until the run meets it. The tests of a new measurement go in tests/, with their inputs in tests/cases/. Every design failure met on the way gets a short note in doc/notes/, and the bench's source must be added to BENCHES in tools/datasheet.py before the datasheet can be regenerated.
 
 ## 4. Documents
 
