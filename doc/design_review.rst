@@ -339,8 +339,9 @@ it, or the open item that waits for it.
        flow stops after routing and its own extraction.
      - doc/runs/crossings.md (make crossings), doc/runs/loop_start_sweep.md
        (make loop-sweep), doc/runs/loop_step_cap.md (make loop-step-cap);
-       pending rows crossing_bias_current and ci_wall_time (45.8 minutes
-       in the CI run of commit e0021f3 on a clean clone).
+       pending rows crossing_bias_current and ci_wall_time (45.8 and 56.1
+       minutes in the CI runs of commits e0021f3 and c0117be on a clean
+       clone).
    * - 7
      - The modulus bit p4 supplies the header devices of the last divider
        cell, and no constraint of the flow says so.

@@ -96,9 +96,9 @@ The benches are listed in this table with the CPU time of one run on one core, t
 
 | Bench | Blocks on transistors | Run | tt | ss | ff |
 |---|---|---|---|---|---|
-| loop | every block | 140 cycles (562 ns) from 40 ps of phase error, 4 ps cap | 1265 s | | |
-| settle | bias, PFD, pump, filter | 192, 250 and 160 cycles from about 96 ps of phase error, 2 ps cap | 562 s | 756 s | 485 s |
-| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 467 s | 453 s | 488 s |
+| loop | every block | 140 cycles (562 ns) from 40 ps of phase error, 4 ps cap | 1835 s | | |
+| settle | bias, PFD, pump, filter | 192, 250 and 160 cycles from about 96 ps of phase error, 2 ps cap | 707 s | 870 s | 603 s |
+| cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 634 s | 606 s | 646 s |
 
 The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider. At tt the run locked with a widest PFD pulse of 488 ps, all 138 divider cycles of the asked length, no slip, 0.22 ps between the last two 10-cycle means, 0.0096 mV of vctrl drift, a fitted tail of -1.00 ps at τ = 208 ns, and no "XSPICE time is behind vtime" message. Its phase-step response agreed with the model's within 10.18% over 140 cycles. The fit's settled value is -1.60 ps. The model gives -4.43 ps in lock at K = 128 once its charge curve carries the divider's own output edge, which reaches dn 34.7 ps later than the kit inverter edge of the model bench and moves the pump's zero from +20.29 to -4.08 ps (`make loop-offset`, doc/runs/loop_static_offset.md, doc/notes/loop-static-offset.md).
 
@@ -210,13 +210,13 @@ Three faults of the benches were mended on the way, and none of the circuits was
 
 ### 2.8 Sign-off run
 
-The figures above come from one run of .ci/run on a clean clone of this repository at commit e0021f3, with an empty HOME, on 8 cores (schematic, pre-layout, and the routed logic). pytest reported "1023 passed, 1 xfailed in 101.01s (0:01:41)", and the sign-off ended with this line:
+The figures above come from one run of .ci/run on a clean clone of this repository at commit c0117be, with an empty HOME, on 8 cores (schematic, pre-layout, and the routed logic). pytest reported "1026 passed, 1 xfailed in 120.80s (0:02:00)", and the sign-off ended with this line:
 
 ```
 SIGNOFF PASS fujor: 3 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt
 ```
 
-Every row and goal passed, and the five planted faults (bank_msb, dither_last_stage, gate_sync_removed, pump_mirror_ratio and sdc_period_units) were caught. The whole run took 45.8 minutes of wall time, of which the benches took 32.6 and the faults 11.1, against the 30 minutes that CI aims at (ci_wall_time in signoff/pending). The run before it, at commit 5df5779, ended in SIGNOFF FAIL with the model bench stopped at ff on its time step (doc/notes/model-input-step-ff.md); commit e0021f3 changed only that run's step cap. Only text, plots, the lock plot's generator (tools/plot_lock.py, which CI does not run) and the datasheet's tables, which tools/datasheet.py wrote from that run's report, changed after that run. The plots were drawn from that run's folders. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there. The open items of signoff/pending are parts and findings of the project's own, and none of them is a row of the sign-off configuration.
+Every row and goal passed, and the five planted faults (bank_msb, dither_last_stage, gate_sync_removed, pump_mirror_ratio and sdc_period_units) were caught. The whole run took 56.1 minutes of wall time, of which the benches took 41.7 and the faults 12.2, against the 30 minutes that CI aims at (ci_wall_time in signoff/pending). The run of commit e0021f3 gave the same figure for every row and took 45.8 minutes, and the CPU time of one bench differed by up to 45% between the two runs (the loop bench took 1265 and 1835 s). The run at commit 5df5779 ended in SIGNOFF FAIL with the model bench stopped at ff on its time step (doc/notes/model-input-step-ff.md); commit e0021f3 changed only that run's step cap, and commit c0117be moved copies of the ngspice runner, the band search and the edge finder into shared tools. Only text, plots and the datasheet's tables, which tools/datasheet.py wrote from that run's report, changed after that run. The plots were drawn from that run's folders. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there. The open items of signoff/pending are parts and findings of the project's own, and none of them is a row of the sign-off configuration.
 
 ## 3. Use
 
