@@ -51,6 +51,7 @@ staged-loop: netlists cosim
 
 logic-tunings: netlists
 	$(PYTHON) benches/logic/make_tunings.py
+	$(PYTHON) benches/logic/make_tunings.py --extremes
 
 hold-tables: netlists
 	$(PYTHON) benches/logic/make_hold_tables.py

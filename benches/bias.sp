@@ -7,11 +7,12 @@ FUJOR bias start-up bench
 * steady supply. The reference must carry at least onratio times the shut-down
 * current, because a bias stuck in its zero state would match a stuck
 * reference. Its level is judged on its own against the nominals, which follow
-* rscale through R1 and the supply trim. The ring sink is 14 fins a device.
+* rscale through R1 and the supply trim. The ring sink is 23 fins a device,
+* and the trim at mid-code brings the ring its other 19.0 uA.
 .csparam tolerance = 0.01
 .csparam onratio   = 10
 .csparam inominal  = {10u/rscale}
-.csparam iring     = {32u/rscale}
+.csparam iring     = {13.3u/rscale}
 
 * Each ramp gets its own transient, and the other supply stays at 0 V meanwhile.
 .param fast_at = 10n
@@ -25,7 +26,7 @@ Vfast      vdd_fast  0  PWL(0 0 {fast_at} 0 {fast_at+10n} {vdd})
 Venf       enf_src   0  PWL(0 0 {fast_at} 0 {fast_at+10n} {vdd} 0.3u {vdd} 0.31u 0 0.6u 0 0.61u {vdd})
 Renf       enf_src   en_fast  1k
 
-Xfast      en_fast cp_fast ring_fast vmid_fast vdd_fast 0  fujor_bias
+Xfast      en_fast cp_fast ring_fast vmid_fast 0 0 vdd_fast 0  fujor_bias
 Vcp_fast   cp_load_fast    cp_fast    0
 Vring_fast ring_load_fast  ring_fast  0
 Ncp_fast   cp_load_fast   cp_load_fast   vdd_fast vdd_fast pmos_lvt l=20n nfin=4
@@ -39,7 +40,7 @@ Xvmid_fast 0 vdd_fast vmid_fast vmid_out_fast  INVx2_ASAP7_75t_R
 Vslow      vdd_slow  0  PWL(0 0 {slow_at} 0 {slow_at+10u} {vdd})
 Rens       vdd_slow  en_slow  1k
 
-Xslow      en_slow cp_slow ring_slow vmid_slow vdd_slow 0  fujor_bias
+Xslow      en_slow cp_slow ring_slow vmid_slow 0 0 vdd_slow 0  fujor_bias
 Vcp_slow   cp_load_slow    cp_slow    0
 Vring_slow ring_load_slow  ring_slow  0
 Ncp_slow   cp_load_slow   cp_load_slow   vdd_slow vdd_slow pmos_lvt l=20n nfin=4
@@ -53,7 +54,7 @@ Xvmid_slow 0 vdd_slow vmid_slow vmid_out_slow  INVx2_ASAP7_75t_R
 Vref       vdd_ref  0  {vdd}
 Renr       vdd_ref  en_ref  1k
 
-Xref       en_ref cp_ref ring_ref vmid_ref vdd_ref 0  fujor_bias
+Xref       en_ref cp_ref ring_ref vmid_ref 0 0 vdd_ref 0  fujor_bias
 Vcp_ref    cp_load_ref    cp_ref    0
 Vring_ref  ring_load_ref  ring_ref  0
 Ncp_ref    cp_load_ref   cp_load_ref   vdd_ref vdd_ref pmos_lvt l=20n nfin=4

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -361,23 +362,36 @@ def power_deck(includes, name, ghz, stop):
     return run_deck(includes, name, "power.sp", stop, FINE_STEP, clock_values(ghz))
 
 
-def ring_deck(includes, name, stop):
+def fixed_preset(folder, includes):
+    """.ic line that starts the ring's fixed branch and its filter at their
+    operating point, found by fixed.sp."""
+    text = "\n".join(["* divider bench: fixed branch", includes, f".include {DECKS / 'fixed.sp'}", ".end", ""])
+    output, seconds = run_batch(folder, "fixed", text, BenchError)
+    found = re.findall(r"^fixed_gate\s+(\S+)\s*$", output, re.M)
+    try:
+        gate = float(found[-1])
+    except (IndexError, ValueError):
+        raise BenchError("fixed.sp gave no fixed_gate voltage") from None
+    return f".ic v(vdd)={{vdd}} v(xring.fixed_gate)={gate:.6g} v(ibias_ring)={gate:.6g}", seconds
+
+
+def ring_deck(includes, name, stop, preset=""):
     """The fastest band, band 0 with vctrl pulled to vdd through R3."""
-    lines = band_ties(0) + ["rcontrol vdd vctrl {2.9k*rscale}"]
+    lines = band_ties(0) + ["rcontrol vdd vctrl {2.9k*rscale}", preset]
     return run_deck(includes, name, "ring.sp", stop, FINE_STEP, lines=lines)
 
 
-def scan_deck(includes, name, code, stop):
+def scan_deck(includes, name, code, stop, preset=""):
     """One band with vctrl held at RING_CONTROL through R3."""
     lines = band_ties(code) + [f"vcontrol control_source 0 {RING_CONTROL}",
-                               "rcontrol control_source vctrl {2.9k*rscale}"]
+                               "rcontrol control_source vctrl {2.9k*rscale}", preset]
     return run_deck(includes, name, "ring.sp", stop, FINE_STEP, lines=lines)
 
 
-def ring_words_deck(includes, folder, name, code, words, stop):
+def ring_words_deck(includes, folder, name, code, words, stop, preset=""):
     (folder / "words.states").write_text(state_table(words))
     values = program_values(RING_RELEASE, EARLIEST_DELAY, EARLIEST_DELAY)
-    return run_deck(includes, name, "ring_words.sp", stop, RING_STEP, values, band_ties(code), words)
+    return run_deck(includes, name, "ring_words.sp", stop, RING_STEP, values, band_ties(code) + [preset], words)
 
 
 # ----------------------------------------------------------------------------
@@ -419,7 +433,9 @@ def main():
     try:
         # fastest ring frequency
         stop = RING_SETTLE + RING_WINDOW
-        cpu += simulate(folder, "ring", ring_deck(includes, "ring", stop))
+        preset, seconds = fixed_preset(folder, includes)
+        cpu += seconds
+        cpu += simulate(folder, "ring", ring_deck(includes, "ring", stop, preset))
         time, ck = read_columns(folder / "ring.txt", 2)
         ring_ghz = frequency_ghz(time, ck, vdd / 2, RING_SETTLE, stop)
 
@@ -462,7 +478,7 @@ def main():
         def band_ghz(code):
             nonlocal cpu
             name = f"band{code:02d}"
-            cpu += simulate(folder, name, scan_deck(includes, name, code, SCAN_STOP))
+            cpu += simulate(folder, name, scan_deck(includes, name, code, SCAN_STOP, preset))
             time, ck = read_columns(folder / f"{name}.txt", 2)
             if time[-1] < SCAN_STOP * (1 - 1e-6):
                 raise BenchError(f"{name} ends at {time[-1]:.4g} s, before {SCAN_STOP:.4g} s")
@@ -473,7 +489,7 @@ def main():
         # modulus sequence with the ring as the clock
         words = (SEQUENCE_LEAD, *RING_WORDS)
         stop = float(f"{RING_RELEASE + (2 * words[0] + sum(words[1:]) + 4) / (RING_LOW_GHZ * 1e9):.5g}")
-        cpu += simulate(folder, "ring_sequence", ring_words_deck(includes, folder, "ring_sequence", code, words, stop))
+        cpu += simulate(folder, "ring_sequence", ring_words_deck(includes, folder, "ring_sequence", code, words, stop, preset))
         time, clock_wave, out_wave, mclk_wave = read_columns(folder / "ring_sequence.txt", 4)
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"ring_sequence ends at {time[-1]:.4g} s, before {stop:.4g} s")

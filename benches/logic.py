@@ -16,9 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.window import searched_bands  # noqa: E402
-from model.logic_loop import (BAND_IN_USE, CONTROL, DITHER_EN, FORCE_OFF, FORCE_ON, OUTPUT_CONTROL,  # noqa: E402
-                              RATIO_INTEGER, STATUS, TREF, LogicLoopError, case, load_hold, load_tuning,
+from model.logic_loop import (BAND_IN_USE, CASES, CONTROL, DITHER_EN, FORCE_OFF, FORCE_ON,  # noqa: E402
+                              OUTPUT_CONTROL, RATIO_INTEGER, STATUS, TRACKING, TRACKING_EN, TREF, TRIM_IN_USE,
+                              TRIM_OVERRIDE, TRIM_OVERRIDE_EN, LogicLoopError, case, load_hold, load_tuning,
                               run_cases, write_ratio)
+from model.plant import TRIM_MID, read_tracking  # noqa: E402
 
 FREF        = 250e6
 WINDOW      = (0.2, 0.45)
@@ -37,7 +39,12 @@ MEAN_SLACK  = 3
 # which MEAN_SLACK allows.
 
 # status register bits
-LOCKED, LOSS_OF_LOCK, CAL_FAIL, SEARCHING, RATIO_ERROR, OUTPUT_EN = (1 << bit for bit in range(6))
+LOCKED, LOSS_OF_LOCK, CAL_FAIL, SEARCHING, RATIO_ERROR, OUTPUT_EN, TRIM_AT_END = (1 << bit for bit in range(7))
+
+# trim and window detector figures of the plant, and the folder of the ring
+# tables at the temperature and supply ends
+TRACKING_FIGURES = CASES / "plant_tracking.txt"
+EXTREME_TABLES   = CASES
 
 # Corner settings of the plant for each tuning table. The pump current stays
 # at its typical figure, because the bench has no pump run of its own. Each
@@ -63,9 +70,14 @@ class Case:
     tunings: dict = field(default_factory=dict)
     holds:   dict = field(default_factory=dict)
     forced:  bool = False
+    hold:    str | None = None
+    vdd:     float | None = None
 
-    def spec(self):
-        return case(self.name, self.tuning, self.steps, CORNER[self.corner], self.tunings, self.corner, self.holds)
+    def spec(self, tracking):
+        figures = {**CORNER[self.corner], **tracking}
+        if self.vdd is not None:
+            figures["vdd"] = self.vdd
+        return case(self.name, self.tuning, self.steps, figures, self.tunings, self.hold or self.corner, self.holds)
 
 
 def until(signal, value, cycles, label):
@@ -725,14 +737,334 @@ def dither_case():
 
 
 # ----------------------------------------------------------------------------
+# Trim tracking
+# ----------------------------------------------------------------------------
+# The temperature and supply ends are ring tables of the typical process.
+# Their supplies take the hold buffer tables made at the same supply, those
+# of ss at 0.665 V and of ff at 0.735 V, which act only while hold is high.
+
+END_HOLD       = {0.665: "slow", 0.735: "fast"}
+RAMP_STEPS     = 120
+RAMP_EVERY     = 400
+SUPPLY_SETTLE  = 24000
+TRACK_SETTLE   = 8192
+FIRST_STEP     = 4096 + 256
+RATIO_GRID     = [(L, K) for L in range(12, 17) for K in range(0, 256, 32) if 3277 <= 256 * L + K <= 4096]
+MIDDLE         = sum(WINDOW) / 2
+
+
+def settled_vctrl(table, band, target, factor=1.0):
+    """vctrl at which band reaches target with the trim's factor, found over
+    the window widened by its own width on each side."""
+    low, high = 2 * WINDOW[0] - WINDOW[1], 2 * WINDOW[1] - WINDOW[0]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.frequency(band, middle) * factor < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def widest_ratio(start, far, vmid):
+    """(L, K, band) of the grid whose kept band, searched on start, needs
+    vctrl farthest from the window's middle on far with the trim at mid-code."""
+    best = None
+    for L, K in RATIO_GRID:
+        for band in searched_bands(start, L, K, vmid):
+            reach = abs(settled_vctrl(far, band, target_hz(L, K)) - MIDDLE)
+            if best is None or reach > best[0]:
+                best = (reach, L, K, band)
+    return best[1:]
+
+
+def held_problems(record, start, end, label):
+    """Lock held and vctrl inside the window over [start, end)."""
+    problems = []
+    if record.value_at("locked", start) != 1 or record.ever("locked", 0, after=start, before=end):
+        problems.append(f"{label}: lock lost at cycle {record.rises('locked', 0, after=start, before=end)}")
+    span = record.vctrl[start:end]
+    if len(span) and not (WINDOW[0] <= span.min() and span.max() <= WINDOW[1]):
+        problems.append(f"{label}: vctrl {span.min():.3f} to {span.max():.3f} V, outside {WINDOW[0]} to {WINDOW[1]} V")
+    return problems
+
+
+def inside_problems(record, cycle, label):
+    """vctrl back between the detector's thresholds, with hi and lo low."""
+    if record.value_at("hi", cycle) or record.value_at("lo", cycle):
+        return [f"{label}: vctrl {record.vctrl[cycle - 1]:.3f} V still flagged "
+                f"(hi {record.value_at('hi', cycle)}, lo {record.value_at('lo', cycle)})"]
+    return []
+
+
+def trim_span(record, start, end):
+    codes = [record.value_at("trim", start)] + [code for when, code in record.changes["trim"] if start <= when < end]
+    return min(codes), max(codes)
+
+
+def temperature_ramp_case(ends, vmids):
+    """Lock at one temperature end, ramp the ring to the table of the other
+    end and back, at the supply, order, ratio and searched band that move
+    farthest on the way. ends holds the (cold, hot) tables of each supply, and vmids
+    the hold point at each."""
+    reach = {}
+    for vdd, (cold, hot) in ends.items():
+        for start, far in ((cold, hot), (hot, cold)):
+            L, K, band = widest_ratio(start, far, vmids[vdd])
+            untracked = settled_vctrl(far, band, target_hz(L, K))
+            reach[vdd, start is cold] = (abs(untracked - MIDDLE), untracked, L, K, band)
+    (vdd, from_cold), (_, untracked, L, K, band) = max(reach.items(), key=lambda item: item[1][0])
+    cold, hot = ends[vdd]
+    start, far = (cold, hot) if from_cold else (hot, cold)
+    names = ("-40 C", "125 C") if from_cold else ("125 C", "-40 C")
+
+    # The band is put in force by the override, because a search can end on
+    # either of two bands near a boundary and only one of them moves farthest.
+    steps = write_ratio(L, K, override=band) + [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(2000), mark("ramp"),
+                                 {"op": "ramp", "from": "start", "to": "far", "steps": RAMP_STEPS, "every": RAMP_EVERY},
+                                 mark("far"),
+                                 {"op": "ramp", "from": "far", "to": "start", "steps": RAMP_STEPS, "every": RAMP_EVERY},
+                                 run(TRACK_SETTLE), mark("end")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        marks = record.marks
+        if marks["lock"] is None:
+            return ["no lock before the ramp"], "no lock"
+        problems += held_problems(record, marks["ramp"], marks["end"], "ramp")
+        problems += inside_problems(record, marks["end"], "end")
+        low, high = trim_span(record, marks["ramp"], marks["end"])
+        far_vctrl = float(np.mean(record.vctrl[marks["far"] - SETTLED:marks["far"]]))
+        return problems, (f"{vdd} V, {names[0]} to {names[1]} and back, {L} + {K}/256 in band {band}, "
+                          f"trim {low} to {high}, vctrl {far_vctrl:.3f} V at {names[1]} ({untracked:.3f} V untracked)")
+
+    return Case("temperature_ramp", start, steps, check, tunings={"start": start, "far": far}, hold=END_HOLD[vdd],
+                vdd=vdd)
+
+
+def supply_steps_case(name, low, high, vmid):
+    """Lock at 0.665 V at one temperature end, step the supply to 0.735 V and
+    back, each time with the ring table of the new supply."""
+    L, K, band = widest_ratio(low, high, vmid)
+    steps = write_ratio(L, K) + [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(2000)]
+    for label, table, vdd in (("up", "high", 0.735), ("down", "low", 0.665)):
+        steps += [{"op": "retune", "tuning": table, "vdd": vdd, "hold": END_HOLD[vdd]}, mark(label),
+                  run(SUPPLY_SETTLE), mark(f"{label}_end")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        marks = record.marks
+        if marks["lock"] is None:
+            return ["no lock before the steps"], "no lock"
+        texts = []
+        for label in ("up", "down"):
+            step, end = marks[label], marks[f"{label}_end"]
+            lost = record.rises("locked", 0, after=step, before=end)
+            settle_from = step
+            if lost is not None:
+                relock = record.rises("locked", 1, after=lost, before=end)
+                if relock is None or relock - lost > LOCK_LIMIT:
+                    problems.append(f"{label}: lost at cycle {lost} and not relocked within "
+                                    f"{LOCK_LIMIT * TREF * 1e6:.0f} us")
+                    continue
+                settle_from = relock
+            problems += held_problems(record, settle_from, end, label)
+            problems += inside_problems(record, end, label)
+            low_code, high_code = trim_span(record, step, end)
+            texts.append(f"{label}: {'relocked' if lost is not None else 'held'}, trim {low_code} to {high_code}, "
+                         f"vctrl {np.mean(record.vctrl[end - SETTLED:end]):.3f} V")
+        return problems, f"{L} + {K}/256 in band {band}; " + "; ".join(texts)
+
+    return Case(name, low, steps, check, tunings={"low": low, "high": high}, holds={"slow": "slow", "fast": "fast"},
+                hold="slow", vdd=0.665)
+
+
+def drift_to(table, band, target, vctrl, factor):
+    """Tables that slow or speed the ring in steps of DRIFT_STEP until the
+    band, at the trim's factor, reaches the target only at vctrl."""
+    end = target / (table.frequency(band, vctrl) * factor)
+    tables, scale = {}, 1.0
+    step = DRIFT_STEP if end < 1 else 1 / DRIFT_STEP
+    while (scale * step > end) if end < 1 else (scale * step < end):
+        scale *= step
+        tables[f"drift_{len(tables)}"] = table.scaled(scale)
+    tables[f"drift_{len(tables)}"] = table.scaled(end)
+    return tables
+
+
+def drift_steps(tables):
+    steps = []
+    for name in tables:
+        steps += [{"op": "retune", "tuning": name}, run(DRIFT_EVERY)]
+    return steps
+
+
+def tracking_write(enable, override=None):
+    data = (TRACKING_EN if enable else 0) | (TRIM_OVERRIDE_EN if override is not None else 0)
+    steps = []
+    if override is not None:
+        steps.append({"op": "write", "address": TRIM_OVERRIDE, "data": override})
+    return steps + [{"op": "write", "address": TRACKING, "data": data}]
+
+
+def trim_end_case(name, code, vctrl, trim_step, vmid):
+    """The trim starts near one end under the override, which is released in
+    lock, and the ring then drifts until vctrl sits past the threshold on the
+    side that drives the trim to that end. The code must stop at the end and
+    report the event."""
+    factor = 1 + trim_step * (code - TRIM_MID)
+    target = target_hz(14, 128)
+    band, seen = one_band(load_tuning("typical"), target, vmid)
+    table = seen.scaled(1 / factor)
+    tables = drift_to(table, band, target, vctrl, factor)
+    last = 127 if vctrl > MIDDLE else 0
+    steps = tracking_write(True, override=code) + [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(500),
+                                                    read(TRIM_IN_USE, "overridden"), *tracking_write(True),
+                                                    mark("released"), run(4)]
+    steps += [read(TRIM_IN_USE, "released"), read(STATUS, "before_end"), *drift_steps(tables),
+              run(int((abs(last - code) + 2) * FIRST_STEP)), mark("at_end"), read(STATUS, "at_end"),
+              {"op": "write", "address": STATUS, "data": TRIM_AT_END}, read(STATUS, "cleared")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        marks = record.marks
+        if marks["lock"] is None:
+            return ["no lock under the override"], "no lock"
+        if record.read("overridden") != code or record.read("released") != code:
+            problems.append(f"trim_in_use reads {record.read('overridden')} under the override and "
+                            f"{record.read('released')} after it, not {code}")
+        if record.read("before_end") & TRIM_AT_END:
+            problems.append("trim_at_end set before the trim reached its end")
+        codes = [value for when, value in record.changes["trim"] if when > marks["released"]]
+        if any(abs(later - earlier) != 1 for earlier, later in zip([code] + codes, codes)):
+            problems.append(f"trim moved by more than one code a step: {[code] + codes}")
+        if record.value_at("trim", marks["at_end"]) != last:
+            problems.append(f"trim {record.value_at('trim', marks['at_end'])} at the end of the run, not {last}")
+        if not record.read("at_end") & TRIM_AT_END:
+            problems.append("trim_at_end not set")
+        if record.read("cleared") & TRIM_AT_END:
+            problems.append("trim_at_end not cleared by writing 1")
+        problems += held_problems(record, marks["released"], marks["at_end"], "tracking")
+        reached = record.value_at("trim", marks["at_end"])
+        return problems, f"trim {code} to {reached}, vctrl {np.mean(record.vctrl[-SETTLED:]):.3f} V"
+
+    return Case(name, table, steps, check, tunings=tables)
+
+
+def one_band(table, target, vmid):
+    """(band, table) with the table scaled to put the target on one band at
+    the hold point, so that the search can end on that band alone and a
+    drift lands vctrl where it is asked to."""
+    band = searched_bands(table, 14, 128, vmid)[0]
+    table = table.scaled(target / table.frequency(band, vmid))
+    bands = searched_bands(table, 14, 128, vmid)
+    if bands != [band]:
+        raise ValueError(f"the search can end on bands {bands}, and the drift needs one")
+    return band, table
+
+
+def tracking_setup(table, vctrl, vmid):
+    """The start table, the tables of a drift after lock at 14 + 128/256
+    that leaves vctrl at vctrl with the trim at mid-code, and its steps."""
+    target = target_hz(14, 128)
+    band, table = one_band(table, target, vmid)
+    tables = drift_to(table, band, target, vctrl, 1.0)
+    return table, tables, [until("locked", 1, LOCK_LIMIT + 200, "lock"), run(500), mark("drift"),
+                           *drift_steps(tables)]
+
+
+def tracking_off_case(vmid):
+    """Tracking disabled in lock leaves the trim alone with vctrl past the
+    upper threshold. Enabled again, it raises the code and vctrl falls."""
+    table, tables, steps = tracking_setup(load_tuning("typical"), 0.43, vmid)
+    steps = tracking_write(False) + steps + [run(3 * FIRST_STEP), mark("enable"), read(TRACKING, "disabled"),
+                                             *tracking_write(True), run(3 * FIRST_STEP), mark("end"),
+                                             read(TRACKING, "enabled")]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        marks = record.marks
+        if marks["lock"] is None:
+            return ["no lock"], "no lock"
+        if record.value_at("hi", marks["enable"]) != 1:
+            problems.append(f"case setup: hi low with vctrl {record.vctrl[marks['enable'] - 1]:.3f} V")
+        moved = [code for when, code in record.changes["trim"] if marks["lock"] <= when <= marks["enable"]]
+        if moved or record.value_at("trim", marks["enable"]) != TRIM_MID:
+            problems.append(f"trim moved to {moved} while tracking was off")
+        if record.read("disabled") & TRACKING_EN or not record.read("enabled") & TRACKING_EN:
+            problems.append(f"tracking register reads {record.read('disabled')} off and {record.read('enabled')} on")
+        after = record.value_at("trim", marks["end"])
+        if after <= TRIM_MID:
+            problems.append(f"trim {after} after tracking was enabled with hi asserted, not above {TRIM_MID}")
+        before = float(np.mean(record.vctrl[marks["enable"] - SETTLED:marks["enable"]]))
+        final = float(np.mean(record.vctrl[marks["end"] - SETTLED:marks["end"]]))
+        if final >= before:
+            problems.append(f"vctrl {before:.3f} V before tracking and {final:.3f} V after, not lower")
+        problems += held_problems(record, marks["drift"], marks["end"], "tracking")
+        return problems, f"trim {TRIM_MID} held, then {after}; vctrl {before:.3f} to {final:.3f} V"
+
+    return Case("tracking_off", table, steps, check, tunings=tables)
+
+
+def tracking_restart_case(name, vmid, restart):
+    """With the trim moved by tracking, a loss of lock or an apply must bring
+    it back to mid-code for the new search, and the loop must relock."""
+    table, tables, steps = tracking_setup(load_tuning("typical"), 0.43, vmid)
+    steps += [until("trim", TRIM_MID + 2, 6 * FIRST_STEP, "tracked")]
+    if restart == "slip":
+        steps += [{"op": "slip"}, mark("restart")]
+    else:
+        steps += [mark("restart"), *write_ratio(14, 3)]
+    steps += [until("hold", 1, 200, "held"), until("locked", 1, LOCK_LIMIT + 500, "relock"), run(2000)]
+    L, K = (14, 128) if restart == "slip" else (14, 3)
+    final = tables[list(tables)[-1]]
+
+    def check(record):
+        problems = started(record)
+        if problems:
+            return problems, "crashed"
+        marks = record.marks
+        if marks["tracked"] is None:
+            trim = record.value_at("trim", record.cycles)
+            return [f"case setup: trim {trim} never reached {TRIM_MID + 2}"], "no steps"
+        held = marks["held"]
+        if held is None:
+            return ["hold not asserted after the restart"], "no restart"
+        # the tracker takes hold from its register, so the code follows one
+        # cycle later, with the fixed branch's filter already bypassed
+        if record.value_at("trim", held + 1) != TRIM_MID:
+            problems.append(f"trim {record.value_at('trim', held + 1)} in the cycle after hold rose, not {TRIM_MID}")
+        release = record.rises("hold", 0, after=held)
+        if release is None or any(code != TRIM_MID for when, code in record.changes["trim"]
+                                  if held + 1 < when <= release):
+            problems.append("trim left mid-code during the search")
+        problems += lock_problems(record, held, target_hz(L, K), final, L, K, label="relock")
+        return problems, f"trim {record.value_at('trim', marks['restart'])} at the {restart}, {summary(record, held)}"
+
+    return Case(name, table, steps, check, tunings=tables)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def case_factories(holds=None):
+def case_factories(holds=None, extremes=None, tracking=None):
     """{name: function that builds the case}, so that a case reads its tables only when it runs.
-    Cases placed at the hold point take it from the typical hold table in holds."""
+    Cases placed at the hold point take it from the typical hold table in holds, and the
+    tracking cases read the ring tables of the temperature and supply ends from extremes."""
     def held(corner="typical"):
         return load_hold(corner, holds).hold_point()
+
+    def end(name):
+        return load_tuning(Path(extremes or EXTREME_TABLES) / f"tuning_{name}.txt")
 
     found = {}
     for name in ("slow", "typical", "fast"):
@@ -759,6 +1091,22 @@ def case_factories(holds=None):
         "integer_mode":  integer_case,
         "override":      lambda: override_case(held()),
         "dither_period": dither_case,
+    })
+
+    def trim_step():
+        return read_tracking(tracking or TRACKING_FIGURES)["trim_step"]
+
+    found.update({
+        "temperature_ramp": lambda: temperature_ramp_case(
+            {0.665: (end("cold_low"), end("hot_low")), 0.735: (end("cold_high"), end("hot_high"))},
+            {0.665: held("slow"), 0.735: held("fast")}),
+        "supply_cold":     lambda: supply_steps_case("supply_cold", end("cold_low"), end("cold_high"), held("slow")),
+        "supply_hot":      lambda: supply_steps_case("supply_hot", end("hot_low"), end("hot_high"), held("slow")),
+        "trim_end_high":   lambda: trim_end_case("trim_end_high", 124, 0.43, trim_step(), held()),
+        "trim_end_low":    lambda: trim_end_case("trim_end_low", 4, 0.22, trim_step(), held()),
+        "tracking_off":    lambda: tracking_off_case(held()),
+        "tracking_slip":   lambda: tracking_restart_case("tracking_slip", held(), "slip"),
+        "tracking_apply":  lambda: tracking_restart_case("tracking_apply", held(), "apply"),
     })
     return found
 
@@ -787,17 +1135,23 @@ def main(argv=None):
     parser.add_argument("cases", nargs="*", help="cases to run (default: every case)")
     parser.add_argument("--hold-tables", type=Path, help="folder of the hold buffer tables (default: tests/cases)")
     parser.add_argument("--work", type=Path, help="work folder (default: the run folder, else build/logic)")
+    parser.add_argument("--tracking", type=Path, default=TRACKING_FIGURES,
+                        help="trim and window detector figures (default: tests/cases/plant_tracking.txt)")
+    parser.add_argument("--extreme-tables", type=Path, default=EXTREME_TABLES,
+                        help="folder of the ring tables at the temperature and supply ends (default: tests/cases)")
     arguments = parser.parse_args(argv)
     names = set(arguments.cases)
     start = time.process_time()
-    factories = case_factories(arguments.hold_tables)
+    factories = case_factories(arguments.hold_tables, arguments.extreme_tables, arguments.tracking)
     chosen = [name for name in factories if not names or name in names]
     try:
         unknown = names - set(factories)
         if unknown:
             raise ValueError(f"unknown cases {sorted(unknown)}")
+        tracking = read_tracking(arguments.tracking)
         cases = [factories[name]() for name in chosen]
-        records = run_cases([entry.spec() for entry in cases], work=arguments.work, holds=arguments.hold_tables)
+        records = run_cases([entry.spec(tracking) for entry in cases], work=arguments.work,
+                            holds=arguments.hold_tables)
     except (LogicLoopError, ValueError, OSError) as error:
         print(f"logic.py: {error}")
         print(f"failures = {max(len(chosen), 1)}")

@@ -69,6 +69,8 @@ STEPS           = {"ff": 3e-12}
 CAP_ERRORS      = {("tt", 4e-12): (2.48e-12, 5.61)}
 
 # band scan and control fit
+# The fit's first plateau starts 10 ns after the ring, because the split ring's
+# start transient still read 0.7 MHz high 3.5 to 6 ns after its start at tt.
 SCAN_CONTROL    = 0.325
 SCAN_DWELL      = 1.5e-9
 SCAN_SETTLE     = 0.3e-9
@@ -77,6 +79,7 @@ FIT_DWELL       = 2.5e-9
 FIT_SETTLE      = 0.5e-9
 FIT_SPAN        = 0.025
 LEAD_IN         = 1.0e-9
+FIT_LEAD_IN     = 10e-9
 WINDOW          = (0.2, 0.45)
 
 # The modulator's d_cosim delay must exceed one 10 ps tick of the compiled
@@ -295,8 +298,8 @@ def scan_frequencies(time, clock, level):
 def fit_control(corner, code, controls, step=None):
     """Frequency of one band at each control voltage, Hz."""
     step = step or corner.step
-    stop = LEAD_IN + len(controls) * FIT_DWELL
-    control = (f"vcontrol control_source 0 {pwl(list(controls), FIT_DWELL, LEAD_IN)}\n"
+    stop = FIT_LEAD_IN + len(controls) * FIT_DWELL
+    control = (f"vcontrol control_source 0 {pwl(list(controls), FIT_DWELL, FIT_LEAD_IN)}\n"
                f"rcontrol control_source vctrl {2.9e3 * corner.rscale:.6g}")
     name = f"fit{code}_{len(corner.logs)}"
     text = render("tuning.sp", name=name, header=corner.header, netlist=corner.netlist, divider=DIVIDER,
@@ -304,8 +307,8 @@ def fit_control(corner, code, controls, step=None):
                   stop=f"{stop:.6g}")
     simulate(corner, name, text, stop)
     time, clock, _ = read_columns(corner.folder / f"{name}.txt", 3)
-    return [frequency(time, clock, corner.vdd / 2, LEAD_IN + index * FIT_DWELL + FIT_SETTLE,
-                      LEAD_IN + (index + 1) * FIT_DWELL) for index in range(len(controls))]
+    return [frequency(time, clock, corner.vdd / 2, FIT_LEAD_IN + index * FIT_DWELL + FIT_SETTLE,
+                      FIT_LEAD_IN + (index + 1) * FIT_DWELL) for index in range(len(controls))]
 
 
 def solve_control(controls, frequencies, target):

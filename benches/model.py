@@ -18,6 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from model.corner import (check_figures, corner_filter, filter_from_netlist, nominal_point,  # noqa: E402
                           read_figures, spur_runs, worst_phase_margin, worst_spur_of, worst_window)
+from model.tracking import TRACKED  # noqa: E402
 
 LOCK_TARGETS  = ((12, 205), (14, 102), (16, 0))
 NOISE_CORNERS = ("tt",)
@@ -79,7 +80,7 @@ def measured_figures(folder, vdd, corner):
 # An estimate from the ring's kick sensitivity and the devices' .noise at
 # their bias points, since ngspice devices are silent in a transient.
 
-def jitter_estimate(measured, figures, network, runs, temperature, folder):
+def jitter_estimate(measured, figures, network, runs, temperature, folder, steps=None):
     from model.corner import loop_at
     from model.noise import estimate, on_fraction, sensitivity
     isf_run, ring = measured["isf"], measured["ring"]
@@ -89,32 +90,82 @@ def jitter_estimate(measured, figures, network, runs, temperature, folder):
     run = runs[NOISE_K]
     span = max(abs(run.lag_ps[0]), abs(run.lag_ps[1])) * 1e-12
     fraction = on_fraction(figures.reset_delay, span)
+    trains = None if steps is None else tracking_trains(loop, steps, measured["frequency"])
     result = estimate(loop, isf, ring["sources"], ring["frequencies"], measured["pump"], fraction,
                       measured["buffer"], measured["frequencies"], temperature, (run.phase, run.rate),
-                      measured["frequency"])
+                      measured["frequency"], tracking=None if trains is None else trains[("fast", TRACKED)])
     write_phase_noise(folder / "phase_noise.txt", result)
     (folder / "noise_figures.json").write_text(json.dumps(measured))
-    return result, isf, fraction
+    return result, isf, fraction, trains
+
+
+# ----------------------------------------------------------------------------
+# Tracking steps
+# ----------------------------------------------------------------------------
+# The trim's step is measured on the ring at the noise point, from mid-code
+# to one code up with hold asserted, and reaches the ring through the fixed
+# branch's Rfilter*Cfilter. Trains of steps at the tracker's fast and slow
+# intervals are printed, and the one-way train at the fast rate enters the
+# total (model.tracking gives the reason).
+
+TRIM_CODES = (64, 65)
+
+
+def trim_step(folder, vdd, band, vctrl, rscale, cscale):
+    """(step as a fraction of the frequency, filter time constant in s) at the noise point."""
+    from model.tracking import fixed_branch_tau
+    import tracking
+    header, netlist = Path(environment("HEADER")), Path(environment("NETLIST"))
+    try:
+        rows = tracking.trim_run(folder, header, netlist, vdd, band, TRIM_CODES, (vctrl,), "trim_step")
+        tau = fixed_branch_tau(netlist, rscale, cscale)
+    except (tracking.TrackingError, ValueError) as error:
+        raise BenchError(f"trim step: {error}") from None
+    (_, low), (_, high) = rows[TRIM_CODES[0]][0], rows[TRIM_CODES[1]][0]
+    return high / low - 1, tau
+
+
+def tracking_trains(loop, steps, carrier):
+    """{(rate, pattern): phase variance in rad^2} of trains of the trim's steps."""
+    from model.tracking import PATTERNS, step_intervals, train_variance
+    fraction, tau = steps
+    return {(rate, name): train_variance(loop, fraction * carrier, tau, cycles * loop.tref, pattern)
+            for rate, cycles in step_intervals().items() for name, pattern in PATTERNS.items()}
 
 
 def write_phase_noise(path, result):
     from model.noise import SOURCES, dbc
-    names = list(SOURCES) + ["total"]
+    names = [name for name in SOURCES if name in result.density and name != "tracking"]
     lines = ["# Output phase noise by source, L(f) in dBc/Hz, an estimate from the model bench",
-             f"# jitter_ps = {result.jitter() * 1e12:.3f}",
-             "# offset_hz  " + "  ".join(names)]
-    columns = [dbc(result.density[name]) for name in SOURCES] + [dbc(result.total)]
+             f"# jitter_ps = {result.jitter() * 1e12:.3f}"]
+    if "tracking" in result.variance:
+        lines.append(f"# jitter_tracking_ps = {result.jitter('tracking') * 1e12:.3f}, lines of the trim's steps "
+                     f"held in the total but not in these densities")
+    lines.append("# offset_hz  " + "  ".join(names + ["total"]))
+    columns = [dbc(result.density[name]) for name in names] + [dbc(result.total)]
     for index, offset in enumerate(result.frequency):
         lines.append(f"{offset:.6e}  " + "  ".join(f"{column[index]:.3f}" for column in columns))
     path.write_text("\n".join(lines) + "\n")
+
+
+def show_trains(trains, steps, carrier):
+    from model.noise import jitter_seconds
+    from model.tracking import step_intervals
+    show("tracking_step_pct", steps[0] * 100, 4)
+    show("tracking_tau_us", steps[1] * 1e6, 3)
+    for rate, cycles in step_intervals().items():
+        show(f"tracking_{rate}_interval", cycles, 0)
+    for (rate, pattern), variance in trains.items():
+        show(f"jitter_tracking_{rate}_{pattern}_ps", jitter_seconds(variance, carrier) * 1e12, 3)
 
 
 def show_jitter(result, isf, fraction, measured):
     from model.noise import SOURCES, dbc
     isf_run = measured["isf"]
     show("jitter_ps", result.jitter() * 1e12, 3)
-    for name in SOURCES:
-        show(f"jitter_{name}_ps", result.jitter(name) * 1e12, 3)
+    for name in SOURCES + ("tracking",):
+        if name in result.variance:
+            show(f"jitter_{name}_ps", result.jitter(name) * 1e12, 3)
     show("noise_band", measured["band"], 0)
     show("noise_vctrl_v", measured["vctrl"], 4)
     show("noise_ghz", measured["frequency"] / 1e9, 4)
@@ -222,12 +273,15 @@ def main(argv=None):
         elif noise is not None:
             try:
                 temperature = scale("TEMP") + 273.15
-                result, isf, fraction = jitter_estimate(noise, figures, network, runs, temperature, folder)
-            except (ValueError, KeyError, TypeError, IndexError) as error:
+                steps = trim_step(folder, vdd, noise["band"], noise["vctrl"], rscale, cscale)
+                result, isf, fraction, trains = jitter_estimate(noise, figures, network, runs, temperature, folder,
+                                                                steps)
+            except (BenchError, ValueError, KeyError, TypeError, IndexError) as error:
                 traceback.print_exc()
                 print(f"model.py: jitter not estimated: {error}", file=sys.stderr)
             else:
                 show_jitter(result, isf, fraction, noise)
+                show_trains(trains, steps, noise["frequency"])
     except (BenchError, ValueError, RuntimeError) as error:
         sys.exit(f"model.py: {error}")
 

@@ -54,7 +54,7 @@ OFF_STOP        = 2e-9
 
 # Kit cells and the bench's own sources are left out of every sum. A device
 # counts when its instance path holds one of these blocks.
-RING_BLOCKS     = ("xring", "xbias")
+RING_BLOCKS     = ("xring", "xbias", "xtrim")
 PUMP_BLOCKS     = {"pump": ("xpump", "xbias"), "pfd": ("xpfd",)}
 BUFFER_BLOCKS   = ("xref",)
 

@@ -4,9 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 import os
-import random
 import re
 import sys
 from pathlib import Path
@@ -15,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import mismatch  # noqa: E402
 import waves  # noqa: E402
 from ngspice import run_batch  # noqa: E402
 
@@ -155,24 +154,10 @@ def hold_limits(rows, vdd):
 
 def seeded_netlist(text, cell, seed, vtsigma):
     """The netlist with every device of one cell given a delvtrand drawn from seed."""
-    draw = random.Random(seed)
-    out, inside, count = [], False, 0
-    for line in text.split("\n"):
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0][0] in "Nn":
-            fins = re.search(r"\bnfin=(\d+)", line)
-            if not fins or "delvtrand" in line:
-                raise BenchError(f"device line without a plain nfin or with its own delvtrand: {line}")
-            line += f" delvtrand={draw.gauss(0, vtsigma / math.sqrt(int(fins[1]))):.6g}"
-            count += 1
-        out.append(line)
-    if not count:
-        raise BenchError(f"no device of {cell} found in the netlist")
-    return "\n".join(out)
+    try:
+        return mismatch.seeded(text, cell, seed, vtsigma)
+    except mismatch.MismatchError as error:
+        raise BenchError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -197,7 +182,7 @@ xpfd ref div hold up upb dn dnb vdd 0 fujor_pfd
 xpump up upb dn dnb hold vmid ibias vcp vdd 0 fujor_pump
 xfilter vcp vctrl 0 fujor_filter
 cring vctrl 0 50f
-xbias vdd ibias ibias_ring vmid vdd 0 fujor_bias
+xbias vdd ibias ibias_ring vmid 0 0 vdd 0 fujor_bias
 rring vdd ibias_ring 35k
 """
 

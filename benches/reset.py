@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = "benches/reset/tb_reset.sv"
 SOURCE_LIST = "rtl/fujor_logic.f"
-OUTPUT_BITS = 26
+OUTPUT_BITS = 33
 LEAST_SAMPLES = 1000
 RUN_SECONDS = 300
 

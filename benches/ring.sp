@@ -10,8 +10,9 @@ Vdd      vdd    0  {vdd}
 Vring    vring  0  {vdd}
 
 * oscillator and its bias
-Xring    vctrl band0 band1 band2 band3 band4 en ibias ck vring 0  fujor_ring
-Xbias    en ibias_cp ibias vmid vdd 0                             fujor_bias
+Xring    vctrl band0 band1 band2 band3 band4 en hold ibias ck vring 0  fujor_ring
+Xbias    bias_en ibias_cp ibias vmid ibias_trim 0 vdd 0                fujor_bias
+Xtrim    0 0 0 0 0 0 vdd ibias_trim ibias vdd 0                        fujor_trim
 Rpump    vdd ibias_cp  20k
 
 * loads
@@ -26,10 +27,24 @@ Croute   ck       0  {0.3f*wirescale}
 Rout_en  out_en_in  0  1k
 Xout_en  0 vdd out_en_in out_en  INVx2_ASAP7_75t_R
 
-* enable through a kit inverter
-Ven      enable     0          PWL(0 {vdd} 0.1n {vdd} 0.12n 0)
-Ren      enable     enable_in  1k
-Xenable  0 vdd enable_in en    INVx2_ASAP7_75t_R
+* bias enable, then the ring's, each through a kit inverter
+* The ring waits 100 ns, as after the logic's bias wait, for the fixed
+* branch's filter to charge through its bypass (under 0.1 mV left at ss).
+.param ring_on = 100n
+Vbias_en bias_enable  0            PWL(0 {vdd} 0.1n {vdd} 0.12n 0)
+Rbias_en bias_enable  bias_en_in   1k
+Xbias_en 0 vdd bias_en_in bias_en  INVx2_ASAP7_75t_R
+Ven      enable       0            PWL(0 {vdd} {ring_on} {vdd} {ring_on+0.02n} 0)
+Ren      enable       enable_in    1k
+Xenable  0 vdd enable_in en        INVx2_ASAP7_75t_R
+
+* hold asserted, as in the band search, so the filter is bypassed
+Rhold    hold_in  0  1k
+Xhold    0 vdd hold_in hold        INVx2_ASAP7_75t_R
+
+* The ring starts at its rest state while disabled, ck high, so the uic start
+* leaves no rising edge of ck ahead of the enable.
+.ic v(xring.stage1)={vdd} v(xring.stage2)=0 v(xring.stage3)={vdd} v(xring.restore)=0 v(ck)={vdd}
 
 * control voltage through the loop filter's R3, band code through 1k a pin
 * The sources are set to their sweep by the loop in the .control section.
@@ -53,11 +68,13 @@ Rband4   code4  band4  1k
 
 * sweep schedule, in ps
 * Every band code holds vctrl at 0.2, 0.325 and 0.45 V for 760 ps plus 41 ps
-* per code, two periods at ss, after a 1.5 ns lead-in at 0 V. vset and the
-* band pins move together in 20 ps ramps. tools/tuning.py finds the plateaus
-* from vset and the band pins.
+* per code, two periods at ss, after a lead-in at 0.325 V, near vmid as hold
+* leaves it, that ends 1.5 ns after the ring's enable. vset and the band pins
+* move together in 20 ps ramps. tools/tuning.py finds the plateaus from vset
+* and the band pins. The lead-in reads as a first plateau of code 0, which the
+* code's own plateau at 0.325 V replaces.
 compose level values 0.2 0.325 0.45
-let lead  = 1500
+let lead  = 101500
 let ramp  = 20
 let hold  = 760
 let extra = 41
@@ -66,9 +83,9 @@ let codes = 32
 * vset points, time and value, leaving out the end of the last plateau
 let setting = vector(4 + 12 * codes)
 let setting[0] = 0
-let setting[1] = 0
+let setting[1] = level[1]
 let setting[2] = (lead - ramp) * 1e-12
-let setting[3] = 0
+let setting[3] = level[1]
 let starts = vector(codes)
 let start = lead
 let code = 0
@@ -115,7 +132,7 @@ alter @vband2[pwl] = pins[2 * size, 3 * size - 1]
 alter @vband3[pwl] = pins[3 * size, 4 * size - 1]
 alter @vband4[pwl] = pins[4 * size, 5 * size - 1]
 
-tran 1p 137.388n 0 2p uic
+tran 1p 237.388n 0 2p uic
 wrdata ring.dat v(ck) i(vring) v(vset) v(band0) v(band1) v(band2) v(band3) v(band4)
 wrdata ring_start.dat v(en) v(ck)
 .endc

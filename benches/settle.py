@@ -25,6 +25,7 @@ from lockjudge import TAIL_LIMIT, fit_tail  # noqa: E402
 from model.events import simulate  # noqa: E402
 from model.loop import Filter, Loop, slowest_time_constant  # noqa: E402
 from model.mash import Mash  # noqa: E402
+from model.tracking import MID_CODE, fixed_branch_tau, trim_step_error  # noqa: E402
 from waves import crossings, node_name, read_named  # noqa: E402
 
 FREF       = 250e6
@@ -432,6 +433,10 @@ def code_sources(codes, vdd, start, hold):
 # The ring is loaded as in the loop: output buffer into 50 fF and the whole
 # divider at modulus 14, whose output drives a kit inverter as the PFD would.
 # vctrl is driven directly, so its current gives the control input charge.
+# The trim sits at mid-code with hold low as in lock. The fixed branch's
+# filter would take microseconds to settle from uic, so its node, ibias and
+# vdd start at the levels of an operating point of the bias, the trim and
+# the disabled ring.
 
 RING_LEAD = 1.5e-9
 RING_HOLD = 1.3e-9
@@ -443,8 +448,10 @@ COARSE_HOLD  = 2.0e-9
 
 RING_FIXTURE = """\
 vdd vdd 0 {{vdd}}
-xring vctrl band0 band1 band2 band3 band4 en ibias ck vdd 0 fujor_ring
-xbias en ibias_cp ibias vmid vdd 0 fujor_bias
+xring vctrl band0 band1 band2 band3 band4 en hold ibias ck vdd 0 fujor_ring
+xbias en ibias_cp ibias vmid ibias_trim 0 vdd 0 fujor_bias
+xtrim 0 0 0 0 0 0 vdd ibias_trim ibias vdd 0 fujor_trim
+rhold hold 0 1k
 rpump vdd ibias_cp 20k
 rout_en out_en_in 0 1k
 xout_en 0 vdd out_en_in out_en {inverter}
@@ -471,21 +478,44 @@ vset vctrl 0 {vset}
 """
 
 
-def ring_deck(header, netlist, vdd, codes, vset, stop, hold=None):
+def tracking_bench():
+    """benches/tracking.py, whose trim run and operating point serve here too."""
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.append(str(ROOT / "benches"))
+    import tracking
+    return tracking
+
+
+def fixed_branch_preset(folder, header, netlist, vdd):
+    """.ic line that starts the ring's fixed branch at its operating point."""
+    tracking = tracking_bench()
+    try:
+        node = tracking.filter_node(netlist)
+        log = simulate_deck(Path(folder), "fixed_op", tracking.op_deck(header, netlist, vdd, (MID_CODE,)))
+        level = float(re.findall(rf"(?im)^\s*v\(ibias_{MID_CODE}\)\s*=\s*(\S+)", log)[-1])
+    except tracking.TrackingError as error:
+        raise SettleError(f"fixed branch: {error}") from None
+    except (IndexError, ValueError):
+        raise SettleError("the fixed branch's operating point printed no level") from None
+    return f".ic v(vdd)={vdd:.6g} v(xring.{node})={level:.6f} v(ibias)={level:.6f}"
+
+
+def ring_deck(header, netlist, vdd, codes, vset, stop, hold=None, preset=""):
     """One transient holding each code in turn, with vctrl on the PWL points vset."""
     hold = hold or RING_HOLD
     return "\n".join([
         "* settle bench: ring and divider at the corner",
         f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'fujor_divider.sp'}",
         RING_FIXTURE.format(inverter=KIT_INV, vset=pwl(vset), codes=code_sources(codes, vdd, RING_LEAD, hold)),
-        ".control", f"tran 1p {stop:.6g} 0 2p uic", "set wr_singlescale", "set wr_vecnames",
+        preset, ".control", f"tran 1p {stop:.6g} 0 2p uic", "set wr_singlescale", "set wr_vecnames",
         "wrdata ring.dat v(ck) v(out) v(vctrl) i(vset)", ".endc", ".end", ""])
 
 
 def plateaus_at(folder, name, header, netlist, vdd, codes, vctrl, hold):
     """Frequency of each code, held for hold seconds with vctrl fixed."""
     stop = RING_LEAD + len(codes) * hold
-    simulate_deck(folder, name, ring_deck(header, netlist, vdd, codes, [(0, vctrl)], stop, hold))
+    simulate_deck(folder, name, ring_deck(header, netlist, vdd, codes, [(0, vctrl)], stop, hold,
+                                          fixed_branch_preset(folder, header, netlist, vdd)))
     waves = read_waves(folder / "ring.dat", ["ck"])
     check_end(waves["time"], stop, f"the {name} band run")
     clock = crossings(waves["time"], waves["ck"], vdd / 2)
@@ -540,7 +570,8 @@ def band_run(folder, header, netlist, vdd, band):
         vset += [(moment, before), (moment + 20e-12, after)]
     vset += [(RING_LEAD + 3 * RING_HOLD, WINDOW[-1]), (RING_LEAD + 4 * RING_HOLD - 0.1e-9, WINDOW[0])]
     stop = RING_LEAD + 4 * RING_HOLD
-    simulate_deck(folder, "band", ring_deck(header, netlist, vdd, [band] * 4, vset, stop))
+    simulate_deck(folder, "band", ring_deck(header, netlist, vdd, [band] * 4, vset, stop,
+                                            preset=fixed_branch_preset(folder, header, netlist, vdd)))
     waves = read_waves(folder / "ring.dat", ["ck", "out", "vctrl", "i(vset)"])
     time = waves["time"]
     check_end(time, stop, "the band run")
@@ -589,7 +620,7 @@ xref 0 vdd refin ref {inverter}
 vdiv divsource 0 {div}
 rdiv divsource divin 100
 xdiv 0 vdd divin div {inverter}
-xbias vdd ibias_cp ibias_ring vmid vdd 0 fujor_bias
+xbias vdd ibias_cp ibias_ring vmid 0 0 vdd 0 fujor_bias
 rring vdd ibias_ring 30k
 xpfd ref div 0 up upb dn dnb vdd 0 fujor_pfd
 xpump up upb dn dnb 0 vmid ibias_cp vcp vdd 0 fujor_pump
@@ -669,7 +700,7 @@ SETTLE_DECK = """\
 * settle bench: settling run at {corner}
 .include {header}
 .include {netlist}
-.include {blocks}/oscillator.sp
+.include {blocks}/{oscillator_file}
 .include {blocks}/divider.sp
 .option rshunt=1e9
 
@@ -686,11 +717,11 @@ rreference refsource refin 100
 xreference 0 vdd refin ref {inverter}
 
 * loop
-xbias    vdd ibias_cp ibias_ring vmid vdd 0                       fujor_bias
+xbias    vdd ibias_cp ibias_ring vmid 0 0 vdd 0                       fujor_bias
 xpfd     ref div 0 up upb dn dnb vdd 0                            fujor_pfd
 xpump    up upb dn dnb 0 vmid ibias_cp vcp vdd 0                  fujor_pump
 xfilter  vcp vctrl 0                                              fujor_filter
-xring    vctrl 0 0 0 0 0 vdd ibias_ring clock vdd 0               settle_oscillator cin={cin:.6g}
+xring    vctrl 0 0 0 0 0 vdd ibias_ring clock vdd 0               {oscillator}
 xdivider clock div p0 p1 p2 p3 p4 vdd 0                           settle_divider delay={delay:.6g}
 cdivwire div 0 {{0.5f*wirescale}}
 
@@ -729,8 +760,16 @@ def compile_divider(folder):
     return program
 
 
-def settle_deck(corner, header, netlist, program, points, figures, vlock, first, stop, cap):
+def settle_deck(corner, header, netlist, program, points, figures, vlock, first, stop, cap, trim=None):
+    """The settling deck; trim is (shift in V, lag in s, start in s) of a trim step."""
+    if trim is None:
+        oscillator_file, oscillator = "oscillator.sp", f"settle_oscillator cin={figures['cin']:.6g}"
+    else:
+        oscillator_file = "oscillator_trim.sp"
+        oscillator = (f"settle_trim_oscillator cin={figures['cin']:.6g} shift={trim[0]:.6g} tau={trim[1]:.6g} "
+                      f"start={trim[2]:.10g}")
     return SETTLE_DECK.format(
+        oscillator_file=oscillator_file, oscillator=oscillator,
         corner=corner, header=header, netlist=netlist, blocks=BLOCKS, program=program,
         controls=" ".join(f"{v:.6g}" for v, _ in points), frequencies=" ".join(f"{f:.8g}" for _, f in points),
         first=first, high=TREF / 2 - 20e-12, period=TREF, inverter=KIT_INV, cin=figures["cin"],
@@ -860,20 +899,26 @@ def plan(figures, parts, kvco, vlock):
     return tau, min(cycles, LONGEST), tail
 
 
-def measure(place=None, cap=MAX_STEP, cycles=None):
-    """Run the settling run at the corner and return its figures. place
-    defaults to the corner and folder that signoff sets, and cycles to the
-    count that the model needs to settle from the run's start."""
-    place = place or environment()
-    folder, vdd = place["folder"], place["vdd"]
-    folder.mkdir(parents=True, exist_ok=True)
+def lock_point(place):
+    """Block figures of the corner, the lock point at the target, the filter
+    parts and the gain there."""
+    place["folder"].mkdir(parents=True, exist_ok=True)
     figures = block_figures(place)
     points = figures["points"]
     vlock = lock_voltage(points, TARGET)
     if not WINDOW[0] <= vlock <= WINDOW[-1]:
         raise SettleError(f"band {figures['band']} locks at {vlock:.4f} V, outside the control window")
     parts = filter_parts(place["netlist"], place["rscale"], place["cscale"])
-    kvco = gain(points, vlock)
+    return figures, points, vlock, parts, gain(points, vlock)
+
+
+def measure(place=None, cap=MAX_STEP, cycles=None):
+    """Run the settling run at the corner and return its figures. place
+    defaults to the corner and folder that signoff sets, and cycles to the
+    count that the model needs to settle from the run's start."""
+    place = place or environment()
+    folder, vdd = place["folder"], place["vdd"]
+    figures, points, vlock, parts, kvco = lock_point(place)
     tau, planned, model_tail = plan(figures, parts, kvco, vlock)
     cycles = cycles or planned
 
@@ -915,14 +960,139 @@ def measure(place=None, cap=MAX_STEP, cycles=None):
     return result
 
 
+# ----------------------------------------------------------------------------
+# Trim step in lock
+# ----------------------------------------------------------------------------
+# The run starts at the lock point with no phase step, and after TRIM_LEAD
+# cycles the ring's frequency steps through the fixed branch's lag as a trim
+# step of one code would move it. The error, less the modulator's steps and
+# the mean of the TRIM_BASE cycles before the step, is averaged over BLOCK
+# cycles at a time, because the pump leaves a few ps of cycle-to-cycle error
+# at K = 128 that the lagged step does not have. Its peak is compared with
+# that of the model's response to the same lagged step, averaged alike. The
+# run ends TRIM_AFTER cycles after the model's peak, which leaves the judge's
+# window past the peak.
+
+TRIM_LEAD  = 60
+TRIM_BASE  = 20
+TRIM_AFTER = JUDGED + 20
+
+
+@dataclass(frozen=True)
+class TrimStep:
+    errors:  np.ndarray
+    base:    float
+    peak:    float
+    cycle:   int
+
+
+def block_peak(values, block=BLOCK):
+    """Peak of the running mean over block cycles, with its sign, and the
+    cycle that ends that block."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < block or not np.all(np.isfinite(values)):
+        raise SettleError(f"a peak needs {block} or more finite cycles, got {values.shape}")
+    means = np.convolve(values, np.ones(block) / block, mode="valid")
+    index = int(np.argmax(np.abs(means)))
+    return float(means[index]), index + block - 1
+
+
+def trim_step_peak(reference, divider, lead=TRIM_LEAD, base=TRIM_BASE):
+    """Peak of the error after the step at reference edge lead, less the
+    modulator's steps and the mean of the base cycles before it."""
+    errors = cycle_errors(reference[:-1], divider)
+    source = modulus_source()
+    phase = errors - modulator_steps([source() for _ in range(len(errors))])
+    if not base <= lead or len(phase) < lead + BLOCK:
+        raise SettleError(f"the run holds {len(phase)} cycles, too few for a step after cycle {lead}")
+    level = float(np.mean(phase[lead - base:lead]))
+    peak, index = block_peak(phase[lead:] - level)
+    return TrimStep(phase, level, peak, lead + index)
+
+
+def measured_trim_step(place, band, vlock):
+    """Step of one code up from mid-code, as a fraction of the frequency, on
+    the ring at band and vlock with hold asserted, and the fixed branch's
+    time constant with hold low."""
+    tracking = tracking_bench()
+    try:
+        rows = tracking.trim_run(place["folder"], place["header"], place["netlist"], place["vdd"], band,
+                                 (MID_CODE, MID_CODE + 1), (vlock,), "trim_step")
+        tau = fixed_branch_tau(Path(place["netlist"]), place["rscale"], place["cscale"])
+    except (tracking.TrackingError, ValueError) as error:
+        raise SettleError(f"trim step: {error}") from None
+    (_, low), (_, high) = rows[MID_CODE][0], rows[MID_CODE + 1][0]
+    return high / low - 1, tau
+
+
+def trim_step(place, fraction=None, tau=None, cap=MAX_STEP):
+    """Settling run through one trim step, its peak and the model's. The step
+    and its lag are measured at the corner unless given."""
+    folder, vdd = place["folder"], place["vdd"]
+    figures, points, vlock, parts, kvco = lock_point(place)
+    loop = corner_loop(figures, parts, kvco)
+    tau_loop = slow_mode(figures, parts, kvco)
+    if fraction is None or tau is None:
+        measured = measured_trim_step(place, figures["band"], vlock)
+        fraction = measured[0] if fraction is None else fraction
+        tau = measured[1] if tau is None else tau
+    step_hz = fraction * TARGET
+
+    # model peak and run length
+    model = trim_step_error(loop, step_hz, tau, int(math.ceil(6 * max(tau, tau_loop) / TREF)))
+    model_peak, model_cycle = block_peak(model)
+    cycles = TRIM_LEAD + model_cycle + TRIM_AFTER
+
+    # transistor run, the step half a cycle after reference edge TRIM_LEAD
+    first = first_reference(TARGET, figures["divider_delay"], 0.0)
+    start = first + (TRIM_LEAD + 0.5) * TREF
+    stop = first + (cycles + 0.5) * TREF
+    program = compile_divider(folder)
+    before = children_cpu()
+    log = simulate_deck(folder, "settle", settle_deck(place["corner"], place["header"], place["netlist"], program,
+                                                      points, figures, vlock, first, stop, cap,
+                                                      trim=(step_hz / kvco, tau, start)))
+    deck_cpu = children_cpu() - before
+    waves = read_waves(folder / "settle.dat", ["ref", "div", "ck"])
+    check_end(waves["time"], stop, "the trim step run")
+    reference = crossings(waves["time"], waves["ref"], vdd / 2)
+    divider = crossings(waves["time"], waves["div"], vdd / 2)
+    run = trim_step_peak(reference, divider)
+    np.savetxt(folder / "trim_step.txt",
+               np.column_stack([reference[:len(run.errors)], run.errors - run.base,
+                                np.concatenate((np.zeros(TRIM_LEAD), model[:len(run.errors) - TRIM_LEAD]))]),
+               header="reference_edge_s run_error_s model_error_s", fmt="%.9e")
+    result = {
+        "band": figures["band"], "vlock_v": vlock, "kvco_mhz_per_v": kvco / 1e6,
+        "trim_step_pct": fraction * 100, "trim_tau_us": tau * 1e6, "trim_shift_mv": step_hz / kvco * 1e3,
+        "tau_ns": tau_loop * 1e9, "run_cycles": cycles,
+        "trim_base_ps": run.base * 1e12, "trim_peak_ps": run.peak * 1e12, "trim_peak_cycle": run.cycle,
+        "trim_model_peak_ps": model_peak * 1e12, "trim_model_peak_cycle": TRIM_LEAD + model_cycle,
+        "trim_peak_error_pct": abs(run.peak - model_peak) / abs(model_peak) * 100,
+        "rollbacks": count_messages(log, ROLLBACK), "cpu_run_s": deck_cpu,
+    }
+    result.update(judge(folder, vdd, tau_loop))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling run of the loop with a behavioural ring and divider.")
     parser.add_argument("--cap", type=float, default=MAX_STEP, help="largest time step, s")
     parser.add_argument("--cycles", type=int, default=None,
                         help="reference cycles to run, in place of the count that the model gives")
+    parser.add_argument("--trim-step", action="store_true",
+                        help="run one trim step in lock in place of the phase step")
+    parser.add_argument("--trim-pct", type=float, default=None,
+                        help="size of the trim step in percent of the frequency, in place of the measured one")
+    parser.add_argument("--trim-tau", type=float, default=None,
+                        help="lag of the trim step in s, in place of the ring's Rfilter*Cfilter")
     options = parser.parse_args(argv)
     try:
-        figures = measure(environment(), options.cap, options.cycles)
+        if not options.trim_step:
+            figures = measure(environment(), options.cap, options.cycles)
+        else:
+            fraction = None if options.trim_pct is None else options.trim_pct / 100
+            figures = trim_step(environment(), fraction, options.trim_tau, options.cap)
     except SettleError as error:
         sys.exit(f"settle.py: {error}")
     figures["cpu_s"] = sum(usage.ru_utime + usage.ru_stime for usage in

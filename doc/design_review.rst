@@ -354,3 +354,70 @@ it, or the open item that waits for it.
      - Every deck that drives vctrl through a resistor uses the present R3,
        2.9 kOhm times rscale.
      - Ring, divider and model benches.
+
+6. Findings on the low-noise plan
+=================================
+
+The plan for background tracking and a quieter ring at lower gain was reviewed
+before either step was built, by reading, by calculation with the loop model
+and by short ngspice runs of the present ring and of a clocked comparator
+pair. Its five findings are listed with the part of the plan that answers each
+and the row, test or open item that covers it. The tracking step is built, and
+the quiet ring at lower gain is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Test or run
+   * - 1
+     - At a lower gain the fixed current sets more of the frequency, so power
+       alone cannot bring the ring's noise down to its budget.
+     - serious
+     - fujor_ring is starved by a fixed branch whose mirror gate sits behind
+       an RC filter of 2 us at tt (1 MOhm and 2 pF) and by an unfiltered
+       control branch, and the trim feeds the fixed branch ahead of the
+       filter. The power is not spent yet.
+     - Jitter by source in the model bench, which now takes the filter into
+       the ring's noise; pending row ring_gain_noise for the step at lower
+       gain.
+   * - 2
+     - A clocked comparator pair on vctrl kicks C3 once a reference cycle and
+       puts a reference spur near -43 dBc.
+     - serious
+     - fujor_window uses two continuous-time comparators with about 5 mV of
+       hysteresis, never clocked.
+     - Window bench rows window_threshold_margin, window_offset,
+       window_hysteresis and window_power at every corner; the cycles
+       bench's reference-spur run holds the detector on vctrl (row
+       ref_spur); pending row window_reference_mismatch for the spread of
+       the bias current that sets the thresholds.
+   * - 3
+     - A trim of +/-8% is short of the drift plus the search residual.
+     - serious
+     - fujor_trim has 7 bits and reaches more than 20% each way about
+       mid-code, and reaching an end is reported in the status register.
+     - Trim bench rows trim_step_min, trim_step_max, trim_monotonic and
+       trim_range at every corner; tracking bench row trim_headroom at every
+       corner; logic bench cases trim_end_high and trim_end_low.
+   * - 4
+     - The present ring moves 1.9 to 3.8% over the supply range, which a slow
+       tracking cannot follow at a lower gain.
+     - serious
+     - The tracking steps faster once a flag has held through four slow
+       steps. The ring's supply sensitivity is printed by the trim bench, and
+       its limit comes with the quiet ring.
+     - Logic bench cases supply_cold and supply_hot (+/-70 mV at both
+       temperature ends); trim bench figure supply_move_pct; pending row
+       ring_gain_noise.
+   * - 5
+     - Each trim step is a phase hit, 155 ps at tt for 0.3% unfiltered.
+     - serious
+     - Each step reaches the ring through the fixed branch's filter.
+     - Bench trimstep at tt (rows trim_step_lock and trim_step_agreement,
+       transistor loop against the model); the tracking term of the jitter
+       estimate in the model bench; pending row tracking_step_jitter.

@@ -51,12 +51,13 @@ set_output_delay -clock ref_clk -min 0                         [get_ports {reg_d
 # ----------------------------------------------------------------------------
 # Analog-facing outputs
 # ----------------------------------------------------------------------------
-# Enables, hold, band and status are levels that the analog blocks and the
-# host read long after they change. Half the reference period is given to
+# Enables, hold, band, trim and status are levels that the analog blocks and
+# the host read long after they change. Half the reference period is given to
 # their wiring. output_en is one of them, because the output buffer takes it
-# into the ck domain itself.
+# into the ck domain itself. trim reaches the ring through the fixed branch's
+# filter of about 2 us, so its bits may settle in any order.
 
-set level_outputs [get_ports {bias_en ring_en hold band[*] locked loss_of_lock cal_fail searching output_en}]
+set level_outputs [get_ports {bias_en ring_en hold band[*] trim[*] locked loss_of_lock cal_fail searching output_en}]
 
 set_output_delay -clock ref_clk -max [expr {$ref_period / 2}] $level_outputs
 set_output_delay -clock ref_clk -min 0                         $level_outputs
@@ -122,6 +123,17 @@ set div_ratio [get_pins {handshake.div_L*/D handshake.div_K*/D handshake.div_dit
 
 set_max_delay [expr {2 * $div_period}] -ignore_clock_latency -from [get_clocks ref_clk] -to $div_ratio
 set_false_path -hold -from [get_clocks ref_clk] -to $div_ratio
+
+# Window detector flags. hi and lo come from continuous-time comparators on
+# vctrl and move at any time, so they have no clock of their own. Each enters
+# the first stage of its two-stage synchroniser alone, and its wire is bounded
+# to one divider period, with no hold check, like the other crossings.
+set window_flags [get_ports {hi lo}]
+set window_first [get_pins {window_sync.first*/D}]
+
+set_input_delay -clock ref_clk 0 $window_flags
+set_max_delay $div_period -from $window_flags -to $window_first
+set_false_path -hold -from $window_flags
 
 # ----------------------------------------------------------------------------
 # Reset

@@ -367,12 +367,14 @@ class Estimate:
 
 
 def estimate(loop, isf, ring_sources, ring_points, pump_states, fraction, buffer, points, temperature,
-             quantization, carrier, low=LOW, high=HIGH):
+             quantization, carrier, low=LOW, high=HIGH, tracking=None):
     """Output phase noise of each source and its integral from low to high.
 
     ring_points and points are the frequencies at which .noise gave the ring
     densities and the others, and quantization is (phase in rad, sample
-    rate) of a spur run at the carrier."""
+    rate) of a spur run at the carrier. tracking is the phase variance in
+    rad^2 of the trim's steps, which are lines, so their density is left at
+    zero and only their variance enters the total."""
     if not isinstance(loop, Loop):
         raise ValueError(f"loop must be a Loop, got {loop!r}")
     if not isinstance(isf, Sensitivity):
@@ -393,4 +395,7 @@ def estimate(loop, isf, ring_sources, ring_points, pump_states, fraction, buffer
     fine, spectrum = periodogram(*quantization)
     density["quantization"] = on_grid(fine, spectrum, f)
     variance["quantization"] = band_power(fine, spectrum, low, high)
+    if tracking is not None:
+        density["tracking"] = np.zeros(len(f))
+        variance["tracking"] = checked("tracking variance", tracking)
     return Estimate(f, density, variance, checked("carrier", carrier, positive=True))

@@ -36,11 +36,24 @@ NEWTON_LIMIT   = 40
 HOLD_STEP      = 0.5e-9
 HOLD_SPAN      = 1e-3
 
+# Trim and window detector, design values until measured figures replace
+# them: the trim's step at mid-code as a fraction of the frequency, the time
+# constant of the ring's fixed-branch filter with hold low, and the window
+# detector's trip points on a rising (hi) and a falling (lo) vctrl.
+TRIM_STEP         = 0.003
+TRIM_TAU          = 2e-6
+TRIM_MID          = 64
+TRIM_CODES        = 128
+WINDOW_LOW        = 0.24
+WINDOW_HIGH       = 0.41
+WINDOW_HYSTERESIS = 5e-3
+
 # Figures the plant takes from the model bench. The charge curve and the
 # divider delay are read by the spur runs, not here: a constant divider delay
 # only moves the locked phase. vmid is not used, because vcp is held where the
 # hold buffer's own table crosses zero.
-FIGURE_KEYS = {"tuning", "icp_up", "icp_down", "reset_delay", "cin", "vdd", "rscale", "cscale"}
+TRACKING_KEYS = {"trim_step", "trim_tau", "window_low", "window_high", "window_hysteresis"}
+FIGURE_KEYS = {"tuning", "icp_up", "icp_down", "reset_delay", "cin", "vdd", "rscale", "cscale"} | TRACKING_KEYS
 IGNORED_KEYS = {"charge_curve", "divider_delay", "vmid"}
 
 
@@ -223,6 +236,37 @@ class HoldBuffer:
         raise HoldTableError(f"{self.source}: the current never falls from sourcing to sinking")
 
 
+# ----------------------------------------------------------------------------
+# Trim and window figures
+# ----------------------------------------------------------------------------
+# One 'name = value' line for each of TRACKING_KEYS, in SI units, with '#'
+# comments that name the run or design value behind each.
+
+def read_tracking(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        found = re.fullmatch(r"(\w+)\s*=\s*(\S+)", text)
+        if not found or found[1] not in TRACKING_KEYS:
+            raise ValueError(f"{path}:{number}: expected 'name = value' with a name of "
+                             f"{', '.join(sorted(TRACKING_KEYS))}, got {line!r}")
+        if found[1] in figures:
+            raise ValueError(f"{path}:{number}: second '{found[1]}' line")
+        try:
+            figures[found[1]] = checked(found[1], found[2], signed=True)
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: {error}") from None
+    missing = sorted(TRACKING_KEYS - set(figures))
+    if missing:
+        raise ValueError(f"{path}: no line for {', '.join(missing)}")
+    return figures
+
+
 def hold_of(value):
     if isinstance(value, HoldBuffer):
         return value
@@ -304,6 +348,17 @@ class Plant:
         self.filter = Filter(R1, C1, C2, R3, C3, cin).scaled(figures.get("rscale", 1.0), figures.get("cscale", 1.0))
         self.network = _Network(self.filter)
         self.tref = 1 / checked("fref", fref, positive=True)
+
+        self.trim_step = checked("trim_step", figures.get("trim_step", TRIM_STEP))
+        self.trim_tau = checked("trim_tau", figures.get("trim_tau", TRIM_TAU), positive=True)
+        self.window_low = checked("window_low", figures.get("window_low", WINDOW_LOW), positive=True)
+        self.window_high = checked("window_high", figures.get("window_high", WINDOW_HIGH), positive=True)
+        self.window_hysteresis = checked("window_hysteresis", figures.get("window_hysteresis", WINDOW_HYSTERESIS))
+        if not 0 <= self.trim_step * TRIM_MID < 1:
+            raise ValueError(f"trim_step {self.trim_step} takes the ring to zero within the trim's range")
+        if self.window_hysteresis < 0 or self.window_low + self.window_hysteresis >= self.window_high:
+            raise ValueError(f"window trip points {self.window_low} and {self.window_high} V with "
+                             f"{self.window_hysteresis} V of hysteresis overlap")
         if hold is None:
             raise HoldTableError("the hold buffer's table is missing")
         self.retune(tuning, hold=hold)
@@ -318,6 +373,12 @@ class Plant:
         # controls from the logic
         self.bias_en = self.ring_en = self.hold = False
         self.band = 0
+        self.trim = TRIM_MID
+
+        # trim code as the ring sees it through the fixed branch's filter,
+        # and the window detector's outputs
+        self.trim_seen = float(TRIM_MID)
+        self.hi = self.lo = False
 
         # divider and PFD
         self.modulus = 8
@@ -350,11 +411,17 @@ class Plant:
             self.hold_segment = None
         self.vdd, self.tuning = vdd, tuning
 
-    def set_controls(self, bias_en, ring_en, hold, band):
+    def set_controls(self, bias_en, ring_en, hold, band, trim=None):
         if not 0 <= band < BANDS:
             raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
+        if trim is not None:
+            if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < TRIM_CODES:
+                raise ValueError(f"trim code {trim!r} outside 0 to {TRIM_CODES - 1}")
+            self.trim = int(trim)
         running = self.bias_en and self.ring_en
         self.bias_en, self.ring_en, self.hold, self.band = bool(bias_en), bool(ring_en), bool(hold), int(band)
+        if self.hold:
+            self.trim_seen = float(self.trim)
         if self.running and not running:
             self.phase = 0.0
             self.modulus = self.word
@@ -387,8 +454,29 @@ class Plant:
         return self.nodes[2]
 
     @property
+    def trim_factor(self):
+        return 1 + self.trim_step * (self.trim_seen - TRIM_MID)
+
+    @property
     def frequency(self):
-        return self.tuning.frequency(self.band, self.vctrl)
+        return self.tuning.frequency(self.band, self.vctrl) * self.trim_factor
+
+    def segment(self):
+        """(slope Hz/V, intercept Hz) of the ring at the present band, vctrl and trim."""
+        slope, intercept = self.tuning.segment(self.band, self.vctrl)
+        return slope * self.trim_factor, intercept * self.trim_factor
+
+    def window(self):
+        """(hi, lo) of the window detector at the present vctrl. Each output
+        leaves its state only past its trip point and returns only past the
+        hysteresis, and both stay low while the bias is off."""
+        vctrl = self.vctrl
+        if not self.bias_en:
+            self.hi = self.lo = False
+        else:
+            self.hi = vctrl > self.window_high - (self.window_hysteresis if self.hi else 0.0)
+            self.lo = vctrl < self.window_low + (self.window_hysteresis if self.lo else 0.0)
+        return self.hi, self.lo
 
     # ------------------------------------------------------------------------
     # Propagation
@@ -450,12 +538,20 @@ class Plant:
             step = update
         raise RuntimeError("divider edge time did not converge")
 
+    def _settle_trim(self, h):
+        """The fixed branch's filter over h, bypassed while hold is high."""
+        if self.hold:
+            self.trim_seen = float(self.trim)
+        else:
+            self.trim_seen = self.trim + (self.trim_seen - self.trim) * math.exp(-h / self.trim_tau)
+
     def _advance(self, h, slope, intercept):
         nodes, area, segment = self._move(h)
         self.phase += slope * area + intercept * h
         self.nodes = self._clip(nodes)
         self.hold_segment = segment
         self.now += h
+        self._settle_trim(h)
 
     # ------------------------------------------------------------------------
     # Events
@@ -473,7 +569,7 @@ class Plant:
         while True:
             fixed = min(self.next_ref, self.reset_at, until)
             h = fixed - self.now
-            slope, intercept = self.tuning.segment(self.band, self.vctrl)
+            slope, intercept = self.segment()
 
             # divider edges
             nodes, area, segment = self._move(h)
@@ -501,6 +597,7 @@ class Plant:
             self.nodes = self._clip(nodes)
             self.hold_segment = segment
             self.now = fixed
+            self._settle_trim(h)
             if fixed == self.reset_at:
                 self.up = self.down = False
                 self.reset_at = math.inf

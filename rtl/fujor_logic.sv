@@ -10,15 +10,19 @@ module fujor_logic (
     input  logic       rst_n,
 
     input  logic       reg_write,
-    input  logic [2:0] reg_address,
+    input  logic [3:0] reg_address,
     input  logic [7:0] reg_data_in,
     output logic [7:0] reg_data_out,
+
+    input  logic       hi,
+    input  logic       lo,
 
     output logic       bias_en,
     output logic       ring_en,
     output logic       hold,
     output logic [4:0] band,
     output logic [4:0] modulus,
+    output logic [6:0] trim,
 
     output logic       locked,
     output logic       loss_of_lock,
@@ -48,6 +52,13 @@ module fujor_logic (
     logic                   transfer_idle;
     logic                   force_on;
     logic                   force_off;
+    logic                   tracking_en;
+    logic                   trim_override_en;
+    logic [6:0]             trim_override;
+    logic                   trim_end;
+    logic                   trim_at_end;
+    logic                   hi_ref;
+    logic                   lo_ref;
 
     logic [4:0]             div_L;
     logic [7:0]             div_K;
@@ -87,28 +98,34 @@ module fujor_logic (
         .RESET_K      (RESET_K),
         .RESET_DITHER (RESET_DITHER)
     ) regs (
-        .clk             (ref_clk),
-        .rst_n           (ref_rst_n),
-        .reg_write       (reg_write),
-        .reg_address     (reg_address),
-        .reg_data_in     (reg_data_in),
-        .reg_data_out    (reg_data_out),
-        .L               (L),
-        .K               (K),
-        .dither_en       (dither_en),
-        .override_en     (override_en),
-        .override_band   (override_band),
-        .applied         (applied),
-        .setting_written (setting_written),
-        .locked          (locked),
-        .lock_lost       (lock_lost),
-        .cal_fail        (cal_fail),
-        .searching       (searching),
-        .band_in_use     (band),
-        .output_en       (output_en),
-        .loss_of_lock    (loss_of_lock),
-        .force_on        (force_on),
-        .force_off       (force_off)
+        .clk              (ref_clk),
+        .rst_n            (ref_rst_n),
+        .reg_write        (reg_write),
+        .reg_address      (reg_address),
+        .reg_data_in      (reg_data_in),
+        .reg_data_out     (reg_data_out),
+        .L                (L),
+        .K                (K),
+        .dither_en        (dither_en),
+        .override_en      (override_en),
+        .override_band    (override_band),
+        .applied          (applied),
+        .setting_written  (setting_written),
+        .locked           (locked),
+        .lock_lost        (lock_lost),
+        .cal_fail         (cal_fail),
+        .searching        (searching),
+        .band_in_use      (band),
+        .output_en        (output_en),
+        .loss_of_lock     (loss_of_lock),
+        .force_on         (force_on),
+        .force_off        (force_off),
+        .trim_in_use      (trim),
+        .trim_end         (trim_end),
+        .tracking_en      (tracking_en),
+        .trim_override_en (trim_override_en),
+        .trim_override    (trim_override),
+        .trim_at_end      (trim_at_end)
     );
 
     fujor_sequencer #(
@@ -137,6 +154,35 @@ module fujor_logic (
         .cal_fail        (cal_fail),
         .searching       (searching),
         .output_en       (output_en)
+    );
+
+    // ------------------------------------------------------------------------
+    // Window detector
+    // ------------------------------------------------------------------------
+    // hi and lo come from continuous-time comparators on vctrl and may move
+    // at any time, so each passes a two-stage synchroniser.
+
+    fujor_sync #(
+        .WIDTH (2)
+    ) window_sync (
+        .clk      (ref_clk),
+        .rst_n    (ref_rst_n),
+        .async_in ({hi, lo}),
+        .sync_out ({hi_ref, lo_ref})
+    );
+
+    fujor_tracker tracker (
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .hi            (hi_ref),
+        .lo            (lo_ref),
+        .locked        (locked),
+        .hold          (hold),
+        .tracking_en   (tracking_en),
+        .override_en   (trim_override_en),
+        .override_code (trim_override),
+        .trim          (trim),
+        .at_end        (trim_end)
     );
 
     // ------------------------------------------------------------------------

@@ -13,7 +13,7 @@ module fujor_regs #(
     input  logic       rst_n,
 
     input  logic       reg_write,
-    input  logic [2:0] reg_address,
+    input  logic [3:0] reg_address,
     input  logic [7:0] reg_data_in,
     output logic [7:0] reg_data_out,
 
@@ -33,23 +33,36 @@ module fujor_regs #(
     input  logic       output_en,
     output logic       loss_of_lock,
     output logic       force_on,
-    output logic       force_off
+    output logic       force_off,
+
+    input  logic [6:0] trim_in_use,
+    input  logic       trim_end,
+    output logic       tracking_en,
+    output logic       trim_override_en,
+    output logic [6:0] trim_override,
+    output logic       trim_at_end
 );
 
     // ------------------------------------------------------------------------
     // Register map
     // ------------------------------------------------------------------------
 
-    localparam logic [2:0] RATIO_INTEGER  = 3'd0;
-    localparam logic [2:0] RATIO_FRACTION = 3'd1;
-    localparam logic [2:0] CONTROL        = 3'd2;
-    localparam logic [2:0] BAND_OVERRIDE  = 3'd3;
-    localparam logic [2:0] STATUS         = 3'd4;
-    localparam logic [2:0] BAND_IN_USE    = 3'd5;
-    localparam logic [2:0] OUTPUT_CONTROL = 3'd6;
+    localparam logic [3:0] RATIO_INTEGER  = 4'd0;
+    localparam logic [3:0] RATIO_FRACTION = 4'd1;
+    localparam logic [3:0] CONTROL        = 4'd2;
+    localparam logic [3:0] BAND_OVERRIDE  = 4'd3;
+    localparam logic [3:0] STATUS         = 4'd4;
+    localparam logic [3:0] BAND_IN_USE    = 4'd5;
+    localparam logic [3:0] OUTPUT_CONTROL = 4'd6;
+    localparam logic [3:0] TRACKING       = 4'd7;
+    localparam logic [3:0] TRIM_OVERRIDE  = 4'd8;
+    localparam logic [3:0] TRIM_IN_USE    = 4'd9;
 
     localparam int APPLY_BIT     = 7;
     localparam int LOSS_BIT      = 1;
+    localparam int END_BIT       = 6;
+
+    localparam logic [6:0] MID_CODE = 7'd64;
 
     // 256·L + K limits for ratios 12.8 and 16.0
     localparam logic [12:0] RATIO_MIN = 13'd3277;
@@ -63,6 +76,7 @@ module fujor_regs #(
     logic        ratio_error;
 
     logic        write_integer, write_fraction, write_control, write_override, write_status, write_output;
+    logic        write_tracking, write_trim;
     logic        apply;
     logic [12:0] next_ratio;
     logic        ratio_ok;
@@ -77,6 +91,8 @@ module fujor_regs #(
     assign write_override = reg_write && reg_address == BAND_OVERRIDE;
     assign write_status   = reg_write && reg_address == STATUS;
     assign write_output   = reg_write && reg_address == OUTPUT_CONTROL;
+    assign write_tracking = reg_write && reg_address == TRACKING;
+    assign write_trim     = reg_write && reg_address == TRIM_OVERRIDE;
 
     assign apply = write_control && reg_data_in[APPLY_BIT];
 
@@ -145,9 +161,9 @@ module fujor_regs #(
     end
 
     // ------------------------------------------------------------------------
-    // Sticky loss of lock
+    // Sticky status bits
     // ------------------------------------------------------------------------
-    // A new loss in the cycle of a clear wins, so no event is lost.
+    // A new event in the cycle of a clear wins, so no event is lost.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -156,6 +172,15 @@ module fujor_regs #(
             loss_of_lock <= 1'b1;
         else if (write_status && reg_data_in[LOSS_BIT])
             loss_of_lock <= 1'b0;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            trim_at_end <= 1'b0;
+        else if (trim_end)
+            trim_at_end <= 1'b1;
+        else if (write_status && reg_data_in[END_BIT])
+            trim_at_end <= 1'b0;
     end
 
     // ------------------------------------------------------------------------
@@ -175,6 +200,27 @@ module fujor_regs #(
     end
 
     // ------------------------------------------------------------------------
+    // Tracking and trim override
+    // ------------------------------------------------------------------------
+    // Not staged either, so that tracking can be frozen or the trim set in
+    // lock without a new search.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tracking_en      <= 1'b1;
+            trim_override_en <= 1'b0;
+            trim_override    <= MID_CODE;
+        end else begin
+            if (write_tracking) begin
+                tracking_en      <= reg_data_in[0];
+                trim_override_en <= reg_data_in[1];
+            end
+            if (write_trim)
+                trim_override <= reg_data_in[6:0];
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Read mux
     // ------------------------------------------------------------------------
 
@@ -184,9 +230,13 @@ module fujor_regs #(
             RATIO_FRACTION: reg_data_out = staged_K;
             CONTROL:        reg_data_out = {6'd0, staged_override_en, staged_dither_en};
             BAND_OVERRIDE:  reg_data_out = {3'd0, staged_override_band};
-            STATUS:         reg_data_out = {2'd0, output_en, ratio_error, searching, cal_fail, loss_of_lock, locked};
+            STATUS:         reg_data_out = {1'b0, trim_at_end, output_en, ratio_error, searching, cal_fail,
+                                            loss_of_lock, locked};
             BAND_IN_USE:    reg_data_out = {3'd0, band_in_use};
             OUTPUT_CONTROL: reg_data_out = {6'd0, force_off, force_on};
+            TRACKING:       reg_data_out = {6'd0, trim_override_en, tracking_en};
+            TRIM_OVERRIDE:  reg_data_out = {1'b0, trim_override};
+            TRIM_IN_USE:    reg_data_out = {1'b0, trim_in_use};
             default:        reg_data_out = 8'd0;
         endcase
     end

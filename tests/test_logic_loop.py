@@ -14,10 +14,11 @@ import pytest
 
 from model.logic_loop import (LogicLoopError, Record, case, hold_file, load_hold, lock_time_us, read_record,
                               run_cases)
-from model.plant import HoldTableError, Tuning
+from model.plant import HoldTableError, Tuning, read_tracking
 
-ROOT  = Path(__file__).resolve().parents[1]
-FAULT = ROOT / "tests/faults/dither_last_stage.patch"
+ROOT       = Path(__file__).resolve().parents[1]
+FAULT      = ROOT / "tests/faults/dither_last_stage.patch"
+TRIM_FAULT = ROOT / "tests/faults/trim_step_sign.patch"
 
 
 def load_bench():
@@ -148,6 +149,63 @@ def test_drift_tables_end_at_the_asked_vctrl():
     assert len(tables) == math.ceil(math.log(3.6 / 3.84) / math.log(bench.DRIFT_STEP))
 
 
+# flat_tuning: band 9 is 3.6 GHz at 0.33 V with 2 GHz/V
+
+def test_settled_vctrl_known_answer():
+    table = flat_tuning()
+    assert bench.settled_vctrl(table, 9, 3.6e9) == pytest.approx(0.33, abs=1e-9)
+    assert bench.settled_vctrl(table, 9, 3.7e9) == pytest.approx(0.38, abs=1e-9)
+    assert bench.settled_vctrl(table, 9, 3.6e9 * 1.01, factor=1.01) == pytest.approx(0.33, abs=1e-9)
+    assert bench.settled_vctrl(table, 9, 3.6e9, factor=1.01) == pytest.approx(0.33 - 1.8e-2 / 1.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("vctrl, factor", [(0.43, 1.0), (0.22, 1.0), (0.43, 1.18), (0.22, 0.82)])
+def test_drift_to_ends_at_the_asked_vctrl(vctrl, factor):
+    table = flat_tuning()
+    tables = bench.drift_to(table, 9, 3.6e9, vctrl, factor)
+    final = tables[list(tables)[-1]]
+    assert final.frequency(9, vctrl) * factor == pytest.approx(3.6e9, rel=1e-12)
+    scales = [entry.frequency(9, 0.3) / table.frequency(9, 0.3) for entry in tables.values()]
+    rising = scales[-1] > 1
+    assert all((later > earlier) == rising for earlier, later in zip(scales, scales[1:]))
+    assert max(max(earlier / later, later / earlier) for earlier, later in zip([1.0] + scales, scales)) \
+        <= 1 / bench.DRIFT_STEP + 1e-12
+
+
+def tracking_record(vctrl, locked=None, hi=None, lo=None, trim=None):
+    changes = {"locked": locked or [[1, 0], [10, 1]], "hi": hi or [[1, 0]], "lo": lo or [[1, 0]],
+               "trim": trim or [[1, 64]]}
+    return Record("known", None, cycles=len(vctrl), changes=changes, vctrl=np.array(vctrl, dtype=float))
+
+
+def test_held_problems_known_answer():
+    assert bench.held_problems(tracking_record([0.3] * 100), 20, 100, "held") == []
+    lost = tracking_record([0.3] * 100, locked=[[1, 0], [10, 1], [60, 0], [70, 1]])
+    found = bench.held_problems(lost, 20, 100, "held")
+    assert len(found) == 1 and "cycle 60" in found[0]
+    assert bench.held_problems(lost, 70, 100, "held") == []
+    assert bench.held_problems(tracking_record([0.3] * 100), 5, 100, "held") != []
+    for value in (0.46, 0.19):
+        found = bench.held_problems(tracking_record([0.3] * 50 + [value] + [0.3] * 49), 20, 100, "held")
+        assert len(found) == 1 and "outside" in found[0]
+        assert bench.held_problems(tracking_record([0.3] * 50 + [value] + [0.3] * 49), 60, 100, "held") == []
+
+
+def test_inside_problems_known_answer():
+    record = tracking_record([0.42] * 100, hi=[[1, 0], [30, 1], [80, 0]], lo=[[1, 0], [90, 1]])
+    assert bench.inside_problems(record, 20, "end") == []
+    assert bench.inside_problems(record, 85, "end") == []
+    assert "hi 1" in bench.inside_problems(record, 50, "end")[0]
+    assert "lo 1" in bench.inside_problems(record, 95, "end")[0]
+
+
+def test_trim_span_known_answer():
+    record = tracking_record([0.3] * 100, trim=[[1, 64], [30, 65], [40, 66], [60, 63], [90, 64]])
+    assert bench.trim_span(record, 35, 70) == (63, 66)
+    assert bench.trim_span(record, 61, 80) == (63, 63)
+    assert bench.trim_span(record, 1, 100) == (63, 66)
+
+
 def test_bench_fails_when_the_logic_cannot_run(monkeypatch, capsys):
     def broken(cases, root=None, work=None, holds=None):
         raise LogicLoopError("the logic did not compile")
@@ -247,7 +305,16 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 def test_dither_last_stage_fault_caught(tmp_path):
     folder = rtl_copy(tmp_path, FAULT)
     entry = bench.dither_case()
-    records = run_cases([entry.spec()], root=folder)
+    records = run_cases([entry.spec(read_tracking(bench.TRACKING_FIGURES))], root=folder)
     failures, lines = bench.judge([entry], records)
     assert failures == 1, lines
     assert "repeats every" in lines[0], lines
+
+
+def test_trim_step_sign_fault_caught(tmp_path):
+    folder = rtl_copy(tmp_path, TRIM_FAULT)
+    entry = bench.case_factories()["tracking_off"]()
+    records = run_cases([entry.spec(read_tracking(bench.TRACKING_FIGURES))], root=folder)
+    failures, lines = bench.judge([entry], records)
+    assert failures == 1, lines
+    assert "not above 64" in lines[0], lines

@@ -134,7 +134,8 @@ def test_registers(regs):
     assert not failed, failed
     assert {"accept_12_205", "refuse_12_204", "accept_16_0", "refuse_16_1", "refused_keeps_enables",
             "apply_together", "write_one_clears", "set_wins", "reset_forces", "force_on", "force_both",
-            "force_off", "force_no_restart", "status_output"} <= set(found)
+            "force_off", "force_no_restart", "status_output", "reset_tracking", "tracking_write",
+            "tracking_no_restart", "trim_in_use", "trim_end_sticky", "trim_end_set_wins"} <= set(found)
 
 
 # ----------------------------------------------------------------------------
@@ -224,6 +225,30 @@ def test_apply_during_transfer(logic):
 def test_band_override(logic):
     found, failed, _ = simulate(logic, case="override")
     assert not failed, failed
+
+
+# ----------------------------------------------------------------------------
+# Trim tracking
+# ----------------------------------------------------------------------------
+# The testbench drives hi and lo itself after lock, so the step count, the
+# direction, the spacing and the end of the trim are known exactly.
+
+def test_tracking(logic):
+    found, failed, _ = simulate(logic, case="tracking", expect_band=18)
+    assert not failed, failed
+    assert {"track_up", "track_first", "track_slow_fast", "track_persist", "track_down", "track_both",
+            "track_disabled", "track_override", "track_end", "track_end_clear", "track_restart",
+            "track_relock", "no_unknown", "output_follows_lock"} <= set(found)
+
+
+def test_tracking_catches_wrong_sign(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    with (ROOT / "tests/faults/trim_step_sign.patch").open() as patch:
+        subprocess.run(["patch", "-p1", "-s", "-d", str(copy)], stdin=patch, check=True)
+    bench = compile_bench(tmp_path, LOGIC_TESTBENCH, "tb_fujor_logic", reset_bench.sources(copy))
+    found, failed, _ = simulate(bench, case="tracking", expect_band=18)
+    assert not found["track_up"] and not found["track_down"], failed
 
 
 # ----------------------------------------------------------------------------
@@ -319,7 +344,7 @@ def test_reset_compile_error(tmp_path):
     assert "unknown_outputs" not in done.stdout
 
 
-def closing(unknown, named, bits=26, samples=5000, lock=1):
+def closing(unknown, named, bits=33, samples=5000, lock=1):
     lines = [f"unknown output {name}, first at 100 ps" for name in named]
     return "\n".join(lines + [f"tb_reset: {bits} output bits, {samples} samples, lock {lock}, {unknown} unknown"])
 
@@ -329,7 +354,7 @@ def test_unknown_outputs_known_answer():
     assert reset_bench.unknown_outputs(closing(2, ["band[0]", "hold"])) == 2
 
 
-@pytest.mark.parametrize("text", ["", closing(1, []), closing(0, ["hold"]), closing(0, [], bits=25),
+@pytest.mark.parametrize("text", ["", closing(1, []), closing(0, ["hold"]), closing(0, [], bits=32),
                                   closing(0, [], samples=10), closing(0, [], lock=0),
                                   closing(0, []) + "\n" + closing(0, [])])
 def test_unknown_outputs_garbled(text):

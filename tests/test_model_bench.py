@@ -62,3 +62,25 @@ def test_garbled_figures_fail_before_any_figure(tmp_path, text):
     done = run(tmp_path, "--figures", str(figures))
     assert done.returncode != 0
     assert "pm_deg" not in done.stdout
+
+
+# ----------------------------------------------------------------------------
+# Tracking steps
+# ----------------------------------------------------------------------------
+
+def test_tracking_trains_cover_both_rates_and_patterns():
+    sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    from model.loop import Filter, Loop
+    from model.tracking import PATTERNS, step_intervals, train_variance
+
+    loop = Loop(Filter(1.1e3, 270e-12, 7.2e-12, 2.9e3, 1.3e-12), icp=40e-6, kvco=5e9, n=14.5)
+    trains = bench.tracking_trains(loop, (0.003, 2e-6), 3.6e9)
+    intervals = step_intervals()
+    assert set(trains) == {(rate, name) for rate in intervals for name in PATTERNS}
+    assert trains[("fast", "ramp")] == pytest.approx(
+        train_variance(loop, 0.003 * 3.6e9, 2e-6, intervals["fast"] / 250e6, PATTERNS["ramp"]), rel=1e-12)
+    assert trains[("slow", "ramp")] < trains[("fast", "ramp")]

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
 from model.plant import (C1, C2, C3, CIN, ICP, R1, R3, MCLK_LEAD, HoldBuffer, HoldTableError, Plant, Tuning,
-                         TuningError)
+                         TuningError, read_tracking)
 
 TREF = 4e-9
 VMID = 0.33
@@ -374,3 +375,91 @@ def test_loop_locks_to_n_times_fref(word, band):
     assert start > 0.015
     assert plant.frequency == pytest.approx(word / TREF, rel=1e-5)
     assert abs(plant.phase_error()) < 5e-12
+
+
+# ----------------------------------------------------------------------------
+# Trim and window detector
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_tracking_figures_known_answer():
+    figures = read_tracking(CASES / "plant_tracking.txt")
+    assert figures == pytest.approx({"trim_step": 0.0042, "trim_tau": 2e-6, "window_low": 0.23409,
+                                     "window_high": 0.40377, "window_hysteresis": 0.00498})
+
+
+@pytest.mark.parametrize("name", ["plant_tracking_garbled.txt", "plant_tracking_missing.txt",
+                                  "plant_tracking_unknown.txt", "plant_tracking_absent.txt"])
+def test_tracking_figures_bad_file(name):
+    with pytest.raises(ValueError):
+        read_tracking(CASES / name)
+
+
+def test_trim_factor_in_hold_and_through_the_filter():
+    plant = plant_of(figures={"trim_step": 0.003, "trim_tau": 2e-6})
+    plant.set_controls(True, True, True, 9, 74)
+    assert plant.trim_factor == pytest.approx(1.03)
+    assert plant.frequency == pytest.approx(1.03 * plant.tuning.frequency(9, plant.vctrl))
+
+    # with hold low a step reaches the ring through the filter
+    plant.set_controls(True, True, False, 9, 54)
+    assert plant.trim_seen == pytest.approx(74)
+    plant._settle_trim(2e-6)
+    assert plant.trim_seen == pytest.approx(54 + 20 * math.exp(-1))
+    assert plant.trim_factor == pytest.approx(1 + 0.003 * (54 + 20 * math.exp(-1) - 64))
+
+    # hold bypasses the filter at once
+    plant.set_controls(True, True, True, 9, 54)
+    assert plant.trim_seen == 54
+
+
+@pytest.mark.parametrize("trim", [-1, 128, 64.0, True])
+def test_trim_code_refused(trim):
+    with pytest.raises(ValueError):
+        plant_of().set_controls(True, True, False, 9, trim)
+
+
+def window_at(plant, vctrl):
+    plant.nodes = [vctrl, vctrl, vctrl]
+    return plant.window()
+
+
+def test_window_hysteresis_rising_and_falling():
+    plant = plant_of(figures={"window_low": 0.24, "window_high": 0.41, "window_hysteresis": 0.005})
+    plant.set_controls(True, False, True, 9)
+    assert window_at(plant, 0.33) == (False, False)
+    assert window_at(plant, 0.409) == (False, False)
+    assert window_at(plant, 0.411) == (True, False)
+    assert window_at(plant, 0.406) == (True, False)
+    assert window_at(plant, 0.404) == (False, False)
+    assert window_at(plant, 0.241) == (False, False)
+    assert window_at(plant, 0.239) == (False, True)
+    assert window_at(plant, 0.244) == (False, True)
+    assert window_at(plant, 0.246) == (False, False)
+
+
+def test_window_low_without_bias():
+    plant = plant_of()
+    plant.set_controls(False, False, True, 9)
+    assert window_at(plant, 0.6) == (False, False)
+    assert window_at(plant, 0.0) == (False, False)
+
+
+@pytest.mark.parametrize("figures", [{"window_low": 0.41, "window_high": 0.24},
+                                     {"window_low": 0.24, "window_high": 0.244, "window_hysteresis": 0.005},
+                                     {"window_hysteresis": -0.001}, {"trim_step": 1 / 64}, {"trim_tau": 0}])
+def test_tracking_figures_refused(figures):
+    with pytest.raises(ValueError):
+        plant_of(figures=figures)
+
+
+def test_trim_sets_the_divider_period():
+    # in hold with the ring running, the divider output comes every
+    # modulus / (f * factor), so trim 74 at 0.3% a code shortens it by 3%
+    plant = plant_of(figures={"trim_step": 0.003})
+    plant.set_controls(True, True, True, 9, 74)
+    edges = [when for kind, when in stops(plant, 40, word=8) if kind == "out"]
+    period = (edges[-1] - edges[-2])
+    assert period == pytest.approx(8 / (1.03 * plant.tuning.frequency(9, plant.vctrl)), rel=1e-6)

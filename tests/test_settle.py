@@ -368,3 +368,66 @@ def test_a_tail_that_the_model_lacks_is_caught():
     assert fitted.run[-1] == pytest.approx(10e-12, abs=1.5e-12)
     assert abs(plain.run[-1]) < 5e-12
     assert fitted.step_error_pct > 8
+
+
+# ----------------------------------------------------------------------------
+# Trim step
+# ----------------------------------------------------------------------------
+# Made-up edges: the divider carries the modulator's own steps, a static
+# offset of -2 ps and, from cycle TRIM_LEAD on, a known bump.
+
+def trim_edges(bump, cycles=200, offset=-2e-12):
+    source = settle.modulus_source()
+    words = [source() for _ in range(cycles + 1)]
+    steps = settle.modulator_steps(words)
+    reference = 4e-9 + np.arange(cycles + 1) * settle.TREF
+    phase = np.full(cycles + 1, offset)
+    phase[settle.TRIM_LEAD:settle.TRIM_LEAD + len(bump)] += bump
+    return reference, reference + steps + phase
+
+
+def test_trim_step_peak_is_taken_from_the_level_before_the_step():
+    bump = np.concatenate((-10e-12 * np.ones(10), -25e-12 * np.ones(40)))
+    reference, divider = trim_edges(bump)
+    found = settle.trim_step_peak(reference, divider)
+    assert found.base == pytest.approx(-2e-12, abs=1e-16)
+    assert found.peak == pytest.approx(-25e-12, abs=1e-16)
+    assert found.cycle == settle.TRIM_LEAD + 19
+
+
+def test_trim_step_peak_averages_out_cycle_to_cycle_error():
+    # +-6 ps alternating on a 10 ps bump: single cycles reach 16 ps, blocks 10 ps
+    bump = -10e-12 + 6e-12 * (-1.0) ** np.arange(60)
+    reference, divider = trim_edges(bump)
+    assert settle.trim_step_peak(reference, divider).peak == pytest.approx(-10e-12, abs=1e-16)
+
+
+def test_block_peak_of_a_short_or_garbled_row_fails():
+    with pytest.raises(settle.SettleError):
+        settle.block_peak(np.ones(5))
+    with pytest.raises(settle.SettleError):
+        settle.block_peak(np.array([1.0] * 20 + [float("nan")]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_step_peak_keeps_the_larger_swing_of_either_sign(sign):
+    bump = np.concatenate((sign * 10e-12 * np.ones(20), -sign * 18e-12 * np.ones(20)))
+    reference, divider = trim_edges(bump)
+    assert settle.trim_step_peak(reference, divider).peak == pytest.approx(-sign * 18e-12, abs=1e-16)
+
+
+def test_trim_step_run_too_short_fails():
+    reference, divider = trim_edges(np.zeros(1), cycles=settle.TRIM_LEAD)
+    with pytest.raises(settle.SettleError):
+        settle.trim_step_peak(reference, divider)
+
+
+def test_trim_step_deck_holds_the_lagged_step():
+    figures = {"cin": 2e-15, "divider_delay": 30e-12}
+    deck = settle.settle_deck("tt", "/h", "/n", "/p.vvp", [(0.2, 3e9), (0.45, 4e9)], figures, 0.3, 1e-9, 2e-6,
+                              2e-12, trim=(1.5e-3, 2e-6, 2.5e-7))
+    assert "oscillator_trim.sp" in deck
+    assert "settle_trim_oscillator cin=2e-15 shift=0.0015 tau=2e-06 start=2.5e-07" in deck
+    plain = settle.settle_deck("tt", "/h", "/n", "/p.vvp", [(0.2, 3e9), (0.45, 4e9)], figures, 0.3, 1e-9, 2e-6,
+                               2e-12)
+    assert "oscillator.sp" in plain and "settle_oscillator cin=2e-15\n" in plain

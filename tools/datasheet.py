@@ -33,9 +33,12 @@ BENCHES = {
     "bias":     "schematic",
     "buffer":   "schematic",
     "gate":     "schematic",
+    "window":   "schematic",
+    "trim":     "schematic",
     "tracking": "model search on schematic tuning",
     "loop":     "schematic",
     "settle":   "schematic, behavioural ring and divider",
+    "trimstep": "schematic, behavioural ring and divider",
     "cycles":   "schematic",
     "model":    "model",
     "logic":    "RTL around the model's plant",
@@ -47,6 +50,7 @@ ROW_SOURCES = {
     "agreement_tt": "model against schematic",
     "agreement":    "model against schematic",
     "lock_time":    "model with RTL",
+    "trim_step_agreement": "model against schematic",
 }
 
 UNITS = {"%": "%", "deg": "°", "us": "µs", "uW": "µW"}

@@ -22,7 +22,7 @@ import settle  # noqa: E402
 # The divider has no stand-in: Icarus's runtime loads once in an ngspice
 # process, and the modulator already holds it.
 SWAPS = [("fujor_pump", "model_pump"), ("fujor_pfd", "model_pfd"), ("fujor_ring", "model_ring")]
-ALWAYS = ["fujor_bias", "fujor_filter", "fujor_outbuf", "fujor_div23"]
+ALWAYS = ["fujor_bias", "fujor_trim", "fujor_window", "fujor_filter", "fujor_outbuf", "fujor_div23"]
 
 HEADER = """* staged loop, stage {stage}: behavioural {behavioural}
 .include {models}

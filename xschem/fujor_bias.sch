@@ -11,6 +11,8 @@ C {ipin.sym} -380 560 0 0 {name=p1 lab=en}
 C {iopin.sym} 1080 80 0 0 {name=p2 lab=ibias_cp}
 C {iopin.sym} 1520 80 0 0 {name=p3 lab=ibias_ring}
 C {opin.sym} 3080 120 0 0 {name=p4 lab=vmid}
+C {iopin.sym} 3520 120 0 0 {name=p7 lab=ibias_trim}
+C {iopin.sym} 3960 120 0 0 {name=p8 lab=ibias_window}
 C {iopin.sym} -420 -200 0 1 {name=p5 lab=vdd}
 C {iopin.sym} -420 480 0 1 {name=p6 lab=vss}
 T {Beta multiplier} -20 -320 0 0 0.3 0.3 {}
@@ -63,14 +65,15 @@ T {17 rvt fins: lower half of
 the Ncopy_pump stack} 1070 245 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1020 210 0 1 {name=l14 sig_type=std_logic lab=pump_source}
 C {lab_pin.sym} 960 160 0 0 {name=l15 sig_type=std_logic lab=ngate}
-C {nfet.sym} 1440 160 0 0 {name=Ncopy_ring model=nmos_rvt l=20n nfin=56}
-C {nfet.sym} 1440 260 0 0 {name=Ncopy_ring_stack model=nmos_rvt l=20n nfin=56}
+C {nfet.sym} 1440 160 0 0 {name=Ncopy_ring model=nmos_rvt l=20n nfin=23}
+C {nfet.sym} 1440 260 0 0 {name=Ncopy_ring_stack model=nmos_rvt l=20n nfin=23}
 C {lab_pin.sym} 1460 160 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 260 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {56 rvt fins, two in series:
-about 32 uA to the ring,
-high output resistance} 1510 120 0 0 0.2 0.2 {}
-T {56 rvt fins: lower half of
+T {23 rvt fins, two in series:
+about 13.2 uA to the ring, which
+the trim's 19.0 uA at mid-code
+brings to 32.2 uA} 1510 120 0 0 0.2 0.2 {}
+T {23 rvt fins: lower half of
 the Ncopy_ring stack} 1510 245 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1460 210 0 1 {name=l18 sig_type=std_logic lab=ring_source}
 C {lab_pin.sym} 1400 160 0 0 {name=l19 sig_type=std_logic lab=ngate}
@@ -210,3 +213,49 @@ N 1020 480 1460 480 {}
 N 1460 480 1880 480 {}
 N 1880 480 2280 480 {}
 N 2280 480 2720 480 {}
+T {trim reference} 3260 -320 0 0 0.3 0.3 {}
+C {pfet.sym} 3300 -40 0 0 {name=Ntrim_copy_stack model=pmos_slvt l=20n nfin=5}
+C {pfet.sym} 3300 60 0 0 {name=Ntrim_copy model=pmos_slvt l=20n nfin=5}
+C {lab_pin.sym} 3320 -40 0 1 {name=l_trim_b1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 60 0 1 {name=l_trim_b2 sig_type=std_logic lab=vdd}
+T {5 slvt fins: upper half of
+the Ntrim_copy stack} 3400 -60 0 0 0.2 0.2 {}
+T {5 slvt fins each, in series:
+about 4.75 uA to the trim DAC,
+off while en is low} 3400 45 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3320 10 0 1 {name=l_trim_s sig_type=std_logic lab=trim_source}
+C {lab_pin.sym} 3240 10 0 0 {name=l_trim_g sig_type=std_logic lab=pgate}
+N 3320 -200 3320 -70 {}
+N 3320 -10 3320 10 {}
+N 3320 10 3320 30 {}
+N 3260 -40 3280 -40 {}
+N 3260 -40 3260 10 {}
+N 3260 10 3260 60 {}
+N 3260 60 3280 60 {}
+N 3240 10 3260 10 {}
+N 3320 90 3320 120 {}
+T {window reference} 3700 -320 0 0 0.3 0.3 {}
+C {pfet.sym} 3740 -40 0 0 {name=Nwindow_copy_stack model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 3740 60 0 0 {name=Nwindow_copy model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 3760 -40 0 1 {name=l_window_b1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3760 60 0 1 {name=l_window_b2 sig_type=std_logic lab=vdd}
+T {4 slvt fins: upper half of
+the Nwindow_copy stack} 3840 -60 0 0 0.2 0.2 {}
+T {4 slvt fins each, in series:
+about 3.8 uA to the window
+detector, off while en is low} 3840 45 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3760 10 0 1 {name=l_window_s sig_type=std_logic lab=window_source}
+C {lab_pin.sym} 3680 10 0 0 {name=l_window_g sig_type=std_logic lab=pgate}
+N 3760 -200 3760 -70 {}
+N 3760 -10 3760 10 {}
+N 3760 10 3760 30 {}
+N 3700 -40 3720 -40 {}
+N 3700 -40 3700 10 {}
+N 3700 10 3700 60 {}
+N 3700 60 3720 60 {}
+N 3680 10 3700 10 {}
+N 3760 90 3760 120 {}
+N 3320 120 3520 120 {}
+N 3760 120 3960 120 {}
+N 2720 -200 3320 -200 {}
+N 3320 -200 3760 -200 {}

@@ -8,9 +8,9 @@ T {--------------------------------------------------------
 fujor_ring.sch    starved three-stage ring with band bank
 --------------------------------------------------------} -700 -400 0 0 0.3 0.3 {}
 T {Bias mirror and control} -460 -200 0 0 0.3 0.3 {}
-T {48 slvt fins: diode for the 32 uA bias,
-wide so that its noise stays low} -300 -20 0 0 0.2 0.2 {}
-T {48 lvt fins: a higher threshold than the copies,
+T {27 slvt fins: fixed diode, 32 uA of bias
+and trim at the density of the old 48-fin diode} -300 -20 0 0 0.2 0.2 {}
+T {27 lvt fins: a higher threshold than the copies,
 so their current falls with temperature} -300 80 0 0 0.2 0.2 {}
 T {64 slvt fins: low gate drive,
 so Rdegen sets the slope} -300 205 0 0 0.2 0.2 {}
@@ -19,9 +19,9 @@ current while off} -300 310 0 0 0.2 0.2 {}
 T {5k: about 4.7 GHz/V, so the window
 holds the supply and temperature drift} -300 410 0 0 0.2 0.2 {}
 T {Stage 1} 40 -200 0 0 0.3 0.3 {}
-T {32 slvt fins, two in series:
-about 60 uA, twice minimum
-length for flicker noise} 160 -25 0 0 0.2 0.2 {}
+T {18 slvt fins, two in series:
+fixed share, 2/3 of the fixed diode,
+twice minimum length for flicker noise} 160 -25 0 0 0.2 0.2 {}
 T {24 fins: little drop under
 the starved source} 160 140 0 0 0.2 0.2 {}
 T {32 fins: fast falling edge,
@@ -60,7 +60,6 @@ N -440 0 -440 100 {}
 N -440 100 -440 150 {}
 N -440 100 -420 100 {}
 N -380 130 -380 150 {}
-N -380 150 -380 190 {}
 N -500 150 -440 150 {}
 N -440 150 -380 150 {}
 N -500 220 -420 220 {}
@@ -267,15 +266,16 @@ C {ipin.sym} -580 640 0 0 {name=p4 lab=band2}
 C {ipin.sym} -580 670 0 0 {name=p5 lab=band3}
 C {ipin.sym} -580 700 0 0 {name=p6 lab=band4}
 C {ipin.sym} -580 730 0 0 {name=p7 lab=en}
-C {ipin.sym} -500 150 0 0 {name=p8 lab=ibias}
-C {opin.sym} 5420 200 0 0 {name=p9 lab=ck}
-C {iopin.sym} -540 -80 0 1 {name=p10 lab=vdd}
-C {iopin.sym} -540 500 0 1 {name=p11 lab=vss}
-C {pfet.sym} -400 0 0 0 {name=Ndiode_upper model=pmos_slvt nfin=48}
+C {ipin.sym} -580 760 0 0 {name=p8 lab=hold}
+C {ipin.sym} -500 150 0 0 {name=p9 lab=ibias}
+C {opin.sym} 5420 200 0 0 {name=p10 lab=ck}
+C {iopin.sym} -540 -80 0 1 {name=p11 lab=vdd}
+C {iopin.sym} -540 500 0 1 {name=p12 lab=vss}
+C {pfet.sym} -400 0 0 0 {name=Nfixed_diode_upper model=pmos_slvt nfin=27}
 C {lab_pin.sym} -380 0 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {pfet.sym} -400 100 0 0 {name=Ndiode_lower model=pmos_lvt nfin=48}
+C {pfet.sym} -400 100 0 0 {name=Nfixed_diode_lower model=pmos_lvt nfin=27}
 C {lab_pin.sym} -380 100 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} -380 50 0 0 {name=l3 sig_type=std_logic lab=diode}
+C {lab_wire.sym} -380 50 0 0 {name=l3 sig_type=std_logic lab=fixed_middle}
 C {nfet.sym} -400 220 0 0 {name=Ncontrol_input model=nmos_slvt nfin=64}
 C {lab_pin.sym} -380 220 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {nfet.sym} -400 320 0 0 {name=Ncontrol_switch model=nmos_rvt nfin=16}
@@ -284,15 +284,15 @@ C {lab_wire.sym} -380 270 0 0 {name=l6 sig_type=std_logic lab=control}
 C {lab_pin.sym} -440 320 0 0 {name=l7 sig_type=std_logic lab=en}
 C {res.sym} -380 420 0 0 {name=Rdegen value="\{5k*rscale\}"}
 C {lab_wire.sym} -380 370 0 0 {name=l8 sig_type=std_logic lab=degen}
-C {pfet.sym} 60 0 0 0 {name=Nstarve1_upper model=pmos_slvt nfin=32}
-C {pfet.sym} 60 80 0 0 {name=Nstarve1_lower model=pmos_slvt nfin=32}
+C {pfet.sym} 60 0 0 0 {name=Nstarve1_upper model=pmos_slvt nfin=18}
+C {pfet.sym} 60 80 0 0 {name=Nstarve1_lower model=pmos_slvt nfin=18}
 C {pfet.sym} 60 160 0 0 {name=Nstage1_p model=pmos_rvt nfin=24}
 C {nfet.sym} 60 240 0 0 {name=Nstage1_n model=nmos_rvt nfin=32}
 C {lab_pin.sym} 80 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 80 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 160 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 240 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 40 0 0 {name=l13 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 40 0 0 {name=l13 sig_type=std_logic lab=fixed_gate}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=stage3}
 C {nfet.sym} 60 320 0 0 {name=Nenable model=nmos_rvt nfin=32}
 C {lab_pin.sym} 80 320 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -322,15 +322,15 @@ C {lab_pin.sym} 1340 370 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 370 0 0 {name=l28 sig_type=std_logic lab=band4}
 C {capa.sym} 1540 280 0 0 {name=Cload1 value="\{3.5f*cscale\}"}
 C {lab_wire.sym} 180 200 0 0 {name=l29 sig_type=std_logic lab=stage1}
-C {pfet.sym} 1740 0 0 0 {name=Nstarve2_upper model=pmos_slvt nfin=32}
-C {pfet.sym} 1740 80 0 0 {name=Nstarve2_lower model=pmos_slvt nfin=32}
+C {pfet.sym} 1740 0 0 0 {name=Nstarve2_upper model=pmos_slvt nfin=18}
+C {pfet.sym} 1740 80 0 0 {name=Nstarve2_lower model=pmos_slvt nfin=18}
 C {pfet.sym} 1740 160 0 0 {name=Nstage2_p model=pmos_rvt nfin=24}
 C {nfet.sym} 1740 240 0 0 {name=Nstage2_n model=nmos_rvt nfin=32}
 C {lab_pin.sym} 1760 0 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 80 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 160 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 240 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 40 0 0 {name=l34 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1680 40 0 0 {name=l34 sig_type=std_logic lab=fixed_gate}
 C {capa.sym} 2220 280 0 0 {name=Cbank2_0 value="\{0.6f*cscale\}"}
 C {nfet.sym} 2200 370 0 0 {name=Nbank2_0 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 2220 370 0 1 {name=l35 sig_type=std_logic lab=vss}
@@ -353,15 +353,15 @@ C {lab_pin.sym} 3020 370 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2960 370 0 0 {name=l44 sig_type=std_logic lab=band4}
 C {capa.sym} 3220 280 0 0 {name=Cload2 value="\{3.5f*cscale\}"}
 C {lab_wire.sym} 1860 200 0 0 {name=l45 sig_type=std_logic lab=stage2}
-C {pfet.sym} 3420 0 0 0 {name=Nstarve3_upper model=pmos_slvt nfin=32}
-C {pfet.sym} 3420 80 0 0 {name=Nstarve3_lower model=pmos_slvt nfin=32}
+C {pfet.sym} 3420 0 0 0 {name=Nstarve3_upper model=pmos_slvt nfin=18}
+C {pfet.sym} 3420 80 0 0 {name=Nstarve3_lower model=pmos_slvt nfin=18}
 C {pfet.sym} 3420 160 0 0 {name=Nstage3_p model=pmos_rvt nfin=24}
 C {nfet.sym} 3420 240 0 0 {name=Nstage3_n model=nmos_rvt nfin=32}
 C {lab_pin.sym} 3440 0 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 80 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 160 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3440 240 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3360 40 0 0 {name=l50 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3360 40 0 0 {name=l50 sig_type=std_logic lab=fixed_gate}
 C {capa.sym} 3900 280 0 0 {name=Cbank3_0 value="\{0.6f*cscale\}"}
 C {nfet.sym} 3880 370 0 0 {name=Nbank3_0 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 3900 370 0 1 {name=l51 sig_type=std_logic lab=vss}
@@ -393,3 +393,72 @@ C {nfet.sym} 5300 240 0 0 {name=Ndrive_n model=nmos_rvt nfin=8}
 C {lab_pin.sym} 5320 160 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5320 240 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 5190 200 0 0 {name=l66 sig_type=std_logic lab=restore}
+T {Control diode} -1100 -200 0 0 0.3 0.3 {}
+C {pfet.sym} -1000 0 0 0 {name=Ncontrol_diode_upper model=pmos_slvt nfin=20}
+C {lab_pin.sym} -980 -30 0 1 {name=l_cdu_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1020 0 0 0 {name=l_cdu_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} -980 30 0 1 {name=l_cdu_d sig_type=std_logic lab=control_middle}
+C {lab_pin.sym} -980 0 0 1 {name=l_cdu_b sig_type=std_logic lab=vdd}
+C {pfet.sym} -1000 100 0 0 {name=Ncontrol_diode_lower model=pmos_lvt nfin=20}
+C {lab_pin.sym} -980 70 0 1 {name=l_cdl_s sig_type=std_logic lab=control_middle}
+C {lab_pin.sym} -1020 100 0 0 {name=l_cdl_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} -980 130 0 1 {name=l_cdl_d sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} -980 100 0 1 {name=l_cdl_b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -380 190 0 1 {name=l_cin_d sig_type=std_logic lab=control_gate}
+T {20 slvt fins: control diode near the
+fixed diode's density at mid window} -940 -20 0 0 0.2 0.2 {}
+T {20 lvt fins: lvt as in the fixed
+diode, for the same temperature slope} -940 80 0 0 0.2 0.2 {}
+T {Fixed branch filter} -1100 200 0 0 0.3 0.3 {}
+C {res.sym} -1000 300 0 0 {name=Rfilter value="\{1Meg*rscale\}"}
+C {lab_pin.sym} -1000 270 0 0 {name=l_rf_a sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -1000 330 0 0 {name=l_rf_b sig_type=std_logic lab=fixed_gate}
+C {capa.sym} -860 300 0 0 {name=Cfilter value="\{2p*cscale\}"}
+C {lab_pin.sym} -860 270 0 1 {name=l_cf_a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -860 330 0 1 {name=l_cf_b sig_type=std_logic lab=fixed_gate}
+T {1M and 2p to vdd: 2 us, a corner at 80 kHz,
+a thirtieth of the loop bandwidth; 45 uV rms kT/C,
+2p so that the gate settles within the bias start-up} -800 270 0 0 0.2 0.2 {}
+C {nfet.sym} -1000 450 0 0 {name=Nbypass model=nmos_slvt nfin=16}
+C {lab_pin.sym} -980 420 0 1 {name=l_by_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -1020 450 0 0 {name=l_by_g sig_type=std_logic lab=hold}
+C {lab_pin.sym} -980 480 0 1 {name=l_by_s sig_type=std_logic lab=fixed_gate}
+C {lab_pin.sym} -980 450 0 1 {name=l_by_b sig_type=std_logic lab=vss}
+T {16 slvt fins: shorts Rfilter while hold,
+so a trim restart and start-up act at once} -800 430 0 0 0.2 0.2 {}
+C {pfet.sym} 240 -250 0 0 {name=Nsteer1_upper model=pmos_slvt nfin=14}
+C {lab_pin.sym} 260 -280 0 1 {name=l_s1u_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -250 0 0 {name=l_s1u_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} 260 -220 0 1 {name=l_s1u_d sig_type=std_logic lab=steer1_middle}
+C {lab_pin.sym} 260 -250 0 1 {name=l_s1u_b sig_type=std_logic lab=vdd}
+C {pfet.sym} 240 -170 0 0 {name=Nsteer1_lower model=pmos_slvt nfin=14}
+C {lab_pin.sym} 260 -200 0 1 {name=l_s1l_s sig_type=std_logic lab=steer1_middle}
+C {lab_pin.sym} 220 -170 0 0 {name=l_s1l_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} 260 -140 0 1 {name=l_s1l_d sig_type=std_logic lab=starved1}
+C {lab_pin.sym} 260 -170 0 1 {name=l_s1l_b sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 80 120 0 0 {name=l_starved1 sig_type=std_logic lab=starved1}
+T {14 slvt fins, two in series: 0.7 of
+the control diode, which keeps the gain
+at 3.625 GHz of the single 48-fin mirror} 320 -270 0 0 0.2 0.2 {}
+C {pfet.sym} 1920 -250 0 0 {name=Nsteer2_upper model=pmos_slvt nfin=14}
+C {lab_pin.sym} 1940 -280 0 1 {name=l_s2u_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 -250 0 0 {name=l_s2u_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} 1940 -220 0 1 {name=l_s2u_d sig_type=std_logic lab=steer2_middle}
+C {lab_pin.sym} 1940 -250 0 1 {name=l_s2u_b sig_type=std_logic lab=vdd}
+C {pfet.sym} 1920 -170 0 0 {name=Nsteer2_lower model=pmos_slvt nfin=14}
+C {lab_pin.sym} 1940 -200 0 1 {name=l_s2l_s sig_type=std_logic lab=steer2_middle}
+C {lab_pin.sym} 1900 -170 0 0 {name=l_s2l_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} 1940 -140 0 1 {name=l_s2l_d sig_type=std_logic lab=starved2}
+C {lab_pin.sym} 1940 -170 0 1 {name=l_s2l_b sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1760 120 0 0 {name=l_starved2 sig_type=std_logic lab=starved2}
+C {pfet.sym} 3600 -250 0 0 {name=Nsteer3_upper model=pmos_slvt nfin=14}
+C {lab_pin.sym} 3620 -280 0 1 {name=l_s3u_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 -250 0 0 {name=l_s3u_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} 3620 -220 0 1 {name=l_s3u_d sig_type=std_logic lab=steer3_middle}
+C {lab_pin.sym} 3620 -250 0 1 {name=l_s3u_b sig_type=std_logic lab=vdd}
+C {pfet.sym} 3600 -170 0 0 {name=Nsteer3_lower model=pmos_slvt nfin=14}
+C {lab_pin.sym} 3620 -200 0 1 {name=l_s3l_s sig_type=std_logic lab=steer3_middle}
+C {lab_pin.sym} 3580 -170 0 0 {name=l_s3l_g sig_type=std_logic lab=control_gate}
+C {lab_pin.sym} 3620 -140 0 1 {name=l_s3l_d sig_type=std_logic lab=starved3}
+C {lab_pin.sym} 3620 -170 0 1 {name=l_s3l_b sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 3440 120 0 0 {name=l_starved3 sig_type=std_logic lab=starved3}

@@ -27,7 +27,7 @@ Xpfd     ref div hold up upb dn dnb vdd 0                   fujor_pfd
 Xpump    up upb dn dnb hold vmid ibias vcp_pump vdd 0       fujor_pump
 Vsense   vcp_pump vcp 0
 Xfilter  vcp vctrl 0                                        fujor_filter
-Xbias    vdd ibias ibias_ring vmid vdd 0                    fujor_bias
+Xbias    vdd ibias ibias_ring vmid 0 0 vdd 0                    fujor_bias
 
 * ring stand-ins: control input from the input run, bias diode as in the pump bench
 Cring    vctrl    0       $input

@@ -12,12 +12,15 @@ vdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * Oscillator and bias
 * ----------------------------------------------------------------------------
-* rpump stands in for the pump's bias input, as in the ring bench.
+* rpump stands in for the pump's bias input, as in the ring bench. hold is
+* low as in lock, and the trim sits at mid-code.
 
 renable vdd en 1k
-xbias   en ibias_cp ibias_ring vmid vdd 0 fujor_bias
+rhold   hold 0 1k
+xbias   en ibias_cp ibias_ring vmid ibias_trim 0 vdd 0 fujor_bias
 rpump   vdd ibias_cp 20k
-xring   vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
+xtrim   0 0 0 0 0 0 vdd ibias_trim ibias_ring vdd 0 fujor_trim
+xring   vctrl band0 band1 band2 band3 band4 en hold ibias_ring ck vdd 0 fujor_ring
 
 $bands
 * control voltage through the filter's R3

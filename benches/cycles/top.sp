@@ -30,13 +30,22 @@ $replica
 ren   vdd en 1k
 rhold hold 0 1k
 
+* trim at mid-code (64)
+rtrim_low  trim_low 0 1k
+rtrim_high vdd trim_high 1k
+
 * output enable high as after lock, from a kit inverter
 rout_en out_en_in 0 1k
 xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 $bands
 xpll ref hold en en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
-+ div mclk out_en clk_out vcp vctrl vdd_pll 0 fujor_pll
++ div mclk out_en clk_out vcp vctrl vdd_pll 0 hi lo
++ trim_low trim_low trim_low trim_low trim_low trim_low trim_high fujor_pll
 cout clk_out 0 50f
+
+* hi and lo into the inputs of the logic's synchronisers
+xhi_load 0 vdd hi hi_next INVx2_ASAP7_75t_R
+xlo_load 0 vdd lo lo_next INVx2_ASAP7_75t_R
 
 * div clocks the lock detector, mclk the root of the logic clock tree (20 fF)
 xdivnext 0 vdd div div_next INVx2_ASAP7_75t_R
@@ -81,6 +90,12 @@ xbit4 0 vdd_bits pi4 p4 INVx2_ASAP7_75t_R
 * start of the transient.
 
 $presets
+
+* The window detector's outputs are held low, as between its thresholds at the
+* lock point. Without them the operating point failed in gmin and source
+* stepping.
+.ic v(hi)=0 v(lo)=0 v(xpll.xwindow.hi_b)={vdd} v(xpll.xwindow.lo_b)={vdd}
++ v(xpll.xwindow.hi_n)={vdd} v(xpll.xwindow.lo_n)={vdd}
 
 * At ff the transient operating point from the presets needed more than the
 * default 100 Newton iterations once the ring and bias were renetlisted.

@@ -9,13 +9,16 @@ vdd vdd 0 {vdd}
 * ring with its bias and output buffer, enabled through 1k
 venable enable_source 0 pwl(0 0 0.1n 0 0.12n {vdd})
 renable enable_source en 1k
-xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
+xbias en ibias_cp ibias_ring vmid ibias_trim 0 vdd 0 fujor_bias
+xtrim 0 0 0 0 0 0 vdd ibias_trim ibias_ring vdd 0 fujor_trim
 rpump vdd ibias_cp 20k
 
 * vctrl held through R3
 vcontrol control_source 0 0.325
 rcontrol control_source vctrl {2.9k*rscale}
-xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
+* hold low as in lock, with the fixed branch preset by the run's deck
+rhold hold 0 1k
+xring vctrl band0 band1 band2 band3 band4 en hold ibias_ring ck vdd 0 fujor_ring
 xbuffer ck out_en clk_out vdd 0 fujor_outbuf
 cclk_out clk_out 0 50f
 

@@ -23,14 +23,28 @@ STATUS  = {"bias_en": 0, "ring_en": 1, "hold": 2, "locked": 3, "loss_of_lock": 4
            "output_en": 17}
 BAND    = 7
 MODULUS = 12
-TRACKED = ("bias_en", "ring_en", "hold", "band", "locked", "loss_of_lock", "cal_fail", "searching", "output_en")
+TRIM    = 18
+TRACKED = ("bias_en", "ring_en", "hold", "band", "locked", "loss_of_lock", "cal_fail", "searching", "output_en",
+           "trim", "hi", "lo")
 
 
 def decode(word):
     fields = {name: word >> bit & 1 for name, bit in STATUS.items()}
     fields["band"] = word >> BAND & 0x1F
     fields["modulus"] = word >> MODULUS & 0x1F
+    fields["trim"] = word >> TRIM & 0x7F
     return fields
+
+
+def blend(first, second, share):
+    """Ring table share of the way from first to second, at every control
+    voltage that either table holds."""
+    points = {}
+    for band in range(len(first.bands)):
+        levels = sorted({v for v, _ in first.bands[band]} | {v for v, _ in second.bands[band]})
+        points[band] = [(v, (1 - share) * first.frequency(band, v) + share * second.frequency(band, v))
+                        for v in levels]
+    return Tuning(points, source=f"{first.source} to {second.source} at {share:.4f}")
 
 
 # ----------------------------------------------------------------------------
@@ -96,7 +110,13 @@ class CaseRun:
 
         fields = self.sample()
         plant.word = fields["modulus"]
-        plant.set_controls(fields["bias_en"], fields["ring_en"], fields["hold"], fields["band"])
+        plant.set_controls(fields["bias_en"], fields["ring_en"], fields["hold"], fields["band"], fields["trim"])
+
+        # The comparators are continuous, so their outputs move here, 1 ps
+        # after the reference edge, inside the synchroniser model's aperture.
+        fields["hi"], fields["lo"] = (int(flag) for flag in plant.window())
+        dut.hi.value = fields["hi"]
+        dut.lo.value = fields["lo"]
         for name in TRACKED:
             if self.fields is None or fields[name] != self.fields[name]:
                 self.changes[name].append([self.cycle, fields[name]])
@@ -136,6 +156,8 @@ class CaseRun:
         dut.reg_write.value = 0
         dut.reg_address.value = 0
         dut.reg_data_in.value = 0
+        dut.hi.value = 0
+        dut.lo.value = 0
         for _ in range(RESET_CYCLES):
             await self.step_cycle()
         dut.rst_n.value = 1
@@ -162,10 +184,24 @@ class CaseRun:
             elif op == "retune":
                 hold = self.holds[step["hold"]] if "hold" in step else None
                 self.plant.retune(self.tunings[step["tuning"]], step.get("vdd"), hold)
+            elif op == "ramp":
+                await self.ramp(step)
             elif op == "mark":
                 self.marks[step["label"]] = self.cycle
             else:
                 raise ValueError(f"unknown step {op!r}")
+
+    async def ramp(self, step):
+        """Ring tables blended from one table to another in equal steps, one
+        every step["every"] cycles, at the plant's supply."""
+        first, second = self.tunings[step["from"]], self.tunings[step["to"]]
+        count = int(step["steps"])
+        if count < 1:
+            raise ValueError(f"a ramp needs one step or more, got {count}")
+        for index in range(1, count + 1):
+            self.plant.retune(blend(first, second, index / count))
+            for _ in range(int(step["every"])):
+                await self.step_cycle()
 
     def save(self, folder, error, cpu):
         folder.mkdir(parents=True, exist_ok=True)

@@ -32,6 +32,11 @@ rreset reset_source rstn 100
 
 xhold 0 vdd hold TIELOx1_ASAP7_75t_R
 
+* trim at mid-code (64)
+xtrim_low  0 vdd trim_low  TIELOx1_ASAP7_75t_R
+rtrim_high trim_high_in 0 1k
+xtrim_high 0 vdd trim_high_in trim_high INVx2_ASAP7_75t_R
+
 * output enable high as after lock, from a kit inverter
 rout_en out_en_in 0 1k
 xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
@@ -44,8 +49,13 @@ $bands
 * and lock detector inputs beside the PFD.
 
 xpll ref hold en en band0 band1 band2 band3 band4 p0 p1 p2 p3 p4
-+ div mclk out_en clk_out vcp vctrl vdd 0 fujor_pll
++ div mclk out_en clk_out vcp vctrl vdd 0 hi lo
++ trim_low trim_low trim_low trim_low trim_low trim_low trim_high fujor_pll
 cout clk_out 0 50f
+
+* hi and lo into the inputs of the logic's synchronisers
+xhi_load 0 vdd hi hi_next INVx2_ASAP7_75t_R
+xlo_load 0 vdd lo lo_next INVx2_ASAP7_75t_R
 
 cmclkwire mclk 0 {1f*wirescale}
 xclockroot 0 vdd mclk logic_clock BUFx2_ASAP7_75t_R
@@ -67,6 +77,12 @@ xmodulator logic_clock rstn p0 p1 p2 p3 p4 vdd 0 modulator
 * "Loop presets lost at the first time point under uic").
 
 $presets
+
+* The window detector's outputs are held low, as between its thresholds at the
+* lock point. Without them the operating point failed in gmin and source
+* stepping.
+.ic v(hi)=0 v(lo)=0 v(xpll.xwindow.hi_b)={vdd} v(xpll.xwindow.lo_b)={vdd}
++ v(xpll.xwindow.hi_n)={vdd} v(xpll.xwindow.lo_n)={vdd}
 
 .option itl1=1000
 

@@ -21,12 +21,13 @@ xreference 0 vdd reference_in ref INVx2_ASAP7_75t_R
 
 xhold 0 vdd hold TIELOx1_ASAP7_75t_R
 ren vdd en 1k
-xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
+xbias en ibias_cp ibias_ring vmid ibias_trim 0 vdd 0 fujor_bias
+xtrim 0 0 0 0 0 0 vdd ibias_trim ibias_ring vdd 0 fujor_trim
 
 * ring at the lock point and its loads
 vcontrol vctrl 0 $vlock
 $bands
-xring vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
+xring vctrl band0 band1 band2 band3 band4 en hold ibias_ring ck vdd 0 fujor_ring
 rout_en out_en_in 0 1k
 xout_en 0 vdd out_en_in out_en INVx2_ASAP7_75t_R
 xbuffer ck out_en clk_out vdd 0 fujor_outbuf

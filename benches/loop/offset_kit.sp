@@ -22,7 +22,7 @@ xdivider 0 vdd divider_in div INVx2_ASAP7_75t_R
 
 xhold 0 vdd hold TIELOx1_ASAP7_75t_R
 ren vdd en 1k
-xbias en ibias_cp ibias_ring vmid vdd 0 fujor_bias
+xbias en ibias_cp ibias_ring vmid 0 0 vdd 0 fujor_bias
 rring vdd ibias_ring 30k
 xpfd ref div hold up upb dn dnb vdd 0 fujor_pfd
 xpump up upb dn dnb hold vmid ibias_cp vcp vdd 0 fujor_pump

@@ -19,10 +19,11 @@ vdnb dnb 0 {vdd}
 vlock vcp 0 $vlock
 $bands
 
-xbias    en ibias_cp ibias_ring vmid vdd 0                          fujor_bias
+xbias    en ibias_cp ibias_ring vmid ibias_trim 0 vdd 0                 fujor_bias
 xpump    up upb dn dnb hold vmid ibias_cp vcp vdd 0                 fujor_pump
 xfilter  vcp vctrl 0                                                fujor_filter
-xring    vctrl band0 band1 band2 band3 band4 en ibias_ring ck vdd 0 fujor_ring
+xring    vctrl band0 band1 band2 band3 band4 en hold ibias_ring ck vdd 0 fujor_ring
+xtrim    0 0 0 0 0 0 vdd ibias_trim ibias_ring vdd 0                    fujor_trim
 
 .control
 op

@@ -26,7 +26,7 @@ Xhold    0 vdd hold_r hold  INVx2_ASAP7_75t_R
 * detector, with the pump and its bias as load and vcp held at vmid
 $pfd
 Xpump    up upb dn dnb hold vmid ibias vcp vdd 0            fujor_pump
-Xbias    vdd ibias ibias_ring vmid vdd 0                    fujor_bias
+Xbias    vdd ibias ibias_ring vmid 0 0 vdd 0                    fujor_bias
 Rring    vdd      ibias_ring  35k
 Vfix     vcp      0       $vmid
 

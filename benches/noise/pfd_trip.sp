@@ -16,7 +16,7 @@ Vdd      vdd      0       {vdd}
 * detector with every node but the stage's own held, pump and bias as load
 $pfd
 Xpump    up upb dn dnb rst vmid ibias vcp vdd 0             fujor_pump
-Xbias    vdd ibias ibias_ring vmid vdd 0                    fujor_bias
+Xbias    vdd ibias ibias_ring vmid 0 0 vdd 0                    fujor_bias
 Rring    vdd      ibias_ring  35k
 Vfix     vcp      0       $vmid
 

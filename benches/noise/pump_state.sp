@@ -26,7 +26,7 @@ Xhold    0 vdd hold_r hold  INVx2_ASAP7_75t_R
 * blocks, vcp held at vmid and its current read as a voltage of 1 V/A
 Xpfd     ref div hold up upb dn dnb vdd 0                   fujor_pfd
 Xpump    up upb dn dnb hold vmid ibias vcp vdd 0            fujor_pump
-Xbias    vdd ibias ibias_ring vmid vdd 0                    fujor_bias
+Xbias    vdd ibias ibias_ring vmid 0 0 vdd 0                    fujor_bias
 Rring    vdd      ibias_ring  35k
 Vfix     vcp      0       dc $vmid ac 1
 Hsense   sense    0       Vfix  1

@@ -20,14 +20,16 @@ Vdd      vdd    0  {vdd}
 Vring    vring  0  {vdd}
 
 * oscillator and its bias, enabled
-Xring    vctrl band0 band1 band2 band3 band4 en ibias ck vring 0 stage1 stage2 stage3  fujor_ring_probe
-Xbias    en ibias_cp ibias vmid vdd 0                                                fujor_bias
+Xring    vctrl band0 band1 band2 band3 band4 en hold ibias ck vring 0 stage1 stage2 stage3  fujor_ring_probe
+Xbias    en ibias_cp ibias vmid ibias_trim 0 vdd 0                                            fujor_bias
+Xtrim    0 0 0 0 0 0 vdd ibias_trim ibias vdd 0                                               fujor_trim
 Rpump    vdd ibias_cp  20k
 Vctrl    vctrl  0  dc $vctrl ac 1
 
 * enable and band code through 1k from DC, so no kit cell adds its own noise
 Ven      enable  0    {vdd}
 Ren      enable  en   1k
+Rhold    hold    0    1k
 $bands
 
 * stage nodes held, each current read as a voltage of 1 V/A

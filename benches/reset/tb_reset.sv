@@ -7,7 +7,7 @@
 module tb_reset;
 
     localparam int  REF_PERIOD   = 4000;
-    localparam int  OUTPUT_BITS  = 26;
+    localparam int  OUTPUT_BITS  = 33;
     localparam int  LENGTH_NS    = 7000;
     localparam real RING_FAST_HZ = 4.4e9;
     localparam real RING_STEP_HZ = 45.0e6;
@@ -16,12 +16,14 @@ module tb_reset;
     logic       div_clk;
     logic       rst_n;
     logic       reg_write;
-    logic [2:0] reg_address;
+    logic [3:0] reg_address;
     logic [7:0] reg_data_in;
+    logic       hi, lo;
 
     logic [7:0] reg_data_out;
     logic       bias_en, ring_en, hold;
     logic [4:0] band, modulus;
+    logic [6:0] trim;
     logic       locked, loss_of_lock, cal_fail, searching, output_en;
 
     logic [OUTPUT_BITS-1:0] outputs;
@@ -37,7 +39,7 @@ module tb_reset;
 
     fujor_logic dut (.*);
 
-    assign outputs = {reg_data_out, bias_en, ring_en, hold, band, modulus,
+    assign outputs = {trim, reg_data_out, bias_en, ring_en, hold, band, modulus,
                       locked, loss_of_lock, cal_fail, searching, output_en};
 
     // ------------------------------------------------------------------------
@@ -98,6 +100,7 @@ module tb_reset;
     // ------------------------------------------------------------------------
 
     initial begin
+        for (int i = 0; i < 7; i++) names[26 + i] = $sformatf("trim[%0d]", i);
         for (int i = 0; i < 8; i++) names[18 + i] = $sformatf("reg_data_out[%0d]", i);
         names[17] = "bias_en";
         names[16] = "ring_en";
@@ -111,7 +114,7 @@ module tb_reset;
         names[0] = "output_en";
 
         // every input unknown
-        {ref_clk, div_clk, rst_n, reg_write} = 'x;
+        {ref_clk, div_clk, rst_n, reg_write, hi, lo} = 'x;
         reg_address = 'x;
         reg_data_in = 'x;
         #20ns;
@@ -124,8 +127,9 @@ module tb_reset;
 
         // inputs driven, reset still asserted
         reg_write   = 1'b0;
-        reg_address = 3'd0;
+        reg_address = 4'd0;
         reg_data_in = 8'd0;
+        {hi, lo}    = 2'b00;
         checking    = 1'b1;
         sample();
         #30ns;
@@ -133,11 +137,16 @@ module tb_reset;
         @(negedge ref_clk);
         rst_n = 1'b1;
 
-        // read every address in turn while the sequencer runs
+        // read every address in turn while the sequencer runs, with the
+        // window detector's outputs moving off the reference edges
         fork
             forever begin
                 @(negedge ref_clk);
                 reg_address = reg_address + 1'b1;
+            end
+            forever begin
+                #(37 * REF_PERIOD + 1300) hi = !hi;
+                #(23 * REF_PERIOD + 700) lo = !lo;
             end
             #(LENGTH_NS * 1ns);
         join_any

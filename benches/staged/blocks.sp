@@ -44,7 +44,7 @@ rload ibias vdd 30k
 * ----------------------------------------------------------------------------
 * Phase in cycles on a 1 F node, so its voltage counts oscillator periods.
 
-.subckt model_ring vctrl band0 band1 band2 band3 band4 en ibias ck vdd vss
+.subckt model_ring vctrl band0 band1 band2 band3 band4 en hold ibias ck vdd vss
 bfreq vss phase i = {f_centre}+{kvco}*(v(vctrl)-{v_centre})
 cphase phase vss 1
 rleak phase vss 1e15

@@ -2,7 +2,7 @@
 # blocks_typical.toml    block figures at tt for the model tests
 # ----------------------------------------------------------------------------
 # Typed in from figures of the typical corner. The tuning is the ring bench's
-# table in tuning_typical.txt. The charge curve follows the pulsed PFD and pump
+# table of the ring before its split, in blocks_typical_tuning.txt. The charge curve follows the pulsed PFD and pump
 # figures at tt (42.6 uA, up slope 1.5% above down slope, -0.83 fC at zero lag
 # and a step of 0.18 fC there):
 #   lag < 0:  q = -0.92 fC + 42.28 uA * lag
@@ -10,7 +10,7 @@
 # The ring input is C3's share in the filter schematic (0.51 pF with the ring,
 # 0.49 pF placed). The divider delay is a round value, not a measurement.
 
-tuning_table  = "tuning_typical.txt"
+tuning_table  = "blocks_typical_tuning.txt"
 icp_up        = 42.6e-6
 icp_down      = 42.6e-6
 reset_delay   = 50e-12

@@ -30,12 +30,14 @@ module tb_fujor_logic;
     logic       div_clk = 1'b0;
     logic       rst_n;
     logic       reg_write = 1'b0;
-    logic [2:0] reg_address = '0;
+    logic [3:0] reg_address = '0;
     logic [7:0] reg_data_in = '0;
     logic [7:0] reg_data_out;
     logic       bias_en, ring_en, hold;
     logic [4:0] band, modulus;
     logic       locked, loss_of_lock, cal_fail, searching, output_en;
+    logic       hi = 1'b0, lo = 1'b0;
+    logic [6:0] trim;
 
     real        ring_hz [32];
     string      test_case = "search";
@@ -70,12 +72,12 @@ module tb_fujor_logic;
     int         output_errors = 0;
     longint     output_error_time = -1;
 
-    logic [25:0] outputs;
+    logic [32:0] outputs;
 
     fujor_logic dut (.*);
 
-    assign outputs = {reg_data_out, bias_en, ring_en, hold, band, modulus, locked, loss_of_lock, cal_fail, searching,
-                      output_en};
+    assign outputs = {trim, reg_data_out, bias_en, ring_en, hold, band, modulus, locked, loss_of_lock, cal_fail,
+                      searching, output_en};
 
     always #(REF_PERIOD / 2) ref_clk = !ref_clk;
 
@@ -200,6 +202,50 @@ module tb_fujor_logic;
     always @(posedge locked)    lock_count++;
 
     // ------------------------------------------------------------------------
+    // Trim steps
+    // ------------------------------------------------------------------------
+    // Every change of the code while hold is low is logged by its reference
+    // cycle, so that a case can read the direction and spacing of the steps.
+
+    longint     ref_cycles = 0;
+    longint     lock_cycle = -1;
+    longint     step_cycles [$];
+    int         step_codes [$];
+    int         trim_jumps = 0;
+    logic [6:0] trim_last = 7'd64;
+
+    always @(posedge ref_clk) begin
+        ref_cycles++;
+        #1;
+        if (locked === 1'b1 && lock_cycle < 0)
+            lock_cycle = ref_cycles;
+        if (trim !== trim_last) begin
+            if (hold === 1'b0) begin
+                step_cycles.push_back(ref_cycles);
+                step_codes.push_back(trim);
+                if (trim - trim_last != 1 && trim_last - trim != 1)
+                    trim_jumps++;
+            end
+            trim_last = trim;
+        end
+    end
+
+    // cycles between successive logged steps, from index first on
+    function automatic string gaps(input int first);
+        string text = "";
+        for (int i = first + 1; i < step_cycles.size(); i++)
+            text = {text, $sformatf(" %0d", step_cycles[i] - step_cycles[i - 1])};
+        return text;
+    endfunction
+
+    function automatic bit gaps_are(input int first, input int last, input longint gap);
+        for (int i = first + 1; i <= last; i++)
+            if (i >= step_cycles.size() || step_cycles[i] - step_cycles[i - 1] != gap)
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Ratio seen by the modulator
     // ------------------------------------------------------------------------
     // Every word that the modulator takes must be a whole ratio that was
@@ -232,7 +278,7 @@ module tb_fujor_logic;
     // Bus cycles
     // ------------------------------------------------------------------------
 
-    task automatic write(input logic [2:0] address, input logic [7:0] data);
+    task automatic write(input logic [3:0] address, input logic [7:0] data);
         @(negedge ref_clk);
         reg_write   = 1'b1;
         reg_address = address;
@@ -241,16 +287,16 @@ module tb_fujor_logic;
         reg_write = 1'b0;
     endtask
 
-    task automatic read(input logic [2:0] address, output logic [7:0] data);
+    task automatic read(input logic [3:0] address, output logic [7:0] data);
         @(negedge ref_clk);
         reg_address = address;
         #1 data = reg_data_out;
     endtask
 
     task automatic apply_ratio(input int integer_part, input int fraction, input int dither_on);
-        write(3'd0, 8'(integer_part));
-        write(3'd1, 8'(fraction));
-        write(3'd2, {7'h40, 1'(dither_on)});
+        write(4'd0, 8'(integer_part));
+        write(4'd1, 8'(fraction));
+        write(4'd2, {7'h40, 1'(dither_on)});
     endtask
 
     task automatic wait_cycles(input int cycles);
@@ -340,7 +386,7 @@ module tb_fujor_logic;
             `WAIT_FOR(searching, 1'b1, 200, at)
             wait_cycles(write_at);
             band_before = band;
-            write(3'd1, 8'(K));
+            write(4'd1, 8'(K));
             written = $time;
             wait_cycles(2);
             report("restart_begins", band == 16 && searching && search_starts == 1,
@@ -395,11 +441,11 @@ module tb_fujor_logic;
                                                                        search_starts));
             check_search("research", at - REF_PERIOD);
             `WAIT_FOR(locked, 1'b1, LOCK_BUDGET / REF_PERIOD, at)
-            read(3'd4, value);
+            read(4'd4, value);
             report("relock_sticky", at > 0 && value[1:0] == 2'b11,
                    $sformatf("status %02h after the second lock", value));
-            write(3'd4, 8'h02);
-            read(3'd4, value);
+            write(4'd4, 8'h02);
+            read(4'd4, value);
             report("sticky_cleared", value[1:0] == 2'b01 && !loss_of_lock,
                    $sformatf("status %02h after writing 1 to bit 1", value));
         end else if (test_case == "cal_fail") begin
@@ -427,7 +473,7 @@ module tb_fujor_logic;
             ratio_applied.push_back({5'd15, 8'd3, 1'b0});
             ratio_applied.push_back({5'd15, 8'd3, 1'b1});
             apply_ratio(15, 3, 0);
-            write(3'd2, 8'h81);
+            write(4'd2, 8'h81);
             L = 15;
             K = 3;
             dither = 1;
@@ -452,10 +498,10 @@ module tb_fujor_logic;
                              loss_of_lock, hold, searching));
             check_lock("lock", 8);
         end else if (test_case == "override") begin
-            write(3'd3, 8'd7);
-            write(3'd2, 8'h83);
+            write(4'd3, 8'd7);
+            write(4'd2, 8'h83);
             `WAIT_FOR(hold, 1'b0, 200, at)
-            read(3'd5, value);
+            read(4'd5, value);
             report("override_band", at > 0 && band == 5'd7 && value == 8'd7 && search_starts == 0,
                    $sformatf("hold fell with band %0d (register %0d), %0d searches", band, value,
                              search_starts));
@@ -468,7 +514,7 @@ module tb_fujor_logic;
             // a refused ratio leaves the loop alone
             apply_ratio(16, 1, 0);
             wait_cycles(4 * WINDOW_CYCLES);
-            read(3'd4, value);
+            read(4'd4, value);
             report("refused_kept", value[4] && locked && !hold && lock_count == 1 && search_starts == 1
                                    && dut.mash.L == 5'(L) && dut.mash.K == 8'(K)
                                    && dut.mash.dither_en == 1'(dither),
@@ -500,23 +546,23 @@ module tb_fujor_logic;
 
             // forced on in the search, then both bits, where off wins
             forced = 1'b1;
-            write(3'd6, 8'h01);
+            write(4'd6, 8'h01);
             @(posedge ref_clk) #1;
             report("force_on_search", output_en && searching && !locked,
                    $sformatf("output_en %0d searching %0d locked %0d with force_on", output_en, searching, locked));
-            write(3'd6, 8'h03);
+            write(4'd6, 8'h03);
             @(posedge ref_clk) #1;
             report("force_off_wins", !output_en, $sformatf("output_en %0d with both forces", output_en));
 
             // forced off through lock, then released to follow it
-            write(3'd6, 8'h02);
+            write(4'd6, 8'h02);
             `WAIT_FOR(locked, 1'b1, LOCK_BUDGET / REF_PERIOD + 8 * TRIAL_CYCLES, at)
             wait_cycles(2 * WINDOW_CYCLES);
             report("force_off_locked", at > 0 && locked && !output_en,
                    $sformatf("locked %0d output_en %0d with force_off", locked, output_en));
-            write(3'd6, 8'h00);
+            write(4'd6, 8'h00);
             @(posedge ref_clk) #1;
-            read(3'd6, value);
+            read(4'd6, value);
             report("force_released", locked && output_en && value == 8'h00,
                    $sformatf("locked %0d output_en %0d, output control reads %02h", locked, output_en, value));
             wait_cycles(2);
@@ -524,18 +570,91 @@ module tb_fujor_logic;
 
             // an apply with force_on keeps the output up through the search
             forced = 1'b1;
-            write(3'd6, 8'h01);
+            write(4'd6, 8'h01);
             apply_ratio(15, 3, 0);
             `WAIT_FOR(searching, 1'b1, 4, at)
             report("force_on_apply", at > 0 && !locked && output_en,
                    $sformatf("locked %0d output_en %0d in the search after an apply", locked, output_en));
-            write(3'd6, 8'h00);
+            write(4'd6, 8'h00);
             wait_cycles(2);
             forced = 1'b0;
             `WAIT_FOR(locked, 1'b1, LOCK_BUDGET / REF_PERIOD + 8 * TRIAL_CYCLES, at)
-            read(3'd4, value);
+            read(4'd4, value);
             report("status_output", at > 0 && output_en && value[5] && value[0],
                    $sformatf("output_en %0d, status %02h after the relock", output_en, value));
+        end else if (test_case == "tracking") begin
+            // hi held: the first step waits a slow interval from lock, the
+            // first four steps are slow, then the interval drops
+            `WAIT_FOR(searching, 1'b1, 200, at)
+            check_search("search", at);
+            hi = 1'b1;
+            check_lock("lock", 1);
+            wait_cycles(4 * 4096 + 4 * 1280 + 100 - WINDOW_CYCLES);
+            report("track_up", step_codes.size() == 8 && step_codes[0] == 65 && step_codes[7] == 72
+                               && trim_jumps == 0,
+                   $sformatf("%0d steps to code %0d with hi, %0d jumps", step_codes.size(),
+                             step_codes.size() ? step_codes[$] : 64, trim_jumps));
+            report("track_first", step_codes.size() > 0 && step_cycles[0] - lock_cycle == 4096,
+                   $sformatf("first step %0d cycles after lock with hi held",
+                             step_codes.size() ? step_cycles[0] - lock_cycle : -1));
+            report("track_slow_fast", gaps_are(0, 3, 4096) && gaps_are(3, 7, 1280),
+                   $sformatf("gaps%s", gaps(0)));
+
+            // a break of hi returns to the slow interval, and a flag held for
+            // less than 256 cycles is no request
+            hi = 1'b0;
+            wait_cycles(300);
+            hi = 1'b1;
+            wait_cycles(200);
+            hi = 1'b0;
+            wait_cycles(5000);
+            report("track_persist", step_codes.size() == 8,
+                   $sformatf("%0d steps after hi was held for 200 cycles, 8 expected", step_codes.size()));
+            lo = 1'b1;
+            wait_cycles(4096 + 1280 + 300);
+            report("track_down", step_codes.size() == 10 && step_codes[8] == 71 && step_codes[9] == 70
+                                 && step_cycles[9] - step_cycles[8] == 4096,
+                   $sformatf("codes %0d and %0d with lo, %0d cycles apart", step_codes[8], step_codes[9],
+                             step_cycles[9] - step_cycles[8]));
+
+            // both flags at once, and tracking off, leave the code alone
+            hi = 1'b1;
+            wait_cycles(2 * 4096);
+            report("track_both", step_codes.size() == 10, $sformatf("%0d steps with hi and lo", step_codes.size()));
+            lo = 1'b0;
+            write(4'd7, 8'h00);
+            wait_cycles(2 * 4096);
+            read(4'd7, value);
+            report("track_disabled", step_codes.size() == 10 && trim == 70 && value == 8'h00,
+                   $sformatf("%0d steps, trim %0d with tracking off, register %02h", step_codes.size(), trim, value));
+
+            // the override sets the code at once, and tracking resumes from it
+            write(4'd8, 8'd125);
+            write(4'd7, 8'h03);
+            wait_cycles(2);
+            read(4'd9, value);
+            report("track_override", trim == 125 && value == 8'd125 && locked,
+                   $sformatf("trim %0d, trim_in_use %0d under the override", trim, value));
+            write(4'd7, 8'h01);
+            wait_cycles(3 * 4096 + 200);
+            read(4'd4, value);
+            report("track_end", trim == 127 && value[6] && step_codes[$] == 127 && trim_jumps == 1,
+                   $sformatf("trim %0d, status %02h with hi held from 125, %0d jumps", trim, value, trim_jumps));
+            write(4'd4, 8'h40);
+            read(4'd4, value);
+            report("track_end_clear", !value[6], $sformatf("status %02h after writing 1 to bit 6", value));
+
+            // a loss of lock returns the code to mid-scale for the search
+            @(posedge ref_clk);
+            #(REF_PERIOD / 4);
+            skip_edge = 1'b1;
+            `WAIT_FOR(hold, 1'b1, 200, at)
+            wait_cycles(1);
+            #1;
+            report("track_restart", at > 0 && trim == 64 && !locked,
+                   $sformatf("trim %0d one cycle after hold rose", trim));
+            `WAIT_FOR(locked, 1'b1, LOCK_BUDGET / REF_PERIOD + 8 * TRIAL_CYCLES, at)
+            report("track_relock", at > 0 && trim == 64, $sformatf("trim %0d at the relock", trim));
         end else begin
             $fatal(1, "unknown case %s", test_case);
         end

@@ -27,13 +27,15 @@ The leaf blocks are listed in this table.
 | fujor_pfd | xschem/fujor_pfd.sch | tristate PFD of its own flip-flops, held in reset by hold |
 | fujor_pump | xschem/fujor_pump.sch | current-steering pump, idle node held by a buffer, hold drives vcp to vmid from either rail |
 | fujor_filter | xschem/fujor_filter.sch | R1-C1 with C2 at vcp, R3-C3 to vctrl |
-| fujor_ring | xschem/fujor_ring.sch | three current-starved stages with a 5-bit bank and a level restorer |
+| fujor_ring | xschem/fujor_ring.sch | three current-starved stages with a 5-bit bank and a level restorer, starved by an RC-filtered fixed branch and an unfiltered control branch |
+| fujor_trim | xschem/fujor_trim.sch | 7-bit current DAC into the ring's fixed branch |
+| fujor_window | xschem/fujor_window.sch | two continuous-time comparators on vctrl, the window detector of the tracking |
 | fujor_div23 | xschem/fujor_div23.sch | TSPC 2/3 cell |
-| fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, pump and ring currents, vmid |
+| fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, pump, ring, trim and window currents, vmid |
 | fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF, glitch-free enable synchronised to ck |
 | fujor_divider | spice/fujor_divider.sp | four 2/3 cells, moduli 8 to 31, logic clock mclk |
 | fujor_pll | spice/fujor_pll.sp | analog top |
-| fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, clock-domain crossings |
+| fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, drift tracking of the trim, clock-domain crossings |
 | fujor_mash, fujor_lfsr | rtl/ | modulator in SystemVerilog |
 
 ## 2. Results
@@ -243,7 +245,7 @@ Longer runs are make targets whose results are recorded, not sign-off figures.
 | make logic-synth | fujor_logic through Yosys with read_slang, with no latch and check -assert (log in build/rtl/logic) |
 | make reset-test | the reset test of fujor_logic in Icarus |
 | make logic-test | synthesis check, reset test and the directed Icarus cases of the logic |
-| make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff |
+| make logic-tunings | the logic bench's ring tables from ring runs at ss, tt and ff, and at -40 and 125 °C with 0.665 and 0.735 V of the typical process |
 | make hold-tables | the logic bench's hold-buffer tables, the pump's current into vcp against vcp in hold at ss, tt and ff |
 | make logic-flow | fujor_logic through the ORFS flow, with its slack, violations and power (flow/flow.py) |
 | make logic-layout | the flow, then doc/plots/logic_layout.png from its GDS (tools/plot_layout.py, run with $PYTHON_EXE) |
@@ -260,7 +262,9 @@ The benches of signoff/fujor.toml are listed in this table with the figures that
 | divider | benches/divider.py | top_ghz ring_ghz margin_pct power_uw sequence_errors mclk_runts ring_sequence_errors ring_sequence_ghz ring_band ring_band_scan_ghz band_trials p_earliest_ps p_latest_ps p_slack_ps mclk_lead_ps top_trials cpu_s | divider_margin divider_sequence divider_top_wire2 divider_power |
 | pump | benches/pump.py | mismatch_pct mismatch_seeds_pct hold_error_mv icp_ua hold_rail_error_mv hold_rail_low_error_mv hold_rail_high_error_mv hold_rail_settle_ns hold_source_ua hold_sink_ua | pump_mismatch pump_mismatch_seeds hold_error hold_rail |
 | bias | benches/bias.sp | started restarted ibias_cp_ua ibias_ring_ua ref_cp_ua ref_ring_ua current_error_pct off_na vmid_v | bias_startup bias_current |
-| tracking | benches/tracking.py | margin_mv, the margin and move of each pair of conditions, the worst case's ratio, band, conditions and voltages, cpu_s | temperature_tracking |
+| tracking | benches/tracking.py | margin_mv untracked_margin_mv trim_end_codes, the trim's step and reach at each condition, the margin and move of each pair of conditions, the worst case's ratio, band, conditions and voltages, cpu_s | temperature_tracking trim_headroom |
+| trim | benches/trim.py, benches/trim/ | step_min_pct step_max_pct nonmonotonic_codes range_pct, the trim's current at every code, the fixed branch's share, supply_move_pct, cpu_s | trim_step_min trim_step_max trim_monotonic trim_range |
+| window | benches/window.py | margin_mv offset_3sigma_mv hysteresis_mv power_uw, the four trip points at the corner and at each condition, the input capacitance | window_threshold_margin window_offset window_hysteresis window_power |
 | buffer | benches/buffer.sp | duty_pct ck_duty_pct | output_duty |
 | gate | benches/gate.py | pulse_min_pct disabled_edges, runts, the enable and disable latencies, the phases used, cpu_s | gate_pulse gate_disabled_edges |
 | reset | benches/reset.py | unknown_outputs | logic_reset |
@@ -269,6 +273,7 @@ The benches of signoff/fujor.toml are listed in this table with the figures that
 | model | benches/model.py | block figures (icp_ua reset_delay_ps static_lag_ps kvco_mhz_per_v band_3625 vctrl_3625_v), pm_deg bw_mhz window_margin_mv, frac_spur_dbc with the K = 3 and K = 128 spurs, jitter_ps with one figure per noise source, kick and ISF figures, lock_us with one figure per ratio | frac_spur frac_spur_stretch phase_margin bandwidth lock_time jitter window_margin |
 | loop | benches/loop.py | locked step_error_pct, the lock judge's figures, the start point, the model's figures, cpu_s | lock_tt agreement_tt |
 | settle | benches/settle.py | locked step_error_pct, the fitted block figures, the lock judge's figures, cpu_s | lock agreement |
+| trimstep | benches/settle.py --trim-step | locked trim_peak_error_pct, the run's and the model's peak phase error of one trim step, the step and its lag, cpu_s | trim_step_lock trim_step_agreement |
 | cycles | benches/cycles.py | count_errors sign_errors ref_spur_dbc power_mw, the start point, the error and pump charge of the locked, late and early runs, roll-backs, cpu_s | lock_count lock_sign ref_spur power |
 
 ### 3.2 Adding a block or bench

@@ -31,10 +31,12 @@ The blocks are listed in the following table.
 | fujor_pfd | xschem/fujor_pfd.sch | tristate PFD with its own flip-flops and a reset delay, held in reset by hold |
 | fujor_pump | xschem/fujor_pump.sch | current-steering pump whose idle node a unity-gain buffer holds at vcp, and which drives vcp to vmid from either rail under hold |
 | fujor_filter | xschem/fujor_filter.sch | R1 (1.1 kΩ) in series with C1 (270 pF), C2 (7.2 pF) at vcp, and R3 (2.9 kΩ) with C3 (1.3 pF) to vctrl |
-| fujor_ring | xschem/fujor_ring.sch | three current-starved stages, a 5-bit bank on every stage and a level restorer to a full-swing ck |
+| fujor_ring | xschem/fujor_ring.sch | three current-starved stages, a 5-bit bank on every stage and a level restorer to a full-swing ck, starved by a fixed branch behind an RC filter and an unfiltered control branch |
+| fujor_trim | xschem/fujor_trim.sch | 7-bit current DAC into the ring's fixed branch, 64 at mid-code |
+| fujor_window | xschem/fujor_window.sch | two continuous-time comparators on vctrl with thresholds about 0.23 and 0.41 V |
 | fujor_div23 | xschem/fujor_div23.sch | TSPC 2/3 cell |
 | fujor_divider | spice/fujor_divider.sp | four 2/3 cells with range extension, moduli 8 to 31, logic clock mclk |
-| fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, giving the pump and ring currents and vmid |
+| fujor_bias | xschem/fujor_bias.sch | beta multiplier with start-up, giving the pump, ring, trim and window currents and vmid |
 | fujor_outbuf | xschem/fujor_outbuf.sch | tapered inverter chain into 50 fF with a glitch-free enable synchronised to ck |
 | fujor_pll | spice/fujor_pll.sp | analog top |
 | fujor_logic | rtl/ | registers, start-up sequencer with band search and lock detection, edge counter, modulator and clock-domain crossings |
@@ -50,7 +52,7 @@ The pins of fujor_pll are given in this table, in the order of its subcircuit li
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | ref | in | logic | 250 MHz reference, rising edge |
-| hold | in | logic | high holds the PFD in reset and drives vcp to vmid through the pump's buffer |
+| hold | in | logic | high holds the PFD in reset, drives vcp to vmid through the pump's buffer and bypasses the filter of the ring's fixed branch |
 | bias_en | in | logic | enables the bias, which starts on its own |
 | ring_en | in | logic | enables the ring, held in a fixed state while low; asserted after bias_en |
 | band0 to band4 | in | logic | band code, band0 the LSB, code 0 the fastest band |
@@ -63,6 +65,9 @@ The pins of fujor_pll are given in this table, in the order of its subcircuit li
 | vctrl | analog | 0.2 to 0.45 V in lock | ring control voltage at C3, brought out for probing and left unloaded |
 | vdd | supply | 0.70 V ±5% | supply |
 | vss | supply | 0 V | ground |
+| hi | out | logic | window detector, high while vctrl is above the upper threshold |
+| lo | out | logic | window detector, high while vctrl is below the lower threshold |
+| trim0 to trim6 | in | logic | trim code of the ring's fixed branch, trim0 the LSB, 64 at mid-code |
 
 The modulus word must follow the divider's timing. p0 to p4 may change from the rising edge of mclk until two ring periods later (500 ps at 4.0 GHz) and must then hold until the next rising edge of mclk. A word loaded after an mclk edge sets the length of the cycle that begins at the next rising edge of div. mclk may be loaded by one kit buffer input at most. p4 supplies the header devices of the last divider cell, so it must come from a driven logic output and never from a tie through a resistor. out_en passes two flip-flops and a latch clocked by ck inside fujor_outbuf, so it may change at any time, and clk_out starts or stops on a whole ck pulse within five ck periods (section 5.4).
 
@@ -76,27 +81,30 @@ The ports of fujor_logic are given in the following table.
 | div_clk | in | 1 | | logic clock from the divider (mclk) |
 | rst_n | in | 1 | asynchronous | reset, active low |
 | reg_write | in | 1 | ref | write strobe, one reference cycle |
-| reg_address | in | 3 | ref | register address |
+| reg_address | in | 4 | ref | register address |
 | reg_data_in | in | 8 | ref | write data |
 | reg_data_out | out | 8 | ref | read data of reg_address, combinational |
+| hi | in | 1 | asynchronous | vctrl above the window detector's upper threshold, from fujor_window |
+| lo | in | 1 | asynchronous | vctrl below the window detector's lower threshold, from fujor_window |
 | bias_en | out | 1 | ref | bias enable |
 | ring_en | out | 1 | ref | ring enable |
 | hold | out | 1 | ref | PFD reset and vcp held at vmid |
 | band | out | 5 | ref | band code in use, 0 fastest |
 | modulus | out | 5 | div | divider word, 8 during the band search and the modulator output in closed loop |
+| trim | out | 7 | ref | trim code of fujor_trim (trim0 to trim6), 64 at mid-code |
 | locked | out | 1 | ref | lock declared |
 | loss_of_lock | out | 1 | ref | sticky loss of lock |
 | cal_fail | out | 1 | ref | calibration failed |
 | searching | out | 1 | ref | band search running |
 | output_en | out | 1 | ref | output enable, drives out_en |
 
-Every output except reg_data_out and modulus comes straight from a flip-flop. modulus is a multiplexer between the search word and the modulator register, with its select and both inputs in the div domain.
+Every output except reg_data_out and modulus comes straight from a flip-flop. modulus is a multiplexer between the search word and the modulator register, with its select and both inputs in the div domain. hi and lo each pass a two-stage synchroniser on ref_clk, because the comparators of fujor_window are never clocked. hold also drives the hold pin of fujor_ring, which bypasses the resistor of the fixed branch's filter while it is asserted.
 
 ### 2.3 Connection
 
 div_clk is taken from mclk and not from div, because the modulus window opens at the mclk edge. modulus drives p0 to p4, band drives band0 to band4 and output_en drives out_en. In the transistor benches the modulus bits reach the divider through 1 kΩ and kit inverters, and the reference comes through 1 kΩ and a kit inverter.
 
-bias_en and ring_en of fujor_logic drive the pins of the same names, so the ring starts 200 ns after the bias. The transistor benches start near lock with both enables tied to one source, and run the modulator alone in co-simulation. fujor_logic has run only around the model's plant, so the logic and the transistor top have not been simulated together.
+hi and lo of fujor_pll drive the inputs of the same names, and trim drives trim0 to trim6. bias_en and ring_en of fujor_logic drive the pins of the same names, so the ring starts 200 ns after the bias. The transistor benches start near lock with both enables tied to one source, and run the modulator alone in co-simulation. fujor_logic has run only around the model's plant, so the logic and the transistor top have not been simulated together.
 
 ## 3. Registers
 
@@ -108,14 +116,21 @@ The registers of fujor_logic are listed in this table. They are written and read
 | 1 | ratio_fraction | [7:0] K | rw | 128 |
 | 2 | control | [0] dither_en, [1] band_override_en, [7] apply (reads 0) | rw | 0x01 |
 | 3 | band_override | [4:0] band used when band_override_en is in force | rw | 0 |
-| 4 | status | [0] locked, [1] loss_of_lock, [2] cal_fail, [3] searching, [4] ratio_error, [5] output_en | r, bit 1 write 1 to clear | 0 |
+| 4 | status | [0] locked, [1] loss_of_lock, [2] cal_fail, [3] searching, [4] ratio_error, [5] output_en, [6] trim_at_end | r, bits 1 and 6 write 1 to clear | 0 |
 | 5 | band_in_use | [4:0] band code driven to the ring | r | 31 |
 | 6 | output_control | [0] force_on, [1] force_off | rw | 0 |
-| 7 | | | r | 0 |
+| 7 | tracking | [0] tracking_en, [1] trim_override_en | rw | 0x01 |
+| 8 | trim_override | [6:0] trim code used when trim_override_en is set | rw | 64 |
+| 9 | trim_in_use | [6:0] trim code driven to fujor_trim | r | 64 |
+| 10 to 15 | | | r | 0 |
 
 Writes to addresses 0 to 3 are staged and read back at once, and only an apply puts them in force. An apply is a write to the control register with bit 7 set. It checks the staged 256·L + K against 3277 to 4096, which is the ratio range of 12.8 to 16.0 rounded inwards (12 + 205/256 is accepted and 12 + 204/256 refused). An accepted apply puts L, K, dither_en, band_override_en and the override band in force in one cycle and clears ratio_error. dither_en and band_override_en are taken from the data of the apply write itself, so one write of 0x83 applies both. A refused apply sets ratio_error and changes nothing else.
 
-Writes to address 6 are not staged and act on the next reference edge, without an apply and without a new search. loss_of_lock is cleared by writing 1 to status bit 1. A loss of lock in the same cycle as that write leaves the bit set. The registers leave reset just after the second reference edge after rst_n rises, so a write sampled on either of those edges is lost.
+Writes to addresses 6, 7 and 8 are not staged and act on the next reference edge, without an apply and without a new search. loss_of_lock is cleared by writing 1 to status bit 1 and trim_at_end by writing 1 to bit 6. An event in the same cycle as that write leaves its bit set. The registers leave reset just after the second reference edge after rst_n rises, so a write sampled on either of those edges is lost.
+
+Tracking is enabled from reset, so that the trim follows drift without a host. It acts only in lock, with tracking_en set and trim_override_en clear. A step is taken when hi or lo alone has been held for 256 reference cycles without a break. hi raises the code by one, which sinks more current from the ring's fixed branch and speeds the ring, and lo lowers it. The first step comes at least 4096 cycles (16.4 µs) after lock, and the first four steps of one flag are 4096 cycles apart. If the same flag is still held after those four, vctrl is taken to have started past the guard band between the detector's threshold and the edge of the control window, and further steps come every 1280 cycles (5.1 µs). The shorter interval is the time that a step takes to reach the ring through the fixed branch's filter (2.5 time constants of its 2 µs design value), so each step lands before the next is decided. Four steps of 0.42% (the trim bench at tt, schematic) move vctrl by about 11 mV at the ring's gain of 5.6 GHz/V (the ring bench at tt, schematic), more than the detector's 5 mV of hysteresis, so a slow drift that has just crossed a threshold is brought back before the rate rises. A break of the flag, a lapse of lock or a write that stops tracking returns to the slow interval.
+
+A step that would take the code below 0 or above 127 is not taken, and trim_at_end is set instead. While hold is asserted (start-up, every search and FAILED) the code is 64, so that an apply, a loss of lock and integer mode restart the search at mid-code. The code follows hold one reference cycle later, when the filter is already bypassed. An override puts trim_override in force at once, in any state, and also loads it into the tracking code, so that tracking resumes from it without a jump when the override is released.
 
 ## 4. Operating modes
 
@@ -195,6 +210,31 @@ clk_out is passed only while out_en is high, because outside lock the ring runs 
 | force_off set | low, whatever force_on holds | the output is stopped by software |
 
 Inside fujor_outbuf the enable passes two flip-flops on the rising edge of ck and a latch that is open while ck is low, and gates the third stage of the buffer. clk_out therefore starts and stops on whole ck pulses, and sits low while disabled. The first pulse follows a rising out_en by two to four ck periods, and the last pulse ends at most 3.5 ck periods and the buffer's delay after a falling out_en. While the ring is stopped the gate keeps its last state, so after a reset with the output enabled a few pulses of band 31, the slowest band, can pass before the gate sees the low enable. At power-up the gate's flip-flops take any state for up to three ck periods. The gate bench holds the shortest pulse on clk_out to at least 40% of the period and counts no edge while disabled (rows gate_pulse and gate_disabled_edges, section 6.2).
+
+### 5.5 Background tracking
+
+In lock the ring's drift with supply and temperature is taken out of the control window by a trim of its fixed current. The ring is starved by two branches. The fixed branch carries the bias current and the trim's current, and its mirror gate sits behind an RC filter, so a trim step reaches the ring through that filter and no pole enters the loop. The control branch carries the current of the vctrl input and alone sets the gain. The window detector compares vctrl with two thresholds, and the logic steps the trim until vctrl is back between them. The path is shown below.
+
+```
+ vctrl ──┬──────────────────────────► control branch (unfiltered) ─┐
+         │                                                          ├─► fujor_ring ─► ck
+         │   ibias_ring + trim ──────► fixed branch ─► R ─┬─ gate ──┘
+         │        ▲                                  hold┘ C
+         │        │ trim[6:0]
+         └─► fujor_window ─► hi, lo ─► fujor_logic (tracking, reference domain)
+```
+
+The blocks and their design values are given in this table. The measured figures are the rows of section 6.2 and 6.3 named in the last column.
+
+| Block | Design | Rows |
+|---|---|---|
+| fujor_window | two continuous-time comparators, nmos input (128 fins) for the upper threshold and pmos input (128 fins) for the lower one, thresholds from the bias's window current into a resistor string, about 5 mV of hysteresis by switched taps | window_threshold_margin, window_offset, window_hysteresis, window_power |
+| fujor_trim | 7-bit current DAC sinking from the ring's fixed diode, its reference diode switched by the two top bits so that every code step stays between 0.25 and 0.5% of frequency | trim_step_min, trim_step_max, trim_monotonic, trim_range |
+| fujor_ring fixed branch | 1 MΩ and 2 pF times rscale and cscale (2 µs at tt, 2.9 µs at ss, 1.3 µs at ff), a 16-fin switch across the resistor while hold is asserted | trim_step_lock, trim_step_agreement |
+
+The tracking covers the supply range of 0.665 to 0.735 V and the temperature range of -40 to 125 °C at the process of each corner. The tracking bench searches at one of five conditions of the corner's process (both temperature ends at both supply ends, and 25 °C at 0.665 V), tracks there, and tracks again on the tuning of each other condition (rows temperature_tracking and trim_headroom). The trim's frequency ratio is measured at each condition at one band and two control voltages and interpolated between its five measured codes. The detector's thresholds in that bench are the widest of its nominal copy over the corners and conditions, each widened by its largest 3-sigma offset.
+
+Each step is a small phase hit. The trimstep bench steps the trim from 64 to 65 in lock at tt, with the pump, PFD, bias and filter on transistors and the ring and divider behavioural, the step and the filter's time constant entering the ring model as a lagged frequency step of the measured size. It compares the peak phase error at the PFD with the loop model's. The jitter estimate of the model bench carries the steps at the tracker's fast interval as a term of its own (section 6.7). With the thresholds' spread from the bias current not yet covered (section 6.12), the detector's margins hold for its own mismatch only.
 
 ## 6. Characteristics
 
@@ -461,7 +501,7 @@ Each planted fault is a patch applied to a copy of the design, and the sign-off 
 
 ### 6.12 Open items
 
-Every binding row is met in the run of these tables. The whole transistor loop runs with a 4 ps step cap that moves its phase-step response by 5.61% of the step against a 2 ps run, more than the 1% that must hold before a cap is relaxed, and the loop bench prints that error beside agreement_tt. The bias current at one crossing of the ranges (fast transistors at 125 °C, 0.665 V, passives at 1.2) is 22.2% above its nominal against 20%. The modulator's period is 65,280 cycles, inside 65,536. The logic has no window detector on vctrl, the ring's gain of 3.6 to 7.0 GHz/V sets the jitter and the filter's size, the modulus bit p4 also supplies the last divider cell with no constraint of the flow that says so, and CI takes longer than the 30 minutes it aims at.
+Every binding row is met in the run of these tables. The whole transistor loop runs with a 4 ps step cap that moves its phase-step response by 5.61% of the step against a 2 ps run, more than the 1% that must hold before a cap is relaxed, and the loop bench prints that error beside agreement_tt. The bias current at one crossing of the ranges (fast transistors at 125 °C, 0.665 V, passives at 1.2) is 22.2% above its nominal against 20%. The modulator's period is 65,280 cycles, inside 65,536. The ring's gain still sets the jitter and the filter's size, because the quieter ring at lower gain is not built. The tracking steps take a large share of the jitter estimate at the tracker's fast interval. The window detector's thresholds hold for its own mismatch, but not yet for the spread of the bias current that sets them, and the trim has no mismatch run. The modulus bit p4 also supplies the last divider cell with no constraint of the flow that says so, and CI takes longer than the 30 minutes it aims at.
 
 <!-- generated by tools/datasheet.py (pending) from the sign-off report of the sign-off run of commit c0117be (CI on a clean clone): do not edit -->
 The open items are listed below as signoff/pending gave them when these tables were written. Rows of the sign-off configuration are named by row, goal or fault.

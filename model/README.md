@@ -82,6 +82,8 @@ A tone between bins loses under 0.01 dB in this sum, where the peak bin alone wo
 
 For each target the settled vctrl is solved from the tuning of each band the search can keep, extrapolated linearly past the table. The margin is the distance of that vctrl from the nearer of 0.2 and 0.45 V, negative outside the window. Every target from 12 + 205/256 to 16 + 0/256 in steps of 1/256 is swept, so a target that no band reaches shows as a negative margin and is never left out.
 
+`model.tracking` adds the trim. The ring's frequency at a trim code is the tuning table's frequency at mid-code times the ratio of a trim table, which holds the ring at one band over a few codes and two vctrl points and is linear between them. In lock the loop keeps the frequency, so a code gives the vctrl at which the band at that code reaches it. The trim steps up while vctrl is above the detector's upper threshold and down while it is below the lower one, and stops inside them or at an end of the code range. Stopping at the threshold that was crossed is the worst place that the detector's hysteresis allows. The tracking bench searches at one supply and temperature condition with the trim at mid-code, tracks there, and tracks again at another condition from that code.
+
 ## 6. Model bench
 
 benches/model.py is the command bench `model`. At its corner it calls `measure()` of benches/blocks.py for the block figures, reads R1, C1, C2, R3 and C3 from the fujor_filter subcircuit of the corner's netlist, and scales them by the corner's rscale and cscale. The ring input and the wire load at vctrl are added to C3 unscaled. With `--figures FILE` it reads a block figures file instead, for work on the model alone, and then prints no jitter figure because the file holds no noise figures.
@@ -199,6 +201,27 @@ The figures below come from the model bench at tt in the sign-off run of the pro
 | jitter_ps | 15.15, against at most 20 |
 
 The ring's bias line sets the figure. A first run with the bias core at 10 µA gave 27.50 ps, and doc/notes/noise-ring-bias-line.md gives the split by device and the widening of the bias that brought it down. doc/plots/phase_noise_tt.png shows each source and the total from the sign-off run.
+
+### 7.6 Tracking steps
+
+Each step of the trim moves the ring by the measured step s (a fraction of the frequency) through the fixed branch's filter, a first-order lag of τ = Rfilter·Cfilter (model/tracking.py). In lock the loop takes such a step as a frequency step at the oscillator, so its phase error at the PFD follows from the closed loop of section 1 with one more state for the lag. A train of steps, one every M reference cycles, is periodic once the mean slope of a one-way train is taken out. Its n-th line lies at n/P for a period P of the pattern, and its output phase is
+
+    Φ_n = 2π · X_n / (j2π·f_n) · 1/(1 + j2π·f_n·τ) · 1/(1 + G(f_n))
+
+where X_n is the line of the step train's frequency. The lines from 10 kHz to 100 MHz give the variance, which enters the total in the root sum of squares as its own source. The model bench measures s on the ring at the noise band and vctrl from mid-code to one code up with hold asserted, and reads τ from the netlist at the corner. M comes from the tracker's FAST_INTERVAL and SLOW_INTERVAL parameters. Two patterns are computed at each rate: one way (ramp), as when the tracker follows a drift at its fast rate, and back and forth (alternate). Only the first enters the total, because the tracker cannot reverse at its fast rate. A reversal needs vctrl to cross from one threshold of the window detector to the other, about 70 steps away. The lines were checked against the same train built in time from the step response (tests/test_model_tracking.py).
+
+The model bench at tt on the working tree's schematics, while fujor_ring and fujor_trim were still being drawn (`signoff sim`, pre-layout, an estimate), measured a step of 0.4229% through 2.0 µs at band 15 and 0.3211 V, and gave the figures of this table with a fast interval of 1280 and a slow one of 4096 cycles. The bench took 778.6 s of CPU, of which the trim run took 17.5 s.
+
+| Figure | Value (ps) |
+|---|---|
+| jitter_tracking_fast_ramp_ps, in the total | 8.914 |
+| jitter_tracking_slow_ramp_ps | 7.552 |
+| jitter_tracking_fast_alternate_ps | 14.491 |
+| jitter_tracking_slow_alternate_ps | 8.849 |
+| jitter_ring_ps | 9.198 |
+| jitter_ps | 13.032, against at most 20 |
+
+The note "Tracking steps take most of the jitter budget" gives the cause and the choices that would shrink the term.
 
 ## 8. Results
 

@@ -1,0 +1,13 @@
+# Loop bench lock point biased by the ring's start transient
+
+## 1. Seen
+
+With the ring split into a filtered fixed branch and a control branch, the loop bench at tt (`signoff sim` of the loop bench, schematic, pre-layout) locked but missed agreement_tt at 73.6%. The transistor response grew from 48.6 to 53 ps over the first three cycles and then decayed along the slow R1·C1 mode, while the model's crossed zero near 120 ns. The fit had put the lock point at 0.32125 V for 3.625 GHz, but a 200 ns run of the same fit deck with vctrl held there settled at 3.6234 GHz, 1.6 MHz slow, so the loop started with a frequency error as well as its phase step.
+
+## 2. Cause
+
+The ring starts from its held stage levels, and its frequency falls by about 5.5 MHz over the first 8 ns (3.629 GHz in the first nanosecond, 3.6241 GHz from 3.5 to 6 ns and 3.6234 GHz after 10 ns in that run). The fit took its three plateaus from 1 ns after the start, 2.5 ns each, so the first two read high and the quadratic through them put the lock point too low.
+
+## 3. Fix
+
+The fit now holds its first control level for 10 ns before the first plateau (FIT_LEAD_IN in benches/loop.py), which adds 9 ns to a fit deck against a loop run of about 550 ns. The band scan keeps its 1 ns lead-in, because it only picks the band nearest the target.
