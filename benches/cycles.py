@@ -15,11 +15,12 @@ from string import Template
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "tools")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "tools")]
 
 from model.mash import sequence  # noqa: E402
 from bands import nearest_code  # noqa: E402
 from waves import crossings, read_named  # noqa: E402
+import tracking  # noqa: E402
 
 DECKS   = ROOT / "benches" / "cycles"
 DIVIDER = ROOT / "spice" / "fujor_divider.sp"
@@ -409,10 +410,30 @@ class Bench:
         self.folder, self.vdd = folder, vdd
         self.includes = {"header": header, "netlist": netlist, "divider": DIVIDER, "pll": PLL}
         self.cpu, self.rollbacks = {}, {}
-        self.code, self.model = None, None
+        self.code, self.model, self.fixed = None, None, None
 
     def run(self, name, text):
         self.cpu[name], self.rollbacks[name] = simulate(self.folder, name, text)
+
+    # The operating point failed at ff with the ring's filter node left free,
+    # so the filter node and the fixed diode are held at their level from an
+    # operating point of bias, trim and ring at mid-code.
+    def fixed_branch(self, prefix=""):
+        if self.fixed is None:
+            netlist, header = self.includes["netlist"], self.includes["header"]
+            try:
+                node = tracking.filter_node(netlist)
+                self.run("fixed_op", tracking.op_deck(header, netlist, self.vdd, (tracking.MID_CODE,)))
+            except tracking.TrackingError as error:
+                raise BenchError(f"fixed branch: {error}") from None
+            found = re.findall(rf"(?im)^\s*v\(ibias_{tracking.MID_CODE}\)\s*=\s*(\S+)",
+                               (self.folder / "fixed_op.log").read_text())
+            try:
+                self.fixed = (node, float(found[-1]))
+            except (IndexError, ValueError):
+                raise BenchError("the fixed branch's operating point printed no level") from None
+        node, level = self.fixed
+        return {f"{prefix}xring.{node}": level, f"{prefix}ibias_ring": level}
 
     # ring ---------------------------------------------------------------
 
@@ -420,6 +441,7 @@ class Bench:
         points, windows, stop = ring_schedule(controls, lead, measure)
         steps = " ".join(f"{time:.6g} {control:.6g}" for time, control in points)
         held = {node.removeprefix("xpll."): value for node, value in {**RING_KICK, **DIVIDER_START}.items()}
+        held.update(self.fixed_branch())
         self.run(name, deck("ring.sp", code=code, bands=band_ties(code), steps=steps, name=name, presets=ic_lines(held),
                             step=f"{STEP:.3g}", stop=f"{stop:.6g}", **self.includes))
         waves = read_waves(self.folder / f"{name}.txt", ["v(ck)"])
@@ -447,7 +469,8 @@ class Bench:
     def top(self, name, tfirst, stop, presets, replica=""):
         self.run(name, deck("top.sp", name=name, tfirst=f"{tfirst:.6g}", stop=f"{stop:.6g}", step=f"{STEP:.3g}",
                             release=f"{RELEASE:.6g}", released=f"{RELEASE + 20e-12:.6g}",
-                            model=self.model, bands=band_ties(self.code), presets=ic_lines(presets),
+                            model=self.model, bands=band_ties(self.code),
+                            presets=ic_lines({**presets, **self.fixed_branch("xpll.")}),
                             replica=replica, extra="v(replica)" if replica else "", **self.includes))
         waves = read_waves(self.folder / f"{name}.txt", list(COLUMNS) + (["v(replica)"] if replica else []))
         check_end(waves, stop, name)

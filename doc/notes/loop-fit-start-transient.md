@@ -11,3 +11,7 @@ The ring starts from its held stage levels, and its frequency falls by about 5.5
 ## 3. Fix
 
 The fit now holds its first control level for 10 ns before the first plateau (FIT_LEAD_IN in benches/loop.py), which adds 9 ns to a fit deck against a loop run of about 550 ns. The band scan keeps its 1 ns lead-in, because it only picks the band nearest the target.
+
+## 4. Result
+
+In the CI run of commit ae4b2a2 on a clean clone the fit gave 0.32150 V, the loop still locked (tail 1.00 ps), and agreement_tt came to 33.30%, still above its 20%. The run ended 0.131 mV above the lock point (preset_error_mv), which is about 0.7 MHz at 5.26 GHz/V, and the gap between run and model grew by about 0.8 ps a cycle to 16 ps before the loop's slow mode took it out. The 2.5 ns plateaus hold seven or eight cycles each, and their frequencies scatter by about 1 MHz from one nanosecond to the next at the 4 ps step (fit14_1 of that run), so the lock point is not yet fixed to the 0.02 mV that the comparison needs. The row stands in signoff/pending.
