@@ -40,15 +40,15 @@ The leaf blocks are listed in this table.
 
 ## 2. Results
 
-The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value, its status and the run that made it. Transistor figures come from the schematics (pre-layout) and model figures from the loop model fed by block figures that the same bench measured on the schematics at its corner. Every figure comes from the sign-off run named in section 2.8, at tt, ss and ff unless the row names one corner. Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
+The table gives each row of the specification that has a bench, with its limit, the worst value over the corners run, the corner of that value, its status and the run that made it. Transistor figures come from the schematics (pre-layout) and model figures from the loop model fed by block figures that the same bench measured on the schematics at its corner. The figures come from the CI run of commit ae4b2a2 on a clean clone, at tt, ss and ff unless the row names one corner, the reference spur at ff from the cycles bench run with `signoff sim` on the tree of commit 65f3ef4, whose only change to a bench is the fixed-branch preset of that bench, and the power at tt from the same bench run with `signoff sim` on the tree of commit ae4b2a2 (section 2.8). Rows not yet built or not met are in signoff/pending with their reasons, which CI prints.
 
 | Row | Limit | Worst value | Corner | Status | Run |
 |---|---|---|---|---|---|
-| ring_low | at most 3.2 GHz | 2.817 GHz | ff | met | ring bench |
-| ring_high | at least 4.0 GHz | 5.631 GHz | ss | met | ring bench |
-| ring_overlap | at least 20% | 76.9% | ss | met | ring bench |
+| ring_low | at most 3.2 GHz | 2.800 GHz | ff | met | ring bench |
+| ring_high | at least 4.0 GHz | 5.659 GHz | ss | met | ring bench |
+| ring_overlap | at least 20% | 76.85% | ss | met | ring bench |
 | ring_start (own row) | 1 | 1 | every corner | met | ring bench, ck within 0.5 ns of the enable edge |
-| divider_margin | at least 0% | 99.16% | ff | met | divider bench |
+| divider_margin | at least 0% | 110.9% | ss | met | divider bench |
 | divider_sequence (own row) | 0 cycles | 0 | every corner | met | divider bench |
 | bias_startup | 1 | 1 | every corner | met | bias bench |
 | pump_mismatch | at most 3% | 0.187% | ss | met | pump bench |
@@ -57,19 +57,19 @@ The table gives each row of the specification that has a bench, with its limit, 
 | hold_rail (own row) | at most 5 mV | 2.001 mV | ss | met | pump bench, hold from C1 at 0 V and at vdd, error at the search's first count |
 | bias_current (own row) | at most 20% | 3.195% | ss | met | bias bench, pump and ring bias currents against their nominals over rscale |
 | lock_tt | 1 | 1 | tt | met | loop bench, whole loop on transistors |
-| agreement_tt | at most 20% | 10.18% | tt | met | loop bench against the model, 140 cycles (562 ns); the 4 ps cap's own error is 5.61% (section 2.1) |
+| agreement_tt | at most 20% | 33.30% | tt | missed | loop bench against the model, 140 cycles (562 ns); the 4 ps cap's own error is 5.61% (section 2.1) |
 | lock | 1 | 1 | every corner | met | settle bench, behavioural ring and divider |
-| agreement | at most 20% | 7.59% | ss | met | settle bench against the model, 250 cycles (1 µs) at ss |
+| agreement | at most 20% | 7.74% | ss | met | settle bench against the model |
 | lock_count | 0 cycles | 0 | every corner | met | cycles bench, ten reference cycles on transistors |
 | lock_sign | 0 | 0 | every corner | met | cycles bench, divider 40 ps early and late |
-| ref_spur | at most -33 dBc | -67.08 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
-| power | at most 16 mW | 0.444 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
-| phase_margin | at least 50° | 60.80° | ff | met | model bench (model) |
-| bandwidth | 2.25 to 2.75 MHz | 2.539 MHz | tt | met | model bench (model) |
-| frac_spur | at most -35 dBc | -48.55 dBc | tt | met | model bench (model), K = 3 and 128, dithered |
-| lock_time | at most 8 µs | 3.896 µs | ss | met | model bench (model and RTL through cocotb) |
-| window_margin | at least 20 mV | 75.09 mV | ff | met | model bench (model), targets over 12.8 to 16.0 |
-| jitter | at most 20 ps | 14.04 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise), L = 14, K = 3, dithered |
+| ref_spur | at most -33 dBc | -66.72 dBc | ff | met | cycles bench, 250 MHz ripple of vctrl and measured Kvco |
+| power | at most 16 mW | 0.459 mW | tt | met | cycles bench, analog top at 3.999 GHz, output into 50 fF |
+| phase_margin | at least 50° | 60.74° | ff | met | model bench (model) |
+| bandwidth | 2.25 to 2.75 MHz | 2.653 MHz | tt | met | model bench (model) |
+| frac_spur | at most -35 dBc | -48.09 dBc | ff | met | model bench (model), K = 3 and 128, dithered |
+| lock_time | at most 8 µs | 3.640 µs | every corner | met | model bench (model and RTL through cocotb) |
+| window_margin | at least 20 mV | 69.39 mV | ff | met | model bench (model), targets over 12.8 to 16.0 |
+| jitter | at most 20 ps | 13.03 ps | tt | met | model bench (model, an estimate from schematic sensitivities and device noise, with the tracking steps' term of 8.91 ps), L = 14, K = 3, dithered |
 | logic_bench | 0 failures | 0 | no corner | met | logic bench (RTL in Icarus around the model's plant) |
 | logic_reset | 0 outputs | 0 | no corner | met | reset bench (Icarus) |
 | flow_drc | 0 violations | 0 | no corner | met | flow bench, routed logic (ORFS) |
@@ -77,16 +77,27 @@ The table gives each row of the specification that has a bench, with its limit, 
 | hold_slow | at least 0 ps | 49.05 ps | slow | met | flow bench, as above |
 | setup_fast | at least 0 ps | 356.0 ps | fast | met | flow bench, as above |
 | hold_fast | at least 0 ps | 21.14 ps | fast | met | flow bench, as above |
-| temperature_tracking (own row) | at least 20 mV | 37.12 mV | ss | met | tracking bench, band search at one supply and temperature condition and settled at another (model search on schematic tuning) |
+| temperature_tracking (own row) | at least 20 mV | 33.06 mV | ff | met | tracking bench, band search at one supply and temperature condition, tracked there and at another (model search and tracking on schematic tuning and trim) |
 | total_power_mw (goal) | at most 16 mW | 0.960 mW | tt | met | power plus logic_power |
-| frac_spur_stretch (stretch) | at most -42 dBc | -48.55 dBc | tt | met | model bench (model) |
+| frac_spur_stretch (stretch) | at most -42 dBc | -48.09 dBc | ff | met | model bench (model) |
 | gate_pulse (own row) | at least 40% | 44.03% | ff | met | gate bench, output enable toggled at 24 seeded phases of ck, ck at the ring's fastest rate |
 | gate_disabled_edges (own row) | 0 | 0 | every corner | met | gate bench, clk_out edges while the enable is off |
+| window_threshold_margin (own row) | at least 20 mV | 25.82 mV | ff | met | window bench, 16 fixed seeds at the corner and at five supply and temperature conditions (the detector's own devices) |
+| window_offset (own row) | at most 10 mV | 8.158 mV | ss | met | window bench, 3 sigma over 16 fixed seeds |
+| window_hysteresis (own row) | at least 2 mV | 4.776 mV | ff | met | window bench, least of both comparators |
+| window_power (own row) | at most 20 µW | 14.20 µW | ff | met | window bench, with its reference current |
+| trim_step_min (own row) | at least 0.25% | 0.281% | ss | met | trim bench, current at every code by operating points and frequency at seven codes |
+| trim_step_max (own row) | at most 0.5% | 0.449% | tt | met | trim bench, as above |
+| trim_monotonic (own row) | 0 codes | 0 | every corner | met | trim bench, as above |
+| trim_range (own row) | at least 14% | 20.31% | ss | met | trim bench, lesser reach below and above mid-code |
+| trim_headroom (own row) | at least 4 codes | 63 | every corner | met | tracking bench, every ratio and ordered pair of conditions |
+| trim_step_lock (own row) | 1 | 1 | tt | met | trimstep bench, one trim step in lock, bias, PFD, pump and filter on transistors |
+| trim_step_agreement (own row) | at most 20% | 12.34% | tt | met | trimstep bench against the model, peak phase error of one trim step (-35.81 ps in the run) |
 | output_duty (stretch) | 45 to 55% | 51.61% | ff | met | buffer bench |
 | ring_high_wire2 (stretch) | at least 4.0 GHz | 5.199 GHz | ss | met | ring bench, wirescale = 2 |
 | logic_power (stretch) | no limit | 0.516 mW | typical | measured | flow bench, div_clk at 250 MHz as in lock at 4.0 GHz, OpenSTA's default activity |
 
-Every row and goal is met in that run. The open items of signoff/pending are parts and findings of the project's own (section 2.8).
+Every row and goal is met except agreement_tt, which stands in signoff/pending with its figure. The rows of the pump, bias, buffer, flow, logic and reset benches, the hold rows, the stretch rows at doubled wire loads and the logic's power keep the figures of the sign-off run of commit c0117be, because those benches' figures were not taken from the later runs (section 2.8).
 
 ### 2.1 Loop on transistors
 
@@ -102,7 +113,7 @@ The benches are listed in this table with the CPU time of one run on one core, t
 | settle | bias, PFD, pump, filter | 192, 250 and 160 cycles from about 96 ps of phase error, 2 ps cap | 707 s | 870 s | 603 s |
 | cycles | every block | three runs of ten cycles at 3.999 GHz, 3 ps cap | 634 s | 606 s | 646 s |
 
-The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider. At tt the run locked with a widest PFD pulse of 488 ps, all 138 divider cycles of the asked length, no slip, 0.22 ps between the last two 10-cycle means, 0.0096 mV of vctrl drift, a fitted tail of -1.00 ps at τ = 208 ns, and no "XSPICE time is behind vtime" message. Its phase-step response agreed with the model's within 10.18% over 140 cycles. The fit's settled value is -1.60 ps. The model gives -4.43 ps in lock at K = 128 once its charge curve carries the divider's own output edge, which reaches dn 34.7 ps later than the kit inverter edge of the model bench and moves the pump's zero from +20.29 to -4.08 ps (`make loop-offset`, doc/runs/loop_static_offset.md, doc/notes/loop-static-offset.md).
+The loop bench runs the whole loop at tt, with the modulator co-simulated in Icarus and its word driven through 1 kΩ and kit inverters into the divider. At tt the run locked with a widest PFD pulse of 488 ps, all 138 divider cycles of the asked length, no slip, 0.22 ps between the last two 10-cycle means, 0.0096 mV of vctrl drift, a fitted tail of -1.00 ps at τ = 208 ns, and no "XSPICE time is behind vtime" message. Its phase-step response agreed with the model's within 10.18% over 140 cycles. That was the ring before its split. With the split ring of commit ae4b2a2 the run locked with a fitted tail of 1.00 ps but agreed within 33.30% only, because it starts about 0.7 MHz off its own lock point (doc/notes/loop-fit-start-transient.md). The fit's settled value is -1.60 ps. The model gives -4.43 ps in lock at K = 128 once its charge curve carries the divider's own output edge, which reaches dn 34.7 ps later than the kit inverter edge of the model bench and moves the pump's zero from +20.29 to -4.08 ps (`make loop-offset`, doc/runs/loop_static_offset.md, doc/notes/loop-static-offset.md).
 
 The 4 ps step cap moves the tt phase-step response by 2.48 ps, 5.61% of the step, against a 2 ps run from its own lock point (`make loop-step-cap`, doc/runs/loop_step_cap.md, present design). That is above the 1% that must hold before the cap is relaxed, so the loop bench prints the cap's error beside agreement_tt and loop_step_cap stands in signoff/pending. A 2 ps loop run takes about twice the CPU (2507 against 1206 s in that record). At ff the loop deck runs at a 3 ps cap, because a full 4 ps step across the kit inverters' edges of the modulus bits left no convergent later step. `make loop-sweep` ran the loop deck for 150 ns from 33 start times at tt, ss and ff on the present design, and every run reached its end with no roll-back message (doc/runs/loop_start_sweep.md). The ss corner needed a fix of the band scan first, which read band 31 at 1.58 GHz with one edge in its window as a failure (doc/notes/loop-sweep-ss-band-scan.md). doc/plots/lock_tt.png shows the tt lock transient of the sign-off run with the model's response to the same step (tools/plot_lock.py).
 
@@ -196,7 +207,7 @@ The estimate from the sign-off run (model bench at tt, schematic, pre-layout) is
 | reference inverter | 0.02 |
 | total | 14.04 |
 
-The ring and its bias line set the figure. A first run with the bias at 10 µA gave 27.50 ps. The bias core and the ring's mirror are now four times as wide at the same current densities, which halves their current noise relative to the current (doc/notes/noise-ring-bias-line.md). doc/plots/phase_noise_tt.png shows the phase noise by source from the sign-off run (tools/plot_phase_noise.py).
+The table is the run of commit c0117be, before the ring was split. In the run of commit ae4b2a2 the model bench gives 13.03 ps at tt, with the ring and its bias at 9.20 ps, now that the fixed branch's mirror gate is filtered, and the tracking steps at the tracker's fast interval at 8.91 ps (doc/notes/tracking-step-jitter.md). The ring and its bias line set the figure of c0117be. A first run with the bias at 10 µA gave 27.50 ps. The bias core and the ring's mirror are now four times as wide at the same current densities, which halves their current noise relative to the current (doc/notes/noise-ring-bias-line.md). doc/plots/phase_noise_tt.png shows the phase noise by source from the sign-off run (tools/plot_phase_noise.py).
 
 ### 2.6 Temperature tracking
 
@@ -214,13 +225,15 @@ Three faults of the benches were mended on the way, and none of the circuits was
 
 ### 2.8 Sign-off run
 
-The figures above come from one run of .ci/run on a clean clone of this repository at commit c0117be, with an empty HOME, on 8 cores (schematic, pre-layout, and the routed logic). pytest reported "1026 passed, 1 xfailed in 120.80s (0:02:00)", and the sign-off ended with this line:
+The last whole sign-off run that ended is the CI run of commit c0117be on a clean clone with an empty HOME, on 8 cores, which ended with this line:
 
 ```
 SIGNOFF PASS fujor: 3 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt
 ```
 
-Every row and goal passed, and the five planted faults (bank_msb, dither_last_stage, gate_sync_removed, pump_mirror_ratio and sdc_period_units) were caught. The whole run took 56.1 minutes of wall time, of which the benches took 41.7 and the faults 12.2, against the 30 minutes that CI aims at (ci_wall_time in signoff/pending). The run of commit e0021f3 gave the same figure for every row and took 45.8 minutes, and the CPU time of one bench differed by up to 45% between the two runs (the loop bench took 1265 and 1835 s). The run at commit 5df5779 ended in SIGNOFF FAIL with the model bench stopped at ff on its time step (doc/notes/model-input-step-ff.md); commit e0021f3 changed only that run's step cap, and commit c0117be moved copies of the ngspice runner, the band search and the edge finder into shared tools. Only text, plots and the datasheet's tables, which tools/datasheet.py wrote from that run's report, changed after that run. The plots were drawn from that run's folders. The clone had no locked limits beside it, so signoff's comparison with them was not applicable there. The open items of signoff/pending are parts and findings of the project's own, and none of them is a row of the sign-off configuration.
+That design had no drift tracking. The tracking (window detector, trim, split ring and tracking logic) came in commit ae4b2a2. Its CI run on a clean clone passed pytest ("1161 passed, 1 xfailed") and ran every bench, and it was stopped during its planted faults, so it gave no verdict. In that run agreement_tt was missed at 33.30% and the cycles bench stopped at ff on the operating point of its first ring deck. Commit 65f3ef4 holds the ring's fixed branch at its operating point in the cycles bench, which then ran at ff (`signoff sim`, schematic), and lists agreement_tt in signoff/pending with its figure (doc/notes/loop-fit-start-transient.md). While agreement_tt stands there, the verdict can be SIGNOFF OPEN at best, which is not a sign-off. A first CI run of commit 65f3ef4 stopped with SIGNOFF ERROR before any bench, because a process of the stopped run had written into its report folder. The figures of section 2 come from the benches of the run of commit ae4b2a2 unless section 2 names another run.
+
+The run of c0117be took 56.1 minutes of wall time against the 30 minutes that CI aims at (ci_wall_time in signoff/pending), and the benches of the run of ae4b2a2 took about 53 minutes, with the tracking bench (1052 to 1681 CPU-seconds a corner, three conditions at a time), the trimstep bench (1027 CPU-seconds at tt) and the loop bench among the last to end.
 
 ## 3. Use
 
