@@ -215,11 +215,11 @@ A loop whose band search ran at one temperature and supply extreme must settle i
 
 The first design missed the row at every corner (-181.59 mV at tt, -215.89 mV at ss and -173.93 mV at ff in the sign-off run of commit bcbed8a). The ring moved about 10.4% at a fixed band and vctrl between -40 °C at 0.735 V and 25 or 125 °C at 0.665 V, against a window that spanned about 12.5% of the frequency. Three design attempts are recorded in doc/runs/tracking_attempts.md. A supply-independent vmid gained 12 mV, and a stacked bias with a supply trim cut the move to about 7% (-58.5 mV at tt). The third, a band span about 2.5 times wider with the ring's gain raised to match, met the row and is now the design (doc/runs/tracking_landing.md). fujor_bias has a stacked core with a supply trim, vmid from a copy of the core current and stacked current sinks, and fujor_ring has Rdegen at 5 kΩ and 32-fin pull-down devices. The window of 0.25 V now spans 28 to 37% of the frequency, against a drift of about 9%, and the loop filter was designed again for the higher gain (section 2.2).
 
-Since then the drift is also tracked in lock. The window detector (fujor_window) compares vctrl with two thresholds 30 to 50 mV inside the window (window bench, schematic), and the logic steps a 7-bit trim (fujor_trim) of the ring's fixed branch, whose mirror gate sits behind a 2 µs RC filter, until vctrl is back between them. The tracking bench now searches at one condition with the trim at mid-code, tracks there, and tracks again on each other condition's tuning with the trim's step measured at that condition, and the row trim_headroom keeps the trim at least four codes from its ends. The datasheet gives the tracking's rule and timing (sections 3 and 5.5).
+Since then the drift is also tracked in lock. The window detector (fujor_window) compares vctrl with two thresholds 30 to 50 mV inside the window (window bench, schematic) at tt, ss and ff and the bench's supply and temperature conditions, but not with the passives against the transistors (signoff/pending), and the logic steps a 7-bit trim (fujor_trim) of the ring's fixed branch, whose mirror gate sits behind a 2 µs RC filter, until vctrl is back between them. The tracking bench now searches at one condition with the trim at mid-code, tracks there, and tracks again on each other condition's tuning with the trim's step measured at that condition, and the row trim_headroom keeps the trim at least four codes from its ends. The datasheet gives the tracking's rule and timing (sections 3 and 5.5).
 
 ### 2.7 Crossings
 
-The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). The ring, divider, pump, bias, buffer and gate benches ran at each point's own corner, and the gate bench at the fastest rate that the ring bench gave there (5.705 to 10.12 GHz). All 24 runs gave their figures, and every row was met at every point, hold_rail among them, except bias_current at ff, 125 °C with passives at 1.2 (22.2% against 20%), which stands in signoff/pending. gate_pulse came closest to its limit among the rows met, at 40.92% against 40% (ss, -40 °C, passives 0.8).
+The block benches were run once outside CI at the crossings of the specification's ranges, slow transistors at -40 °C and fast transistors at 125 °C, both at 0.665 V, each with the passives at 0.8 and at 1.2 (`make crossings`, doc/runs/crossings.md, schematic, pre-layout). The ring, divider, pump, bias, buffer and gate benches ran at each point's own corner, and the gate bench at the fastest rate that the ring bench gave there (5.705 to 10.12 GHz). All 24 runs gave their figures, and every row was met at every point, hold_rail among them, except bias_current at ff, 125 °C with passives at 1.2 (22.2% against 20%), which stands in signoff/pending. gate_pulse came closest to its limit among the rows met, at 40.92% against 40% (ss, -40 °C, passives 0.8). The window and trim benches were not in that run. With the passives against the transistors the window detector's thresholds are not held 20 mV inside the control window, and at fast transistors with the passives at 1.2 the upper threshold lies above 0.45 V.
 
 Three faults of the benches were mended on the way, and none of the circuits was changed. The divider bench picked the band of its ring-clocked sequence by the corner's name and stopped where the passives sit at the opposite end from the transistors, so it now takes the band nearest 3.5 GHz from a scan of the ring at the run's own conditions. Its word machine now leaves reset at an edge of out, because an mclk edge inside the release ramp had failed a trial and lowered the top rate at ff, 125 °C with passives at 0.8 from 18.06 to 14.27 GHz. The bias bench counted a start only within 20% of 10 µA/rscale, so at ff, 125 °C with passives at 1.2, where the present bias gives the ring 22.2% above that level while every block that draws the current meets its rows, a bias that had started read as one that had not. It now judges start-up against a copy of the bias on a steady supply, and the level is held to its 20% by a row of its own, bias_current, which is met at tt, ss and ff and missed at that crossing. ring_start, which had read 0 at ff, 125 °C with passives at 0.8 on the design before the wider band span, is met at every point, with the first edge 58.7 to 176 ps after en.
 
